@@ -1,0 +1,106 @@
+Design review findings
+======================
+
+This table follows each finding of the document "Design review of the first plan" into the project, with the test or run that covers it. Nothing of the block is built yet, so no row is covered. Where a finding touches the CCCII+ core, the status also gives the state of the ``cccii`` cell, which is built and signed off on its own.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 10
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix in the plan
+     - Test or run that covers it
+     - Status
+   * - DR1
+     - Every pole in the inductor's chain falls with I0. At code 0 the mirror gates sit near 25 MHz, and two cores gave 94.1 to 95.1 degrees at 500 kHz, outside the phase window.
+     - blocks the phase row
+     - A pole budget per sized node at codes 0 and 15 and every corner. I_base, short L in the quad and a standing current are the levers, and the size step refuses a design whose predicted phase misses.
+     - inductor bench at codes 0 and 15 at every lock corner, and the size-step gate at code 0 and ss_hot
+     - Not covered yet. The phase row and the size step will cover it.
+   * - DR2
+     - A voltage drive leaves Z1 with no DC path, so it rails. A current drive leaves the input node negatively damped, and a 1 uA kick grew into a 3.25 V oscillation.
+     - blocks the phase row
+     - Drive through 10 kΩ from VCM, check that Z1 stays within 0.3 V of VCM, and add the settle row.
+     - settle row, and the operating-point check in the phase bench
+     - Not covered yet. The settle row and the phase bench will cover it.
+   * - DR3
+     - CI built no netlist or bench, so the rebuilt check compared nothing, LVS met an old netlist, and the mobility fault left the netlist unpatched and passed.
+     - breaks the flow
+     - Netlists and benches go to build/, CI builds them before layout and signoff, and ``cisizer check`` runs its own ngspice and refuses a stale netlist.
+     - rebuilt check in every signoff run, a unit test of the stale-netlist error, and the swap_mobility fault
+     - Not covered yet. CI builds the cccii netlist from source, and the tool's tests and fault will cover the rest.
+   * - DR4
+     - Mirrors sized for code 15 sit in weak inversion at 1 uA. Alpha had a sigma of 1.74 %, so its low edge at 3 sigma was 0.945, and the uncascoded NMOS mirror input added a systematic 0.978 at code 15.
+     - blocks the alpha row
+     - Systematic error plus 3 sigma within ±4 % at codes 0 and 15, sized together with the phase, with an optional standing current I_s in the mirrors.
+     - alpha row with 30 samples at codes 0 and 15, and a 300-sample run outside CI for the datasheet
+     - Not covered yet for the block. The alpha row and the 300-sample run will cover it. cccii: open.
+   * - DR5
+     - Unit DAC legs with their drains at VDD - V_SG gave I0 16 % to 35 % high at code 15, and the cascode bias was not booked, so the supply reached 188 to 244 uA at ff_cold.
+     - blocks the supply row
+     - Cascoded DAC outputs, the DAC sinking the Y branch directly, cascode bias booked at I0/4 or less, and a supply table that the tool prints for the sized design.
+     - supply row at codes 0 and 15 at every corner, and the printed budget held against one simulated point
+     - Not covered yet for the block. The supply row will cover it. cccii: open.
+   * - DR6
+     - With the body effect, the mobility swap moves the predicted R_X by only 14 % to 18 %, while the nominal-I0 prediction already erred by 8 % to 12 %. A correct tool could fail, or the fault could escape.
+     - breaks the flow
+     - Predict I0 from the DAC as built, predict each half of R_X apart, and compare the small-signal current of M3 and of M4 within 15 %.
+     - swap_mobility fault, and tests of the per-half comparison just past and just inside 15 %
+     - Not covered yet. The prediction check and the swap_mobility fault will cover it.
+   * - DR7
+     - One 20 pF cap_cmim needs 13,333 um², but rule MIM.g allows 5,625 um² per device.
+     - breaks the next release's layout
+     - C is one 8 pF cap_cmim, 73 um square, and R_Z1 must then exceed 15 MΩ. The Foster-II capacitors keep within the same limit.
+     - kit DRC on the drawn inductor and the Foster-II cells
+     - Not covered yet. The next release's drawn cells will cover it.
+   * - DR8
+     - Gate-switched DAC legs pulled the bias line from 0.956 V to 0.092 V on a step from code 7 to 8, so I0 dipped below I_base and took about 100 ns to settle.
+     - costs margin
+     - Steer each leg's drain between the output and a dump node, keep the gates on the bias line, and put the code-step transients in the datasheet.
+     - code-step transient bench in the datasheet
+     - Not covered yet. The code-step bench will cover it.
+   * - DR9
+     - A buffer sized for 95 uS at tt gave 75.5 uS at ss_hot, about 11 MHz into 1 pF, with little margin over 10 MHz.
+     - costs margin
+     - Size each output transconductance for 85 uS at ss and 125 °C, with tails of 12 to 14 uA, and book the current.
+     - buffer_bw row at every corner
+     - Not covered yet. The buffer_bw row will cover it.
+   * - DR10
+     - At ss, -40 °C and 3.0 V, V_GS1 reaches 1.25 V at code 15, so the Y branch keeps only 0.10 V to 0.18 V of headroom.
+     - costs margin
+     - The headroom figures were corrected, and the crossing run checks them.
+     - crossing run outside CI, recorded
+     - Not covered yet. The crossing runs will cover it.
+   * - DR11
+     - A resistor in series with C brought the phase into the window but made the inductor oscillate at code 15 with the 10 kΩ drive. A quad at L = 0.5 um settled with 10 kΩ but oscillated with 22 kΩ, and its NMOS half gave +16.4 mV offset at 1 uA.
+     - blocks the phase and settle rows
+     - No series resistor. A short-L PMOS quad, an NMOS quad at L = 1 um and the standing current are the starting point, and the largest stable source resistance goes in the datasheet.
+     - settle row at codes 0 and 15 at every corner, and a source-resistance sweep of the settle bench
+     - Not covered yet. The settle row and the sweep will cover it.
+
+Second review
+-------------
+
+The second review was made by reading the plan alone, with nothing simulated, and came as issue 6, "Cases from a second review of the plan". R2.1 is its case 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 10
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix in the plan
+     - Test or run that covers it
+     - Status
+   * - R2.1
+     - At code 0 the mirrors carry I0 plus I_s, and matched sources remove I_s at Z. Their mismatch leaves about 0.8 uA at Z at 3 sigma, close to I0 = 1 uA, which the inductor turns into about 20 % less L. No row measures the DC current at Z.
+     - not judged yet
+     - Suggested: a 30-sample bench of Z's DC current at codes 0 and 15 with real I_s sources and a limit relative to I0, with the mirrors and removal sources sized to meet it.
+     - the suggested Z-current bench, not written yet
+     - open

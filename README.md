@@ -1,0 +1,50 @@
+# chipinductor-sizer
+
+chipinductor-sizer is a Tcl tool that sizes balanced-output current-controlled current-feedback amplifiers (BO-CCCFOA) and the grounded active inductors built from them, on the IHP SG13G2 3.3 V devices. It will write the netlists, testbenches and Magic layout scripts from one set of sizes, and the `signoff` tool judges the result.
+
+The tool command `bin/cisizer` is not built yet. Today the first cell, the CCCII+ core `cccii`, is sized from a hand calculation (doc/cccii.md), and the project builds its schematic and layout from those sizes.
+
+## Commands
+
+Run both from the project root.
+
+| Command | What it does |
+|---|---|
+| `make` | the main job: writes build/cells/cccii.spice and draws build/gds/cccii.gds |
+| `make test` | runs the unit tests, ending with a line such as `12 passed, 0 failed` |
+| `make signoff` | builds, then runs `signoff run` on signoff/cccii.toml and signoff/cccfoa.toml |
+| `make clean` | removes build/ |
+
+The Makefile sets PDK=ihp-sg13g2 for its own runs, because the machine's default PDK points the IHP ngspice setup at the wrong kit. Developers copy the locked limits with `make lock`.
+
+## Tools you need
+
+| Tool | Version or note |
+|---|---|
+| tclsh | 8.6, with tcllib |
+| ngspice | 45 |
+| Magic | 8.3, with the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk) |
+| KLayout | for the kit's DRC deck |
+| netgen | for LVS |
+| signoff | judges DRC, LVS, extraction and the specification table |
+
+A design is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which you should read next. Rows there keyed `plan:` name parts of the plan that are not built yet.
+
+## Folders
+
+| Folder | Contents | Exists now |
+|---|---|---|
+| bin/ | the `cisizer` command | no |
+| lib/ | the Tcl package behind it | no |
+| spec/ | specification files, and signoff's spec/table.md and spec/values.csv | after a signoff run |
+| data/gmid/ | gm/ID tables and process files | no |
+| cells/ | device sizes and the committed schematics | yes |
+| benches/ | ngspice testbenches that signoff runs | yes |
+| layout/ | Magic Tcl layout scripts | yes |
+| signoff/ | signoff configurations, the locked limits and the pending list | yes |
+| rules/ | the project's own KLayout rule script | no |
+| tests/ | tcltest files and their runner | yes |
+| doc/ | design notes and the design review table | yes |
+| scripts/ | helper scripts, such as the cccii netlister | yes |
+
+Everything under build/ is generated and never committed, and neither is any GDS.

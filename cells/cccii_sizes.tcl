@@ -35,12 +35,17 @@ lappend cccii_devices {*}{
 }
 
 # I0 reference, Y-branch source and sink
+#
+# The cascode gates of the reference legs come from the stacked input
+# diodes, not from VBN, because VBN is fed from PB and PI and that loop
+# has a second operating point with no current in it.
 lappend cccii_devices {*}{
-    MNB   {type nmos d IB  g IB  s VSS b VSS w 16   l 2   ng 8 group biasn}
-    MNS   {type nmos d G2  g IB  s VSS b VSS w 16   l 2   ng 8 group biasn}
-    MNP   {type nmos d NP  g IB  s VSS b VSS w 16   l 2   ng 8 group biasn}
-    MNPC  {type nmos d PB  g VBN s NP  b VSS w 12.8 l 1   ng 8 group cascn}
-    MNCB  {type nmos d VBP g IB  s VSS b VSS w 2    l 2   ng 1 group biasn}
+    MNB   {type nmos d IBG g IBG s VSS b VSS w 16   l 2   ng 8 group biasn}
+    MNS   {type nmos d G2  g IBG s VSS b VSS w 16   l 2   ng 8 group biasn}
+    MNP   {type nmos d NP  g IBG s VSS b VSS w 16   l 2   ng 8 group biasn}
+    MNBC  {type nmos d IB  g IB  s IBG b VSS w 12.8 l 1   ng 8 group cascn}
+    MNPC  {type nmos d PB  g IB  s NP  b VSS w 12.8 l 1   ng 8 group cascn}
+    MNCB  {type nmos d VBP g IBG s VSS b VSS w 2    l 2   ng 1 group biasn}
     MPB   {type pmos d PB  g PB  s VDD b VDD w 20   l 0.5   ng 8 group biasp}
     MPS   {type pmos d G1  g PB  s VDD b VDD w 20   l 0.5   ng 8 group biasp}
     MPCB  {type pmos d VBN g PB  s VDD b VDD w 2.5    l 0.5   ng 1 group biasp}
@@ -48,12 +53,13 @@ lappend cccii_devices {*}{
 
 # standing current, cascoded into the mirror inputs
 lappend cccii_devices {*}{
-    MNIR  {type nmos d IS  g IS  s VSS b VSS w 4    l 8   ng 4 group standn}
-    MNIS  {type nmos d NS  g IS  s VSS b VSS w 4    l 8   ng 4 group standn}
-    MNIP  {type nmos d NI  g IS  s VSS b VSS w 2    l 8   ng 2 group standn}
-    MNCI  {type nmos d VBP g IS  s VSS b VSS w 0.5  l 8   ng 1 group standn}
-    MNISC {type nmos d PD  g VBN s NS  b VSS w 6.4  l 1   ng 4 group cascn}
-    MNIPC {type nmos d PI  g VBN s NI  b VSS w 3.2  l 1   ng 2 group cascn}
+    MNIR  {type nmos d ISG g ISG s VSS b VSS w 4    l 8   ng 4 group standn}
+    MNIS  {type nmos d NS  g ISG s VSS b VSS w 4    l 8   ng 4 group standn}
+    MNIP  {type nmos d NI  g ISG s VSS b VSS w 2    l 8   ng 2 group standn}
+    MNCI  {type nmos d VBP g ISG s VSS b VSS w 0.5  l 8   ng 1 group standn}
+    MNIRC {type nmos d IS  g IS  s ISG b VSS w 6.4  l 1   ng 4 group cascn}
+    MNISC {type nmos d PD  g IS  s NS  b VSS w 6.4  l 1   ng 4 group cascn}
+    MNIPC {type nmos d PI  g IS  s NI  b VSS w 3.2  l 1   ng 2 group cascn}
     MPIR  {type pmos d PI  g PI  s VDD b VDD w 4    l 4   ng 1 group standp}
     MPIS  {type pmos d PS  g PI  s VDD b VDD w 8    l 4   ng 2 group standp}
     MPCI  {type pmos d VBN g PI  s VDD b VDD w 1    l 4   ng 1 group standp}

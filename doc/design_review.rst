@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows each finding of the document "Design review of the first plan" into the project, with the test or run that covers it. Nothing of the block is built yet, so no row is covered. Where a finding touches the CCCII+ core, the status also gives the state of the ``cccii`` cell, which is built and signed off on its own.
+This table follows each finding of the document "Design review of the first plan" into the project, with the test or run that covers it. Nothing of the block is built yet, so no row is covered for it. Where a finding touches the CCCII+ core, the status also gives the state of the ``cccii`` cell, which is built and signed off on its own.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
      - blocks the phase row
      - A pole budget per sized node at codes 0 and 15 and every corner. I_base, short L in the quad and a standing current are the levers, and the size step refuses a design whose predicted phase misses.
      - inductor bench at codes 0 and 15 at every lock corner, and the size-step gate at code 0 and ss_hot
-     - Not covered yet. The phase row and the size step will cover it.
+     - Not covered yet for the block. The core's share, at most 1 degree of I_Z / V_Y from 10 kHz to 500 kHz at 1.0 uA and 23.5 uA at every corner, is the phase row of signoff/cccii.toml.
    * - DR2
      - A voltage drive leaves Z1 with no DC path, so it rails. A current drive leaves the input node negatively damped, and a 1 uA kick grew into a 3.25 V oscillation.
      - blocks the phase row
@@ -39,13 +39,13 @@ First review
      - blocks the alpha row
      - Systematic error plus 3 sigma within ±4 % at codes 0 and 15, sized together with the phase, with an optional standing current I_s in the mirrors.
      - alpha row with 30 samples at codes 0 and 15, and a 300-sample run outside CI for the datasheet
-     - Not covered yet for the block. The alpha row and the 300-sample run will cover it. cccii: open.
+     - Not covered yet for the block. For cccii, the mirrors carry a standing current of 4 uA and their outputs run at the drain voltage of their inputs, and the alpha row of signoff/cccii.toml (0.96 to 1.04 at 3 sigma, 30 samples at 1.0 uA and 23.5 uA) covers the core.
    * - DR5
      - Unit DAC legs with their drains at VDD - V_SG gave I0 16 % to 35 % high at code 15, and the cascode bias was not booked, so the supply reached 188 to 244 uA at ff_cold.
      - blocks the supply row
      - Cascoded DAC outputs, the DAC sinking the Y branch directly, cascode bias booked at I0/4 or less, and a supply table that the tool prints for the sized design.
      - supply row at codes 0 and 15 at every corner, and the printed budget held against one simulated point
-     - Not covered yet for the block. The supply row will cover it. cccii: open.
+     - Not covered yet for the block. For cccii, the cascode bias runs at (I0 + I_s)/8, the design note's supply table is held against the supply row of signoff/cccii.toml (at most 130 uA at 23.5 uA, every corner).
    * - DR6
      - With the body effect, the mobility swap moves the predicted R_X by only 14 % to 18 %, while the nominal-I0 prediction already erred by 8 % to 12 %. A correct tool could fail, or the fault could escape.
      - breaks the flow
@@ -75,7 +75,7 @@ First review
      - costs margin
      - The headroom figures were corrected, and the crossing run checks them.
      - crossing run outside CI, recorded
-     - Not covered yet. The crossing runs will cover it.
+     - Not covered yet for the block. For cccii, ss at 3.0 V and -40 °C is a corner of its own budget (ss_cold), where the headroom row asks at least 0.3 V across the Y-branch source and sink, M3, M4 and both Z cascodes.
    * - DR11
      - A resistor in series with C brought the phase into the window but made the inductor oscillate at code 15 with the 10 kΩ drive. A quad at L = 0.5 um settled with 10 kΩ but oscillated with 22 kΩ, and its NMOS half gave +16.4 mV offset at 1 uA.
      - blocks the phase and settle rows
@@ -100,7 +100,7 @@ The second review was made by reading the plan alone, with nothing simulated, an
      - Status
    * - R2.1
      - At code 0 the mirrors carry I0 plus I_s, and matched sources remove I_s at Z. Their mismatch leaves about 0.8 uA at Z at 3 sigma, close to I0 = 1 uA, which the inductor turns into about 20 % less L. No row measures the DC current at Z.
-     - not judged yet
+     - blocks the phase row at code 0
      - Suggested: a 30-sample bench of Z's DC current at codes 0 and 15 with real I_s sources and a limit relative to I0, with the mirrors and removal sources sized to meet it.
-     - the suggested Z-current bench, not written yet
-     - open
+     - zdc row of signoff/cccii.toml, from the offset bench (X unloaded, Y and Z at VCM, 30 samples at 1.0 uA and 23.5 uA), limit ±0.5 I0 at 3 sigma
+     - Held for the plan. The cccii core feeds I_s into both mirror inputs and lets the two copies cancel at Z, with no removal pair. The mirrors and I_s sources are sized for the zdc row, and the design note gives the hand figure.

@@ -6,7 +6,7 @@ VDD vdd_src 0 {vdd}
 VIDD vdd_src vdd 0
 VSS vss 0 0
 IB0 vdd_src ib {ibias}
-IS0 vdd_src is 4u
+IS0 vdd_src is 5u
 
 * ports at VCM
 VY y 0 1.4

@@ -5,7 +5,7 @@
 VDD vdd_src 0 {vdd}
 VSS vss 0 0
 IB0 vdd_src ib {ibias}
-IS0 vdd_src is 4u
+IS0 vdd_src is 5u
 
 * X and Y at VCM, Z driven by a small voltage
 VY y 0 1.4

@@ -22,15 +22,15 @@ set cccii_devices {
 
 # X-branch mirrors and their output cascodes
 lappend cccii_devices {*}{
-    MPXIA {type pmos d PD  g PD  s VDD b VDD w 4.5 l 1   ng 4 group mirrorp}
-    MPXIB {type pmos d PD  g PD  s VDD b VDD w 4.5 l 1   ng 4 group mirrorp}
-    MPXOA {type pmos d PC  g PD  s VDD b VDD w 4.5 l 1   ng 4 group mirrorp}
-    MPXOB {type pmos d PC  g PD  s VDD b VDD w 4.5 l 1   ng 4 group mirrorp}
+    MPXIA {type pmos d PD  g PD  s VDD b VDD w 6.75 l 1.5   ng 4 group mirrorp}
+    MPXIB {type pmos d PD  g PD  s VDD b VDD w 6.75 l 1.5   ng 4 group mirrorp}
+    MPXOA {type pmos d PC  g PD  s VDD b VDD w 6.75 l 1.5   ng 4 group mirrorp}
+    MPXOB {type pmos d PC  g PD  s VDD b VDD w 6.75 l 1.5   ng 4 group mirrorp}
     MPXC  {type pmos d Z   g VBP s PC  b VDD w 27   l 1   ng 8 group cascp}
-    MNXIA {type nmos d ND  g ND  s VSS b VSS w 3.6  l 2   ng 4 group mirrorn}
-    MNXIB {type nmos d ND  g ND  s VSS b VSS w 3.6  l 2   ng 4 group mirrorn}
-    MNXOA {type nmos d NC  g ND  s VSS b VSS w 3.6  l 2   ng 4 group mirrorn}
-    MNXOB {type nmos d NC  g ND  s VSS b VSS w 3.6  l 2   ng 4 group mirrorn}
+    MNXIA {type nmos d ND  g ND  s VSS b VSS w 7.2  l 4   ng 4 group mirrorn}
+    MNXIB {type nmos d ND  g ND  s VSS b VSS w 7.2  l 4   ng 4 group mirrorn}
+    MNXOA {type nmos d NC  g ND  s VSS b VSS w 7.2  l 4   ng 4 group mirrorn}
+    MNXOB {type nmos d NC  g ND  s VSS b VSS w 7.2  l 4   ng 4 group mirrorn}
     MNXC  {type nmos d Z   g VBN s NC  b VSS w 12.8 l 1   ng 8 group cascn}
 }
 
@@ -68,8 +68,15 @@ lappend cccii_devices {*}{
 
 # cascode bias stacks at (I0 + Is)/8
 lappend cccii_devices {*}{
-    MPC1  {type pmos d PB1 g PB1 s VDD b VDD w 1.125 l 1  ng 1 group cascp}
+    MPC1  {type pmos d PB1 g PB1 s VDD b VDD w 1.6875 l 1.5  ng 1 group cascp}
     MPC2  {type pmos d VBP g VBP s PB1 b VDD w 3.375 l 1  ng 1 group cascp}
-    MNC1  {type nmos d NB1 g NB1 s VSS b VSS w 0.9  l 2   ng 1 group mirrorn}
+    MNC1  {type nmos d NB1 g NB1 s VSS b VSS w 1.8  l 4   ng 1 group mirrorn}
     MNC2  {type nmos d VBN g VBN s NB1 b VSS w 1.6  l 1   ng 1 group cascn}
+}
+
+# Feedforward from Y to Z. Its lead cancels the lag of the quad and mirror
+# nodes at 500 kHz to first order, and it scales with R_X as the quad's lag
+# does, so one value holds across the codes.
+lappend cccii_devices {*}{
+    CFF   {type cmim plus Z minus Y w 15 l 15 group feedforward}
 }

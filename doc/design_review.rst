@@ -21,7 +21,7 @@ First review
      - blocks the phase row
      - A pole budget per sized node at codes 0 and 15 and every corner. I_base, short L in the quad and a standing current are the levers, and the size step refuses a design whose predicted phase misses.
      - inductor bench at codes 0 and 15 at every lock corner, and the size-step gate at code 0 and ss_hot
-     - Not covered yet for the block. The core's share, at most 1 degree of I_Z / V_Y from 10 kHz to 500 kHz at 1.0 uA and 23.5 uA at every corner, is the phase row of signoff/cccii.toml.
+     - Not covered yet for the block. The core's share, at most 1 degree of I_Z / V_Y from 10 kHz to 500 kHz at 1.0 uA and 23.5 uA at every corner, is the phase row of signoff/cccii.toml. The core meets it with a 340 fF feedforward capacitor from Y to Z, whose lead ω C R_X tracks the lag of the quad nodes over the codes. It acts on V_Y to I_Z only, unlike the series resistor of DR11, and its effect on the inductor's input node is still to be run in the inductor benches.
    * - DR2
      - A voltage drive leaves Z1 with no DC path, so it rails. A current drive leaves the input node negatively damped, and a 1 uA kick grew into a 3.25 V oscillation.
      - blocks the phase row

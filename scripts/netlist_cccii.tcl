@@ -1,8 +1,12 @@
 # CCCII+ core netlist writer
 
 namespace eval netlist {
-    variable models {nmos sg13_hv_nmos pmos sg13_hv_pmos}
-    variable keys {type d g s b w l ng group}
+    variable models {nmos sg13_hv_nmos pmos sg13_hv_pmos cmim cap_cmim}
+    variable keys {
+        nmos {type d g s b w l ng group}
+        pmos {type d g s b w l ng group}
+        cmim {type plus minus w l group}
+    }
 
     # kit's hv range, per finger
     variable finger_min 0.3
@@ -27,28 +31,36 @@ proc netlist::check_device {file name spec} {
         fail $file $name "is not a key-value list"
     }
 
-    # keys
-    foreach key $keys {
+    # type and keys
+    if {![dict exists $spec type]} {
+        fail $file $name "missing key 'type'"
+    }
+    set type [dict get $spec type]
+    if {![dict exists $models $type]} {
+        fail $file $name "type '$type' is not nmos, pmos or cmim"
+    }
+    set wanted [dict get $keys $type]
+    foreach key $wanted {
         if {![dict exists $spec $key]} {
             fail $file $name "missing key '$key'"
         }
     }
     foreach key [dict keys $spec] {
-        if {$key ni $keys} {
-            fail $file $name "unknown key '$key', expected one of: $keys"
+        if {$key ni $wanted} {
+            fail $file $name "unknown key '$key', expected one of: $wanted"
         }
     }
 
-    # type and numbers
-    set type [dict get $spec type]
-    if {![dict exists $models $type]} {
-        fail $file $name "type '$type' is not nmos or pmos"
-    }
+    # sizes
     foreach key {w l} {
         set value [dict get $spec $key]
         if {![string is double -strict $value] || $value <= 0} {
             fail $file $name "$key '$value' is not a positive number in um"
         }
+    }
+    if {$type eq "cmim"} {
+        check_capacitor $file $name $spec
+        return
     }
     set fingers [dict get $spec ng]
     if {![string is integer -strict $fingers] || $fingers < 1} {
@@ -63,6 +75,20 @@ proc netlist::check_device {file name spec} {
     set length [dict get $spec l]
     if {$length < [dict get $length_min $type] - 1e-9 || $length > $length_max + 1e-9} {
         fail $file $name "l $length um is outside [dict get $length_min $type] to $length_max um"
+    }
+}
+
+# kit's MIM range: 5,625 um2 at most (MIM.g), sides from 1.14 um
+proc netlist::check_capacitor {file name spec} {
+    foreach key {w l} {
+        set side [dict get $spec $key]
+        if {$side < 1.14 - 1e-9} {
+            fail $file $name "$key $side um is under the kit's 1.14 um"
+        }
+    }
+    set area [expr {[dict get $spec w] * [dict get $spec l]}]
+    if {$area > 5625 + 1e-6} {
+        fail $file $name "area [format %g $area] um2 is over the kit's 5625 um2"
     }
 }
 
@@ -102,6 +128,10 @@ proc netlist::read_sizes {file} {
 proc netlist::device_line {name spec} {
     variable models
     set model [dict get $models [dict get $spec type]]
+    if {[dict get $spec type] eq "cmim"} {
+        return [format "X%s %s %s %s w=%gu l=%gu" $name [dict get $spec plus] \
+            [dict get $spec minus] $model [dict get $spec w] [dict get $spec l]]
+    }
     set nets [lmap pin {d g s b} {dict get $spec $pin}]
     return [format "X%s %s %s w=%gu l=%gu ng=%d" $name [join $nets] $model \
         [dict get $spec w] [dict get $spec l] [dict get $spec ng]]

@@ -51,7 +51,7 @@ test netlist-2.4 {a fractional finger count fails} {
 
 test netlist-2.5 {an unknown device type fails} {
     sizes_error type nfet
-} {: device MN: type 'nfet' is not nmos or pmos}
+} {: device MN: type 'nfet' is not nmos, pmos or cmim}
 
 test netlist-2.6 {a missing key fails} {
     set file [makeFile "set cccii_ports {A}\nset cccii_devices {MN {type nmos d A g A s A b A w 1 l 1 group g}}" sizes_case.tcl]
@@ -87,5 +87,36 @@ test netlist-3.3 {a finger just over 10 um fails} {
 test netlist-3.4 {an NMOS just under 0.45 um long fails, a PMOS at 0.4 um passes} {
     sizes_error l 0.44
 } {: device MN: l 0.44 um is outside 0.45 to 10.0 um}
+
+# MIM capacitor
+proc capacitor_case {w l} {
+    makeFile "set cccii_ports {A B}\nset cccii_devices {C1 {type cmim plus A minus B w $w l $l group g}}" sizes_case.tcl
+}
+
+test netlist-4.1 {a MIM capacitor becomes a cap_cmim with its top plate first} {
+    lindex [netlist::lines [capacitor_case 15 15]] 3
+} {XC1 A B cap_cmim w=15u l=15u}
+
+test netlist-4.2 {a MIM capacitor of 5625 um2 passes} {
+    llength [netlist::lines [capacitor_case 75 75]]
+} 5
+
+test netlist-4.3 {a MIM capacitor just over 5625 um2 fails} {
+    set file [capacitor_case 75 75.01]
+    catch {netlist::lines $file} message
+    string range $message [string length $file] end
+} {: device C1: area 5625.75 um2 is over the kit's 5625 um2}
+
+test netlist-4.4 {a MIM side just under 1.14 um fails} {
+    set file [capacitor_case 15 1.13]
+    catch {netlist::lines $file} message
+    string range $message [string length $file] end
+} {: device C1: l 1.13 um is under the kit's 1.14 um}
+
+test netlist-4.5 {a MIM capacitor with a MOS key fails} {
+    set file [makeFile "set cccii_ports {A}\nset cccii_devices {C1 {type cmim plus A minus A w 5 l 5 ng 1 group g}}" sizes_case.tcl]
+    catch {netlist::lines $file} message
+    string match "*unknown key 'ng'*" $message
+} 1
 
 cleanupTests

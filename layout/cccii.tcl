@@ -1,0 +1,66 @@
+# CCCII+ core layout
+
+set output build/gds/cccii.gds
+if {[info exists env(CCCII_GDS)] && $env(CCCII_GDS) ne ""} {
+    set output $env(CCCII_GDS)
+}
+drc off
+source [file join [file dirname [info script]] lib rows.tcl]
+source cells/cccii_sizes.tcl
+
+# Tiers from top to bottom, each a list of groups side by side
+set floorplan {
+    {
+        {name mirrorp rows {{MPXIA MPXOA MPXOB MPXIB}}}
+        {name biasp rows {{MPB MPS MPCB}}}
+    }
+    {
+        {name cascp rows {{MPXC} {MPISC MPC1 MPC2}}}
+        {name quadp rows {{M2A M4A} {M4B M2B}}}
+        {name quadn rows {{M1A M3A} {M3B M1B}}}
+        {name standp rows {{MPIR MPCI} {MPIS}}}
+    }
+    {
+        {name biasn rows {{MNB MNS MNP MNCB}}}
+    }
+    {
+        {name mirrorn_cascn rows {{MNXIA MNXOA MNXOB MNXIB MNC1} {MNXC MNBC MNPC MNIRC MNISC MNIPC MNC2}}}
+    }
+    {
+        {name standn rows {{MNIR MNCI} {MNIS MNIP}}}
+    }
+}
+
+# Draw, flatten and write the cell
+proc draw_cell {devices ports floorplan output} {
+    puts "cccii layout: drawing [dict size $devices] devices"
+    rows::build cccii_draw $devices $ports $floorplan
+    load cccii_draw
+    select top cell
+    flatten cccii
+    load cccii
+
+    # Move the drawing so that its lower left corner is the origin. The
+    # thick oxide that Magic writes reaches 0.27 um beyond the diffusion,
+    # so the drawing starts that far in.
+    select top cell
+    select area
+    units internal
+    move to 54 54
+    select clear
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    file mkdir [file dirname $output]
+    gds write $output
+    rows::fix_dates $output
+    puts [format "cccii layout: %.2f um x %.2f um drawn, written to %s" \
+        [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}] $output]
+}
+
+# Leave Magic with a failing status on any error, so that make stops
+if {[catch {draw_cell $cccii_devices $cccii_ports $floorplan $output} message]} {
+    puts stderr "cccii layout: $message"
+    exit 1
+}
+quit -noprompt

@@ -1,0 +1,769 @@
+# Matched rows, rings and channel routing
+
+namespace eval rows {
+    variable cells {}
+    variable channels {}
+    variable order {}
+    variable slots {}
+    variable dry 0
+
+    # Dimensions in internal units (5 nm)
+    variable pitch 120
+    variable stub 52
+    variable wire 40
+    variable band 72
+    variable cut 32
+    variable gap 120
+    variable wellgap 360
+    variable wellmargin 124
+    variable tiemargin 120
+    variable ringmargin 120
+
+    # Rings around own wells stand 3.1 um off, which keeps the 1.8 um
+    # between wells of different nets (NW.b1) past both well overhangs
+    variable wellring 620
+    variable rowgap 80
+    variable tiergap 400
+
+    # An N-well reaches 0.62 um past its ring and must stay 0.62 um from a
+    # substrate tap (NW.f1), so groups of both types stand 2.44 um apart
+    variable mixgap 488
+}
+
+# Convert microns to internal units
+proc rows::iu {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+# Paint one rectangle in internal units
+proc rows::paint_box {layer x1 y1 x2 y2} {
+    variable dry
+    if {$dry} {
+        return
+    }
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Draw a via with its landing pads centred on a point. Metal2 runs
+# across and Metal3 up and down, so their pads are only as wide as a wire.
+proc rows::via {kind x y} {
+    variable wire
+    set half 20
+    set land 30
+    set thin [expr {$wire / 2}]
+    if {$kind eq "via1"} {
+        paint_box m1 [expr {$x - $land}] [expr {$y - $land}] [expr {$x + $land}] [expr {$y + $land}]
+        paint_box m2 [expr {$x - $land}] [expr {$y - $thin}] [expr {$x + $land}] [expr {$y + $thin}]
+    } else {
+        paint_box m2 [expr {$x - $land}] [expr {$y - $thin}] [expr {$x + $land}] [expr {$y + $thin}]
+        paint_box m3 [expr {$x - $thin}] [expr {$y - $land}] [expr {$x + $thin}] [expr {$y + $land}]
+    }
+    paint_box $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Generate one device cell and compute where its terminals lie
+proc rows::device_cell {type w l ng} {
+    variable cells
+    set finger [format %.4f [expr {double($w) / $ng}]]
+    set finger [string trimright [string trimright $finger 0] .]
+    set key "$type $finger $l $ng"
+    if {[dict exists $cells $key]} {
+        return [dict get $cells $key]
+    }
+    if {$finger < 0.3 || $l < 0.3} {
+        error "finger $finger x $l um of a $type is below the range this row builder computes"
+    }
+    set generator [expr {$type eq "nmos" ? "sg13g2::sg13_hv_nmos" : "sg13g2::sg13_hv_pmos"}]
+    set name [magic::gencell_makecell $generator w $finger l $l nf $ng m 1 \
+        guard 0 topc 0 botc 1 conn_gates 1 gate_ring 0 \
+        viasrc 0 viadrn 0 viagate 0 doports 0]
+
+    # Follow the generator: contacts 0.19 um from each gate, one bottom
+    # poly contact 0.22 um below the diffusion, the core centred on 0 0
+    set pitch [expr {$l + 0.38}]
+    set shift 0.095
+    set bottom [expr {-$finger / 2.0 + $shift}]
+    set top [expr {$finger / 2.0 + $shift}]
+    set contacts {}
+    for {set j 0} {$j <= $ng} {incr j} {
+        set x [expr {($j - $ng / 2.0) * $pitch}]
+        lappend contacts [list [iu [expr {$x - 0.08}]] [iu [expr {$bottom + 0.07}]] \
+            [iu [expr {$x + 0.08}]] [iu [expr {$top - 0.07}]]]
+    }
+    set gates {}
+    for {set j 0} {$j < $ng} {incr j} {
+        set x [expr {($j + 0.5 - $ng / 2.0) * $pitch}]
+        lappend gates [list [iu [expr {$x - $l / 2.0 + 0.07}]] [iu [expr {$bottom - 0.30}]] \
+            [iu [expr {$x + $l / 2.0 - 0.07}]] [iu [expr {$bottom - 0.14}]]]
+    }
+    set half [expr {$ng * $pitch / 2.0 + 0.15}]
+    set core [list [iu -$half] [iu [expr {$bottom - 0.37}]] [iu $half] [iu [expr {$top + 0.18}]]]
+    set record [dict create name $name type $type w $finger l $l ng $ng core $core \
+        contacts $contacts gates $gates]
+    dict set cells $key $record
+    return $record
+}
+
+# Build the item list of one row with a dummy at each end
+proc rows::row_items {devices names rail wells} {
+    set items {}
+    foreach name $names {
+        lappend items [list $name [dict get $devices $name]]
+    }
+    if {![llength $items]} {
+        return {}
+    }
+    # Tie a dummy in an own well to the well net rather than to the rail,
+    # since a source at VDD in a well at Y or X would forward-bias
+    set ends {}
+    foreach position {0 end} {
+        lassign [lindex $items $position] name spec
+        set net [expr {$wells eq "own" ? [dict get $spec b] : $rail}]
+        set finger [expr {double([dict get $spec w]) / [dict get $spec ng]}]
+        lappend ends [list DUM_$name [dict create type [dict get $spec type] \
+            d $net g $net s $net b [dict get $spec b] w $finger l [dict get $spec l] ng 1]]
+    }
+    return [list [lindex $ends 0] {*}$items [lindex $ends 1]]
+}
+
+# Lay out one row in its own coordinates
+proc rows::row_layout {devices names rail wells} {
+    variable gap
+    variable wellgap
+    variable wellmargin
+    variable tiemargin
+    variable band
+    set items [row_items $devices $names $rail $wells]
+    set placed {}
+    set segments {}
+    set cursor 0
+    set height 0
+    set previous ""
+    foreach item $items {
+        lassign $item name spec
+        set cell [device_cell [dict get $spec type] [dict get $spec w] [dict get $spec l] [dict get $spec ng]]
+        lassign [dict get $cell core] x1 y1 x2 y2
+        set bulk [dict get $spec b]
+        if {$previous ne ""} {
+            if {$wells eq "own" && $bulk ne $previous} {
+                set cursor [expr {$cursor + 2 * ($tiemargin + $band + $wellmargin) + $wellgap}]
+            } else {
+                set cursor [expr {$cursor + $gap}]
+            }
+        }
+        if {$wells eq "own" && $bulk ne $previous} {
+            lappend segments [list $bulk $cursor]
+        }
+        set previous $bulk
+        lappend placed [list $name $spec $cell [expr {$cursor - $x1}] [expr {-$y1}]]
+        set cursor [expr {$cursor + $x2 - $x1}]
+        set height [expr {max($height, $y2 - $y1)}]
+        if {$wells eq "own"} {
+            lset segments end [list $bulk [lindex $segments end 1] $cursor]
+        }
+    }
+    set margin [expr {$wells eq "own" ? $tiemargin + $band : 0}]
+    return [dict create items $placed segments $segments width [expr {$cursor + 2 * $margin}] \
+        height [expr {$height + 2 * $margin}] margin $margin]
+}
+
+# Draw a line of separate contact squares between two points
+proc rows::contact_line {contact x1 y1 x2 y2} {
+    variable cut
+    set half [expr {$cut / 2}]
+    set step 80
+    set length [expr {max($x2 - $x1, $y2 - $y1)}]
+    set count [expr {($length - $cut) / $step + 1}]
+    set start [expr {($length - ($count - 1) * $step) / 2}]
+
+    # Paint squares one by one, since Magic cuts a long contact strip slowly
+    for {set i 0} {$i < $count} {incr i} {
+        set offset [expr {$start + $i * $step}]
+        if {$x2 > $x1} {
+            set x [expr {$x1 + $offset}]
+            set y $y1
+        } else {
+            set x $x1
+            set y [expr {$y1 + $offset}]
+        }
+        paint_box $contact [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Draw a ring of tap diffusion around an inner box
+proc rows::ring {inner diffusion contact sides metal} {
+    variable band
+    variable cut
+    variable stub
+    lassign $inner x1 y1 x2 y2
+    set o1 [expr {$x1 - $band}]
+    set p1 [expr {$y1 - $band}]
+    set o2 [expr {$x2 + $band}]
+    set p2 [expr {$y2 + $band}]
+    paint_box $diffusion $o1 $p1 $x1 $p2
+    paint_box $diffusion $x2 $p1 $o2 $p2
+    paint_box $diffusion $o1 $p1 $o2 $y1
+    paint_box $diffusion $o1 $y2 $o2 $p2
+    set half [expr {$cut / 2}]
+    set wide [expr {$stub / 2}]
+    set left [expr {($o1 + $x1) / 2}]
+    set right [expr {($o2 + $x2) / 2}]
+    set bottom [expr {($p1 + $y1) / 2}]
+    set top [expr {($p2 + $y2) / 2}]
+    foreach side $sides {
+        switch $side {
+            l { contact_line $contact $left $y1 $left $y2 }
+            r { contact_line $contact $right $y1 $right $y2 }
+            b { contact_line $contact $x1 $bottom $x2 $bottom }
+            t { contact_line $contact $x1 $top $x2 $top }
+        }
+    }
+
+    # Cover the contacts, or the whole ring, with Metal1
+    if {$metal} {
+        set v1 [expr {$bottom - $wide}]
+        set v2 [expr {$top + $wide}]
+        set h1 [expr {$left - $wide}]
+        set h2 [expr {$right + $wide}]
+    } else {
+        set v1 [expr {$y1 - 10}]
+        set v2 [expr {$y2 + 10}]
+        set h1 [expr {$x1 - 10}]
+        set h2 [expr {$x2 + 10}]
+    }
+    foreach side $sides {
+        switch $side {
+            l { paint_box m1 [expr {$left - $wide}] $v1 [expr {$left + $wide}] $v2 }
+            r { paint_box m1 [expr {$right - $wide}] $v1 [expr {$right + $wide}] $v2 }
+            b { paint_box m1 $h1 [expr {$bottom - $wide}] $h2 [expr {$bottom + $wide}] }
+            t { paint_box m1 $h1 [expr {$top - $wide}] $h2 [expr {$top + $wide}] }
+        }
+    }
+    return [list $left $right $bottom $top]
+}
+
+# Record a connection of a net to a channel
+proc rows::connect {channel net x {from {}}} {
+    variable channels
+    dict lappend channels $channel [list $net $x $from]
+}
+
+# Place a laid-out row and record its terminals
+proc rows::draw_row {row x0 y0 channel} {
+    variable tiemargin
+    variable band
+    variable wellmargin
+    variable dry
+    set margin [dict get $row margin]
+    set base [expr {$y0 + $margin}]
+    set left [expr {$x0 + $margin}]
+    foreach item [dict get $row items] {
+        lassign $item name spec cell dx dy
+        set x [expr {$left + $dx}]
+        set y [expr {$base + $dy}]
+        if {!$dry} {
+            box values $x $y $x $y
+            getcell [dict get $cell name] child 0 0 parent $x $y
+        }
+
+        # Connect stripes, drain and source alternating from the left
+        set index 0
+        foreach contact [dict get $cell contacts] {
+            lassign $contact c1 c2 c3 c4
+            set net [dict get $spec [expr {$index % 2 ? "s" : "d"}]]
+            connect "$channel sd" $net [expr {$x + ($c1 + $c3) / 2}] [expr {$y + $c4 - 10}]
+            incr index
+        }
+
+        # Connect the gate strap at its middle contact
+        set gates [dict get $cell gates]
+        lassign [lindex $gates [expr {[llength $gates] / 2}]] g1 g2 g3 g4
+        connect "$channel g" [dict get $spec g] [expr {$x + ($g1 + $g3) / 2}] [expr {$y + $g4 - 10}]
+    }
+
+    # Tie each own well to its bulk net with a ring tapped on its sides
+    foreach segment [dict get $row segments] {
+        lassign $segment net s1 s2
+        set inner [list [expr {$left + $s1 - $tiemargin}] [expr {$base - $tiemargin}] \
+            [expr {$left + $s2 + $tiemargin}] [expr {$y0 + [dict get $row height] - $band}]]
+        lassign $inner i1 j1 i2 j2
+        paint_box nwell [expr {$i1 - $band - $wellmargin}] [expr {$j1 - $band - $wellmargin}] \
+            [expr {$i2 + $band + $wellmargin}] [expr {$j2 + $band + $wellmargin}]
+        lassign [ring $inner hvnsd hvnsc {l r} 0] tie
+        connect "$channel sd" $net $tie [expr {$j2 - 20}]
+    }
+}
+
+# Lay out and draw one tier of side-by-side groups
+proc rows::draw_tier {devices tier groups x0 top} {
+    variable band
+    variable wellmargin
+    variable pitch
+    variable ringmargin
+    variable wellring
+    variable rowgap
+    variable gap
+    variable order
+
+    # Lay out every row and count the rows of the tier
+    set count 0
+    set layouts {}
+    foreach group $groups {
+        set rowlist {}
+        foreach names [dict get $group rows] {
+            lappend rowlist [row_layout $devices $names [dict get $group rail] [dict get $group wells]]
+        }
+        lappend layouts $rowlist
+        set count [expr {max($count, [llength $rowlist])}]
+    }
+
+    # Size each row by its tallest group
+    set own [expr {"own" in [lmap group $groups {dict get $group wells}]}]
+    set heights {}
+    for {set r 0} {$r < $count} {incr r} {
+        set height 0
+        foreach rowlist $layouts {
+            set row [lindex $rowlist $r]
+            if {$row ne ""} {
+                set height [expr {max($height, [dict get $row height])}]
+            }
+        }
+        lappend heights $height
+        lappend order "$tier $r sd" "$tier $r g"
+    }
+
+    # Stack channels and rows from the top of the tier
+    set inner [expr {$top - $band}]
+    set y [expr {$inner - $ringmargin}]
+    set tracks {}
+    set rowtops {}
+    set previous ""
+    for {set r 0} {$r < $count} {incr r} {
+        set index [place_tracks tracks "$tier $r sd" $y]
+        set rowtop [expr {$y - $index * $pitch - $rowgap}]
+        if {$own} {
+            set limit [expr {$previous eq "" ? $inner - $wellring : $previous - $wellring}]
+            set rowtop [expr {min($rowtop, $limit)}]
+        }
+        lappend rowtops $rowtop
+        set y [expr {$rowtop - [lindex $heights $r] - $rowgap}]
+        set previous [expr {$rowtop - [lindex $heights $r]}]
+        set index [place_tracks tracks "$tier $r g" $y]
+        set y [expr {$y - $index * $pitch - $gap}]
+    }
+    set bottom [expr {$y - $ringmargin + $gap}]
+    if {$own} {
+        set bottom [expr {min($bottom, $previous - $wellring)}]
+    }
+
+    # Place each group inside its own ring
+    set x $x0
+    set index 0
+    foreach group $groups rowlist $layouts {
+        set margin [expr {[dict get $group wells] eq "own" ? $wellring : $ringmargin}]
+        set width 0
+        foreach row $rowlist {
+            set width [expr {max($width, [dict get $row width])}]
+        }
+        set left [expr {$x + $band + $margin}]
+        set r 0
+        foreach row $rowlist {
+            set rowx [expr {$left + ($width - [dict get $row width]) / 2}]
+            set rowtop [lindex $rowtops $r]
+            draw_row $row $rowx [expr {$rowtop - [lindex $heights $r]}] "$tier $r"
+            incr r
+        }
+        set ringbox [list [expr {$x + $band}] $bottom [expr {$left + $width + $margin}] $inner]
+        set rail [dict get $group rail]
+        if {[dict get $group type] eq "nmos"} {
+            set sides [ring $ringbox hvpsd hvpsc {l r b t} 1]
+        } else {
+            set sides [ring $ringbox hvnsd hvnsc {l r b t} 1]
+            lassign $ringbox r1 r2 r3 r4
+            set o1 [expr {$r1 - $band - $wellmargin}]
+            set o2 [expr {$r2 - $band - $wellmargin}]
+            set o3 [expr {$r3 + $band + $wellmargin}]
+            set o4 [expr {$r4 + $band + $wellmargin}]
+
+            # Keep the well of the ring apart from the own wells inside it
+            if {[dict get $group wells] eq "own"} {
+                paint_box nwell $o1 $o2 [expr {$r1 + $wellmargin}] $o4
+                paint_box nwell [expr {$r3 - $wellmargin}] $o2 $o3 $o4
+                paint_box nwell $o1 $o2 $o3 [expr {$r2 + $wellmargin}]
+                paint_box nwell $o1 [expr {$r4 - $wellmargin}] $o3 $o4
+            } else {
+                paint_box nwell $o1 $o2 $o3 $o4
+            }
+        }
+
+        # Tap the ring to its rail in every source and drain channel
+        for {set r 0} {$r < $count} {incr r} {
+            connect "$tier $r sd" $rail [lindex $sides 0]
+        }
+        set x [expr {$left + $width + $margin + $band + [spacing $groups $index]}]
+        incr index
+    }
+    return [list $tracks [expr {$bottom - $band}]]
+}
+
+# Give the tracks of one channel their heights below a top edge
+proc rows::place_tracks {name key top} {
+    variable slots
+    variable pitch
+    upvar $name tracks
+    set count 0
+    if {[dict exists $slots $key]} {
+        dict for {net slot} [dict get $slots $key] {
+            dict set tracks $key $net [expr {$top - $pitch / 2 - $slot * $pitch}]
+            set count [expr {max($count, $slot + 1)}]
+        }
+    }
+    return $count
+}
+
+# Space after one group of a tier, wider where an N-well group meets a
+# substrate ring
+proc rows::spacing {groups index} {
+    variable gap
+    variable mixgap
+    set next [lindex $groups [expr {$index + 1}]]
+    if {$next eq "" || [dict get $next type] eq [dict get [lindex $groups $index] type]} {
+        return $gap
+    }
+    return $mixgap
+}
+
+# Width of one tier
+proc rows::tier_width {devices groups} {
+    variable band
+    variable ringmargin
+    variable wellring
+    variable gap
+    set total 0
+    set index 0
+    foreach group $groups {
+        set margin [expr {[dict get $group wells] eq "own" ? $wellring : $ringmargin}]
+        set width 0
+        foreach names [dict get $group rows] {
+            set row [row_layout $devices $names [dict get $group rail] [dict get $group wells]]
+            set width [expr {max($width, [dict get $row width])}]
+        }
+        set total [expr {$total + $width + 2 * ($margin + $band) + [spacing $groups $index]}]
+        incr index
+    }
+    return [expr {$total - $gap}]
+}
+
+# Find a free trunk column near the wanted place
+proc rows::column {columns used want low high} {
+    foreach x [lsort -integer -command [list apply {{want a b} {
+        expr {abs($a - $want) - abs($b - $want)}}} $want] $columns] {
+        set free 1
+        foreach span [dict get $used $x] {
+            lassign $span a b
+            if {$low <= $b && $high >= $a} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {
+            return $x
+        }
+    }
+    error "no free Metal3 column for a trunk near $want"
+}
+
+# Choose trunk columns and share tracks between nets that do not overlap
+proc rows::plan_routes {ports x1 x2} {
+    variable channels
+    variable order
+    variable slots
+    variable pitch
+
+    # Number the channels from the top
+    set rank {}
+    set index 0
+    foreach key $order {
+        dict set rank $key $index
+        incr index
+    }
+    set spans {}
+    dict for {key list} $channels {
+        foreach connection $list {
+            lassign $connection net x
+            dict lappend spans $net [list [dict get $rank $key] $x $key]
+        }
+    }
+
+    # Give every net on more than one channel a Metal3 trunk, and run the
+    # trunk of every port up to the top edge for the routing above the cell
+    set columns {}
+    set used {}
+    for {set x [expr {$x1 + 120}]} {$x <= $x2 - 120} {incr x $pitch} {
+        lappend columns $x
+        dict set used $x {}
+    }
+    set reach {}
+    dict for {net list} $spans {
+        set ranks [lmap span $list {lindex $span 0}]
+        set low [expr {$net in $ports ? -1 : [tcl::mathfunc::min {*}$ranks]}]
+        dict set reach $net [list $low [tcl::mathfunc::max {*}$ranks]]
+    }
+    set nets [lsort -command [list apply {{reach a b} {
+        lassign [dict get $reach $a] a1 a2
+        lassign [dict get $reach $b] b1 b2
+        expr {$a2 - $a1 == $b2 - $b1 ? [string compare $a $b] : ($b2 - $b1) - ($a2 - $a1)}}} $reach] \
+        [dict keys $spans]]
+    set trunks {}
+    foreach net $nets {
+        lassign [dict get $reach $net] low high
+        if {$low == $high} {
+            continue
+        }
+        set xs [lmap span [dict get $spans $net] {lindex $span 1}]
+        set want [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+        set x [column $columns $used $want $low $high]
+        dict lappend used $x [list $low $high]
+        dict set trunks $net $x
+    }
+
+    # Pack the tracks of each channel from the left
+    set slots {}
+    foreach key $order {
+        if {![dict exists $channels $key]} {
+            continue
+        }
+        set extent {}
+        foreach connection [dict get $channels $key] {
+            lassign $connection net x
+            dict lappend extent $net $x
+        }
+        set intervals {}
+        dict for {net xs} $extent {
+            if {[dict exists $trunks $net]} {
+                lappend xs [dict get $trunks $net]
+            }
+            lappend intervals [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        set ends {}
+        foreach interval [lsort -integer -index 1 [lsort -index 0 $intervals]] {
+            lassign $interval net a b
+            set slot 0
+            while {$slot < [llength $ends] && [lindex $ends $slot] + 180 > $a} {
+                incr slot
+            }
+            if {$slot == [llength $ends]} {
+                lappend ends $b
+            } else {
+                lset ends $slot $b
+            }
+            dict set slots $key $net $slot
+        }
+    }
+    return $trunks
+}
+
+# Draw stubs, tracks and trunks
+proc rows::route {tracks trunks ports} {
+    variable channels
+    variable stub
+    variable wire
+    variable wellmargin
+    set wide [expr {$stub / 2}]
+    set half [expr {$wire / 2}]
+
+    # Draw stubs up or down to their tracks
+    set extent {}
+    foreach key [lsort [dict keys $channels]] {
+        foreach connection [dict get $channels $key] {
+            lassign $connection net x from
+            set y [dict get $tracks $key $net]
+            if {$from ne ""} {
+                paint_box m1 [expr {$x - $wide}] [expr {min($from, $y - 30)}] \
+                    [expr {$x + $wide}] [expr {max($from, $y + 30)}]
+            }
+            via via1 $x $y
+            dict lappend extent [list $key $net] $x
+        }
+    }
+
+    # Draw each track over its connections and its trunk
+    set levels {}
+    dict for {pair xs} $extent {
+        lassign $pair key net
+        set y [dict get $tracks $key $net]
+        if {[dict exists $trunks $net]} {
+            set x [dict get $trunks $net]
+            lappend xs $x
+            via via2 $x $y
+            dict lappend levels $net $y
+        }
+        set a [tcl::mathfunc::min {*}$xs]
+        set b [tcl::mathfunc::max {*}$xs]
+        if {$b - $a < 80} {
+            set b [expr {$a + 80}]
+        }
+        paint_box m2 [expr {$a - 30}] [expr {$y - $half}] [expr {$b + 30}] [expr {$y + $half}]
+    }
+
+    # Draw each trunk between its highest and lowest track
+    set ends {}
+    dict for {net x} $trunks {
+        set ys [dict get $levels $net]
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [expr {$net in $ports ? $wellmargin - 30 : max([tcl::mathfunc::max {*}$ys], $low + 100)}]
+        paint_box m3 [expr {$x - $half}] [expr {$low - 30}] [expr {$x + $half}] [expr {$high + 30}]
+        dict set ends $net [list $x $high]
+    }
+    return $ends
+}
+
+# Lay out every tier from the top, once without drawing to find the
+# terminals and once for real
+proc rows::place_tiers {devices tiers widths widest} {
+    variable tiergap
+    set top 0
+    set tracks {}
+    set index 0
+    foreach groups $tiers width $widths {
+        lassign [draw_tier $devices $index $groups [expr {($widest - $width) / 2}] $top] found bottom
+        set tracks [dict merge $tracks $found]
+        set top [expr {$bottom - $tiergap}]
+        incr index
+    }
+    return $tracks
+}
+
+# Append each device that the floorplan leaves out to the first row
+# that holds a device of its group
+proc rows::complete {devices floorplan} {
+    set placed {}
+    foreach tier $floorplan {
+        foreach group $tier {
+            lappend placed {*}[concat {*}[dict get $group rows]]
+        }
+    }
+    foreach name $placed {
+        if {![dict exists $devices $name]} {
+            error "the floorplan names $name, which the device table does not hold"
+        }
+    }
+    foreach name [lsort [dict keys $devices]] {
+        if {$name in $placed} {
+            continue
+        }
+        set kind [dict get $devices $name group]
+        set done 0
+        for {set t 0} {$t < [llength $floorplan] && !$done} {incr t} {
+            for {set g 0} {$g < [llength [lindex $floorplan $t]] && !$done} {incr g} {
+                set group [lindex $floorplan $t $g]
+                set rowlist [dict get $group rows]
+                for {set r 0} {$r < [llength $rowlist] && !$done} {incr r} {
+                    set kinds [lmap other [lindex $rowlist $r] {dict get $devices $other group}]
+                    if {$kind in $kinds} {
+                        lset rowlist $r end+1 $name
+                        lset floorplan $t $g [dict replace $group rows $rowlist]
+                        set done 1
+                    }
+                }
+            }
+        }
+        if {!$done} {
+            error "$name is in no floorplan row, and no row holds a device of its group $kind"
+        }
+        puts "layout: $name is not in the floorplan, so it ends a $kind row"
+    }
+    return $floorplan
+}
+
+# Draw the whole cell from the device table and the floorplan
+proc rows::build {cell devices ports floorplan} {
+    variable channels
+    variable order
+    variable slots
+    variable dry
+    set floorplan [complete $devices $floorplan]
+
+    # Classify each group by its devices
+    set tiers {}
+    foreach tier $floorplan {
+        set groups {}
+        foreach group $tier {
+            set names [concat {*}[dict get $group rows]]
+            set type [dict get $devices [lindex $names 0] type]
+            set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
+            set wells shared
+            foreach name $names {
+                if {[dict get $devices $name b] ne $rail} {
+                    set wells own
+                }
+            }
+            lappend groups [dict merge $group [dict create type $type rail $rail wells $wells]]
+        }
+        lappend tiers $groups
+    }
+    set widths [lmap groups $tiers {tier_width $devices $groups}]
+    set widest [tcl::mathfunc::max {*}$widths]
+
+    # Find the terminals, then the trunks and tracks
+    puts "layout: planning [llength $tiers] tiers"
+    set dry 1
+    set channels {}
+    set order {}
+    set slots {}
+    place_tiers $devices $tiers $widths $widest
+    set trunks [plan_routes $ports 0 $widest]
+    set tracks 0
+    dict for {key list} $slots {
+        set tracks [expr {$tracks + [tcl::mathfunc::max {*}[dict values $list]] + 1}]
+    }
+    puts "layout: [dict size $trunks] trunks, $tracks tracks"
+
+    # Draw devices, rings and routing
+    set dry 0
+    set channels {}
+    set order {}
+    load $cell
+    units internal
+    set tracks [place_tiers $devices $tiers $widths $widest]
+    set ends [route $tracks $trunks $ports]
+
+    # Label each port at the top end of its trunk
+    set number 1
+    foreach port $ports {
+        lassign [dict get $ends $port] x high
+        box values [expr {$x - 30}] [expr {$high - 30}] [expr {$x + 30}] [expr {$high + 30}]
+        label $port c m3
+        select area label
+        port make $number
+        select clear
+        incr number
+    }
+}
+
+# Replace the dates in a GDS file so that equal inputs give equal files
+proc rows::fix_dates {path} {
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+    set stamp [binary format S12 {2000 1 1 0 0 0 2000 1 1 0 0 0}]
+    set offset 0
+    set size [string length $data]
+    while {$offset + 4 <= $size} {
+        binary scan $data @${offset}Su length
+        binary scan $data @[expr {$offset + 2}]Su kind
+        if {$length < 4} {
+            break
+        }
+
+        # BGNLIB and BGNSTR hold the creation and modification dates
+        if {($kind == 0x0102 || $kind == 0x0502) && $length == 28} {
+            set data [string replace $data [expr {$offset + 4}] [expr {$offset + 27}] $stamp]
+        }
+        incr offset $length
+    }
+    set handle [open $path wb]
+    puts -nonewline $handle $data
+    close $handle
+}

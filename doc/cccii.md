@@ -13,25 +13,27 @@ A bias current I0 enters pin IB and a standing current I_s enters pin IS. Each p
 | X | low-impedance input, R_X set by I0 |
 | Z | current output, i_Z = α i_X |
 | IB | I0 input, 1.0 uA to 23.5 uA, flowing into the pin |
-| IS | I_s input, 4 uA, flowing into the pin |
+| IS | I_s input, 5 uA, flowing into the pin |
 
 The input loop works as follows. MPS pushes I0 into the diode M1 and MNS pulls I0 out of the diode M2, so Y carries no current at balance. M3 and M4 repeat the gate voltages of M1 and M2 at X. The drain current of M3 enters the PMOS mirror MPXI/MPXO, and the drain current of M4 enters the NMOS mirror MNXI/MNXO. Both mirror outputs reach Z through cascodes (MPXC, MNXC), so i_Z = i_X.
 
 The standing current keeps the mirrors out of weak inversion at low I0. MNIS pulls I_s out of the PMOS mirror input, and MPIS pushes I_s into the NMOS mirror input, each through a cascode. Both mirrors then carry I0 + I_s, and the two copies of I_s cancel at Z, so no removal source is needed there. The cascode gates VBP and VBN come from diode stacks that run at (I0 + I_s)/8 in devices of 1/8 width, so the mirror outputs see the drain voltage of their inputs at every code.
 
+A MIM capacitor CFF from Y to Z gives the output a phase lead that cancels the lag of the internal nodes (see Phase below).
+
 The cascodes of the reference legs (MNBC, MNPC, MNIRC, MNISC, MNIPC) take their gates from the upper input diodes, not from VBN. VBN is fed from PB and PI, and a first version that biased these cascodes from VBN had a second operating point with no current in the loop. The R_X bench found it at ss, 3.0 V and -40 °C with X open.
 
 ## Devices
 
-All devices are sg13_hv_nmos or sg13_hv_pmos. W is the total width of one instance, and ng is its number of fingers. Currents are at I0 = 23.5 uA and I_s = 4 uA.
+The transistors are sg13_hv_nmos or sg13_hv_pmos and the capacitor is a cap_cmim. W is the total width of one instance, and ng is its number of fingers. Currents are at I0 = 23.5 uA and I_s = 5 uA.
 
 | Devices | Type | W/L (um) | ng | Role | Current |
 |---|---|---|---|---|---|
 | M1A, M1B, M3A, M3B | nmos | 3.65/1 each | 1 | translinear quad, n side | I0/2 each |
 | M2A, M2B, M4A, M4B | pmos | 7.6/0.5 each | 2 | translinear quad, p side, bulk on source | I0/2 each |
-| MPXIA, MPXIB, MPXOA, MPXOB | pmos | 4.5/1 each | 4 | X-branch PMOS mirror | (I0 + I_s)/2 each |
+| MPXIA, MPXIB, MPXOA, MPXOB | pmos | 6.75/1.5 each | 4 | X-branch PMOS mirror | (I0 + I_s)/2 each |
 | MPXC | pmos | 27/1 | 8 | Z cascode, p side | I0 + I_s |
-| MNXIA, MNXIB, MNXOA, MNXOB | nmos | 3.6/2 each | 4 | X-branch NMOS mirror | (I0 + I_s)/2 each |
+| MNXIA, MNXIB, MNXOA, MNXOB | nmos | 7.2/4 each | 4 | X-branch NMOS mirror | (I0 + I_s)/2 each |
 | MNXC | nmos | 12.8/1 | 8 | Z cascode, n side | I0 + I_s |
 | MNB, MNS, MNP | nmos | 16/2 | 8 | I0 diode, Y-branch sink, leg to PB | I0 |
 | MNBC, MNPC | nmos | 12.8/1 | 8 | input diode cascode, leg cascode | I0 |
@@ -43,8 +45,9 @@ All devices are sg13_hv_nmos or sg13_hv_pmos. W is the total width of one instan
 | MPISC | pmos | 13.5/1 | 4 | cascode of MPIS | I_s |
 | MNCB, MNCI | nmos | 2/2, 0.5/8 | 1 | VBP stack sinks | I0/8, I_s/8 |
 | MPCB, MPCI | pmos | 2.5/0.5, 1/4 | 1 | VBN stack sources | I0/8, I_s/8 |
-| MPC1, MPC2 | pmos | 1.125/1, 3.375/1 | 1 | VBP stack | (I0 + I_s)/8 |
-| MNC1, MNC2 | nmos | 0.9/2, 1.6/1 | 1 | VBN stack | (I0 + I_s)/8 |
+| MPC1, MPC2 | pmos | 1.6875/1.5, 3.375/1 | 1 | VBP stack | (I0 + I_s)/8 |
+| MNC1, MNC2 | nmos | 1.8/4, 1.6/1 | 1 | VBN stack | (I0 + I_s)/8 |
+| CFF | cap_cmim | 15 × 15 | | feedforward from Y to Z, about 340 fF | |
 
 ## Hand calculation
 
@@ -66,49 +69,49 @@ R_X = 1 / (gm3 (1 + η3) + gm4)
 
 | I0 | gm3 (1 + η3) | gm4 | R_X, hand | R_X, simulated | error of the hand figure |
 |---|---|---|---|---|---|
-| 23.5 uA | 238.4 uS | 200.0 uS | 2.281 kΩ | 2.551 kΩ | -10.6 % |
-| 1.0 uA, square law | 49.2 uS | 41.3 uS | 11.06 kΩ | 19.79 kΩ | -44 % |
-| 1.0 uA, moderate inversion | 26.5 uS | 20.4 uS | 21.36 kΩ | 19.79 kΩ | +7.9 % |
+| 23.5 uA | 238.4 uS | 200.0 uS | 2.281 kΩ | 2.561 kΩ | -10.9 % |
+| 1.0 uA, square law | 49.2 uS | 41.3 uS | 11.06 kΩ | 19.86 kΩ | -44 % |
+| 1.0 uA, moderate inversion | 26.5 uS | 20.4 uS | 21.36 kΩ | 19.86 kΩ | +7.6 % |
 
 Without the body effect the paper's formula (8 I0 K)^-1/2 gives 2.498 kΩ at 23.5 uA.
 
 At 1.0 uA the quad runs at an inversion coefficient IC = I0 / I_spec of 0.67, with I_spec = 2 n µCox U_T² W/L = 1.48 uA on both sides, so square law does not hold there. The moderate-inversion row uses gm = I0 / (n U_T) × 2 / (1 + √(1 + 4 IC)) and gm + gmb = n gm for M3. At 23.5 uA the quad is at IC = 15.8, where square law applies.
 
-The hand ratio R_X(1.0 uA) / R_X(23.5 uA) is 21.36 / 2.281 = 9.4. The simulated ratio is 7.76 at tt and 7.13 at ff_cold, against a budget of at least 5.
+The hand ratio R_X(1.0 uA) / R_X(23.5 uA) is 21.36 / 2.281 = 9.4. The simulated ratio is 7.76 at tt and 7.14 at ff_cold, against a budget of at least 5.
 
 ### Alpha
 
-The systematic part of alpha is set by the drain voltages of the mirrors. The VBP and VBN stacks copy the mirror input and the cascode at 1/8 of their current and width, so each mirror output runs at the drain voltage of its input and the hand figure is alpha = 1. The simulated value without mismatch is 0.9935 at 1.0 uA, at every corner within 0.001.
+The systematic part of alpha is set by the drain voltages of the mirrors. The VBP and VBN stacks copy the mirror input and the cascode at 1/8 of their current and width, so each mirror output runs at the drain voltage of its input and the hand figure is alpha = 1. The simulated value without mismatch is 0.997 at 1.0 uA, at every corner within 0.001.
 
-The random part comes from the mirrors. For a mirror pair with σ(ΔV_T) = A_VT √2 / √(WL) per device pair, the small-signal gain error is σ(a) ≈ σ(ΔV_T) (gm / I) / 2. alpha averages the two mirrors, so σ(α) ≈ ½ √(σ(a_p)² + σ(a_n)²). At code 0 both mirrors carry I0 + I_s = 5 uA.
+The random part comes from the mirrors. For a mirror pair with σ(ΔV_T) = A_VT √2 / √(WL) per device pair, the small-signal gain error is σ(a) ≈ σ(ΔV_T) (gm / I) / 2. alpha averages the two mirrors, so σ(α) ≈ ½ √(σ(a_p)² + σ(a_n)²). At code 0 both mirrors carry I0 + I_s = 6 uA.
 
 | Mirror | W/L per device | IC | gm/I | σ(ΔV_T) | σ(a) |
 |---|---|---|---|---|---|
-| PMOS | 9/1 | 11.4 | 7.6 /V | 2.12 mV | 0.81 % |
-| NMOS | 7.2/2 | 6.8 | 9.4 /V | 2.61 mV | 1.23 % |
+| PMOS | 13.5/1.5 | 13.7 | 7.0 /V | 1.41 mV | 0.50 % |
+| NMOS | 14.4/4 | 8.2 | 8.7 /V | 1.30 mV | 0.57 % |
 
-The hand figure is σ(α) = 0.74 %, so alpha lies within 1 ± 0.022 at 3 sigma. Simulated with 30 samples, σ(α) is 0.79 % at 1.0 uA and 0.40 % at 23.5 uA, and the 3-sigma range is 0.972 to 1.019 at 1.0 uA. The budget is 0.96 to 1.04.
+The hand figure is σ(α) = 0.38 %, so alpha lies within 1 ± 0.011 at 3 sigma. Simulated with 30 samples, σ(α) is 0.42 % at 1.0 uA and 0.23 % at 23.5 uA, and the 3-sigma range is 0.985 to 1.010 at 1.0 uA. The budget is 0.96 to 1.04.
 
 ### DC current at Z
 
-A mismatch between the two mirrors multiplies the whole mirror current, I0 + I_s, and leaves a DC current at Z with X unloaded. In the grounded inductor the first block cancels it with an offset of I_Zdc R_X1 at its input, which then pulls a current through the 10 kΩ drive out of the second block's X. The current mismatch of a mirror is ε = σ(ΔV_T) gm / I, which gives 1.61 % for the PMOS mirror and 2.46 % for the NMOS mirror at 5 uA. The I_s path adds the mismatch of MNIS against MPIS, about 1.5 % of I_s.
+A mismatch between the two mirrors multiplies the whole mirror current, I0 + I_s, and leaves a DC current at Z with X unloaded. In the grounded inductor the first block cancels it with an offset of I_Zdc R_X1 at its input, which then pulls a current through the 10 kΩ drive out of the second block's X. The current mismatch of a mirror is ε = σ(ΔV_T) gm / I, which gives 0.99 % for the PMOS mirror and 1.14 % for the NMOS mirror at 6 uA. The I_s path adds the mismatch of MNIS against MPIS, about 1.5 % of I_s.
 
-σ(I_Zdc) = √(((I0 + I_s) ε_p)² + ((I0 + I_s) ε_n)² + (0.015 I_s)²) = √(0.081² + 0.123² + 0.06²) uA = 0.159 uA
+σ(I_Zdc) = √(((I0 + I_s) ε_p)² + ((I0 + I_s) ε_n)² + (0.015 I_s)²) = √(0.059² + 0.068² + 0.075²) uA = 0.118 uA
 
-At code 0 this is 0.48 I0 at 3 sigma. The simulation gives σ = 0.16 uA and a 3-sigma range of -0.48 to +0.48 I0, against the budget of ±0.5 I0. A larger I_s helps the phase and alpha but raises this figure, so I_s is 4 uA.
+At code 0 this is 0.35 I0 at 3 sigma. The simulation gives σ = 0.11 uA and a 3-sigma range of -0.32 to +0.34 I0, against the budget of ±0.5 I0. The NMOS mirror runs at L = 4 um for this row, and a larger I_s would help alpha but raise this figure.
 
 ### Headroom at 3.0 V, ss, -40 °C
 
-The hand figures take V_GS1 = 1.25 V and V_SG2 = 0.95 V from the plan, and V_T = 0.7 V plus the square-law overdrive for the mirror inputs at I0 + I_s = 27.5 uA (0.47 V for the PMOS mirror, 0.36 V for the NMOS mirror). The simulated figures are from the headroom bench at the corner ss_cold of the core's budget.
+The hand figures take V_GS1 = 1.25 V and V_SG2 = 0.95 V from the plan, and V_T = 0.7 V plus the square-law overdrive for the mirror inputs at I0 + I_s = 28.5 uA (0.48 V for the PMOS mirror, 0.37 V for the NMOS mirror). The simulated figures are from the headroom bench at the corner ss_cold of the core's budget.
 
 | Device | Drain-source voltage | Hand | Simulated |
 |---|---|---|---|
 | MPS | VDD - VCM - V_GS1 = 3.0 - 1.40 - 1.25 | 0.35 V | 0.363 V |
 | MNS | VCM - V_SG2 = 1.40 - 0.95 | 0.45 V | 0.474 V |
-| M3 | VDD - V_SG,PXI - VCM = 3.0 - 1.15 - 1.40 | 0.45 V | 0.471 V |
-| M4 | VCM - V_GS,NXI = 1.40 - 1.05 | 0.35 V | 0.379 V |
-| MNXC | VCM - V_GS,NXI | 0.35 V | 0.372 V |
-| MPXC | VDD - V_SG,PXI - VCM | 0.45 V | 0.453 V |
+| M3 | VDD - V_SG,PXI - VCM = 3.0 - 1.18 - 1.40 | 0.42 V | 0.447 V |
+| M4 | VCM - V_GS,NXI = 1.40 - 1.07 | 0.33 V | 0.335 V |
+| MNXC | VCM - V_GS,NXI | 0.33 V | 0.327 V |
+| MPXC | VDD - V_SG,PXI - VCM | 0.42 V | 0.429 V |
 
 Each is above the device's overdrive (about 0.2 V for MPS, MNS, M3, M4 and MNXC, and 0.3 V for MPXC).
 
@@ -118,15 +121,23 @@ Each is above the device's overdrive (about 0.2 V for MPS, MNS, M3, M4 and MNXC,
 |---|---|
 | leg from MNP into the PB diode | I0 = 23.5 uA |
 | Y branch, MPS through M1 and M2 to MNS | I0 = 23.5 uA |
-| X branch, PMOS mirror input at I0 + I_s and MPIS at I_s | I0 + 2 I_s = 31.5 uA |
-| Z, PMOS mirror output | I0 + I_s = 27.5 uA |
-| PI diode | I_s/2 = 2.0 uA |
-| VBP stack | (I0 + I_s)/8 = 3.4 uA |
-| VBN stack, from MPCB and MPCI | (I0 + I_s)/8 = 3.4 uA |
-| Total | 114.9 uA |
+| X branch, PMOS mirror input at I0 + I_s and MPIS at I_s | I0 + 2 I_s = 33.5 uA |
+| Z, PMOS mirror output | I0 + I_s = 28.5 uA |
+| PI diode | I_s/2 = 2.5 uA |
+| VBP stack | (I0 + I_s)/8 = 3.6 uA |
+| VBN stack, from MPCB and MPCI | (I0 + I_s)/8 = 3.6 uA |
+| Total | 118.7 uA |
 
-The input currents at IB and IS come from the bench and are not counted. The supply bench gives 113.3 uA at tt and 116.6 uA at ff_cold, against a budget of 130 uA.
+The input currents at IB and IS come from the bench and are not counted. The supply bench gives 116.8 uA at tt and 120.2 uA at ff_cold, against a budget of 130 uA.
 
 ## Phase
 
-The phase of I_Z / V_Y moves by 0.86 degrees from 10 kHz to 500 kHz at 1.0 uA and ss_hot, the worst case of the schematic, against a budget of 1 degree. At 1.0 uA the two mirror gate nodes carry I0 + I_s and set most of the lag, and the quad gate nodes G1 and G2 set the rest. The PMOS mirror runs at W/L = 9 to keep its gate capacitance small, and the NMOS mirror stays at L = 2 um for its matching. Extraction adds wiring capacitance to these nodes, so the signed-off figure is the extracted one.
+Without compensation, the phase of I_Z / V_Y moves by 1.43 degrees from 10 kHz to 500 kHz at 1.0 uA and ss_hot on the schematic, against a budget of 1 degree. At 1.0 uA the quad gate nodes G1 and G2 run at gm of 20 uS to 40 uS and set about half of the lag, and the mirror gate nodes PD and ND, which carry I0 + I_s, set the rest. The mirrors are kept large for alpha and for the DC current at Z, so their lag is paid for with a lead.
+
+The capacitor CFF from Y to Z adds a current jωC_FF V_Y to the output, whose main part is V_Y / R_X. Its phase lead is
+
+φ_FF = ω C_FF R_X
+
+which is 1.59 degrees at 500 kHz with C_FF = 340 fF and R_X = 26 kΩ (1.0 uA, ss_hot). The lag of the quad nodes also grows as C/gm, so lead and lag track each other over the codes and corners to first order. At 23.5 uA the lead falls to 0.2 degrees, where the lag is small too. With CFF the schematic moves by 0.33 degrees at worst (1.0 uA, ss_hot). The lead does not act on the path from X to Z, so alpha and the output resistance keep their values.
+
+In the grounded inductor, CFF puts about 340 fF from each block's Y to its Z, so the input node sees it twice (once from Y1 and once from Z2). Extraction adds wiring capacitance to G1, G2, PD and ND, which shifts the balance towards lag, so the signed-off figure is the extracted one.

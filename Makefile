@@ -30,7 +30,7 @@ layout: build/gds/cccii.gds
 
 # Magic exits 0 after a Tcl error in its script, so the log and the GDS are
 # checked instead of its exit status.
-build/gds/cccii.gds: layout/cccii.tcl $(SIZES)
+build/gds/cccii.gds: layout/cccii.tcl $(wildcard layout/lib/*.tcl) $(SIZES)
 	@echo "== layout cccii -> $@ (log in $(@D)/cccii.magic.log)"
 	@mkdir -p $(@D)
 	@rm -f $@
@@ -41,6 +41,19 @@ build/gds/cccii.gds: layout/cccii.tcl $(SIZES)
 		echo "layout cccii failed, see $(@D)/cccii.magic.log"; \
 		rm -f $@; exit 1; \
 	fi
+
+# gm/ID tables and process file
+.PHONY: characterize check-tables
+
+characterize:
+	@echo "== characterize -> data/gmid"
+	bin/cisizer characterize -spec spec/cccfoa.spec -out data/gmid
+
+check-tables:
+	@echo "== characterize -> build/gmid, compared with data/gmid"
+	rm -rf build/gmid
+	bin/cisizer characterize -spec spec/cccfoa.spec -out build/gmid
+	diff -r data/gmid build/gmid
 
 test:
 	@echo "== unit tests"

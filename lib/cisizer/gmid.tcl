@@ -1,0 +1,186 @@
+# gm/ID tables
+
+namespace eval cisizer::gmid {
+    namespace path ::cisizer
+
+    variable columns {l_um vsb_v vgs_v id_w_ua_um gm_id_1_v gds_id_1_v gmb_gm cgg_w_ff_um vt_v}
+
+    # grid tolerance in V and um
+    variable slack 1e-9
+}
+
+proc cisizer::gmid::fail {file line message} {
+    return -code error "$file:$line: $message"
+}
+
+# Load a table, checking that every (L, V_SB) block has the same V_GS grid
+proc cisizer::gmid::load {file} {
+    variable columns
+    if {![file isfile $file] || ![file readable $file]} {
+        return -code error "$file: table not found"
+    }
+    set channel [open $file]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+
+    # header and column line
+    if {[string index [lindex $lines 0] 0] ne "#"} {
+        fail $file 1 "expected a comment line that names the table's origin"
+    }
+    set header [string range [lindex $lines 1] 2 end]
+    if {[string range [lindex $lines 1] 0 1] ne "# " || [catch {dict size $header}]
+            || ![dict exists $header rows] || ![string is integer -strict [dict get $header rows]]} {
+        fail $file 2 "expected '# kit ... rows N', got '[lindex $lines 1]'"
+    }
+    if {[lindex $lines 2] ne $columns} {
+        fail $file 3 "expected the column line '$columns'"
+    }
+
+    # rows, grouped by L and V_SB
+    set blocks {}
+    set current ""
+    set number 3
+    foreach line [lrange $lines 3 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $columns]} {
+            fail $file $number "expected [llength $columns] numbers, got '$line'"
+        }
+        foreach field $fields {
+            if {![datafile::is_number $field]} {
+                fail $file $number "'$field' is not a number"
+            }
+        }
+        set key [lrange $fields 0 1]
+        if {$key eq $current} {
+            set previous [lindex [dict get $blocks $key] end 2]
+            if {[lindex $fields 2] <= $previous} {
+                fail $file $number "V_GS [lindex $fields 2] does not follow $previous"
+            }
+        } elseif {[dict exists $blocks $key]} {
+            fail $file $number "the rows of L [lindex $key 0] V_SB [lindex $key 1] are split"
+        }
+        set current $key
+        dict lappend blocks $key $fields
+    }
+    set rows [expr {[llength $lines] - 3}]
+    if {$rows != [dict get $header rows]} {
+        fail $file [llength $lines] "$rows rows, the header declares [dict get $header rows]"
+    }
+    if {$rows == 0} {
+        fail $file 3 "no rows"
+    }
+
+    # Check for a full grid with one V_GS sweep
+    set lengths [lsort -real -unique [lmap key [dict keys $blocks] {lindex $key 0}]]
+    set vsbs [lsort -real -unique [lmap key [dict keys $blocks] {lindex $key 1}]]
+    set vgs [lmap row [lindex [dict values $blocks] 0] {lindex $row 2}]
+    set data {}
+    foreach length $lengths {
+        foreach vsb $vsbs {
+            set key [list $length $vsb]
+            if {![dict exists $blocks $key]} {
+                fail $file [llength $lines] "no rows at L $length V_SB $vsb"
+            }
+            set block [dict get $blocks $key]
+            if {[lmap row $block {lindex $row 2}] ne $vgs} {
+                fail $file [llength $lines] "L $length V_SB $vsb has another V_GS grid than the first block"
+            }
+            dict set data [lsearch -exact $lengths $length] [lsearch -exact $vsbs $vsb] $block
+        }
+    }
+    if {[dict size $blocks] != [llength $lengths] * [llength $vsbs]} {
+        fail $file [llength $lines] "L and V_SB values are not written alike in every row"
+    }
+    dict create file $file header $header lengths $lengths vsbs $vsbs vgs $vgs data $data
+}
+
+# Find the grid interval that holds a value: lower index and weight
+proc cisizer::gmid::bracket {table what grid value unit} {
+    variable slack
+    set low [lindex $grid 0]
+    set high [lindex $grid end]
+    if {![datafile::is_number $value]} {
+        return -code error "[dict get $table file]: $what '$value' is not a number"
+    }
+    if {$value < $low - $slack || $value > $high + $slack} {
+        return -code error "[dict get $table file]: $what $value $unit is outside the swept $low to $high $unit"
+    }
+    if {[llength $grid] == 1} {
+        return {0 0.0}
+    }
+    set index 0
+    while {$index < [llength $grid] - 2 && $value > [lindex $grid $index+1]} {
+        incr index
+    }
+    set left [lindex $grid $index]
+    set right [lindex $grid $index+1]
+    set weight [expr {min(1.0, max(0.0, ($value - $left) / double($right - $left)))}]
+    list $index $weight
+}
+
+proc cisizer::gmid::column_index {table column} {
+    variable columns
+    set index [lsearch -exact $columns $column]
+    if {$index < 3} {
+        return -code error "[dict get $table file]: no column '$column', expected one of: [join [lrange $columns 3 end] {, }]"
+    }
+    return $index
+}
+
+# Interpolate one column along V_GS at any L and V_SB inside the grid
+proc cisizer::gmid::curve {table column length vsb} {
+    set index [column_index $table $column]
+    lassign [bracket $table L [dict get $table lengths] $length um] i wl
+    lassign [bracket $table V_SB [dict get $table vsbs] $vsb V] j ws
+    set data [dict get $table data]
+    set count [llength [dict get $table vgs]]
+    set lastL [expr {[llength [dict get $table lengths]] - 1}]
+    set lastS [expr {[llength [dict get $table vsbs]] - 1}]
+    set i2 [expr {min($i + 1, $lastL)}]
+    set j2 [expr {min($j + 1, $lastS)}]
+
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {
+        set v00 [lindex [dict get $data $i $j] $k $index]
+        set v01 [lindex [dict get $data $i $j2] $k $index]
+        set v10 [lindex [dict get $data $i2 $j] $k $index]
+        set v11 [lindex [dict get $data $i2 $j2] $k $index]
+        lappend values [expr {(1 - $wl) * ((1 - $ws) * $v00 + $ws * $v01)
+            + $wl * ((1 - $ws) * $v10 + $ws * $v11)}]
+    }
+    return $values
+}
+
+# Look up one column at (L, V_SB, V_GS), linear in each
+proc cisizer::gmid::lookup {table column length vsb vgs} {
+    set values [curve $table $column $length $vsb]
+    lassign [bracket $table V_GS [dict get $table vgs] $vgs V] k wg
+    set k2 [expr {min($k + 1, [llength $values] - 1)}]
+    expr {(1 - $wg) * [lindex $values $k] + $wg * [lindex $values $k2]}
+}
+
+# Find the V_GS at which gm/ID takes a value, searching down from the
+# top of the sweep, and return it with a column there
+proc cisizer::gmid::at_gm_id {table column length vsb target} {
+    set ratios [curve $table gm_id_1_v $length $vsb]
+    set vgs [dict get $table vgs]
+    for {set k [expr {[llength $vgs] - 1}]} {$k > 0} {incr k -1} {
+        set upper [lindex $ratios $k]
+        set lower [lindex $ratios $k-1]
+        if {$upper <= $target && $target <= $lower} {
+            set weight [expr {$lower == $upper ? 0.0 : ($lower - $target) / ($lower - $upper)}]
+            set left [lindex $vgs $k-1]
+            set point [expr {$left + $weight * ([lindex $vgs $k] - $left)}]
+            return [list $point [lookup $table $column $length $vsb $point]]
+        }
+        if {$lower < $upper} {
+            break
+        }
+    }
+    set top [tcl::mathfunc::max {*}[lrange $ratios $k end]]
+    return -code error "[dict get $table file]: gm/ID $target 1/V is outside the swept [format %.4g [lindex $ratios end]] to [format %.4g $top] 1/V at L $length um V_SB $vsb V"
+}

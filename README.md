@@ -2,7 +2,7 @@
 
 chipinductor-sizer is a Tcl tool that sizes balanced-output current-controlled current-feedback amplifiers (BO-CCCFOA) and the grounded active inductors built from them, on the IHP SG13G2 3.3 V devices. It will write the netlists, testbenches and Magic layout scripts from one set of sizes, and the `signoff` tool judges the result.
 
-The tool command `bin/cisizer` is not built yet. Today the first cell, the CCCII+ core `cccii`, is sized from a hand calculation (doc/cccii.md), and the project builds its schematic and layout from those sizes.
+The tool command `bin/cisizer` reads the specification (`bin/cisizer spec`) and sweeps the kit's devices into gm/ID tables (`bin/cisizer characterize`, see doc/cisizer.md). Its sizing steps are not built yet, so the first cell, the CCCII+ core `cccii`, is sized from a hand calculation (doc/cccii.md), and the project builds its schematic and layout from those sizes.
 
 ## Commands
 
@@ -13,6 +13,8 @@ Run both from the project root.
 | `make` | the main job: writes build/cells/cccii.spice and draws build/gds/cccii.gds |
 | `make test` | runs the unit tests, ending with a line such as `12 passed, 0 failed` |
 | `make signoff` | builds, then runs `signoff run` on signoff/cccii.toml and signoff/cccfoa.toml |
+| `make characterize` | rewrites the gm/ID tables and the process file in data/gmid |
+| `make check-tables` | sweeps the tables again into build/gmid and fails where they differ from data/gmid |
 | `make clean` | removes build/ |
 
 The Makefile sets PDK=ihp-sg13g2 for its own runs, because the machine's default PDK points the IHP ngspice setup at the wrong kit. Developers copy the locked limits with `make lock`.
@@ -23,7 +25,7 @@ The Makefile sets PDK=ihp-sg13g2 for its own runs, because the machine's default
 |---|---|
 | tclsh | 8.6, with tcllib |
 | ngspice | 45 |
-| Magic | 8.3, with the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk) |
+| Magic | 8.3, with the IHP SG13G2 kit under $PDK_ROOT |
 | KLayout | for the kit's DRC deck |
 | netgen | for LVS |
 | signoff | judges DRC, LVS, extraction and the specification table |
@@ -34,10 +36,10 @@ A design is signed off only when the last line of `signoff run` reads SIGNOFF PA
 
 | Folder | Contents | Exists now |
 |---|---|---|
-| bin/ | the `cisizer` command | no |
-| lib/ | the Tcl package behind it | no |
+| bin/ | the `cisizer` command | yes |
+| lib/ | the Tcl package behind it | yes |
 | spec/ | specification files, and signoff's spec/table.md and spec/values.csv | after a signoff run |
-| data/gmid/ | gm/ID tables and process files | no |
+| data/gmid/ | gm/ID tables and process files | yes |
 | cells/ | device sizes and the committed schematics | yes |
 | benches/ | ngspice testbenches that signoff runs | yes |
 | layout/ | Magic Tcl layout scripts | yes |

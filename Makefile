@@ -11,19 +11,59 @@ endif
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-SIZES := cells/cccii_sizes.tcl
+SPEC := spec/cccfoa.spec
+PROCESS := data/gmid/process.tcl
+SIZES := build/sizes.tcl
+PREDICTIONS := build/predictions.tcl
+NETLIST := build/cells/cccii.spice
+BENCHES := $(patsubst %,build/benches/cccii_%.sp,rx offset alpha zout phase supply headroom)
+RESULTS := build/check/results.tcl
+SIGNOFF_REPORT := build/signoff/cccii/report.json
+DATASHEET := doc/datasheet_cccii.md
+TOOL := bin/cisizer lib/cisizer/pkgIndex.tcl lib/cisizer/datafile.tcl lib/cisizer/spec.tcl
 
-.PHONY: all netlists layout test signoff lock clean
+.PHONY: all sizes netlists benches check report layout test signoff lock clean
 
-all: netlists layout
+all: sizes netlists benches check report layout
 
-# schematics
-netlists: build/cells/cccii.spice
+# gm/ID tables and process file, made here only when the process file is missing
+$(PROCESS):
+	@echo "== characterize -> data/gmid, as $@ is missing"
+	bin/cisizer characterize -spec $(SPEC) -out data/gmid
 
-build/cells/cccii.spice: scripts/netlist_cccii.tcl $(SIZES)
+# sizes and predictions
+sizes: $(SIZES)
+
+$(SIZES) $(PREDICTIONS) &: $(SPEC) $(PROCESS) $(wildcard data/gmid/*.tbl) $(TOOL) \
+		lib/cisizer/size.tcl lib/cisizer/predict.tcl lib/cisizer/gmid.tcl lib/cisizer/process.tcl
+	@echo "== size -> $(SIZES) and $(PREDICTIONS)"
+	bin/cisizer size -spec $(SPEC) -out build
+
+# schematics and benches
+netlists: $(NETLIST) $(BENCHES)
+
+$(NETLIST): $(SIZES) $(TOOL) lib/cisizer/netlist.tcl
 	@echo "== netlist cccii -> $@"
-	@mkdir -p $(@D)
-	tclsh scripts/netlist_cccii.tcl $(SIZES) $@
+	bin/cisizer netlist -sizes $(SIZES) -out build
+
+benches: $(BENCHES)
+
+$(BENCHES) &: $(SPEC) $(SIZES) $(TOOL) lib/cisizer/netlist.tcl lib/cisizer/bench.tcl
+	@echo "== bench cccii -> build/benches"
+	bin/cisizer bench -spec $(SPEC) -sizes $(SIZES) -out build
+
+# predictions against ngspice on the schematic, and the datasheet
+check: $(RESULTS)
+
+$(RESULTS): $(NETLIST) $(SIZES) $(PREDICTIONS) $(TOOL) lib/cisizer/check.tcl lib/cisizer/ngspice.tcl
+	@echo "== check predictions against ngspice -> $@"
+	bin/cisizer check -spec $(SPEC) -sizes $(SIZES) -netlist $(NETLIST) -predictions $(PREDICTIONS)
+
+report: $(DATASHEET)
+
+$(DATASHEET): $(RESULTS) $(PREDICTIONS) $(wildcard $(SIGNOFF_REPORT)) $(TOOL) lib/cisizer/report.tcl
+	@echo "== report -> $@"
+	bin/cisizer report -predictions $(PREDICTIONS) -results $(RESULTS) -signoff $(SIGNOFF_REPORT) -out $@
 
 # layouts
 layout: build/gds/cccii.gds
@@ -34,7 +74,7 @@ build/gds/cccii.gds: layout/cccii.tcl $(wildcard layout/lib/*.tcl) $(SIZES)
 	@echo "== layout cccii -> $@ (log in $(@D)/cccii.magic.log)"
 	@mkdir -p $(@D)
 	@rm -f $@
-	CCCII_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/cccii.tcl \
+	CCCII_SIZES=$(SIZES) CCCII_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/cccii.tcl \
 		</dev/null >$(@D)/cccii.magic.log 2>&1
 	@if grep -q '^Error parsing' $(@D)/cccii.magic.log || [[ ! -s $@ ]]; then \
 		tail -n 30 $(@D)/cccii.magic.log; \
@@ -47,12 +87,12 @@ build/gds/cccii.gds: layout/cccii.tcl $(wildcard layout/lib/*.tcl) $(SIZES)
 
 characterize:
 	@echo "== characterize -> data/gmid"
-	bin/cisizer characterize -spec spec/cccfoa.spec -out data/gmid
+	bin/cisizer characterize -spec $(SPEC) -out data/gmid
 
 check-tables:
 	@echo "== characterize -> build/gmid, compared with data/gmid"
 	rm -rf build/gmid
-	bin/cisizer characterize -spec spec/cccfoa.spec -out build/gmid
+	bin/cisizer characterize -spec $(SPEC) -out build/gmid
 	diff -r data/gmid build/gmid
 
 test:
@@ -65,6 +105,9 @@ signoff: all
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
+	echo "== report -> $(DATASHEET), with the extracted figures"; \
+	bin/cisizer report -predictions $(PREDICTIONS) -results $(RESULTS) \
+		-signoff $(SIGNOFF_REPORT) -out $(DATASHEET) || status=1; \
 	exit $$status
 
 # Developers only. CI never copies the lock, it checks it.

@@ -33,7 +33,7 @@ First review
      - breaks the flow
      - Netlists and benches go to build/, CI builds them before layout and signoff, and ``cisizer check`` runs its own ngspice and refuses a stale netlist.
      - rebuilt check in every signoff run, a unit test of the stale-netlist error, and the swap_mobility fault
-     - Not covered yet. CI builds the cccii netlist from source, and the tool's tests and fault will cover the rest.
+     - Covered for cccii. ``bin/cisizer`` writes build/cells and build/benches, CI runs size, netlist, bench and check before the layout and signoff, and the rebuilt entries of signoff/cccii.toml compare the committed cells/cccii.spice and benches/cccii_*.sp with them. Tests netlist-1.2 and bench-1.1 hold the committed copies against the steps, check-4.1 to check-4.3 refuse a netlist older than the sizes file, and the swap_mobility fault reruns size and netlist before ``bin/cisizer check``.
    * - DR4
      - Mirrors sized for code 15 sit in weak inversion at 1 uA. Alpha had a sigma of 1.74 %, so its low edge at 3 sigma was 0.945, and the uncascoded NMOS mirror input added a systematic 0.978 at code 15.
      - blocks the alpha row
@@ -51,7 +51,7 @@ First review
      - breaks the flow
      - Predict I0 from the DAC as built, predict each half of R_X apart, and compare the small-signal current of M3 and of M4 within 15 %.
      - swap_mobility fault, and tests of the per-half comparison just past and just inside 15 %
-     - Not covered yet. The prediction check and the swap_mobility fault will cover it.
+     - Covered for cccii. ``bin/cisizer size`` predicts each half from the drawn W/L with a table correction that never reads the prediction's K, and I0 at codes 0, 8 and 15 from the specification's DAC (the block's own DAC is not built yet). ``bin/cisizer check`` compares each half within 15 % (tests check-1.4 to check-1.7, just inside and just past), and the swap_mobility fault of signoff/cccii.toml moves the n half by -49.7 % and the p half by +98.9 % and is caught.
    * - DR7
      - One 20 pF cap_cmim needs 13,333 um², but rule MIM.g allows 5,625 um² per device.
      - breaks the next release's layout

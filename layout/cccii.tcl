@@ -6,25 +6,26 @@ if {[info exists env(CCCII_GDS)] && $env(CCCII_GDS) ne ""} {
 }
 drc off
 source [file join [file dirname [info script]] lib rows.tcl]
-source cells/cccii_sizes.tcl
+source [file join [file dirname [info script]] lib mim.tcl]
+source [expr {[info exists env(CCCII_SIZES)] && $env(CCCII_SIZES) ne "" ? $env(CCCII_SIZES) : "build/sizes.tcl"}]
 
-# Tiers from top to bottom, each a list of groups side by side
+# Tiers from top to bottom, each a list of groups side by side. Each
+# mirror sits in the tier next to the quad half that drives it, with its
+# output cascode as the last row of its group.
 set floorplan {
     {
-        {name mirrorp rows {{MPXIA MPXOA MPXOB MPXIB}}}
-        {name biasp rows {{MPB MPS MPCB}}}
-    }
-    {
-        {name cascp rows {{MPXC} {MPISC MPC1 MPC2}}}
-        {name quadp rows {{M2A M4A} {M4B M2B}}}
-        {name quadn rows {{M1A M3A} {M3B M1B}}}
         {name standp rows {{MPIR MPCI} {MPIS}}}
+        {name mirrorp rows {{MPXOA MPXIA} {MPXIB MPXOB}}}
+        {name biasp rows {{MPXC MPC1 MPC2} {MPS MPB MPCB}}}
     }
     {
-        {name biasn rows {{MNB MNS MNP MNCB}}}
+        {name quadp rows {{M2A M4A} {M4B M2B MPISC}}}
+        {name quadn rows {{M1A M3A} {M3B M1B MNISC}}}
+        {name cascn rows {{MNBC MNPC} {MNIRC MNIPC MNC2 MNC1}}}
     }
     {
-        {name mirrorn_cascn rows {{MNXIA MNXOA MNXOB MNXIB MNC1} {MNXC MNBC MNPC MNIRC MNISC MNIPC MNC2}}}
+        {name mirrorn rows {{MNXOA MNXIA} {MNXIB MNXOB}}}
+        {name biasn rows {{MNS MNB} {MNXC MNP MNCB}}}
     }
     {
         {name standn rows {{MNIR MNCI} {MNIS MNIP}}}
@@ -34,7 +35,15 @@ set floorplan {
 # Draw, flatten and write the cell
 proc draw_cell {devices ports floorplan output} {
     puts "cccii layout: drawing [dict size $devices] devices"
-    rows::build cccii_draw $devices $ports $floorplan
+    set ends [rows::build cccii_draw $devices $ports $floorplan]
+    select top cell
+    lassign [box values] left bottom right top
+    select clear
+    foreach name [dict keys $devices] {
+        if {[dict get $devices $name type] eq "cmim"} {
+            mim::build [dict get $devices $name] $ends $left $right
+        }
+    }
     load cccii_draw
     select top cell
     flatten cccii

@@ -230,7 +230,7 @@ test spec-6.2 {a missing specification file fails} {
 } {1 1}
 
 test spec-6.3 {an unknown subcommand fails with the usage} {
-    lassign [cisizer_run size] status output
+    lassign [cisizer_run nothing] status output
     list $status [string match "cisizer: usage: *" $output]
 } {1 1}
 

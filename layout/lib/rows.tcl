@@ -211,12 +211,19 @@ proc rows::ring {inner diffusion contact sides metal} {
     set right [expr {($o2 + $x2) / 2}]
     set bottom [expr {($p1 + $y1) / 2}]
     set top [expr {($p2 + $y2) / 2}]
+
+    # Hold the contacts back from the corners, where two lines would
+    # otherwise meet closer than the contact spacing
+    set c1 [expr {$x1 + $cut}]
+    set c2 [expr {$x2 - $cut}]
+    set d1 [expr {$y1 + $cut}]
+    set d2 [expr {$y2 - $cut}]
     foreach side $sides {
         switch $side {
-            l { contact_line $contact $left $y1 $left $y2 }
-            r { contact_line $contact $right $y1 $right $y2 }
-            b { contact_line $contact $x1 $bottom $x2 $bottom }
-            t { contact_line $contact $x1 $top $x2 $top }
+            l { contact_line $contact $left $d1 $left $d2 }
+            r { contact_line $contact $right $d1 $right $d2 }
+            b { contact_line $contact $c1 $bottom $c2 $bottom }
+            t { contact_line $contact $c1 $top $c2 $top }
         }
     }
 
@@ -251,6 +258,7 @@ proc rows::connect {channel net x {from {}}} {
 
 # Place a laid-out row and record its terminals
 proc rows::draw_row {row x0 y0 channel} {
+    variable gap
     variable tiemargin
     variable band
     variable wellmargin
@@ -258,7 +266,9 @@ proc rows::draw_row {row x0 y0 channel} {
     set margin [dict get $row margin]
     set base [expr {$y0 + $margin}]
     set left [expr {$x0 + $margin}]
-    foreach item [dict get $row items] {
+    set items [dict get $row items]
+    set gatelist {}
+    foreach item $items {
         lassign $item name spec cell dx dy
         set x [expr {$left + $dx}]
         set y [expr {$base + $dy}]
@@ -267,19 +277,54 @@ proc rows::draw_row {row x0 y0 channel} {
             getcell [dict get $cell name] child 0 0 parent $x $y
         }
 
-        # Connect stripes, drain and source alternating from the left
+        # Connect stripes, drains inside when the stripes are odd in
+        # number, so a drain has the smaller diffusion and the shorter track
+        set stripes [llength [dict get $cell contacts]]
+        set inside [expr {$stripes % 2}]
         set index 0
         foreach contact [dict get $cell contacts] {
             lassign $contact c1 c2 c3 c4
-            set net [dict get $spec [expr {$index % 2 ? "s" : "d"}]]
+            set net [dict get $spec [expr {($index + $inside) % 2 ? "s" : "d"}]]
             connect "$channel sd" $net [expr {$x + ($c1 + $c3) / 2}] [expr {$y + $c4 - 10}]
             incr index
         }
-
-        # Connect the gate strap at its middle contact
         set gates [dict get $cell gates]
-        lassign [lindex $gates [expr {[llength $gates] / 2}]] g1 g2 g3 g4
-        connect "$channel g" [dict get $spec g] [expr {$x + ($g1 + $g3) / 2}] [expr {$y + $g4 - 10}]
+        lassign [lindex $gates 0] g1 g2
+        lassign [lindex $gates end] - - g3 g4
+        lappend gatelist [list [dict get $spec g] [expr {$x + $g1}] [expr {$y + $g2}] \
+            [expr {$x + $g3}] [expr {$y + $g4}] [lindex $gates [expr {[llength $gates] / 2}]] $x $y $dx]
+    }
+
+    # Join the gate straps of neighbours on one net with Metal1 and
+    # connect each run once, at its middle gap
+    set runs {}
+    foreach entry $gatelist {
+        lassign $entry net a1 a2 a3 a4 - - - dx
+        set last [lindex $runs end end]
+        if {[llength $runs] && [lindex $last 0] eq $net && [lindex $last 2] == $a2
+                && $a1 - [lindex $last 3] <= $gap + 200} {
+            lset runs end end+1 $entry
+        } else {
+            lappend runs [list $entry]
+        }
+    }
+    foreach run $runs {
+        set count [llength $run]
+        if {$count == 1} {
+            lassign [lindex $run 0] net - - - - middle x y
+            lassign $middle g1 g2 g3 g4
+            connect "$channel g" $net [expr {$x + ($g1 + $g3) / 2}] [expr {$y + $g4 - 10}]
+            continue
+        }
+        for {set i 1} {$i < $count} {incr i} {
+            lassign [lindex $run [expr {$i - 1}]] net - a2 a3 a4
+            lassign [lindex $run $i] - b1
+            paint_box m1 [expr {$a3 - 20}] $a2 [expr {$b1 + 20}] $a4
+        }
+        set i [expr {$count / 2}]
+        lassign [lindex $run [expr {$i - 1}]] net - a2 a3 a4
+        lassign [lindex $run $i] - b1
+        connect "$channel g" $net [expr {($a3 + $b1) / 2}] [expr {$a4 - 10}]
     }
 
     # Tie each own well to its bulk net with a ring tapped on its sides
@@ -455,10 +500,21 @@ proc rows::tier_width {devices groups} {
     return [expr {$total - $gap}]
 }
 
-# Find a free trunk column near the wanted place
-proc rows::column {columns used want low high} {
-    foreach x [lsort -integer -command [list apply {{want a b} {
-        expr {abs($a - $want) - abs($b - $want)}}} $want] $columns] {
+# Find the free trunk column that adds the least track length to the
+# channels that the net connects in
+proc rows::column {columns used spans low high} {
+    set extent {}
+    foreach span $spans {
+        lassign $span rank x key
+        if {[dict exists $extent $key]} {
+            lassign [dict get $extent $key] a b
+            dict set extent $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else {
+            dict set extent $key [list $x $x]
+        }
+    }
+    set best ""
+    foreach x $columns {
         set free 1
         foreach span [dict get $used $x] {
             lassign $span a b
@@ -467,11 +523,23 @@ proc rows::column {columns used want low high} {
                 break
             }
         }
-        if {$free} {
-            return $x
+        if {!$free} {
+            continue
+        }
+        set cost 0
+        dict for {key range} $extent {
+            lassign $range a b
+            set cost [expr {$cost + max(0, $a - $x) + max(0, $x - $b)}]
+        }
+        if {$best eq "" || $cost < $least} {
+            set best $x
+            set least $cost
         }
     }
-    error "no free Metal3 column for a trunk near $want"
+    if {$best eq ""} {
+        error "no free Metal3 column for a trunk between channels $low and $high"
+    }
+    return $best
 }
 
 # Choose trunk columns and share tracks between nets that do not overlap
@@ -515,15 +583,14 @@ proc rows::plan_routes {ports x1 x2} {
         lassign [dict get $reach $b] b1 b2
         expr {$a2 - $a1 == $b2 - $b1 ? [string compare $a $b] : ($b2 - $b1) - ($a2 - $a1)}}} $reach] \
         [dict keys $spans]]
+
     set trunks {}
     foreach net $nets {
         lassign [dict get $reach $net] low high
         if {$low == $high} {
             continue
         }
-        set xs [lmap span [dict get $spans $net] {lindex $span 1}]
-        set want [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-        set x [column $columns $used $want $low $high]
+        set x [column $columns $used [dict get $spans $net] $low $high]
         dict lappend used $x [list $low $high]
         dict set trunks $net $x
     }
@@ -601,8 +668,8 @@ proc rows::route {tracks trunks ports} {
         }
         set a [tcl::mathfunc::min {*}$xs]
         set b [tcl::mathfunc::max {*}$xs]
-        if {$b - $a < 80} {
-            set b [expr {$a + 80}]
+        if {$b - $a < 90} {
+            set b [expr {$a + 90}]
         }
         paint_box m2 [expr {$a - 30}] [expr {$y - $half}] [expr {$b + 30}] [expr {$y + $half}]
     }
@@ -639,6 +706,7 @@ proc rows::place_tiers {devices tiers widths widest} {
 # that holds a device of its group
 proc rows::complete {devices floorplan} {
     set placed {}
+    set devices [dict filter $devices script {name spec} {expr {[dict get $spec type] in {nmos pmos}}}]
     foreach tier $floorplan {
         foreach group $tier {
             lappend placed {*}[concat {*}[dict get $group rows]]
@@ -740,6 +808,7 @@ proc rows::build {cell devices ports floorplan} {
         select clear
         incr number
     }
+    return $ends
 }
 
 # Replace the dates in a GDS file so that equal inputs give equal files

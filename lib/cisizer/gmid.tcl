@@ -184,3 +184,19 @@ proc cisizer::gmid::at_gm_id {table column length vsb target} {
     set top [tcl::mathfunc::max {*}[lrange $ratios $k end]]
     return -code error "[dict get $table file]: gm/ID $target 1/V is outside the swept [format %.4g [lindex $ratios end]] to [format %.4g $top] 1/V at L $length um V_SB $vsb V"
 }
+
+# Find the V_GS at which I_D/W takes a value; I_D/W rises with V_GS
+proc cisizer::gmid::vgs_at_density {table length vsb density} {
+    set densities [curve $table id_w_ua_um $length $vsb]
+    set vgs [dict get $table vgs]
+    for {set k 1} {$k < [llength $vgs]} {incr k} {
+        set lower [lindex $densities $k-1]
+        set upper [lindex $densities $k]
+        if {$lower <= $density && $density <= $upper} {
+            set weight [expr {$upper == $lower ? 0.0 : ($density - $lower) / ($upper - $lower)}]
+            set left [lindex $vgs $k-1]
+            return [expr {$left + $weight * ([lindex $vgs $k] - $left)}]
+        }
+    }
+    return -code error "[dict get $table file]: I_D/W $density uA/um is outside the swept [format %.4g [lindex $densities 0]] to [format %.4g [lindex $densities end]] uA/um at L $length um V_SB $vsb V"
+}

@@ -1,0 +1,87 @@
+# Size step and predictions
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require cisizer
+cd $root
+
+set spec [cisizer::spec::read spec/cccfoa.spec]
+
+proc near {value expected percent} {
+    expr {abs($value - $expected) <= abs($expected) * $percent / 100.0}
+}
+
+# hand calculation of the design note, section R_X
+test size-1.1 {square-law R_X of the quad equals the design note's 2.281 kOhm within 1 %} {
+    set rx [cisizer::size::rx_square_law [expr {117 * 7.3}] [expr {28 * 15.2 / 0.5}] 0.19 23.5]
+    near $rx 2.281 1
+} 1
+
+test size-1.2 {square-law K for 2.281 kOhm gives the design note's W/L of 7.3 and 30.4 within 1 %} {
+    set k [cisizer::size::k_for_rx 2.281 0.19 23.5]
+    list [near [expr {$k / 117.0}] 7.3 1] [near [expr {$k / 28.0}] 30.4 1]
+} {1 1}
+
+test size-1.3 {a K 3 % off moves the square-law R_X out of the 1 % band} {
+    set rx [cisizer::size::rx_square_law [expr {117 * 7.3 * 1.03}] [expr {28 * 30.4 * 1.03}] 0.19 23.5]
+    near $rx 2.281 1
+} 0
+
+test size-1.4 {the supply table adds up to the design note's 118.7 uA} {
+    set supply [cisizer::size::supply [cisizer::size::currents $spec]]
+    near [dict get $supply total] 118.7 0.2
+} 1
+
+test size-1.5 {codes 0, 8 and 15 carry 1.0, 13.0 and 23.5 uA} {
+    dict get [cisizer::size::currents $spec] codes
+} {0 1.0 8 13.0 15 23.5}
+
+# table correction
+test size-2.1 {the sized quad meets the R_X wanted at the top code} {
+    set sized [cisizer::size::core $spec data/gmid]
+    near [dict get $sized quad rx_kohm] [dict get $spec rx_high_code_kohm] 0.1
+} 1
+
+test size-2.2 {the correction factor of each half comes from the tables, not from K} {
+    set inputs [dict get $sized inputs]
+    set devices [dict get $sized devices]
+    set figures [cisizer::predict::rx $inputs $spec $devices 23.5]
+    set table [dict get $inputs tables nmos]
+    set gm [dict get [cisizer::size::table_gm $table 1 1.4 [expr {2 * [dict get $devices M3A w]}] 23.5] gm]
+    set square [expr {sqrt(2.0 * [dict get $figures kn_ua_v2] * 23.5)}]
+    near [expr {$square * [dict get $figures factor_n]}] $gm 0.01
+} 1
+
+test size-2.3 {each width snaps to the finger grid} {
+    set off {}
+    dict for {name entry} $devices {
+        if {[dict get $entry type] eq "cmim"} continue
+        set finger [expr {[dict get $entry w] / [dict get $entry ng] / 0.05}]
+        if {abs($finger - round($finger)) > 1e-6} {
+            lappend off $name
+        }
+    }
+    set off
+} {}
+
+# missing inputs
+test size-3.1 {a missing process file is named} -setup {
+    set dir [makeDirectory nodata]
+} -body {
+    cisizer::size::core $spec $dir
+} -returnCodes error -match glob -result {*nodata/process.tcl: process file not found*}
+
+test size-3.2 {a missing table is named} -setup {
+    set dir [makeDirectory notables]
+    file copy -force data/gmid/process.tcl $dir
+} -body {
+    cisizer::size::core $spec $dir
+} -returnCodes error -match glob -result {*notables/sg13_hv_nmos_tt.tbl: gm/ID table not found*}
+
+test size-3.3 {a density outside the table is an error, not an extrapolation} -body {
+    cisizer::gmid::vgs_at_density [dict get $inputs tables nmos] 1 0 1e6
+} -returnCodes error -match glob -result {*outside the swept*}
+
+cleanupTests

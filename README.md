@@ -2,7 +2,7 @@
 
 chipinductor-sizer is a Tcl tool that sizes balanced-output current-controlled current-feedback amplifiers (BO-CCCFOA) and the grounded active inductors built from them, on the IHP SG13G2 3.3 V devices. It will write the netlists, testbenches and Magic layout scripts from one set of sizes, and the `signoff` tool judges the result.
 
-The tool command `bin/cisizer` reads the specification (`bin/cisizer spec`) and sweeps the kit's devices into gm/ID tables (`bin/cisizer characterize`, see doc/cisizer.md). Its sizing steps are not built yet, so the first cell, the CCCII+ core `cccii`, is sized from a hand calculation (doc/cccii.md), and the project builds its schematic and layout from those sizes.
+The tool command `bin/cisizer` reads the specification, sweeps the kit's devices into gm/ID tables, sizes the first cell (the CCCII+ core `cccii`), writes its netlist and benches, holds its own predictions against ngspice and writes a datasheet (doc/cisizer.md). The hand calculation that the core was first drawn from is in doc/cccii.md, and the datasheet is doc/datasheet_cccii.md.
 
 ## Commands
 
@@ -10,9 +10,9 @@ Run both from the project root.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: writes build/cells/cccii.spice and draws build/gds/cccii.gds |
+| `make` | the main job: sizes the core, writes its netlist and benches, checks the predictions, writes the datasheet and draws build/gds/cccii.gds |
 | `make test` | runs the unit tests, ending with a line such as `12 passed, 0 failed` |
-| `make signoff` | builds, then runs `signoff run` on signoff/cccii.toml and signoff/cccfoa.toml |
+| `make signoff` | builds, runs `signoff run` on signoff/cccii.toml and signoff/cccfoa.toml, and writes the datasheet again with the extracted figures |
 | `make characterize` | rewrites the gm/ID tables and the process file in data/gmid |
 | `make check-tables` | sweeps the tables again into build/gmid and fails where they differ from data/gmid |
 | `make clean` | removes build/ |
@@ -47,6 +47,5 @@ A design is signed off only when the last line of `signoff run` reads SIGNOFF PA
 | rules/ | the project's own KLayout rule script | no |
 | tests/ | tcltest files and their runner | yes |
 | doc/ | design notes and the design review table | yes |
-| scripts/ | helper scripts, such as the cccii netlister | yes |
 
 Everything under build/ is generated and never committed, and neither is any GDS.

@@ -1,6 +1,6 @@
 # CCCII+ core design note
 
-The cell `cccii` is the current conveyor of the BO-CCCFOA. It follows the reference paper (Herencsár, "Balanced-Output CCCFOA and Its Utilization in Grounded Inductance Simulator with Various Orders", section II) with a mixed translinear input loop, moved to one 3.3 V supply on the SG13G2 thick-oxide devices. The sizes below are a hand calculation. They live in `cells/cccii_sizes.tcl`, which the netlist writer and the layout script both read.
+The cell `cccii` is the current conveyor of the BO-CCCFOA. It follows the reference paper (Herencsár, "Balanced-Output CCCFOA and Its Utilization in Grounded Inductance Simulator with Various Orders", section II) with a mixed translinear input loop, moved to one 3.3 V supply on the SG13G2 thick-oxide devices. The sizes below are the hand calculation that the core was first drawn from. `bin/cisizer size` now sizes the core from the specification and the gm/ID tables and writes build/sizes.tcl, which the netlist step and the layout script read. Its sizes lie within a few percent of these (doc/datasheet_cccii.md gives its predictions against the simulation), and the unit tests hold its square-law figures against the R_X section below.
 
 ## Circuit
 

@@ -8,6 +8,11 @@
 |---|---|
 | `bin/cisizer spec [FILE]` | reads and checks a specification, then prints it in the form that it reads |
 | `bin/cisizer characterize [-spec FILE] [-jobs N] [-out DIR]` | sweeps both hv devices at every corner and writes the gm/ID tables and the process file |
+| `bin/cisizer netlist [-sizes FILE] [-out DIR]` | writes the core's schematic, DIR/cells/cccii.spice |
+| `bin/cisizer bench [-spec FILE] [-sizes FILE] [-out DIR]` | writes the core's ngspice benches, DIR/benches/cccii_*.sp |
+| `bin/cisizer check [-spec FILE] [-sizes FILE] [-netlist FILE] [-predictions FILE] [-jobs N]` | simulates the schematic and holds the predictions against it |
+| `bin/cisizer report [-predictions FILE] [-results FILE] [-signoff FILE] [-out FILE]` | writes the datasheet with predicted, simulated and extracted figures |
+| `make` | runs characterize when data/gmid/process.tcl is missing, then size, netlist, bench, check, report and the layout |
 | `make characterize` | runs characterize on spec/cccfoa.spec into data/gmid |
 | `make check-tables` | runs characterize into build/gmid and fails when any file differs from data/gmid |
 
@@ -86,3 +91,55 @@ data/gmid/process.tcl holds the figures that the square-law equations use, per d
 | gmb_gm_residual_pct, lambda_residual_pct | RMS spread of each average in percent |
 
 The λ figures hold in strong inversion only. gds/ID rises at low overdrive, and their residuals of 15 % to 30 % on the NMOS show how far a single λ is from the table, so the sizing step reads gds/ID from the tables where it matters. The unit tests compare the tt µn Cox and µp Cox with the values of doc/cccii.md (117 uA/V² and 28 uA/V²) within 10 %, and require their ratio to be above 3.
+
+## Sizing
+
+`bin/cisizer size` sizes the CCCII+ core for the specification and writes build/sizes.tcl and build/predictions.tcl. Every device is first sized in square law with the tt µCox of the process file, and then from the tt gm/ID tables, and the table's width is the one drawn. Widths snap to 0.05 um per finger.
+
+| Role | Devices | L (um) | Sized for |
+|---|---|---|---|
+| quad | M1, M3 (nmos), M2, M4 (pmos) | 1, 0.5 | R_X at the top code equal to `rx_high_code_kohm`, with K_n = K_p |
+| X mirrors | MPXI, MPXO, MNXI, MNXO | 1.5, 4 | 0.40 V and 0.43 V over the table's V_T at I0 + I_s of the top code |
+| Z cascodes | MPXC, MNXC | 1 | 0.22 V and 0.20 V at I0 + I_s |
+| I0 legs | MNB, MNS, MNP, MPB, MPS | 2, 0.5 | 0.25 V and 0.15 V at the top I0 |
+| standing current | MNIR, MNIS, MPIS | 8, 4 | 0.49 V and 0.39 V at I_s |
+
+The other devices follow as fractions of these (the cascode bias stacks at 1/8, the legs of the standing current at 1/2 and 1/8). For the quad, the square law gives K = 1 / (2 I0 R_X² (2 + η)²), and K is then scaled until the table's gm (1 + gmb/gm) of the n half plus the table's gm of the p half give the R_X wanted. The step prints each role's square-law and table widths and the supply table of the core at ff_cold and the top code.
+
+The predictions are made per half of the R_X loop at codes 0, 8 and 15. Each half is the square-law gm from K = µCox W/L, with the process file's µCox and the drawn W/L, times a correction factor: the table's gm over the square-law gm of the table's own fit at the same W/L and I_D. The n half gains the table's gmb/gm. The predictions file also holds alpha (1, because the mirror outputs run at the drain voltage of their inputs), the Z output resistance from the tables' gds/ID and the supply table.
+
+## Netlist and benches
+
+The netlist and bench steps read the sizes file, build/sizes.tcl by default, in a safe interpreter, so it can only set `cccii_ports` and `cccii_devices`. The netlist step checks every device against the kit's ranges (a finger from 0.3 um to 10 um wide, L from 0.45 um for the NMOS and 0.4 um for the PMOS up to 10 um, a MIM side of at least 1.14 um and an area of at most 5,625 um²) and writes one kit instance per device into build/cells/cccii.spice.
+
+The bench step writes the seven decks of the core's budget rows into build/benches. The common-mode voltage, the standing current and the bias currents of the lowest and highest DAC code come from the specification, and the pin order of the core comes from the sizes file. The decks' supply is the parameter `vdd`, which signoff sets per corner.
+
+The committed cells/cccii.spice and benches/cccii_*.sp are copies of these files, and the `[[rebuilt]]` entries of signoff/cccii.toml fail when they differ. After a change of the sizes or the specification you run `make netlists` and copy build/cells and build/benches over them.
+
+## Prediction check
+
+`bin/cisizer check` writes and runs its own ngspice decks on the netlist, so it never reads the results of an earlier run. It first refuses a netlist that is older than the sizes file, then runs one deck per code at the tt corner of the specification, at codes 0, 8 and 15 (I0 of 1.0 uA, 13.0 uA and 23.5 uA). Each deck holds Y and Z at VCM and drives X with an AC current.
+
+| Figure | Simulated as | Limit |
+|---|---|---|
+| R_X | real(V(X)/I_X) at 10 kHz | 10 % |
+| n half | gm + gmb + gds of M3A and M3B at the operating point | 15 % |
+| p half | gm + gds of M4A and M4B at the operating point | 15 % |
+| alpha | abs(I_Z / I_X) at 100 kHz | 2 % |
+
+The error is that of the prediction against the simulated figure, and the worst error of each figure over the three codes decides. The command prints one line per figure and code, then the worst code of each figure, then `check: PASS` or `check: FAIL`, and it ends with exit status 1 on a miss:
+
+```
+check: R_X    code 15  predicted     2.501  simulated     2.604  error   -4.0 %  limit 10 %  ok
+check: worst R_X at code 15: error -4.0 % (limit 10 %) ok
+check: PASS
+```
+
+Two more runs give the output resistance at Z at tt and the highest code, and the supply current at the corner and I0 of the supply prediction. They are not judged, and they go with the other figures into build/check/results.tcl for the datasheet. Every run has its own folder under build/runs/check and follows the rules of characterization: one thread, a fixed seed, the kit's .spiceinit and PDK set. A run whose log is missing or empty, or that prints a figure twice, not at all or as something other than a number, fails the command.
+
+The test patch tests/faults/swap_mobility.patch swaps µn Cox and µp Cox in the K of the R_X prediction, and signoff runs it as a fault that this check must catch.
+
+## Datasheet
+
+`bin/cisizer report` writes doc/datasheet_cccii.md from the predictions, the check's results and, when it exists, the report of `signoff run signoff/cccii.toml` (build/signoff/cccii/report.json). Each row holds the prediction, the schematic figure and the extracted figure, each with the error of the prediction against it. Signoff gives one figure per budget row, at its worst corner, and the datasheet names that corner beside the value. When signoff has not run, the extracted column says "not run", and a report that does not parse fails the command. `make signoff` writes the datasheet again after the signoff runs, so that it carries the extracted figures.
+

@@ -66,6 +66,20 @@ test size-2.3 {each width snaps to the finger grid} {
     set off
 } {}
 
+# second simulation of the sized core
+test size-2.4 {the corrected R_X at the top code lies within 10 % of the schematic simulation} -setup {
+    set out [file join build tests size_run]
+    file delete -force $out
+} -body {
+    exec bin/cisizer size -out $out
+    exec bin/cisizer netlist -sizes $out/sizes.tcl -out $out
+    catch {exec bin/cisizer check -sizes $out/sizes.tcl -netlist $out/cells/cccii.spice \
+        -predictions $out/predictions.tcl -jobs 2} output
+    set line [lsearch -inline [split $output \n] "check: R_X    code 15 *"]
+    regexp {predicted +(\S+) +simulated +(\S+)} $line -> predicted simulated
+    near $predicted $simulated 10
+} -result 1
+
 # missing inputs
 test size-3.1 {a missing process file is named} -setup {
     set dir [makeDirectory nodata]

@@ -10,8 +10,8 @@ source [file join [file dirname [info script]] lib mim.tcl]
 source [expr {[info exists env(CCCII_SIZES)] && $env(CCCII_SIZES) ne "" ? $env(CCCII_SIZES) : "build/sizes.tcl"}]
 
 # Tiers from top to bottom, each a list of groups side by side. Each
-# mirror sits in the tier next to the quad half that drives it, with its
-# output cascode as the last row of its group.
+# mirror sits in the tier next to the quad half that drives it, and each
+# quad group holds the standing-current cascode that shares its drain net.
 set floorplan {
     {
         {name standp rows {{MPIR MPCI} {MPIS}}}
@@ -24,13 +24,16 @@ set floorplan {
         {name cascn rows {{MNBC MNPC} {MNIRC MNIPC MNC2 MNC1}}}
     }
     {
-        {name mirrorn rows {{MNXOA MNXIA} {MNXIB MNXOB}}}
-        {name biasn rows {{MNS MNB} {MNXC MNP MNCB}}}
+        {name mirrorn rows {{MNXOA MNXIA} {MNXIB MNXOB} {MNXC}}}
+        {name biasn rows {{MNS MNCB} {MNB} {MNP}}}
     }
     {
         {name standn rows {{MNIR MNCI} {MNIS MNIP}}}
     }
 }
+
+# Keep the wires of the nets that set the phase apart from their neighbours
+set rows::critical {ND PD G2 G1}
 
 # Draw, flatten and write the cell
 proc draw_cell {devices ports floorplan output} {

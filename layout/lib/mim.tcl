@@ -27,32 +27,36 @@ proc mim::stack {x y top} {
 proc mim::build {spec ends left right} {
     set name [magic::gencell_makecell sg13g2::cap_cmim w [dict get $spec w] l [dict get $spec l] \
         nx 1 ny 1 guard 0 doports 0]
-    set half [expr {int(round(([dict get $spec w] / 2.0 + 0.6) * 200))}]
-    set inner [expr {int(round([dict get $spec w] / 2.0 * 200)) - 40}]
+    set width [dict get $spec w]
+    set length [dict get $spec l]
+    set halfx [expr {int(round(($width / 2.0 + 0.6) * 200))}]
+    set halfy [expr {int(round(($length / 2.0 + 0.6) * 200))}]
+    set innerx [expr {int(round($width / 2.0 * 200)) - 40}]
+    set innery [expr {int(round($length / 2.0 * 200)) - 40}]
     lassign [dict get $ends [dict get $spec plus]] xplus top
     lassign [dict get $ends [dict get $spec minus]] xminus
 
     # Centre the cap between the trunks and keep it inside the cell
     set xc [expr {($xplus + $xminus) / 2}]
-    set xc [expr {max($left + $half, min($right - $half, $xc))}]
+    set xc [expr {max($left + $halfx, min($right - $halfx, $xc))}]
     set yplus [expr {$top - 120}]
     set yminus [expr {$yplus - 300}]
-    set yc [expr {$yminus - 200 - $half}]
+    set yc [expr {$yminus - 200 - $halfy}]
     box values $xc $yc $xc $yc
     getcell $name child 0 0 parent $xc $yc
 
     # Top plate to the plus trunk on TopMetal1
     stack $xplus $yplus m6
-    set xtab [expr {max($xc - $inner + 164, min($xc + $inner - 164, $xplus))}]
+    set xtab [expr {max($xc - $innerx + 164, min($xc + $innerx - 164, $xplus))}]
     paint_box m6 [expr {min($xplus, $xtab) - 164}] [expr {$yplus - 164}] \
         [expr {max($xplus, $xtab) + 164}] [expr {$yplus + 164}]
-    paint_box m6 [expr {$xtab - 164}] [expr {$yc + $inner - 100}] [expr {$xtab + 164}] [expr {$yplus + 164}]
+    paint_box m6 [expr {$xtab - 164}] [expr {$yc + $innery - 100}] [expr {$xtab + 164}] [expr {$yplus + 164}]
 
     # Bottom plate to the minus trunk on Metal5
     stack $xminus $yminus m5
-    set xtab [expr {max($xc - $half + 50, min($xc + $half - 50, $xminus))}]
+    set xtab [expr {max($xc - $halfx + 50, min($xc + $halfx - 50, $xminus))}]
     paint_box m5 [expr {min($xminus, $xtab) - 50}] [expr {$yminus - 50}] \
         [expr {max($xminus, $xtab) + 50}] [expr {$yminus + 50}]
-    paint_box m5 [expr {$xtab - 50}] [expr {$yc + $half - 10}] [expr {$xtab + 50}] [expr {$yminus + 50}]
-    return [list [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]]
+    paint_box m5 [expr {$xtab - 50}] [expr {$yc + $halfy - 10}] [expr {$xtab + 50}] [expr {$yminus + 50}]
+    return [list [expr {$xc - $halfx}] [expr {$yc - $halfy}] [expr {$xc + $halfx}] [expr {$yc + $halfy}]]
 }

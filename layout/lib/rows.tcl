@@ -7,6 +7,9 @@ namespace eval rows {
     variable slots {}
     variable dry 0
 
+    # Nets that keep the Metal2 track and Metal3 column on each side free
+    variable critical {}
+
     # Dimensions in internal units (5 nm)
     variable pitch 120
     variable stub 52
@@ -502,7 +505,7 @@ proc rows::tier_width {devices groups} {
 
 # Find the free trunk column that adds the least track length to the
 # channels that the net connects in
-proc rows::column {columns used spans low high} {
+proc rows::column {columns used spans low high wide pitch} {
     set extent {}
     foreach span $spans {
         lassign $span rank x key
@@ -516,11 +519,17 @@ proc rows::column {columns used spans low high} {
     set best ""
     foreach x $columns {
         set free 1
-        foreach span [dict get $used $x] {
-            lassign $span a b
-            if {$low <= $b && $high >= $a} {
-                set free 0
-                break
+        set near [expr {$wide ? [list [expr {$x - $pitch}] $x [expr {$x + $pitch}]] : [list $x]}]
+        foreach other $near {
+            if {![dict exists $used $other]} {
+                continue
+            }
+            foreach span [dict get $used $other] {
+                lassign $span a b
+                if {$low <= $b && $high >= $a} {
+                    set free 0
+                    break
+                }
             }
         }
         if {!$free} {
@@ -540,6 +549,18 @@ proc rows::column {columns used spans low high} {
         error "no free Metal3 column for a trunk between channels $low and $high"
     }
     return $best
+}
+
+# Tell whether a track slot, and for a critical net the slots on both
+# sides of it, are free from a left end onwards
+proc rows::slot_free {ends slot start wide} {
+    set near [expr {$wide ? [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] : [list $slot]}]
+    foreach other $near {
+        if {$other >= 0 && $other < [llength $ends] && [lindex $ends $other] + 180 > $start} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Choose trunk columns and share tracks between nets that do not overlap
@@ -584,14 +605,23 @@ proc rows::plan_routes {ports x1 x2} {
         expr {$a2 - $a1 == $b2 - $b1 ? [string compare $a $b] : ($b2 - $b1) - ($a2 - $a1)}}} $reach] \
         [dict keys $spans]]
 
+    variable critical
+    set nets [concat [lmap net $critical {expr {$net in $nets ? $net : [continue]}}] \
+        [lmap net $nets {expr {$net in $critical ? [continue] : $net}}]]
     set trunks {}
     foreach net $nets {
         lassign [dict get $reach $net] low high
         if {$low == $high} {
             continue
         }
-        set x [column $columns $used [dict get $spans $net] $low $high]
-        dict lappend used $x [list $low $high]
+        set wide [expr {$net in $critical}]
+        set x [column $columns $used [dict get $spans $net] $low $high $wide $pitch]
+        set near [expr {$wide ? [list [expr {$x - $pitch}] $x [expr {$x + $pitch}]] : [list $x]}]
+        foreach other $near {
+            if {[dict exists $used $other]} {
+                dict lappend used $other [list $low $high]
+            }
+        }
         dict set trunks $net $x
     }
 
@@ -616,14 +646,20 @@ proc rows::plan_routes {ports x1 x2} {
         set ends {}
         foreach interval [lsort -integer -index 1 [lsort -index 0 $intervals]] {
             lassign $interval net a b
+            set wide [expr {$net in $critical}]
             set slot 0
-            while {$slot < [llength $ends] && [lindex $ends $slot] + 180 > $a} {
+            while {![slot_free $ends $slot $a $wide]} {
                 incr slot
             }
-            if {$slot == [llength $ends]} {
-                lappend ends $b
-            } else {
-                lset ends $slot $b
+            set near [expr {$wide ? [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] : [list $slot]}]
+            foreach other $near {
+                if {$other < 0} {
+                    continue
+                }
+                while {[llength $ends] <= $other} {
+                    lappend ends -1000000
+                }
+                lset ends $other [expr {max([lindex $ends $other], $b)}]
             }
             dict set slots $key $net $slot
         }

@@ -17,7 +17,7 @@ Signoff gives the extracted figures at the corner named beside each, which is th
 | p half, gm4 (uS) | code 0, I0 = 1 uA, tt | 20.78 | 21.56 | -3.6 % | not measured |  |
 | p half, gm4 (uS) | code 8, I0 = 13 uA, tt | 131.2 | 129.6 | +1.2 % | not measured |  |
 | p half, gm4 (uS) | code 15, I0 = 23.5 uA, tt | 188.2 | 183.3 | +2.7 % | not measured |  |
-| alpha | code 0, I0 = 1 uA, tt | 1 | 0.9968 | +0.3 % | 0.9785 (tt ibias=1u, 3sigma of 30 samples) | +2.2 % |
+| alpha | code 0, I0 = 1 uA, tt | 1 | 0.9968 | +0.3 % | 0.9811 (tt ibias=1u, 3sigma of 30 samples) | +1.9 % |
 | alpha | code 8, I0 = 13 uA, tt | 1 | 0.9963 | +0.4 % | not measured |  |
 | alpha | code 15, I0 = 23.5 uA, tt | 1 | 0.9962 | +0.4 % | not measured |  |
 | R_X ratio | code 0 over code 15, tt | 8.261 | 7.68 | +7.6 % | 7.083 (ff_cold) | +16.6 % |

@@ -141,3 +141,30 @@ The capacitor CFF from Y to Z adds a current jωC_FF V_Y to the output, whose ma
 which is 1.59 degrees at 500 kHz with C_FF = 340 fF and R_X = 26 kΩ (1.0 uA, ss_hot). The lag of the quad nodes also grows as C/gm, so lead and lag track each other over the codes and corners to first order. At 23.5 uA the lead falls to 0.2 degrees, where the lag is small too. With CFF the schematic moves by 0.33 degrees at worst (1.0 uA, ss_hot). The lead does not act on the path from X to Z, so alpha and the output resistance keep their values.
 
 In the grounded inductor, CFF puts about 340 fF from each block's Y to its Z, so the input node sees it twice (once from Y1 and once from Z2). Extraction adds wiring capacitance to G1, G2, PD and ND, which shifts the balance towards lag, so the signed-off figure is the extracted one.
+
+## Runs outside CI
+
+These runs are on the extracted netlist of the signed-off layout and are not part of CI.
+
+The crossing corners of the plan were run with `tclsh scripts/crossings.tcl`, which runs every bench without mismatch at tt, ff at 3.0 V and 125 °C, ss at 3.0 V and 125 °C with res and cap bcs, and ff at 3.6 V and -40 °C with res and cap wcs. The crossing of ss at 3.0 V and -40 °C is a corner of the core's budget (ss_cold) and runs in CI. Every row held.
+
+| Row | Worst crossing | Figure | Limit |
+|---|---|---|---|
+| rx_ratio | ff_cold_wcs | 7.08 | at least 5 |
+| zout | ss_hot_bcs, 23.5 uA | 59.0 MΩ | at least 15 MΩ |
+| phase | ss_hot_bcs, 23.5 uA | 0.39 degrees | at most 1 degree |
+| supply | ff_cold_wcs, 23.5 uA | 120.2 uA | at most 130 uA |
+| headroom | ss_hot_bcs, 23.5 uA | 0.349 V | at least 0.3 V |
+
+The mismatch rows were run with 300 samples at tt by `signoff sim signoff/cccii.toml alpha --samples 300` and `signoff sim signoff/cccii.toml offset --samples 300`.
+
+| Row | Bias | σ | Range of the 300 samples |
+|---|---|---|---|
+| alpha | 1.0 uA | 0.52 % | 0.983 to 1.009 |
+| alpha | 23.5 uA | 0.26 % | 0.988 to 1.003 |
+| offset | 1.0 uA | 2.51 mV | -5.86 mV to 8.61 mV |
+| offset | 23.5 uA | 2.53 mV | -6.60 mV to 8.67 mV |
+| zdc | 1.0 uA | 0.112 I0 | -0.312 I0 to 0.260 I0 |
+| zdc | 23.5 uA | 0.010 I0 | -0.026 I0 to 0.024 I0 |
+
+The worst 3-sigma bound of each row over both biases is 0.981 for alpha (limit 0.96 to 1.04), 8.44 mV for the offset (limit ±12 mV) and -0.337 I0 for zdc (limit ±0.5 I0), each at 1.0 uA.

@@ -1,6 +1,6 @@
 # chipinductor-sizer
 
-chipinductor-sizer is a Tcl tool that sizes balanced-output current-controlled current-feedback amplifiers (BO-CCCFOA) and the grounded active inductors built from them, on the IHP SG13G2 3.3 V devices. It will write the netlists, testbenches and Magic layout scripts from one set of sizes, and the `signoff` tool judges the result.
+chipinductor-sizer is a Tcl tool that sizes balanced-output current-controlled current-feedback amplifiers (BO-CCCFOA) and the grounded active inductors built from them, on the IHP SG13G2 3.3 V devices. It writes the netlists and testbenches from one set of sizes, a Magic script draws the layout from the same sizes, and the `signoff` tool judges the result.
 
 The tool command `bin/cisizer` reads the specification, sweeps the kit's devices into gm/ID tables, sizes the first cell (the CCCII+ core `cccii`), writes its netlist and benches, holds its own predictions against ngspice and writes a datasheet (doc/cisizer.md). The hand calculation that the core was first drawn from is in doc/cccii.md, and the datasheet is doc/datasheet_cccii.md.
 
@@ -46,6 +46,7 @@ A design is signed off only when the last line of `signoff run` reads SIGNOFF PA
 | signoff/ | signoff configurations, the locked limits and the pending list | yes |
 | rules/ | the project's own KLayout rule script | no |
 | tests/ | tcltest files and their runner | yes |
+| scripts/ | runs outside CI, such as the crossing corners of the core | yes |
 | doc/ | design notes and the design review table | yes |
 
 Everything under build/ is generated and never committed, and neither is any GDS.

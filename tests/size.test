@@ -70,15 +70,19 @@ test size-2.3 {each width snaps to the finger grid} {
 test size-2.4 {the corrected R_X at the top code lies within 10 % of the schematic simulation} -setup {
     set out [file join build tests size_run]
     file delete -force $out
+    set kept [list $cisizer::check::results_file $cisizer::check::runs_folder]
+    set cisizer::check::results_file [file join $out results.tcl]
+    set cisizer::check::runs_folder [file join $out runs]
 } -body {
     exec bin/cisizer size -out $out
     exec bin/cisizer netlist -sizes $out/sizes.tcl -out $out
-    catch {exec bin/cisizer check -sizes $out/sizes.tcl -netlist $out/cells/cccii.spice \
-        -predictions $out/predictions.tcl -jobs 2} output
-    set line [lsearch -inline [split $output \n] "check: R_X    code 15 *"]
-    regexp {predicted +(\S+) +simulated +(\S+)} $line -> predicted simulated
-    near $predicted $simulated 10
-} -result 1
+    cisizer::check::run $spec spec/cccfoa.spec $out/sizes.tcl $out/cells/cccii.spice $out/predictions.tcl 2
+    source $out/results.tcl
+    set predicted [dict get [cisizer::check::read_predictions $out/predictions.tcl {0 8 15}] codes 15 rx_kohm]
+    near $predicted [dict get $results codes 15 rx_kohm] 10
+} -cleanup {
+    lassign $kept cisizer::check::results_file cisizer::check::runs_folder
+} -output * -match glob -result 1
 
 # missing inputs
 test size-3.1 {a missing process file is named} -setup {

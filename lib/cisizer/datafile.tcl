@@ -57,3 +57,24 @@ proc cisizer::datafile::record {file key args} {
 proc cisizer::datafile::is_number {value} {
     regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
 }
+
+# Write lines to a file, making its folder first
+proc cisizer::datafile::write_lines {file lines} {
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Lines of a block of figures per code, each value in a format
+proc cisizer::datafile::code_lines {codes format} {
+    set lines {}
+    dict for {code figures} $codes {
+        set text {}
+        dict for {key value} $figures {
+            lappend text $key [::format $format $value]
+        }
+        lappend lines [::format "        %-2s {%s}" $code $text]
+    }
+    return $lines
+}

@@ -160,12 +160,8 @@ proc cisizer::netlist::lines {sizesFile} {
 
 # Write the core's schematic into the output folder
 proc cisizer::netlist::run {sizesFile out} {
-    set text [join [lines $sizesFile] \n]
     set file [file join $out cells cccii.spice]
-    file mkdir [file dirname $file]
-    set channel [open $file w]
-    puts $channel $text
-    close $channel
+    datafile::write_lines $file [lines $sizesFile]
     puts "netlist: wrote $file"
     return $file
 }

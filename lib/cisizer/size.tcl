@@ -284,10 +284,7 @@ proc cisizer::size::write_sizes {file generator devices} {
         lappend lines [format "    %-5s {%s}" $name $entry]
     }
     lappend lines "\}"
-    file mkdir [file dirname $file]
-    set channel [open $file w]
-    puts $channel [join $lines \n]
-    close $channel
+    datafile::write_lines $file $lines
 }
 
 # Supply budget of the sized core at the top code, from its mirror ratios

@@ -55,9 +55,9 @@ $(BENCHES) &: $(SPEC) $(SIZES) $(TOOL) lib/cisizer/netlist.tcl lib/cisizer/bench
 # predictions against ngspice on the schematic, and the datasheet
 check: $(RESULTS)
 
-$(RESULTS): $(NETLIST) $(SIZES) $(PREDICTIONS) $(TOOL) lib/cisizer/check.tcl lib/cisizer/ngspice.tcl
+$(RESULTS): $(NETLIST) $(BENCHES) $(SIZES) $(PREDICTIONS) $(TOOL) lib/cisizer/check.tcl lib/cisizer/ngspice.tcl
 	@echo "== check predictions against ngspice -> $@"
-	bin/cisizer check -spec $(SPEC) -sizes $(SIZES) -netlist $(NETLIST) -predictions $(PREDICTIONS)
+	bin/cisizer check -spec $(SPEC) -sizes $(SIZES) -netlist $(NETLIST) -benches build/benches -predictions $(PREDICTIONS)
 
 report: $(DATASHEET)
 

@@ -39,7 +39,7 @@ First review
      - blocks the alpha row
      - Systematic error plus 3 sigma within ±4 % at codes 0 and 15, sized together with the phase, with an optional standing current I_s in the mirrors.
      - alpha row with 30 samples at codes 0 and 15, and a 300-sample run outside CI for the datasheet
-     - Not covered yet for the block. For cccii, the mirrors carry a standing current of 4 uA and their outputs run at the drain voltage of their inputs, and the alpha row of signoff/cccii.toml (0.96 to 1.04 at 3 sigma, 30 samples at 1.0 uA and 23.5 uA) covers the core. A 300-sample run on the extracted core gave a low 3-sigma bound of 0.981 (doc/cccii.md, Runs outside CI).
+     - Not covered yet for the block. For cccii, the mirrors carry a standing current of 5 uA and their outputs run at the drain voltage of their inputs, and the alpha row of signoff/cccii.toml (0.96 to 1.04 at 3 sigma, 30 samples at 1.0 uA and 23.5 uA) covers the core. A 300-sample run on the extracted core gave a low 3-sigma bound of 0.981 (CCCII+ core design note, section Runs outside CI).
    * - DR5
      - Unit DAC legs with their drains at VDD - V_SG gave I0 16 % to 35 % high at code 15, and the cascode bias was not booked, so the supply reached 188 to 244 uA at ff_cold.
      - blocks the supply row
@@ -51,7 +51,7 @@ First review
      - breaks the flow
      - Predict I0 from the DAC as built, predict each half of R_X apart, and compare the small-signal current of M3 and of M4 within 15 %.
      - swap_mobility fault, and tests of the per-half comparison just past and just inside 15 %
-     - Covered for cccii. ``bin/cisizer size`` predicts each half from the drawn W/L with a table correction that never reads the prediction's K, and I0 at codes 0, 8 and 15 from the specification's DAC (the block's own DAC is not built yet). ``bin/cisizer check`` compares each half within 15 % (tests check-1.4 to check-1.7, just inside and just past), and the swap_mobility fault of signoff/cccii.toml moves the n half by -49.7 % and the p half by +98.9 % and is caught.
+     - Covered for cccii. ``bin/cisizer size`` predicts each half from the drawn W/L with a table correction that never reads the prediction's K, and I0 at codes 0, 8 and 15 from the specification's DAC (the block's own DAC is not built yet). ``bin/cisizer check`` compares each half within 15 % (tests check-1.4 to check-1.7, just inside and just past), and the swap_mobility fault of signoff/cccii.toml moves the n half by -49.7 % and the p half by +98.8 % and is caught.
    * - DR7
      - One 20 pF cap_cmim needs 13,333 um², but rule MIM.g allows 5,625 um² per device.
      - breaks the next release's layout
@@ -75,7 +75,7 @@ First review
      - costs margin
      - The headroom figures were corrected, and the crossing run checks them.
      - crossing run outside CI, recorded
-     - Not covered yet for the block. For cccii, ss at 3.0 V and -40 °C is a corner of its own budget (ss_cold), where the headroom row asks at least 0.3 V across the Y-branch source and sink, M3, M4 and both Z cascodes. The other crossings were run once on the extracted core with scripts/crossings.tcl, and every row held (doc/cccii.md, Runs outside CI).
+     - Not covered yet for the block. For cccii, ss at 3.0 V and -40 °C is a corner of its own budget (ss_cold), where the headroom row asks at least 0.3 V across the Y-branch source and sink, M3, M4 and both Z cascodes. The other crossings were run once on the extracted core with scripts/crossings.tcl, and every row held (CCCII+ core design note, section Runs outside CI).
    * - DR11
      - A resistor in series with C brought the phase into the window but made the inductor oscillate at code 15 with the 10 kΩ drive. A quad at L = 0.5 um settled with 10 kΩ but oscillated with 22 kΩ, and its NMOS half gave +16.4 mV offset at 1 uA.
      - blocks the phase and settle rows
@@ -104,3 +104,71 @@ The second review was made by reading the plan alone, with nothing simulated, an
      - Suggested: a 30-sample bench of Z's DC current at codes 0 and 15 with real I_s sources and a limit relative to I0, with the mirrors and removal sources sized to meet it.
      - zdc row of signoff/cccii.toml, from the offset bench (X unloaded, Y and Z at VCM, 30 samples at 1.0 uA and 23.5 uA), limit ±0.5 I0 at 3 sigma
      - Held for the plan. The cccii core feeds I_s into both mirror inputs and lets the two copies cancel at Z, with no removal pair. The mirrors and I_s sources are sized for the zdc row, and the design note gives the hand figure.
+
+Review of the revised plan
+--------------------------
+
+The document's second part reviews the plan as revised after the core was signed off. Its rows come into this table with the issue that builds the part they touch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 10
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix in the plan
+     - Test or run that covers it
+     - Status
+   * - DR15
+     - The PMOS tables held V_SB = 0 only, but MPXC, MPISC, MPC2 and the DAC's output cascode sit near 1.0 to 1.2 V. The prediction of R_Z passed V_SB = 0 for both Z cascodes, lost their gmb and came out 4.3 times too high.
+     - a check could pass or refuse wrongly
+     - A PMOS V_SB list (0, 0.7, 1.4 V) and a second V_DS in the characterize block, and every device evaluated at its own V_SB and V_DS.
+     - R_Z compared by ``bin/cisizer check`` within 30 % at codes 0, 8 and 15 (tests check-1.5, check-2.1 to check-2.3), the table tests gmid-1.2, gmid-1.3, gmid-2.5, gmid-2.6a and characterize-6.1a
+     - Covered for cccii. The tables hold V_DS of 0.3, 0.5 and 1.65 V and V_SB of 0, 0.7 and 1.4 V for both devices. ``make all`` gives R_Z errors of +13.4 %, +18.2 % and +3.4 % at codes 0, 8 and 15 (CCCII+ core datasheet). The DAC's cascode is not built yet.
+
+Repairs of the core's measurements
+----------------------------------
+
+These rows follow issue 8, "Core measurements and prediction check: repairs from review". Each names the test that would have caught the fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Item
+     - Fault
+     - Repair
+     - Test or run that covers it
+   * - M8.1
+     - The alpha bench and the check took mag() of I_Z / I_X, so an inverted Z output passed.
+     - The bench prints -real(i(vz)) at 100 kHz and the check compares that signed figure. tests/faults/invert_z.patch swaps the Z mirror outputs in the size step's device table, so both the netlist and the layout carry it.
+     - check-1.7, check-7.1 (the check fails the invert_z copy at alpha), and the invert_z fault of signoff/cccii.toml (fails = "spec:alpha")
+   * - M8.2
+     - R_Z was predicted 4.3 times too high, because the tables held one V_DS and the PMOS tables V_SB = 0 only.
+     - Tables at three V_DS and three V_SB for both devices, each device at its own V_DS and V_SB, and R_Z compared within 30 %.
+     - check-1.5, check-2.1 to check-2.3, report-1.5, and DR15 above
+   * - M8.3
+     - The check wrote decks of its own, which could measure other things than the signoff benches.
+     - The check runs build/benches with the corner's models ahead and the code's ibias after. Only the probes of the two halves are its own lines.
+     - check-4.1, check-4.2, check-6.1 to check-6.4, check-7.1
+   * - M8.4
+     - No figure that a deck computes had a test.
+     - Each deck's measurement lines run on stand-in circuits of known answer.
+     - tests/decks.test
+   * - M8.5
+     - The halves and alpha were tested on one side only, and the worst-code pick in both orders only for R_X.
+     - Both sides of every compared figure, and the worst pick in both orders and in the middle for every figure.
+     - check-1.1 to check-1.6, check-2.1 to check-2.3
+   * - M8.6
+     - The supply row of the datasheet was labelled ff_cold but held the nominal figure, and its test computed the expected value with the same code.
+     - The prediction is the branch sum, which holds at any corner, and the datasheet names the corner that was simulated (the highest supply).
+     - size-1.4 (hand sum of 4.25 I0 + 3.75 I_s at two bias points), check-6.4, report-1.2
+   * - M8.7
+     - scripts/crossings.tcl passed a bench whose output held a row that was neither met nor missed, and the judge had no test.
+     - The judge is a proc that fails a missed row, a row with another verdict, an unread row line and an output with no row.
+     - crossings-1.1 to crossings-1.11, and a run of the script on the extracted core
+   * - M8.8
+     - The design note quoted figures of the hand-sized core and named no run, and this table said I_s = 4 uA and +98.9 %.
+     - The design note's sizes, hand figures and simulated figures were made again for the current sizes, each with its command.
+     - the CCCII+ core design note, and size-1.1 to size-1.3, which hold the square-law figures against the note

@@ -9,22 +9,20 @@ set signoff [file join $root tests cases signoff_report.json]
 
 set predictions [makeFile {set predictions {
     codes {
-        0  {i0_ua 1 n_half_us 26.5 p_half_us 20.4 rx_kohm 21.36}
-        15 {i0_ua 23.5 n_half_us 238.4 p_half_us 200 rx_kohm 2.281}
+        0  {i0_ua 1 n_half_us 26.5 p_half_us 20.4 rx_kohm 21.36 rz_mohm 500}
+        15 {i0_ua 23.5 n_half_us 238.4 p_half_us 200 rx_kohm 2.281 rz_mohm 60}
     }
     alpha 1
-    zout_mohm 60
-    supply_ua {corner ff_cold i0_ua 23.5 total 118.7 branches {}}
+    supply_ua {i0_ua 23.5 total 118.7 branches {}}
 }} predictions_case.tcl]
 
 set results [makeFile {set results {
     corner tt
     codes {
-        0  {i0_ua 1 n_half_us 28.55 p_half_us 21.53 rx_kohm 19.86 alpha 0.9968}
-        15 {i0_ua 23.5 n_half_us 208.8 p_half_us 183.5 rx_kohm 2.561 alpha 0.9961}
+        0  {i0_ua 1 n_half_us 28.55 p_half_us 21.53 rx_kohm 19.86 alpha 0.9968 rz_mohm 400}
+        15 {i0_ua 23.5 n_half_us 208.8 p_half_us 183.5 rx_kohm 2.561 alpha 0.9961 rz_mohm 50}
     }
-    zout {corner tt i0_ua 23.5 mohm 50}
-    supply {corner ff_cold i0_ua 23.5 ua 120.2}
+    supply {corner ff_cold code 15 i0_ua 23.5 ua 120.2}
 }} results_case.tcl]
 
 # Return the cells of the table row whose first two cells match
@@ -53,12 +51,18 @@ test report-1.3 {an extracted figure comes with its corner and its error} {
     set text [cisizer::report::text $predictions $results $signoff]
     list [row_of $text "supply current (uA)" *] [lrange [row_of $text alpha "code 0*"] 5 6] \
         [lrange [row_of $text alpha "code 15*"] 5 6]
-} {{{supply current (uA)} {I0 = 23.5 uA, ff_cold} 118.7 120.2 {-1.2 %} {120 (ff_cold ibias=23.5u)} {-1.1 %}} {{0.97 (tt ibias=1u, 3sigma of 30 samples)} {+3.1 %}} {{not measured} {}}}
+} {{{supply current (uA)} {I0 = 23.5 uA; predicted from the branch currents, simulated at ff_cold} 118.7 120.2 {-1.2 %} {120 (ff_cold ibias=23.5u)} {-1.1 %}} {{0.97 (tt ibias=1u, 3sigma of 30 samples)} {+3.1 %}} {{not measured} {}}}
 
 test report-1.4 {the R_X ratio is taken between the lowest and highest code} {
     set text [cisizer::report::text $predictions $results $signoff]
     lrange [row_of $text "R_X ratio" *] 1 5
 } {{code 0 over code 15, tt} 9.364 7.755 {+20.8 %} {7.5 (ff_cold)}}
+
+test report-1.5 {R_Z has a row at each code with the error of its prediction} {
+    set text [cisizer::report::text $predictions $results $signoff]
+    list [lrange [row_of $text "Z output resistance (MΩ)" "code 0*"] 2 4] \
+        [lrange [row_of $text "Z output resistance (MΩ)" "code 15*"] 2 6]
+} {{500 400 {+25.0 %}} {60 50 {+20.0 %} {40 (ss_hot ibias=23.5u)} {+50.0 %}}}
 
 test report-2.1 {a missing signoff report gives the 'not run' column, never a zero} {
     set text [cisizer::report::text $predictions $results [file join $root tests cases no_report.json]]

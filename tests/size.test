@@ -14,25 +14,32 @@ proc near {value expected percent} {
 }
 
 # hand calculation of the design note, section R_X
-test size-1.1 {square-law R_X of the quad equals the design note's 2.281 kOhm within 1 %} {
-    set rx [cisizer::size::rx_square_law [expr {117 * 7.3}] [expr {28 * 15.2 / 0.5}] 0.19 23.5]
-    near $rx 2.281 1
+test size-1.1 {square-law R_X of the quad equals the design note's 2.338 kOhm within 1 %} {
+    set rx [cisizer::size::rx_square_law [expr {113 * 7.2}] [expr {28.58 * 14.2 / 0.5}] 0.189 23.5]
+    near $rx 2.338 1
 } 1
 
-test size-1.2 {square-law K for 2.281 kOhm gives the design note's W/L of 7.3 and 30.4 within 1 %} {
-    set k [cisizer::size::k_for_rx 2.281 0.19 23.5]
-    list [near [expr {$k / 117.0}] 7.3 1] [near [expr {$k / 28.0}] 30.4 1]
+test size-1.2 {square-law K for 2.338 kOhm gives the design note's W/L of 7.2 and 28.4 within 1 %} {
+    set k [cisizer::size::k_for_rx 2.338 0.189 23.5]
+    list [near [expr {$k / 113.0}] 7.2 1] [near [expr {$k / 28.58}] 28.4 1]
 } {1 1}
 
 test size-1.3 {a K 3 % off moves the square-law R_X out of the 1 % band} {
-    set rx [cisizer::size::rx_square_law [expr {117 * 7.3 * 1.03}] [expr {28 * 30.4 * 1.03}] 0.19 23.5]
-    near $rx 2.281 1
+    set rx [cisizer::size::rx_square_law [expr {113 * 7.2 * 1.03}] [expr {28.58 * 28.4 * 1.03}] 0.189 23.5]
+    near $rx 2.338 1
 } 0
 
-test size-1.4 {the supply table adds up to the design note's 118.7 uA} {
-    set supply [cisizer::size::supply [cisizer::size::currents $spec]]
-    near [dict get $supply total] 118.7 0.2
-} 1
+# By hand the branches are I0 + I0 + (I0 + 2 I_s) + (I0 + I_s) + I_s / 2 +
+# 2 (I0 + I_s) / 8 = 4.25 I0 + 3.75 I_s: 118.625 uA at 23.5 uA and 5 uA,
+# and 23.0 uA at 1 uA and 5 uA.
+test size-1.4 {the supply table adds up to the hand sum at two bias points} {
+    set totals {}
+    foreach {top stand} {23.5 5 1 5} {
+        set currents [dict create top $top stand $stand mirror [expr {$top + $stand}]]
+        lappend totals [format %.3f [dict get [cisizer::size::supply $currents] total]]
+    }
+    set totals
+} {118.625 23.000}
 
 test size-1.5 {codes 0, 8 and 15 carry 1.0, 13.0 and 23.5 uA} {
     dict get [cisizer::size::currents $spec] codes
@@ -49,7 +56,8 @@ test size-2.2 {the correction factor of each half comes from the tables, not fro
     set devices [dict get $sized devices]
     set figures [cisizer::predict::rx $inputs $spec $devices 23.5]
     set table [dict get $inputs tables nmos]
-    set gm [dict get [cisizer::size::table_gm $table 1 1.4 [expr {2 * [dict get $devices M3A w]}] 23.5] gm]
+    set bias [dict get [cisizer::predict::bias $inputs $spec $devices 23.5] M3]
+    set gm [dict get [cisizer::predict::device $table $devices {M3A M3B} 23.5 $bias] gm]
     set square [expr {sqrt(2.0 * [dict get $figures kn_ua_v2] * 23.5)}]
     near [expr {$square * [dict get $figures factor_n]}] $gm 0.01
 } 1
@@ -76,12 +84,15 @@ test size-2.4 {the corrected R_X at the top code lies within 10 % of the schemat
 } -body {
     exec bin/cisizer size -out $out
     exec bin/cisizer netlist -sizes $out/sizes.tcl -out $out
-    cisizer::check::run $spec spec/cccfoa.spec $out/sizes.tcl $out/cells/cccii.spice $out/predictions.tcl 2
+    exec bin/cisizer bench -sizes $out/sizes.tcl -out $out
+    cisizer::check::run $spec spec/cccfoa.spec $out/sizes.tcl $out/cells/cccii.spice $out/predictions.tcl \
+        $out/benches 2
     source $out/results.tcl
     set predicted [dict get [cisizer::check::read_predictions $out/predictions.tcl {0 8 15}] codes 15 rx_kohm]
     near $predicted [dict get $results codes 15 rx_kohm] 10
 } -cleanup {
     lassign $kept cisizer::check::results_file cisizer::check::runs_folder
+    file delete -force $out
 } -output * -match glob -result 1
 
 # missing inputs

@@ -203,8 +203,12 @@ test spec-5.2 {a device that the kit does not model fails} {
 } {: devices.pmos: 'nokit_pmos' is not a subcircuit of kit ihp-sg13g2, expected a device of the kit's ngspice models}
 
 test spec-5.3 {a characterization V_DS at the lowest corner supply fails, just under passes} {
-    list [spec_error {^    vds_v .*$} "    vds_v 3.0"] [spec_error {^    vds_v .*$} "    vds_v 2.99"]
-} {{: characterize.vds_v: expected a number below the lowest corner supply 3.0 V, got '3.0'} {no error}}
+    list [spec_error {^    vds_v .*$} "    vds_v {0.5 3.0}"] [spec_error {^    vds_v .*$} "    vds_v {0.5 2.99}"]
+} {{: characterize.vds_v: expected values below the lowest corner supply 3.0 V, got '0.5 3.0'} {no error}}
+
+test spec-5.3a {a PMOS V_SB list that does not start at 0 fails} {
+    spec_error {^    vsb_pmos_v .*$} "    vsb_pmos_v {0.7 1.4}"
+} {: characterize.vsb_pmos_v: expected a list that starts at 0, got '0.7 1.4'}
 
 test spec-5.4 {a row without limits fails} {
     spec_error {^    settle .*$} "    settle {figure kick.ring_ratio codes {0 15}}"

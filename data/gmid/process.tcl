@@ -3,9 +3,9 @@
 kit ihp-sg13g2
 
 # The square law is fitted to I_D/W from V_T plus the low overdrive to V_T
-# plus the high one, at fit length_um and V_SB = 0 for µCox and V_T. gmb/gm
-# and lambda (gds/ID) are averaged over the window of their own fit. Each
-# residual is the RMS deviation from the fit in percent.
+# plus the high one, at fit length_um, V_SB = 0 and the highest V_DS, for
+# µCox and V_T. gmb/gm and lambda (gds/ID) are averaged over the window of
+# their own fit. Each residual is the RMS deviation from the fit in percent.
 fit {
     width_um    5
     vds_v       1.65
@@ -55,9 +55,9 @@ devices {
             vt_v                0.6246
             fit_points          25
             fit_residual_pct    0.1762
-            vt_by_vsb_v         {0 0.6246}
-            gmb_gm              {0 0.4899}
-            gmb_gm_residual_pct {0 0.3923}
+            vt_by_vsb_v         {0 0.6246 0.7 0.9183 1.4 1.161}
+            gmb_gm              {0 0.4899 0.7 0.3893 1.4 0.3391}
+            gmb_gm_residual_pct {0 0.3923 0.7 1.046 1.4 1.261}
             lambda_1_v          {0.45 0.0291 0.5 0.02393 1 0.007208 2 0.003649 4 0.002351 8 0.001628}
             lambda_residual_pct {0.45 8.498 0.5 7.49 1 3.863 2 2.188 4 4.807 8 5.736}
         }
@@ -66,9 +66,9 @@ devices {
             vt_v                0.5381
             fit_points          25
             fit_residual_pct    0.6011
-            vt_by_vsb_v         {0 0.5381}
-            gmb_gm              {0 0.5324}
-            gmb_gm_residual_pct {0 0.7156}
+            vt_by_vsb_v         {0 0.5381 0.7 0.8645 1.4 1.125}
+            gmb_gm              {0 0.5324 0.7 0.4121 1.4 0.3551}
+            gmb_gm_residual_pct {0 0.7156 0.7 0.337 1.4 0.6787}
             lambda_1_v          {0.45 0.02882 0.5 0.0236 1 0.007108 2 0.003592 4 0.002307 8 0.001602}
             lambda_residual_pct {0.45 7.811 0.5 6.546 1 4.171 2 2.037 4 4.276 8 5.02}
         }
@@ -77,9 +77,9 @@ devices {
             vt_v                0.6444
             fit_points          25
             fit_residual_pct    0.1373
-            vt_by_vsb_v         {0 0.6444}
-            gmb_gm              {0 0.467}
-            gmb_gm_residual_pct {0 1.296}
+            vt_by_vsb_v         {0 0.6444 0.7 0.9179 1.4 1.146}
+            gmb_gm              {0 0.467 0.7 0.3746 1.4 0.3274}
+            gmb_gm_residual_pct {0 1.296 0.7 1.727 1.4 1.829}
             lambda_1_v          {0.45 0.029 0.5 0.02374 1 0.007286 2 0.00369 4 0.002376 8 0.001644}
             lambda_residual_pct {0.45 9.55 0.5 7.306 1 3.981 2 2.341 4 5.04 8 6.01}
         }

@@ -90,7 +90,8 @@ IX 0 x dc 0 ac 1
 .control
 set num_threads=1
 ac lin 1 100k 100k
-let alpha = mag(i(vz))
+* I_X is 1 A into X, and a CCCII+ pulls I_Z into Z, out of VZ
+let alpha = -real(i(vz))
 print alpha
 .endc
 .end

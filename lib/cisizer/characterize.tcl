@@ -9,7 +9,7 @@ namespace eval cisizer::characterize {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-# List the runs: one per device, L, V_SB and corner
+# List the runs: one per device, L, V_SB, V_DS and corner
 proc cisizer::characterize::plan {spec} {
     variable runs_folder
     set bias [dict get $spec characterize]
@@ -17,13 +17,14 @@ proc cisizer::characterize::plan {spec} {
     dict for {corner setting} [dict get $spec corners] {
         foreach role {nmos pmos} {
             set device [dict get $spec devices $role]
-            set vsbs [expr {$role eq "nmos" ? [dict get $bias vsb_nmos_v] : {0}}]
             foreach length [dict get $bias lengths_um] {
-                foreach vsb $vsbs {
-                    set name ${device}_L${length}_VSB${vsb}_$corner
-                    lappend runs [dict create role $role device $device \
-                        length $length vsb $vsb corner $corner setting $setting \
-                        folder [file join $runs_folder $name]]
+                foreach vsb [dict get $bias vsb_${role}_v] {
+                    foreach vds [dict get $bias vds_v] {
+                        set name ${device}_L${length}_VSB${vsb}_VDS${vds}_$corner
+                        lappend runs [dict create role $role device $device \
+                            length $length vsb $vsb vds $vds corner $corner setting $setting \
+                            folder [file join $runs_folder $name]]
+                    }
                 }
             }
         }
@@ -51,13 +52,14 @@ proc cisizer::characterize::deck {spec run} {
     set vectors [lmap quantity $quantities {string cat $probe \[ $quantity \]}]
     set models [file join [kit::models [dict get $spec kit]] cornerMOShv.lib]
     set vsb [dict get $run vsb]
+    set vds [dict get $run vds]
 
     set lines [list \
-        "* $device L=[dict get $run length] VSB=$vsb [dict get $run corner]" \
+        "* $device L=[dict get $run length] VSB=$vsb VDS=$vds [dict get $run corner]" \
         ".lib $models mos_[dict get $run setting mos]" \
         ".temp [dict get $run setting temp_c]" \
         ".options seed=1 itl1=200 itl2=100" \
-        "VD d 0 [format %.6g [expr {$sign * [dict get $bias vds_v]}]]" \
+        "VD d 0 [format %.6g [expr {$sign * $vds}]]" \
         "VG g 0 0" \
         "VS s 0 0" \
         "VB b 0 [format %.6g [expr {-$sign * $vsb}]]" \
@@ -96,7 +98,8 @@ proc cisizer::characterize::rows {spec run} {
         if {$ids <= 0 || $gm == 0} {
             return -code error "run $folder: point [expr {$index + 1}] has I_D $ids A and gm $gm S, expected I_D above 0 and gm not 0"
         }
-        set row [list [dict get $run length] [dict get $run vsb] [format %.6g [expr {$index * $step}]]]
+        set row [list [dict get $run length] [dict get $run vsb] [dict get $run vds] \
+            [format %.6g [expr {$index * $step}]]]
         foreach value [list \
                 [expr {$ids / $width * 1e6}] \
                 [expr {$gm / $ids}] \
@@ -143,7 +146,7 @@ proc cisizer::characterize::run {spec specFile out jobs} {
         set run [dict get $byFolder $folder]
         set rows [::cisizer::characterize::rows $spec $run]
         dict set ::cisizer::characterize::runs $folder $rows
-        puts "characterize: $done/$total [dict get $run device] L=[dict get $run length] VSB=[dict get $run vsb] [dict get $run corner]"
+        puts "characterize: $done/$total [dict get $run device] L=[dict get $run length] VSB=[dict get $run vsb] VDS=[dict get $run vds] [dict get $run corner]"
         flush stdout
     }} $byFolder $total $spec]
 

@@ -4,17 +4,27 @@ namespace eval cisizer::check {
     namespace path ::cisizer
 
     # largest relative error of each compared figure
-    variable limits {rx_kohm 0.10 n_half_us 0.15 p_half_us 0.15 alpha 0.02}
+    variable limits {rx_kohm 0.10 n_half_us 0.15 p_half_us 0.15 alpha 0.02 rz_mohm 0.30 supply_ua 0.10}
 
     variable names {
         rx_kohm   "R_X"
         n_half_us "n half"
         p_half_us "p half"
         alpha     "alpha"
+        rz_mohm   "R_Z"
+        supply_ua "supply"
     }
 
     # quad devices whose small-signal current makes each half
     variable halves {n_half_us {M3A M3B} p_half_us {M4A M4B}}
+
+    # Benches run at every code, each with the figures it prints and the
+    # figure of the results that each one gives
+    variable code_benches {
+        rx    {rx_low_kohm rx_kohm n_half_us n_half_us p_half_us p_half_us}
+        alpha {alpha alpha}
+        zout  {rz_mohm rz_mohm}
+    }
 
     variable runs_folder [file join build runs check]
     variable results_file [file join build check results.tcl]
@@ -32,26 +42,35 @@ proc cisizer::check::within {error limit} {
     expr {abs($error) <= $limit}
 }
 
-# Compare every figure at every code, returning one row each
+proc cisizer::check::row {figure code predicted simulated} {
+    variable limits
+    set limit [dict get $limits $figure]
+    set error [relative_error $predicted $simulated]
+    dict create figure $figure code $code predicted $predicted simulated $simulated \
+        error $error limit $limit ok [within $error $limit]
+}
+
+# Compare every figure at every code, then the supply at its one point
 proc cisizer::check::compare {predictions results} {
     variable limits
     set rows {}
-    dict for {figure limit} $limits {
+    foreach figure {rx_kohm n_half_us p_half_us alpha rz_mohm} {
         dict for {code simulated} [dict get $results codes] {
-            set predicted [predicted $predictions $code $figure]
-            set value [dict get $simulated $figure]
-            set error [relative_error $predicted $value]
-            lappend rows [dict create figure $figure code $code \
-                predicted $predicted simulated $value error $error \
-                limit $limit ok [within $error $limit]]
+            lappend rows [row $figure $code [predicted $predictions $code $figure] \
+                [dict get $simulated $figure]]
         }
+    }
+    if {[dict exists $results supply]} {
+        set supply [dict get $results supply]
+        lappend rows [row supply_ua [dict get $supply code] \
+            [dict get $predictions supply_ua total] [dict get $supply ua]]
     }
     return $rows
 }
 
 # Prediction of a figure at a code. Alpha is one figure for every code.
 proc cisizer::check::predicted {predictions code figure} {
-    if {$figure eq "alpha" && ![dict exists $predictions codes $code alpha]} {
+    if {$figure eq "alpha"} {
         return [dict get $predictions alpha]
     }
     dict get $predictions codes $code $figure
@@ -118,7 +137,7 @@ proc cisizer::check::read_predictions {file codes} {
     if {[catch {dict size $predictions}]} {
         return -code error "$file: predictions is not a list of keys and values"
     }
-    foreach key {codes alpha zout_mohm supply_ua} {
+    foreach key {codes alpha supply_ua} {
         if {![dict exists $predictions $key]} {
             return -code error "$file: predictions: missing key '$key'"
         }
@@ -127,12 +146,11 @@ proc cisizer::check::read_predictions {file codes} {
         if {[catch {dict exists [dict get $predictions codes] $code} present] || !$present} {
             return -code error "$file: predictions: no figures at code $code"
         }
-        foreach key {i0_ua n_half_us p_half_us rx_kohm} {
+        foreach key {i0_ua n_half_us p_half_us rx_kohm rz_mohm} {
             positive $file "codes.$code.$key" [dict_value [dict get $predictions codes $code] $key]
         }
     }
     positive $file alpha [dict get $predictions alpha]
-    positive $file zout_mohm [dict get $predictions zout_mohm]
     foreach key {i0_ua total} {
         positive $file supply_ua.$key [dict_value [dict get $predictions supply_ua] $key]
     }
@@ -152,15 +170,18 @@ proc cisizer::check::positive {file path value} {
     }
 }
 
-# Refuse a netlist that is missing or older than its sizes file
-proc cisizer::check::fresh {netlistFile sizesFile} {
-    foreach {file what} [list $sizesFile "sizes file" $netlistFile "netlist"] {
+# Refuse a netlist or bench that is missing or older than its sizes file
+proc cisizer::check::fresh {sizesFile files} {
+    if {![file isfile $sizesFile]} {
+        return -code error "$sizesFile: sizes file not found"
+    }
+    foreach {file what command} $files {
         if {![file isfile $file]} {
             return -code error "$file: $what not found"
         }
-    }
-    if {[file mtime $netlistFile] < [file mtime $sizesFile]} {
-        return -code error "$netlistFile: netlist is older than the sizes file $sizesFile, run bin/cisizer netlist"
+        if {[file mtime $file] < [file mtime $sizesFile]} {
+            return -code error "$file: $what is older than the sizes file $sizesFile, run bin/cisizer $command"
+        }
     }
 }
 
@@ -185,6 +206,17 @@ proc cisizer::check::typical {spec} {
     return -code error "the specification has no corner with mos tt"
 }
 
+# Corner with the highest supply, where the supply current is largest
+proc cisizer::check::highest_supply {spec} {
+    set picked ""
+    dict for {name setting} [dict get $spec corners] {
+        if {$picked eq "" || [dict get $setting vdd_v] > [dict get $spec corners $picked vdd_v]} {
+            set picked $name
+        }
+    }
+    return $picked
+}
+
 # Operating-point sum of one half: gm + gmb + gds per NMOS, gm + gds per
 # PMOS, whose bulk sits on its source
 proc cisizer::check::half_expression {spec devices figure} {
@@ -204,93 +236,61 @@ proc cisizer::check::half_expression {spec devices figure} {
     return "([join $terms { + }]) * 1e6"
 }
 
-# Deck lines shared by every run: models, corner, netlist and bias
-proc cisizer::check::preamble {spec corner title current_ua} {
-    set kit [dict get $spec kit]
+# Lines that put a corner's models, temperature and supply ahead of a deck
+proc cisizer::check::header {spec corner title} {
     set setting [dict get $spec corners $corner]
-    set models [kit::models $kit]
+    set models [kit::models [dict get $spec kit]]
     list \
         "* $title" \
         ".lib [file join $models cornerMOShv.lib] mos_[dict get $setting mos]" \
         ".lib [file join $models cornerCAP.lib] cap_[dict get $setting cap]" \
+        ".lib [file join $models cornerRES.lib] res_[dict get $setting res]" \
         ".temp [dict get $setting temp_c]" \
         ".options seed=1 itl1=200 itl2=100" \
-        ".include cells.spice" \
-        "" \
-        "VDD vdd 0 [dict get $setting vdd_v]" \
-        "VSS vss 0 0" \
-        "IB0 vdd ib [format %g $current_ua]u" \
-        "IS0 vdd is [format %g [dict get $spec i_s_ua]]u"
+        ".param vdd=[dict get $setting vdd_v]" \
+        ".include cells.spice"
 }
 
-# Deck of one code: halves from the operating point, R_X at 10 kHz and
-# alpha at 100 kHz, with Y and Z at VCM and a current into X
-proc cisizer::check::code_deck {spec devices corner code current_ua} {
-    set vcm [format %g [dict get $spec vcm_v]]
-    set lines [preamble $spec $corner "cccii check at code $code, I0 $current_ua uA" $current_ua]
-    lappend lines \
-        "VY y 0 $vcm" \
-        "VZ z 0 $vcm" \
-        "IX 0 x dc 0 ac 1" \
-        "X1 vdd vss y x z ib is cccii" \
-        "" \
-        ".control" \
-        "set num_threads=1" \
-        "op" \
+# Put a header ahead of a bench deck, parameters after it, and lines of
+# its own right after the start of its control block
+proc cisizer::check::compose {header deck parameters {probes {}}} {
+    set lines [split [string trimright $deck \n] \n]
+    if {[string trim [lindex $lines end]] ne ".end"} {
+        return -code error "the deck does not end with .end"
+    }
+    set lines [lrange $lines 0 end-1]
+    if {[llength $probes]} {
+        set start [lsearch -exact $lines .control]
+        if {$start < 0} {
+            return -code error "the deck has no .control block for the probes"
+        }
+        set lines [linsert $lines [expr {$start + 1}] {*}$probes]
+    }
+    foreach {name value} $parameters {
+        lappend lines ".param $name=$value"
+    }
+    lappend lines .end
+    return "[join [concat $header $lines] \n]\n"
+}
+
+# Lines that print each half at the bench's first operating point
+proc cisizer::check::half_probes {spec devices} {
+    list "op" \
         "let n_half_us = [half_expression $spec $devices n_half_us]" \
         "let p_half_us = [half_expression $spec $devices p_half_us]" \
-        "ac lin 1 10k 10k" \
-        "let rx_kohm = real(v(x))/1000" \
-        "ac lin 1 100k 100k" \
-        "let alpha = mag(i(vz))" \
-        "print op1.n_half_us" \
-        "print op1.p_half_us" \
-        "print ac1.rx_kohm" \
-        "print ac2.alpha" \
-        ".endc" \
-        ".end"
-    return "[join $lines \n]\n"
+        "print n_half_us" \
+        "print p_half_us"
 }
 
-# Deck of the output resistance at Z, X and Y at VCM
-proc cisizer::check::zout_deck {spec corner current_ua} {
-    set vcm [format %g [dict get $spec vcm_v]]
-    set lines [preamble $spec $corner "cccii check of the output resistance, I0 $current_ua uA" $current_ua]
-    lappend lines \
-        "VY y 0 $vcm" \
-        "VX x 0 $vcm" \
-        "VZ z 0 dc $vcm ac 1" \
-        "X1 vdd vss y x z ib is cccii" \
-        "" \
-        ".control" \
-        "set num_threads=1" \
-        "ac lin 1 10 10" \
-        "let zout_mohm = -1e-6/real(i(vz))" \
-        "print zout_mohm" \
-        ".endc" \
-        ".end"
-    return "[join $lines \n]\n"
-}
-
-# Deck of the core's supply current, the bias sources fed ahead of the meter
-proc cisizer::check::supply_deck {spec corner current_ua} {
-    set vcm [format %g [dict get $spec vcm_v]]
-    set lines [preamble $spec $corner "cccii check of the supply current, I0 $current_ua uA" $current_ua]
-    lappend lines \
-        "VIDD vdd core 0" \
-        "VY y 0 $vcm" \
-        "VX x 0 $vcm" \
-        "VZ z 0 $vcm" \
-        "X1 core vss y x z ib is cccii" \
-        "" \
-        ".control" \
-        "set num_threads=1" \
-        "op" \
-        "let supply_ua = i(vidd)*1e6" \
-        "print supply_ua" \
-        ".endc" \
-        ".end"
-    return "[join $lines \n]\n"
+proc cisizer::check::read_deck {folder bench} {
+    set file [file join $folder cccii_$bench.sp]
+    if {![file isfile $file]} {
+        return -code error "$file: bench not found, run bin/cisizer bench"
+    }
+    set channel [open $file]
+    set text [::read $channel]
+    close $channel
+    return $text
 }
 
 # Read the named figures from a run's log. Each must be printed exactly
@@ -325,24 +325,29 @@ proc cisizer::check::figures {folder names} {
 }
 
 # Run every deck and gather the simulated figures
-proc cisizer::check::simulate {spec devices netlistFile predictions jobs} {
+proc cisizer::check::simulate {spec devices netlistFile benches jobs} {
     variable runs_folder
+    variable code_benches
     set kit [dict get $spec kit]
     set corner [typical $spec]
-    set top [lindex [dict values [codes $spec]] end]
-    set supply [dict get $predictions supply_ua]
-    if {![dict exists $spec corners [dict get $supply corner]]} {
-        return -code error "the supply prediction's corner '[dict get $supply corner]' is not a corner of the specification"
-    }
+    set codes [codes $spec]
+    set top [lindex [dict keys $codes] end]
+    set supplyCorner [highest_supply $spec]
 
     # Prepare one folder per run with the netlist copied in
     set runs {}
-    dict for {code current} [codes $spec] {
-        dict set runs code$code [list [code_deck $spec $devices $corner $code $current] \
-            {n_half_us p_half_us rx_kohm alpha}]
+    dict for {code current} $codes {
+        set parameters [list ibias [bench::microamps $current]]
+        dict for {bench printed} $code_benches {
+            set probes [expr {$bench eq "rx" ? [half_probes $spec $devices] : {}}]
+            set title "cisizer check: cccii_$bench at $corner, code $code, I0 $current uA"
+            dict set runs ${bench}_$code [list [compose [header $spec $corner $title] \
+                [read_deck $benches $bench] $parameters $probes] [dict keys $printed]]
+        }
     }
-    dict set runs zout [list [zout_deck $spec $corner $top] {zout_mohm}]
-    dict set runs supply [list [supply_deck $spec [dict get $supply corner] [dict get $supply i0_ua]] {supply_ua}]
+    set title "cisizer check: cccii_supply at $supplyCorner, code $top"
+    dict set runs supply [list [compose [header $spec $supplyCorner $title] [read_deck $benches supply] \
+        [list ibias [bench::microamps [dict get $codes $top]]]] {idd_ua}]
     set folders {}
     dict for {name run} $runs {
         set folder [file join $runs_folder $name]
@@ -357,17 +362,20 @@ proc cisizer::check::simulate {spec devices netlistFile predictions jobs} {
     }} $total]
 
     # Gather the figures in the results layout
-    set values {}
-    dict for {name run} $runs {
-        dict set values $name [figures [file join $runs_folder $name] [lindex $run 1]]
-    }
     set results [dict create corner $corner codes {}]
-    dict for {code current} [codes $spec] {
-        dict set results codes $code [dict merge [dict create i0_ua $current] [dict get $values code$code]]
+    dict for {code current} $codes {
+        set figures [dict create i0_ua $current]
+        dict for {bench printed} $code_benches {
+            set values [figures [file join $runs_folder ${bench}_$code] [dict keys $printed]]
+            dict for {name key} $printed {
+                dict set figures $key [dict get $values $name]
+            }
+        }
+        dict set results codes $code $figures
     }
-    dict set results zout [dict create corner $corner i0_ua $top mohm [dict get $values zout zout_mohm]]
-    dict set results supply [dict create corner [dict get $supply corner] \
-        i0_ua [dict get $supply i0_ua] ua [dict get $values supply supply_ua]]
+    set values [figures [file join $runs_folder supply] {idd_ua}]
+    dict set results supply [dict create corner $supplyCorner code $top \
+        i0_ua [dict get $codes $top] ua [dict get $values idd_ua]]
     return $results
 }
 
@@ -377,24 +385,26 @@ proc cisizer::check::write_results {file generator results} {
         "    corner [dict get $results corner]" "    codes \{"]
     lappend lines {*}[datafile::code_lines [dict get $results codes] %.6g]
     lappend lines "    \}"
-    foreach key {zout supply} {
-        set text {}
-        dict for {name value} [dict get $results $key] {
-            lappend text $name [expr {[string is double -strict $value] ? [format %.6g $value] : $value}]
-        }
-        lappend lines "    $key {$text}"
+    set text {}
+    dict for {name value} [dict get $results supply] {
+        lappend text $name [expr {[string is double -strict $value] ? [format %.6g $value] : $value}]
     }
-    lappend lines "\}"
+    lappend lines "    supply {$text}" "\}"
     datafile::write_lines $file $lines
 }
 
-# Check the predictions against ngspice on the netlist just built
-proc cisizer::check::run {spec specFile sizesFile netlistFile predictionsFile jobs} {
+# Check the predictions against ngspice on the netlist and benches just built
+proc cisizer::check::run {spec specFile sizesFile netlistFile predictionsFile benches jobs} {
     variable results_file
-    fresh $netlistFile $sizesFile
+    variable code_benches
+    set files [list $netlistFile netlist netlist]
+    foreach bench [concat [dict keys $code_benches] supply] {
+        lappend files [file join $benches cccii_$bench.sp] bench bench
+    }
+    fresh $sizesFile $files
     lassign [netlist::read_sizes $sizesFile] ports devices
     set predictions [read_predictions $predictionsFile [dict keys [codes $spec]]]
-    set results [simulate $spec $devices $netlistFile $predictions $jobs]
+    set results [simulate $spec $devices $netlistFile $benches $jobs]
     write_results $results_file "bin/cisizer check -spec [characterize::spec_name $specFile]" $results
     puts "check: wrote $results_file"
     set lines [summary $predictions $results]

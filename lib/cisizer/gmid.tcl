@@ -3,19 +3,27 @@
 namespace eval cisizer::gmid {
     namespace path ::cisizer
 
-    variable columns {l_um vsb_v vgs_v id_w_ua_um gm_id_1_v gds_id_1_v gmb_gm cgg_w_ff_um vt_v}
+    variable columns {l_um vsb_v vds_v vgs_v id_w_ua_um gm_id_1_v gds_id_1_v gmb_gm cgg_w_ff_um vt_v}
+
+    # key columns before V_GS
+    variable keys 3
 
     # grid tolerance in V and um
     variable slack 1e-9
+
+    # gds/ID falls about as 1/(V_A + V_DS), so its reciprocal is the one
+    # that interpolates linearly between two V_DS points
+    variable reciprocal {gds_id_1_v}
 }
 
 proc cisizer::gmid::fail {file line message} {
     return -code error "$file:$line: $message"
 }
 
-# Load a table, checking that every (L, V_SB) block has the same V_GS grid
+# Load a table, checking that every (L, V_SB, V_DS) block has the same V_GS grid
 proc cisizer::gmid::load {file} {
     variable columns
+    variable keys
     if {![file isfile $file] || ![file readable $file]} {
         return -code error "$file: table not found"
     }
@@ -39,7 +47,7 @@ proc cisizer::gmid::load {file} {
         fail $file 3 "expected the column line '$columns'"
     }
 
-    # rows, grouped by L and V_SB
+    # rows, grouped by L, V_SB and V_DS
     set blocks {}
     set current ""
     set number 3
@@ -54,14 +62,14 @@ proc cisizer::gmid::load {file} {
                 fail $file $number "'$field' is not a number"
             }
         }
-        set key [lrange $fields 0 1]
+        set key [lrange $fields 0 [expr {$keys - 1}]]
         if {$key eq $current} {
-            set previous [lindex [dict get $blocks $key] end 2]
-            if {[lindex $fields 2] <= $previous} {
-                fail $file $number "V_GS [lindex $fields 2] does not follow $previous"
+            set previous [lindex [dict get $blocks $key] end $keys]
+            if {[lindex $fields $keys] <= $previous} {
+                fail $file $number "V_GS [lindex $fields $keys] does not follow $previous"
             }
         } elseif {[dict exists $blocks $key]} {
-            fail $file $number "the rows of L [lindex $key 0] V_SB [lindex $key 1] are split"
+            fail $file $number "the rows of L [lindex $key 0] V_SB [lindex $key 1] V_DS [lindex $key 2] are split"
         }
         set current $key
         dict lappend blocks $key $fields
@@ -77,25 +85,34 @@ proc cisizer::gmid::load {file} {
     # Check for a full grid with one V_GS sweep
     set lengths [lsort -real -unique [lmap key [dict keys $blocks] {lindex $key 0}]]
     set vsbs [lsort -real -unique [lmap key [dict keys $blocks] {lindex $key 1}]]
-    set vgs [lmap row [lindex [dict values $blocks] 0] {lindex $row 2}]
+    set vdss [lsort -real -unique [lmap key [dict keys $blocks] {lindex $key 2}]]
+    set vgs [lmap row [lindex [dict values $blocks] 0] {lindex $row $keys}]
     set data {}
     foreach length $lengths {
         foreach vsb $vsbs {
-            set key [list $length $vsb]
-            if {![dict exists $blocks $key]} {
-                fail $file [llength $lines] "no rows at L $length V_SB $vsb"
+            foreach vds $vdss {
+                set key [list $length $vsb $vds]
+                if {![dict exists $blocks $key]} {
+                    fail $file [llength $lines] "no rows at L $length V_SB $vsb V_DS $vds"
+                }
+                set block [dict get $blocks $key]
+                if {[lmap row $block {lindex $row $keys}] ne $vgs} {
+                    fail $file [llength $lines] "L $length V_SB $vsb V_DS $vds has another V_GS grid than the first block"
+                }
+                dict set data [lsearch -exact $lengths $length] [lsearch -exact $vsbs $vsb] \
+                    [lsearch -exact $vdss $vds] $block
             }
-            set block [dict get $blocks $key]
-            if {[lmap row $block {lindex $row 2}] ne $vgs} {
-                fail $file [llength $lines] "L $length V_SB $vsb has another V_GS grid than the first block"
-            }
-            dict set data [lsearch -exact $lengths $length] [lsearch -exact $vsbs $vsb] $block
         }
     }
-    if {[dict size $blocks] != [llength $lengths] * [llength $vsbs]} {
-        fail $file [llength $lines] "L and V_SB values are not written alike in every row"
+    if {[dict size $blocks] != [llength $lengths] * [llength $vsbs] * [llength $vdss]} {
+        fail $file [llength $lines] "L, V_SB and V_DS values are not written alike in every row"
     }
-    dict create file $file header $header lengths $lengths vsbs $vsbs vgs $vgs data $data
+    dict create file $file header $header lengths $lengths vsbs $vsbs vdss $vdss vgs $vgs data $data
+}
+
+# Highest V_DS of a table, at which the sizing reads it
+proc cisizer::gmid::reference_vds {table} {
+    lindex [dict get $table vdss] end
 }
 
 # Find the grid interval that holds a value: lower index and weight
@@ -124,40 +141,65 @@ proc cisizer::gmid::bracket {table what grid value unit} {
 
 proc cisizer::gmid::column_index {table column} {
     variable columns
+    variable keys
     set index [lsearch -exact $columns $column]
-    if {$index < 3} {
-        return -code error "[dict get $table file]: no column '$column', expected one of: [join [lrange $columns 3 end] {, }]"
+    if {$index <= $keys} {
+        return -code error "[dict get $table file]: no column '$column', expected one of: [join [lrange $columns [expr {$keys + 1}] end] {, }]"
     }
     return $index
 }
 
-# Interpolate one column along V_GS at any L and V_SB inside the grid
-proc cisizer::gmid::curve {table column length vsb} {
+# Interpolate one column along V_GS at any L, V_SB and V_DS inside the
+# grid. An empty V_DS reads the table at its highest one.
+proc cisizer::gmid::curve {table column length vsb {vds ""}} {
+    variable reciprocal
+    if {$vds eq ""} {
+        set vds [reference_vds $table]
+    }
     set index [column_index $table $column]
-    lassign [bracket $table L [dict get $table lengths] $length um] i wl
-    lassign [bracket $table V_SB [dict get $table vsbs] $vsb V] j ws
+    set axes {}
+    foreach {name grid value unit} [list L lengths $length um V_SB vsbs $vsb V V_DS vdss $vds V] {
+        lassign [bracket $table $name [dict get $table $grid] $value $unit] low weight
+        set high [expr {min($low + 1, [llength [dict get $table $grid]] - 1)}]
+        lappend axes [list $low $high $weight]
+    }
+    lassign $axes axisL axisS axisD
     set data [dict get $table data]
     set count [llength [dict get $table vgs]]
-    set lastL [expr {[llength [dict get $table lengths]] - 1}]
-    set lastS [expr {[llength [dict get $table vsbs]] - 1}]
-    set i2 [expr {min($i + 1, $lastL)}]
-    set j2 [expr {min($j + 1, $lastS)}]
 
+    # Weight the eight corners of the cell around the point
+    set corners {}
+    foreach {pickL pickS pickD} {0 0 0  0 0 1  0 1 0  0 1 1  1 0 0  1 0 1  1 1 0  1 1 1} {
+        set weight 1.0
+        set place {}
+        foreach axis [list $axisL $axisS $axisD] pick [list $pickL $pickS $pickD] {
+            lassign $axis low high fraction
+            lappend place [expr {$pick ? $high : $low}]
+            set weight [expr {$weight * ($pick ? $fraction : 1.0 - $fraction)}]
+        }
+        if {$weight > 0} {
+            lappend corners [dict get $data {*}$place] $weight
+        }
+    }
+    set invert [expr {$column in $reciprocal}]
     set values {}
     for {set k 0} {$k < $count} {incr k} {
-        set v00 [lindex [dict get $data $i $j] $k $index]
-        set v01 [lindex [dict get $data $i $j2] $k $index]
-        set v10 [lindex [dict get $data $i2 $j] $k $index]
-        set v11 [lindex [dict get $data $i2 $j2] $k $index]
-        lappend values [expr {(1 - $wl) * ((1 - $ws) * $v00 + $ws * $v01)
-            + $wl * ((1 - $ws) * $v10 + $ws * $v11)}]
+        set sum 0.0
+        foreach {block weight} $corners {
+            set value [lindex $block $k $index]
+            if {$invert} {
+                set value [expr {1.0 / $value}]
+            }
+            set sum [expr {$sum + $weight * $value}]
+        }
+        lappend values [expr {$invert ? 1.0 / $sum : $sum}]
     }
     return $values
 }
 
-# Look up one column at (L, V_SB, V_GS), linear in each
-proc cisizer::gmid::lookup {table column length vsb vgs} {
-    set values [curve $table $column $length $vsb]
+# Look up one column at (L, V_SB, V_GS, V_DS), linear in each
+proc cisizer::gmid::lookup {table column length vsb vgs {vds ""}} {
+    set values [curve $table $column $length $vsb $vds]
     lassign [bracket $table V_GS [dict get $table vgs] $vgs V] k wg
     set k2 [expr {min($k + 1, [llength $values] - 1)}]
     expr {(1 - $wg) * [lindex $values $k] + $wg * [lindex $values $k2]}
@@ -165,8 +207,8 @@ proc cisizer::gmid::lookup {table column length vsb vgs} {
 
 # Find the V_GS at which gm/ID takes a value, searching down from the
 # top of the sweep, and return it with a column there
-proc cisizer::gmid::at_gm_id {table column length vsb target} {
-    set ratios [curve $table gm_id_1_v $length $vsb]
+proc cisizer::gmid::at_gm_id {table column length vsb target {vds ""}} {
+    set ratios [curve $table gm_id_1_v $length $vsb $vds]
     set vgs [dict get $table vgs]
     for {set k [expr {[llength $vgs] - 1}]} {$k > 0} {incr k -1} {
         set upper [lindex $ratios $k]
@@ -175,7 +217,7 @@ proc cisizer::gmid::at_gm_id {table column length vsb target} {
             set weight [expr {$lower == $upper ? 0.0 : ($lower - $target) / ($lower - $upper)}]
             set left [lindex $vgs $k-1]
             set point [expr {$left + $weight * ([lindex $vgs $k] - $left)}]
-            return [list $point [lookup $table $column $length $vsb $point]]
+            return [list $point [lookup $table $column $length $vsb $point $vds]]
         }
         if {$lower < $upper} {
             break
@@ -186,8 +228,8 @@ proc cisizer::gmid::at_gm_id {table column length vsb target} {
 }
 
 # Find the V_GS at which I_D/W takes a value; I_D/W rises with V_GS
-proc cisizer::gmid::vgs_at_density {table length vsb density} {
-    set densities [curve $table id_w_ua_um $length $vsb]
+proc cisizer::gmid::vgs_at_density {table length vsb density {vds ""}} {
+    set densities [curve $table id_w_ua_um $length $vsb $vds]
     set vgs [dict get $table vgs]
     for {set k 1} {$k < [llength $vgs]} {incr k} {
         set lower [lindex $densities $k-1]

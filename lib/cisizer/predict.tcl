@@ -20,20 +20,67 @@ proc cisizer::predict::aspect {devices names} {
     list $width $length [expr {$width / $length}]
 }
 
+# V_GS of a diode-connected group at its current. The diode's V_DS is its
+# own V_GS, so the lookup is repeated at the V_DS it found.
+proc cisizer::predict::diode_vgs {table devices names current_ua} {
+    lassign [aspect $devices $names] width length
+    set density [expr {$current_ua / $width}]
+    set vgs [gmid::vgs_at_density $table $length 0 $density]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set vgs [gmid::vgs_at_density $table $length 0 $density $vgs]
+    }
+    return $vgs
+}
+
+# Bias of the quad's output pair and of the Z output devices at one I0,
+# from the tt tables and the nominal supply. The cascode bias stacks copy
+# the mirror inputs at one eighth, so each mirror output sits at the
+# drain voltage of its input, and each cascode source at the same node.
+proc cisizer::predict::bias {inputs spec devices current_ua} {
+    set vdd [dict get $spec vdd_v]
+    set vcm [dict get $spec vcm_v]
+    set mirror [expr {$current_ua + [dict get $spec i_s_ua]}]
+    set pmos [dict get $inputs tables pmos]
+    set nmos [dict get $inputs tables nmos]
+    set source_p [diode_vgs $pmos $devices {MPXIA MPXIB} $mirror]
+    set gate_n [diode_vgs $nmos $devices {MNXIA MNXIB} $mirror]
+    dict create mirror_ua $mirror source_p $source_p gate_n $gate_n \
+        M3 [dict create vds [expr {$vdd - $source_p - $vcm}] vsb $vcm] \
+        M4 [dict create vds [expr {$vcm - $gate_n}] vsb 0] \
+        MPXO [dict create vds $source_p vsb 0] \
+        MPXC [dict create vds [expr {$vdd - $source_p - $vcm}] vsb $source_p] \
+        MNXO [dict create vds $gate_n vsb 0] \
+        MNXC [dict create vds [expr {$vcm - $gate_n}] vsb $gate_n]
+}
+
+# Small-signal figures of a group of parallel devices at its own bias
+proc cisizer::predict::device {table devices names current_ua where} {
+    lassign [aspect $devices $names] width length
+    set vsb [dict get $where vsb]
+    set vds [dict get $where vds]
+    set vgs [gmid::vgs_at_density $table $length $vsb [expr {$current_ua / $width}] $vds]
+    set figures [dict create vgs $vgs]
+    foreach {key column} {gm gm_id_1_v gds gds_id_1_v} {
+        dict set figures $key [expr {[gmid::lookup $table $column $length $vsb $vgs $vds] * $current_ua}]
+    }
+    dict set figures gmb [expr {[dict get $figures gm] * [gmid::lookup $table gmb_gm $length $vsb $vgs $vds]}]
+    return $figures
+}
+
 # Table gm over the square-law gm of the table's own fit, at one W/L and I_D.
 # It reads the fitted µCox itself and never the K of the prediction.
-proc cisizer::predict::correction {inputs spec type length vsb width current_ua} {
-    set table [dict get $inputs tables $type]
-    set device [dict get $spec devices $type]
-    set fitted [dict get $inputs process devices $device tt ucox_ua_v2]
-    set table_gm [size::table_gm $table $length $vsb $width $current_ua]
+proc cisizer::predict::correction {inputs spec type devices names current_ua where} {
+    lassign [aspect $devices $names] width length
+    set fitted [mobility $inputs $spec $type]
+    set figures [device [dict get $inputs tables $type] $devices $names $current_ua $where]
     set square [expr {sqrt(2.0 * $fitted * $width / $length * $current_ua)}]
-    dict create factor [expr {[dict get $table_gm gm] / $square}] gmb_gm [dict get $table_gm gmb_gm]
+    dict create factor [expr {[dict get $figures gm] / $square}] \
+        gmb_gm [expr {[dict get $figures gmb] / [dict get $figures gm]}]
 }
 
 # R_X of each half and in total at one bias current
 proc cisizer::predict::rx {inputs spec devices current_ua} {
-    set vsb [dict get $spec vcm_v]
+    set bias [bias $inputs $spec $devices $current_ua]
     lassign [aspect $devices {M3A M3B}] wn ln aspect_n
     lassign [aspect $devices {M4A M4B}] wp lp aspect_p
 
@@ -43,9 +90,9 @@ proc cisizer::predict::rx {inputs spec devices current_ua} {
     set square_n [expr {sqrt(2.0 * $kn * $current_ua)}]
     set square_p [expr {sqrt(2.0 * $kp * $current_ua)}]
 
-    # corrections from the tables
-    set cn [correction $inputs $spec nmos $ln $vsb $wn $current_ua]
-    set cp [correction $inputs $spec pmos $lp 0 $wp $current_ua]
+    # corrections from the tables at each half's own bias
+    set cn [correction $inputs $spec nmos $devices {M3A M3B} $current_ua [dict get $bias M3]]
+    set cp [correction $inputs $spec pmos $devices {M4A M4B} $current_ua [dict get $bias M4]]
     set n_half [expr {$square_n * [dict get $cn factor] * (1.0 + [dict get $cn gmb_gm])}]
     set p_half [expr {$square_p * [dict get $cp factor]}]
 
@@ -55,22 +102,25 @@ proc cisizer::predict::rx {inputs spec devices current_ua} {
         eta [dict get $cn gmb_gm]
 }
 
-# Output resistance at Z: each cascoded side is gm_c r_c r_m, both in parallel
+# Output resistance at Z in MOhm. Each side is a mirror output under a
+# cascode, r_c + r_m + (gm_c + gmb_c) r_c r_m, and the two sides are in
+# parallel.
 proc cisizer::predict::zout {inputs spec devices current_ua} {
+    set bias [bias $inputs $spec $devices $current_ua]
+    set mirror [dict get $bias mirror_ua]
     set sides {}
-    foreach {type mirror cascode vsb_cascode} {pmos MPXOA MPXC 0 nmos MNXOA MNXC 0} {
+    foreach {type output cascode} {pmos {MPXOA MPXOB} MPXC nmos {MNXOA MNXOB} MNXC} {
         set table [dict get $inputs tables $type]
-        lassign [aspect $devices [list $mirror [string map {A B} $mirror]]] wm lm
-        lassign [aspect $devices [list $cascode]] wc lc
-        set vm [gmid::vgs_at_density $table $lm 0 [expr {$current_ua / $wm}]]
-        set vc [gmid::vgs_at_density $table $lc $vsb_cascode [expr {$current_ua / $wc}]]
-        set rm [expr {1.0 / ([gmid::lookup $table gds_id_1_v $lm 0 $vm] * $current_ua)}]
-        set rc [expr {1.0 / ([gmid::lookup $table gds_id_1_v $lc $vsb_cascode $vc] * $current_ua)}]
-        set gc [expr {[gmid::lookup $table gm_id_1_v $lc $vsb_cascode $vc] * $current_ua}]
-        lappend sides [expr {$gc * $rc * $rm}]
+        set key [string range [lindex $output 0] 0 end-1]
+        set lower [device $table $devices $output $mirror [dict get $bias $key]]
+        set upper [device $table $devices [list $cascode] $mirror [dict get $bias $cascode]]
+        set lower_r [expr {1.0 / [dict get $lower gds]}]
+        set upper_r [expr {1.0 / [dict get $upper gds]}]
+        lappend sides [expr {$upper_r + $lower_r
+            + ([dict get $upper gm] + [dict get $upper gmb]) * $upper_r * $lower_r}]
     }
-    lassign $sides rp rn
-    expr {$rp * $rn / ($rp + $rn)}
+    lassign $sides high low
+    expr {$high * $low / ($high + $low)}
 }
 
 # Every prediction of the core
@@ -78,10 +128,10 @@ proc cisizer::predict::core {spec inputs devices currents} {
     set codes {}
     dict for {code current} [dict get $currents codes] {
         set figures [rx $inputs $spec $devices $current]
-        dict set codes $code [dict filter $figures key i0_ua n_half_us p_half_us rx_kohm]
+        dict set figures rz_mohm [zout $inputs $spec $devices $current]
+        dict set codes $code [dict filter $figures key i0_ua n_half_us p_half_us rx_kohm rz_mohm]
     }
-    set zout [zout $inputs $spec $devices [dict get $currents mirror]]
-    dict create codes $codes alpha 1.0 zout_mohm $zout
+    dict create codes $codes alpha 1.0
 }
 
 # Write the predictions file
@@ -90,12 +140,11 @@ proc cisizer::predict::write {file generator predictions supply} {
     lappend lines {*}[datafile::code_lines [dict get $predictions codes] %.4g]
     lappend lines "    \}"
     lappend lines "    alpha [format %.4g [dict get $predictions alpha]]"
-    lappend lines "    zout_mohm [format %.4g [dict get $predictions zout_mohm]]"
     set branches {}
     foreach {name value} [dict get $supply branches] {
         lappend branches $name [format %.4g $value]
     }
-    lappend lines "    supply_ua {corner ff_cold i0_ua [format %.4g [dict get $supply top]] total [format %.4g [dict get $supply total]] branches {$branches}}"
+    lappend lines "    supply_ua {i0_ua [format %.4g [dict get $supply top]] total [format %.4g [dict get $supply total]] branches {$branches}}"
     lappend lines "\}"
     datafile::write_lines $file $lines
 }

@@ -132,12 +132,12 @@ proc cisizer::process::write {file generator spec tables} {
     set lines [list $generator "" \
         "kit [dict get $spec kit]" "" \
         "# The square law is fitted to I_D/W from V_T plus the low overdrive to V_T" \
-        "# plus the high one, at fit length_um and V_SB = 0 for µCox and V_T. gmb/gm" \
-        "# and lambda (gds/ID) are averaged over the window of their own fit. Each" \
-        "# residual is the RMS deviation from the fit in percent." \
+        "# plus the high one, at fit length_um, V_SB = 0 and the highest V_DS, for" \
+        "# µCox and V_T. gmb/gm and lambda (gds/ID) are averaged over the window of" \
+        "# their own fit. Each residual is the RMS deviation from the fit in percent." \
         "fit {" \
         "    width_um    [dict get $bias width_um]" \
-        "    vds_v       [dict get $bias vds_v]" \
+        "    vds_v       [lindex [dict get $bias vds_v] end]" \
         "    length_um   [dict get $bias fit_length_um]" \
         "    overdrive_v [list [dict get $bias fit_overdrive_v]]" \
         "}" "" \

@@ -13,12 +13,13 @@ proc cisizer::report::read_results {file} {
     if {[catch {
         dict get $results corner
         dict for {code figures} [dict get $results codes] {
-            foreach key {i0_ua n_half_us p_half_us rx_kohm alpha} {
+            foreach key {i0_ua n_half_us p_half_us rx_kohm alpha rz_mohm} {
                 number [dict get $figures $key]
             }
         }
-        number [dict get $results zout mohm]
+        dict get $results supply corner
         number [dict get $results supply ua]
+        number [dict get $results supply i0_ua]
     } message]} {
         return -code error "$file: results are incomplete or garbled ($message)"
     }
@@ -108,13 +109,17 @@ proc cisizer::report::extracted_cells {signoff name predicted {ibias ""}} {
 proc cisizer::report::rows {predictions results signoff} {
     set corner [dict get $results corner]
     set rows {}
+    set top [lindex [dict keys [dict get $results codes]] end]
     foreach {key label} {rx_kohm "R_X (kΩ)" n_half_us "n half, gm3 (1 + η3) (uS)"
-            p_half_us "p half, gm4 (uS)" alpha "alpha"} {
+            p_half_us "p half, gm4 (uS)" alpha "alpha" rz_mohm "Z output resistance (MΩ)"} {
         dict for {code figures} [dict get $results codes] {
             set i0 [format %g [dict get $figures i0_ua]]
             if {$key eq "alpha"} {
                 set predicted [dict get $predictions alpha]
                 set extracted [extracted_cells $signoff alpha $predicted $i0]
+            } elseif {$key eq "rz_mohm"} {
+                set predicted [dict get $predictions codes $code $key]
+                set extracted [extracted_cells $signoff zout $predicted $i0]
             } else {
                 set predicted [dict get $predictions codes $code $key]
                 set extracted [extracted_cells $signoff $key $predicted]
@@ -135,18 +140,13 @@ proc cisizer::report::rows {predictions results signoff} {
         [value $simulated] [error_text $predicted $simulated] \
         {*}[extracted_cells $signoff rx_ratio $predicted]]
 
-    # output resistance and supply
-    set zout [dict get $results zout]
-    set predicted [dict get $predictions zout_mohm]
-    lappend rows [list "Z output resistance (MΩ)" \
-        "I0 = [format %g [dict get $zout i0_ua]] uA, [dict get $zout corner]" [value $predicted] \
-        [value [dict get $zout mohm]] [error_text $predicted [dict get $zout mohm]] \
-        {*}[extracted_cells $signoff zout $predicted]]
+    # The predicted supply is the sum of the branch currents, the same at
+    # every corner, and the simulated one is at the corner that ran
     set supply [dict get $results supply]
     set predicted [dict get $predictions supply_ua total]
     lappend rows [list "supply current (uA)" \
-        "I0 = [format %g [dict get $supply i0_ua]] uA, [dict get $supply corner]" [value $predicted] \
-        [value [dict get $supply ua]] [error_text $predicted [dict get $supply ua]] \
+        "I0 = [format %g [dict get $supply i0_ua]] uA; predicted from the branch currents, simulated at [dict get $supply corner]" \
+        [value $predicted] [value [dict get $supply ua]] [error_text $predicted [dict get $supply ua]] \
         {*}[extracted_cells $signoff supply $predicted]]
     return $rows
 }

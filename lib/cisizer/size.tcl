@@ -307,8 +307,8 @@ proc cisizer::size::supply {currents} {
     dict create branches $branches total $total top $top
 }
 
-proc cisizer::size::print_supply {corner supply} {
-    puts "size: supply of the core at $corner and the top code, from the sizes"
+proc cisizer::size::print_supply {supply} {
+    puts "size: supply of the core at the top code, the sum of its branch currents at any corner"
     foreach {name value} [dict get $supply branches] {
         puts [format "size:   %-40s %7.2f uA" $name $value]
     }
@@ -334,14 +334,15 @@ proc cisizer::size::run {specFile out} {
     }
 
     set supply [supply $currents]
-    print_supply ff_cold $supply
+    print_supply $supply
 
     set predictions [predict::core $spec [dict get $sized inputs] $devices $currents]
     write_sizes [file join $out sizes.tcl] $generator $devices
     predict::write [file join $out predictions.tcl] $generator $predictions $supply
     dict for {code figures} [dict get $predictions codes] {
-        puts [format "size: code %2d I0 %5.2f uA: R_X %.3f kOhm, n half %.2f uS, p half %.2f uS" $code \
-            [dict get $figures i0_ua] [dict get $figures rx_kohm] [dict get $figures n_half_us] [dict get $figures p_half_us]]
+        puts [format "size: code %2d I0 %5.2f uA: R_X %.3f kOhm, n half %.2f uS, p half %.2f uS, R_Z %.1f MOhm" $code \
+            [dict get $figures i0_ua] [dict get $figures rx_kohm] [dict get $figures n_half_us] \
+            [dict get $figures p_half_us] [dict get $figures rz_mohm]]
     }
     puts "size: wrote [file join $out sizes.tcl] and [file join $out predictions.tcl]"
 }

@@ -44,8 +44,9 @@ namespace eval cisizer::spec {
         characterize {dict {
             lengths_um      {list length}
             width_um        {number um 0.3 10}
-            vds_v           {number V 0.1 3.0}
+            vds_v           {list {number V 0.1 3.0}}
             vsb_nmos_v      {list {number V 0 2.0}}
+            vsb_pmos_v      {list {number V 0 2.0}}
             vgs_step_mv     {number mV 5 100}
             fit_length_um   length
             fit_overdrive_v {pair {number V 0.05 2.0}}
@@ -279,11 +280,13 @@ proc cisizer::spec::cross_check {file spec} {
     set lowest [tcl::mathfunc::min {*}[lmap corner [dict values [dict get $spec corners]] {
         dict get $corner vdd_v
     }]]
-    if {[dict get $characterize vds_v] >= $lowest} {
-        fail $file characterize.vds_v "expected a number below the lowest corner supply $lowest V, got '[dict get $characterize vds_v]'"
+    if {[lindex [dict get $characterize vds_v] end] >= $lowest} {
+        fail $file characterize.vds_v "expected values below the lowest corner supply $lowest V, got '[dict get $characterize vds_v]'"
     }
-    if {[lindex [dict get $characterize vsb_nmos_v] 0] != 0} {
-        fail $file characterize.vsb_nmos_v "expected a list that starts at 0, got '[dict get $characterize vsb_nmos_v]'"
+    foreach key {vsb_nmos_v vsb_pmos_v} {
+        if {[lindex [dict get $characterize $key] 0] != 0} {
+            fail $file characterize.$key "expected a list that starts at 0, got '[dict get $characterize $key]'"
+        }
     }
     set fitLength [dict get $characterize fit_length_um]
     if {[lsearch -real [dict get $characterize lengths_um] $fitLength] < 0} {

@@ -2,7 +2,7 @@
 
 chipinductor-sizer is a Tcl tool that sizes balanced-output current-controlled current-feedback amplifiers (BO-CCCFOA) and the grounded active inductors built from them, on the IHP SG13G2 3.3 V devices. It writes the netlists and testbenches from one set of sizes, a Magic script draws the layout from the same sizes, and the `signoff` tool judges the result.
 
-The tool command `bin/cisizer` reads the specification, sweeps the kit's devices into gm/ID tables, sizes the first cell (the CCCII+ core `cccii`), writes its netlist and benches, holds its own predictions against ngspice and writes a datasheet (doc/cisizer.md). The hand calculation that the core was first drawn from is in doc/cccii.md, and the datasheet is doc/datasheet_cccii.md.
+The tool command `bin/cisizer` reads the specification, sweeps the kit's devices into gm/ID tables, sizes the first cell (the CCCII+ core `cccii`), writes its netlist and benches, holds its own predictions against ngspice and writes a datasheet. The cisizer user guide in doc/ tells how to run it. The CCCII+ core design note gives the core's circuit and its hand calculation at the current sizes, and the CCCII+ core datasheet gives the tool's predictions against the simulated and extracted figures.
 
 ## Commands
 

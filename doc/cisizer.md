@@ -33,7 +33,7 @@ A specification is a list of keys and values, one key a line, with comments on l
 | i_s_ua | standing current of the CCCII+ mirrors |
 | rx_high_code_kohm | R_X wanted at the highest code |
 | inductor | cap (the capacitor device), c_pf and drive_kohm |
-| characterize | lengths_um, width_um, vds_v, vsb_nmos_v, vgs_step_mv, fit_length_um and fit_overdrive_v |
+| characterize | lengths_um, width_um, vds_v (a list), vsb_nmos_v, vsb_pmos_v, vgs_step_mv, fit_length_um and fit_overdrive_v |
 | rows | the specification rows with figure, unit, min, max, samples, statistic, codes and stretch, as the lock states them |
 
 Every key must be present and no other key is accepted. The reader refuses currents, lengths and capacitances below zero, and it accepts supplies from 3.0 V to 3.6 V. The kit's model header gives 3.3 V as the largest V_DS of the hv devices, and the lock runs them at 3.0 V in ss_hot and at 3.6 V in ff_cold. A characterization length must lie within the kit's 0.45 um to 10 um, and the V_GS step within 5 mV to 100 mV, which bounds each sweep to at most 721 points. An error names the file, the key and what was expected, for example:
@@ -44,7 +44,7 @@ cisizer: spec/cccfoa.spec: corners.ff_cold.vdd_v: expected a supply in V from 3.
 
 ## Characterization
 
-Each device is swept alone, as one instance of width_um with one finger, with V_DS at vds_v and V_GS from 0 V to the corner's supply in steps of vgs_step_mv. The NMOS is swept at every V_SB of vsb_nmos_v, with its source at ground and its bulk below it. The PMOS has its bulk on its source, as in the design, so it is swept at V_SB = 0 only. With the default specification this makes 72 runs (54 NMOS and 18 PMOS), which take about 1 s on 8 cores and 2.5 s on 2 cores.
+Each device is swept alone, as one instance of width_um with one finger, at every V_DS of vds_v and V_GS from 0 V to the corner's supply in steps of vgs_step_mv. The NMOS is swept at every V_SB of vsb_nmos_v and the PMOS at every V_SB of vsb_pmos_v, each with its source at the reference and its bulk beyond it. The default specification sweeps V_DS at 0.3 V, 0.5 V and 1.65 V, because the Z cascodes and several cascodes of the bias legs run at 0.3 V to 0.6 V, and V_SB at 0, 0.7 V and 1.4 V for both devices, because MPXC, MPISC and MPC2 sit near 1 V above their bulk. This makes 324 runs (162 per device), which take about 5 s on 8 cores.
 
 Every run gets its own folder under build/runs/characterize, named after the device, L, V_SB and corner, with the kit's .spiceinit copied in and PDK set to the kit for the run. The deck sets one ngspice thread, a fixed seed and limits on the iteration counts, and a run that still hangs is stopped after 300 s. The operating-point values are saved from the PSP device inside the kit subcircuit (for instance `@n.xm1.nsg13_hv_nmos[gm]`) during the DC sweep, and they equal those of an `op` analysis at the same bias.
 
@@ -53,17 +53,18 @@ A run fails the whole command, with the run folder named, when ngspice exits wit
 You follow the runs in lines such as:
 
 ```
-characterize: 12/72 sg13_hv_nmos L=1 VSB=0.7 tt
+characterize: 12/324 sg13_hv_nmos L=1 VSB=0.7 VDS=0.5 tt
 ```
 
 ## Tables
 
-There is one table per device and corner, for instance data/gmid/sg13_hv_nmos_tt.tbl. The first line names the command that made it, and the second line holds the kit, the device, the corner, the width, V_DS and the number of rows. The third line names the columns. Each row is one point, with every value rounded to four significant digits, so that the tables regenerate byte for byte on a machine with the same kit and ngspice.
+There is one table per device and corner, for instance data/gmid/sg13_hv_nmos_tt.tbl. The first line names the command that made it, and the second line holds the kit, the device, the corner, the width, the list of V_DS and the number of rows. The third line names the columns. Each row is one point, with every value rounded to four significant digits, so that the tables regenerate byte for byte on a machine with the same kit and ngspice.
 
 | Column | Contents |
 |---|---|
 | l_um | drawn length |
 | vsb_v | source-bulk voltage |
+| vds_v | drain-source voltage |
 | vgs_v | gate-source voltage |
 | id_w_ua_um | drain current per width in uA/um |
 | gm_id_1_v | gm/ID in 1/V |
@@ -74,11 +75,11 @@ There is one table per device and corner, for instance data/gmid/sg13_hv_nmos_tt
 
 PMOS values are magnitudes, so vgs_v holds V_SG. Near V_GS = 0 at ff_cold the PMOS carries well under 1 fA, and the model's gm there is negative. Such points are model noise, and you should read no figure below about 1 pA/um.
 
-From Tcl you load a table with `cisizer::gmid::load FILE` and read a column with `cisizer::gmid::lookup TABLE COLUMN L VSB VGS`, which interpolates linearly in each of the three. A point outside the swept range in any of them is an error, never an extrapolation. `cisizer::gmid::at_gm_id TABLE COLUMN L VSB GM_ID` searches down from the top of the V_GS sweep for the given gm/ID and returns that V_GS and the column there, for instance the I_D/W of a device that is to run at 15 /V. A table with a garbled line, a missing block or fewer rows than its header states fails to load with the file and line named.
+From Tcl you load a table with `cisizer::gmid::load FILE` and read a column with `cisizer::gmid::lookup TABLE COLUMN L VSB VGS ?VDS?`, which interpolates linearly in L, V_SB and V_GS. Between two V_DS it interpolates gds/ID as its reciprocal, the Early voltage, which is close to linear in V_DS, and every other column linearly. Without VDS the highest swept V_DS is taken. A point outside the swept range in any of them is an error, never an extrapolation. `cisizer::gmid::at_gm_id TABLE COLUMN L VSB GM_ID ?VDS?` searches down from the top of the V_GS sweep for the given gm/ID and returns that V_GS and the column there, for instance the I_D/W of a device that is to run at 15 /V. A table with a garbled line, a missing block or fewer rows than its header states fails to load with the file and line named.
 
 ## Process file
 
-data/gmid/process.tcl holds the figures that the square-law equations use, per device and corner. µCox and V_T come from a fit of I_D/W = µCox / (2 L) (V_GS - V_T)² at fit_length_um and V_SB = 0, over the overdrive window fit_overdrive_v above the fitted V_T. The window moves with the fit until it holds the same points twice running.
+data/gmid/process.tcl holds the figures that the square-law equations use, per device and corner. µCox and V_T come from a fit of I_D/W = µCox / (2 L) (V_GS - V_T)² at fit_length_um, V_SB = 0 and the highest V_DS, over the overdrive window fit_overdrive_v above the fitted V_T. The window moves with the fit until it holds the same points twice running.
 
 | Key | Contents |
 |---|---|
@@ -90,7 +91,7 @@ data/gmid/process.tcl holds the figures that the square-law equations use, per d
 | lambda_1_v | gds/ID averaged over the window at each L and V_SB = 0 |
 | gmb_gm_residual_pct, lambda_residual_pct | RMS spread of each average in percent |
 
-The λ figures hold in strong inversion only. gds/ID rises at low overdrive, and their residuals of 15 % to 30 % on the NMOS show how far a single λ is from the table, so the sizing step reads gds/ID from the tables where it matters. The unit tests compare the tt µn Cox and µp Cox with the values of doc/cccii.md (117 uA/V² and 28 uA/V²) within 10 %, and require their ratio to be above 3.
+The λ figures hold in strong inversion only. gds/ID rises at low overdrive, and their residuals of 15 % to 30 % on the NMOS show how far a single λ is from the table, so the sizing step reads gds/ID from the tables where it matters. The unit tests compare the tt µn Cox and µp Cox with the values of the first hand calculation of the core (117 uA/V² and 28 uA/V²) within 10 %, and require their ratio to be above 3.
 
 ## Sizing
 
@@ -104,9 +105,11 @@ The λ figures hold in strong inversion only. gds/ID rises at low overdrive, and
 | I0 legs | MNB, MNS, MNP, MPB, MPS | 2, 0.5 | 0.25 V and 0.15 V at the top I0 |
 | standing current | MNIR, MNIS, MPIS | 8, 4 | 0.49 V and 0.39 V at I_s |
 
-The other devices follow as fractions of these (the cascode bias stacks at 1/8, the legs of the standing current at 1/2 and 1/8). For the quad, the square law gives K = 1 / (2 I0 R_X² (2 + η)²), and K is then scaled until the table's gm (1 + gmb/gm) of the n half plus the table's gm of the p half give the R_X wanted. The step prints each role's square-law and table widths and the supply table of the core at ff_cold and the top code.
+The other devices follow as fractions of these (the cascode bias stacks at 1/8, the legs of the standing current at 1/2 and 1/8). For the quad, the square law gives K = 1 / (2 I0 R_X² (2 + η)²), and K is then scaled until the table's gm (1 + gmb/gm) of the n half plus the table's gm of the p half give the R_X wanted. The step prints each role's square-law and table widths, the predicted R_X and R_Z at each code, and the supply table of the core at the top code. The supply table is the sum of the branch currents that the design sets, which holds at any corner.
 
-The predictions are made per half of the R_X loop at codes 0, 8 and 15. Each half is the square-law gm from K = µCox W/L, with the process file's µCox and the drawn W/L, times a correction factor: the table's gm over the square-law gm of the table's own fit at the same W/L and I_D. The n half gains the table's gmb/gm. The predictions file also holds alpha (1, because the mirror outputs run at the drain voltage of their inputs), the Z output resistance from the tables' gds/ID and the supply table.
+The predictions are made per half of the R_X loop at codes 0, 8 and 15. Each device is first given its operating point at each code: the gate voltages of the diodes come from the tables, the node voltages follow from them and from VCM, and each device then has its own V_DS and V_SB. Each half is the square-law gm from K = µCox W/L, with the process file's µCox and the drawn W/L, times a correction factor: the table's gm over the square-law gm of the table's own fit at the same W/L and I_D, read at the device's own V_DS and V_SB. The n half gains the table's gmb/gm.
+
+The predictions file also holds alpha (1, because the mirror outputs run at the drain voltage of their inputs), the supply table, and the Z output resistance at each code. R_Z is the parallel of the two cascoded outputs, each r_o,mirror (1 + (gm + gmb) r_o,cascode) with gm, gmb and gds of every device read at its own V_DS and V_SB.
 
 ## Netlist and benches
 
@@ -118,16 +121,18 @@ The committed cells/cccii.spice and benches/cccii_*.sp are copies of these files
 
 ## Prediction check
 
-`bin/cisizer check` writes and runs its own ngspice decks on the netlist, so it never reads the results of an earlier run. It first refuses a netlist that is older than the sizes file, then runs one deck per code at the tt corner of the specification, at codes 0, 8 and 15 (I0 of 1.0 uA, 13.0 uA and 23.5 uA). Each deck holds Y and Z at VCM and drives X with an AC current.
+`bin/cisizer check` runs the built bench decks, the same files that signoff runs, on the netlist in ngspice, so it never reads the results of an earlier run. It first refuses a netlist or a bench that is older than the sizes file. Each deck gets the models, temperature and supply of its corner ahead of it and the bias current of its code after it (`.param ibias=...`), and the check reads the figures that the deck prints. Only the probes of the two halves are the check's own lines, placed at the start of the R_X deck's control block, because they name schematic devices that extraction renumbers. The R_X, alpha and Z-resistance decks run at the tt corner of the specification at codes 0, 8 and 15 (I0 of 1.0 uA, 13.0 uA and 23.5 uA). The supply deck runs once at the top code and at the corner of the highest supply.
 
-| Figure | Simulated as | Limit |
+| Figure | Bench and printed figure | Limit |
 |---|---|---|
-| R_X | real(V(X)/I_X) at 10 kHz | 10 % |
-| n half | gm + gmb + gds of M3A and M3B at the operating point | 15 % |
-| p half | gm + gds of M4A and M4B at the operating point | 15 % |
-| alpha | abs(I_Z / I_X) at 100 kHz | 2 % |
+| R_X | rx, rx_low_kohm, real(V(X)/I_X) at 10 kHz | 10 % |
+| n half | the check's probe, gm + gmb + gds of M3A and M3B at the operating point | 15 % |
+| p half | the check's probe, gm + gds of M4A and M4B at the operating point | 15 % |
+| alpha | alpha, alpha, -real(I_Z / I_X) at 100 kHz | 2 % |
+| R_Z | zout, rz_mohm, -1/real(I_Z / V_Z) at 10 Hz | 30 % |
+| supply | supply, idd_ua, the current into the VDD pin | 10 % |
 
-The error is that of the prediction against the simulated figure, and the worst error of each figure over the three codes decides. The command prints one line per figure and code, then the worst code of each figure, then `check: PASS` or `check: FAIL`, and it ends with exit status 1 on a miss:
+Alpha keeps its sign, so a core whose Z output is inverted gives about -1 and fails. The error is that of the prediction against the simulated figure, and the worst error of each figure over the three codes decides. The command prints one line per figure and code, then the worst code of each figure, then `check: PASS` or `check: FAIL`, and it ends with exit status 1 on a miss:
 
 ```
 check: R_X    code 15  predicted     2.501  simulated     2.604  error   -4.0 %  limit 10 %  ok
@@ -135,9 +140,9 @@ check: worst R_X at code 15: error -4.0 % (limit 10 %) ok
 check: PASS
 ```
 
-Two more runs give the output resistance at Z at tt and the highest code, and the supply current at the corner and I0 of the supply prediction. They are not judged, and they go with the other figures into build/check/results.tcl for the datasheet. Every run has its own folder under build/runs/check and follows the rules of characterization: one thread, a fixed seed, the kit's .spiceinit and PDK set. A run whose log is missing or empty, or that prints a figure twice, not at all or as something other than a number, fails the command.
+The figures go into build/check/results.tcl for the datasheet. Every run has its own folder under build/runs/check and follows the rules of characterization: one thread, a fixed seed, the kit's .spiceinit and PDK set. A run whose log is missing or empty, or that prints a figure twice, not at all or as something other than a number, fails the command.
 
-The test patch tests/faults/swap_mobility.patch swaps µn Cox and µp Cox in the K of the R_X prediction, and signoff runs it as a fault that this check must catch.
+Two test patches are faults of signoff/cccii.toml. tests/faults/swap_mobility.patch swaps µn Cox and µp Cox in the K of the R_X prediction, which this check must catch. tests/faults/invert_z.patch swaps the Z mirror outputs in the size step's device table, so that I_Z = -I_X in the netlist and in the layout, which both this check and signoff's alpha row must catch.
 
 ## Datasheet
 

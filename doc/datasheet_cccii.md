@@ -8,18 +8,20 @@ Signoff gives the extracted figures at the corner named beside each, which is th
 
 | Figure | Condition | Predicted | Schematic | Error | Extracted | Error |
 |---|---|---|---|---|---|---|
-| R_X (kΩ) | code 0, I0 = 1 uA, tt | 20.66 | 20 | +3.3 % | not measured |  |
-| R_X (kΩ) | code 8, I0 = 13 uA, tt | 3.562 | 3.634 | -2.0 % | not measured |  |
-| R_X (kΩ) | code 15, I0 = 23.5 uA, tt | 2.501 | 2.604 | -4.0 % | not measured |  |
-| n half, gm3 (1 + η3) (uS) | code 0, I0 = 1 uA, tt | 27.63 | 28.61 | -3.4 % | not measured |  |
-| n half, gm3 (1 + η3) (uS) | code 8, I0 = 13 uA, tt | 149.5 | 149.3 | +0.2 % | not measured |  |
-| n half, gm3 (1 + η3) (uS) | code 15, I0 = 23.5 uA, tt | 211.7 | 208.9 | +1.3 % | not measured |  |
-| p half, gm4 (uS) | code 0, I0 = 1 uA, tt | 20.78 | 21.56 | -3.6 % | not measured |  |
-| p half, gm4 (uS) | code 8, I0 = 13 uA, tt | 131.2 | 129.6 | +1.2 % | not measured |  |
-| p half, gm4 (uS) | code 15, I0 = 23.5 uA, tt | 188.2 | 183.3 | +2.7 % | not measured |  |
+| R_X (kΩ) | code 0, I0 = 1 uA, tt | 20.82 | 20 | +4.1 % | not measured |  |
+| R_X (kΩ) | code 8, I0 = 13 uA, tt | 3.593 | 3.634 | -1.1 % | not measured |  |
+| R_X (kΩ) | code 15, I0 = 23.5 uA, tt | 2.549 | 2.604 | -2.1 % | not measured |  |
+| n half, gm3 (1 + η3) (uS) | code 0, I0 = 1 uA, tt | 27.28 | 28.61 | -4.6 % | not measured |  |
+| n half, gm3 (1 + η3) (uS) | code 8, I0 = 13 uA, tt | 148.4 | 149.3 | -0.6 % | not measured |  |
+| n half, gm3 (1 + η3) (uS) | code 15, I0 = 23.5 uA, tt | 209.3 | 208.9 | +0.2 % | not measured |  |
+| p half, gm4 (uS) | code 0, I0 = 1 uA, tt | 20.75 | 21.56 | -3.8 % | not measured |  |
+| p half, gm4 (uS) | code 8, I0 = 13 uA, tt | 129.9 | 129.6 | +0.2 % | not measured |  |
+| p half, gm4 (uS) | code 15, I0 = 23.5 uA, tt | 183.1 | 183.3 | -0.1 % | not measured |  |
 | alpha | code 0, I0 = 1 uA, tt | 1 | 0.9968 | +0.3 % | 0.9811 (tt ibias=1u, 3sigma of 30 samples) | +1.9 % |
 | alpha | code 8, I0 = 13 uA, tt | 1 | 0.9963 | +0.4 % | not measured |  |
 | alpha | code 15, I0 = 23.5 uA, tt | 1 | 0.9962 | +0.4 % | not measured |  |
-| R_X ratio | code 0 over code 15, tt | 8.261 | 7.68 | +7.6 % | 7.083 (ff_cold) | +16.6 % |
-| Z output resistance (MΩ) | I0 = 23.5 uA, tt | 364.5 | 85.57 | +326.0 % | 58.99 (ss_hot ibias=23.5u) | +517.9 % |
-| supply current (uA) | I0 = 23.5 uA, ff_cold | 118.6 | 120.2 | -1.3 % | 120.2 (ff_cold ibias=23.5u) | -1.3 % |
+| Z output resistance (MΩ) | code 0, I0 = 1 uA, tt | 537.2 | 473.8 | +13.4 % | not measured |  |
+| Z output resistance (MΩ) | code 8, I0 = 13 uA, tt | 188.9 | 159.8 | +18.2 % | not measured |  |
+| Z output resistance (MΩ) | code 15, I0 = 23.5 uA, tt | 88.44 | 85.57 | +3.4 % | 58.99 (ss_hot ibias=23.5u) | +49.9 % |
+| R_X ratio | code 0 over code 15, tt | 8.168 | 7.68 | +6.4 % | 7.083 (ff_cold) | +15.3 % |
+| supply current (uA) | I0 = 23.5 uA; predicted from the branch currents, simulated at ff_cold | 118.6 | 120.2 | -1.3 % | 120.2 (ff_cold ibias=23.5u) | -1.3 % |

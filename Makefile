@@ -19,14 +19,15 @@ NETLIST := build/cells/cccii.spice
 BENCHES := $(patsubst %,build/benches/cccii_%.sp,rx offset alpha zout phase supply headroom)
 RESULTS := build/check/results.tcl
 SIGNOFF_REPORT := build/signoff/cccii/report.json
-DATASHEET := doc/datasheet_cccii.md
+DATASHEET := build/doc/datasheet_cccii.md
+COMMITTED_DATASHEET := doc/datasheet_cccii.md
 TOOL := bin/cisizer lib/cisizer/pkgIndex.tcl lib/cisizer/datafile.tcl lib/cisizer/spec.tcl
 
 .PHONY: all sizes netlists benches check report layout test signoff lock clean
 
 all: sizes netlists benches check report layout
 
-# gm/ID tables and process file, made here only when the process file is missing
+# process file, only when missing
 $(PROCESS):
 	@echo "== characterize -> data/gmid, as $@ is missing"
 	bin/cisizer characterize -spec $(SPEC) -out data/gmid
@@ -52,7 +53,7 @@ $(BENCHES) &: $(SPEC) $(SIZES) $(TOOL) lib/cisizer/netlist.tcl lib/cisizer/bench
 	@echo "== bench cccii -> build/benches"
 	bin/cisizer bench -spec $(SPEC) -sizes $(SIZES) -out build
 
-# predictions against ngspice on the schematic, and the datasheet
+# check and datasheet
 check: $(RESULTS)
 
 $(RESULTS): $(NETLIST) $(BENCHES) $(SIZES) $(PREDICTIONS) $(TOOL) lib/cisizer/check.tcl lib/cisizer/ngspice.tcl
@@ -65,7 +66,27 @@ $(DATASHEET): $(RESULTS) $(PREDICTIONS) $(wildcard $(SIGNOFF_REPORT)) $(TOOL) li
 	@echo "== report -> $@"
 	bin/cisizer report -predictions $(PREDICTIONS) -results $(RESULTS) -signoff $(SIGNOFF_REPORT) -out $@
 
-# layouts
+# Write the committed doc/datasheet_cccii.md from build/. Only a datasheet
+# of a whole passing signoff run that is newer than the netlist and the
+# layout is copied, to avoid committing figures of an older core.
+.PHONY: datasheet-commit
+
+datasheet-commit: $(DATASHEET)
+	@echo "== datasheet-commit: writes the committed $(COMMITTED_DATASHEET) from $(DATASHEET)"
+	@if [[ ! -f $(SIGNOFF_REPORT) ]]; then \
+		echo "datasheet-commit: $(SIGNOFF_REPORT) is missing, run make signoff first"; exit 1; \
+	fi
+	@for built in $(NETLIST) build/gds/cccii.gds; do \
+		if [[ ! -f $$built || ! $(SIGNOFF_REPORT) -nt $$built ]]; then \
+			echo "datasheet-commit: $(SIGNOFF_REPORT) is older than $$built, run make signoff first"; exit 1; \
+		fi; \
+	done
+	@if ! grep -q '(SIGNOFF PASS), so the extracted figures are signed off' $(DATASHEET); then \
+		echo "datasheet-commit: $(DATASHEET) is not of a whole passing signoff run"; exit 1; \
+	fi
+	cp $(DATASHEET) $(COMMITTED_DATASHEET)
+
+# cell layout
 layout: build/gds/cccii.gds
 
 # Magic exits 0 after a Tcl error in its script, so the log and the GDS are
@@ -95,10 +116,12 @@ check-tables:
 	bin/cisizer characterize -spec $(SPEC) -out build/gmid
 	diff -r data/gmid build/gmid
 
+# unit tests
 test:
 	@echo "== unit tests"
 	tclsh tests/all.tcl
 
+# both signoff runs
 signoff: all
 	@status=0; \
 	for config in signoff/cccii.toml signoff/cccfoa.toml; do \
@@ -110,7 +133,8 @@ signoff: all
 		-signoff $(SIGNOFF_REPORT) -out $(DATASHEET) || status=1; \
 	exit $$status
 
-# Developers only. CI never copies the lock, it checks it.
+# This copy is for developers only, because CI checks the lock and does
+# not copy it.
 lock:
 	@echo "== lock copy"
 	rsync -rl --chmod=u+w --exclude pending ../shared/lock/ .

@@ -172,3 +172,65 @@ These rows follow issue 8, "Core measurements and prediction check: repairs from
      - The design note quoted figures of the hand-sized core and named no run, and this table said I_s = 4 uA and +98.9 %.
      - The design note's sizes, hand figures and simulated figures were made again for the current sizes, each with its command.
      - the CCCII+ core design note, and size-1.1 to size-1.3, which hold the square-law figures against the note
+
+Repairs of the specification reader, size step and report
+----------------------------------------------------------
+
+These rows follow issue 9, "Specification reader, size-step refusals, report and house style: repairs from review". Each class has a case file in tests/cases/ and a test, and tests spec-15.1 to spec-15.13 run the size step on every case file and find one line of error and nothing written under build/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Item
+     - Fault
+     - Repair
+     - Test or run that covers it
+   * - S9.1
+     - An unknown or repeated key was accepted at some levels, and a repeated corner key kept its last copy.
+     - Every level refuses an unknown key and a key given twice, with the file and the key path.
+     - spec-2.2 to spec-2.5, spec-7.1 to spec-7.13
+   * - S9.2
+     - A row could name a figure that no bench of its cell prints.
+     - A row's figure must be BENCH.FIGURE of a bench of its cell, and the row keys are a fixed set.
+     - spec-7.5, spec-8.1 to spec-8.7
+   * - S9.3
+     - A current of zero, or one above what the tables cover, gave a design or a late table error.
+     - Currents must lie above zero, and each device's current density must lie inside its table's finger range, named by table and range.
+     - spec-3.3 to spec-3.5b, spec-9.1 to spec-9.10
+   * - S9.4
+     - A DAC of other than 4 bits was accepted.
+     - The reader takes 4 bits only, the number the block draws.
+     - spec-10.1, spec-10.2
+   * - S9.5
+     - A VCM outside the headroom window, or beyond the swept V_SB, gave a design or a table error that named no key.
+     - The reader runs the core's operating-point model at every lock corner and codes 0 and 15, and refuses a VCM outside the window, naming vcm_v.
+     - spec-11.1 to spec-11.5
+   * - S9.6
+     - A corner named tt could hold other settings, and a corner could repeat another under a new name.
+     - tt must be typical at the nominal supply and 27 degC, and a repeated set of settings fails.
+     - spec-12.1 to spec-12.5
+   * - S9.7
+     - Tables that lacked a corner, length or V_SB of the specification gave a design from the wrong table.
+     - ``cisizer::spec::check_tables`` holds the specification against data/gmid and the process file before the size step writes anything.
+     - spec-13.1 to spec-13.8
+   * - S9.8
+     - The size step wrote designs that could not work at a lock corner, with no word.
+     - Every saturated device needs V_DS,sat plus 50 mV and the headroom devices 0.3 V at every lock corner and codes 0 and 15. The step prints the three tightest devices and refuses a miss, naming device, corner and code. The default design's tightest device is M4 at ss_hot and code 15, +0.055 V over its need.
+     - size-4.1 to size-4.6, and size-4.4, which holds the predicted V_DS of the headroom devices within 10 % of the headroom bench at ss_hot
+   * - S9.9
+     - A missing verdict, section or figure in the signoff report read as "not measured", a figure at one code was copied to others, and a tt prediction was called the error of a 3-sigma figure.
+     - The report step fails on a missing or garbled part, says PARTIAL for a partial run, keeps each figure at its code and puts extracted figures in their own columns.
+     - report-1.1 to report-1.10, report-2.1 to report-2.3, report-3.1 to report-3.14
+   * - S9.10
+     - ``make`` rewrote the committed datasheet.
+     - The datasheet goes to build/doc, and ``make datasheet-commit`` is the only target that writes doc/datasheet_cccii.md.
+     - the Makefile, and .ci/run, which writes under build/ only
+   * - S9.11
+     - The kit's length limits were stated twice, with 0.4 um and 0.45 um for the PMOS.
+     - Length and width ranges are read once from the kit's model header.
+     - netlist-3.4 to netlist-3.7, spec-3.8 to spec-3.8b
+   * - S9.12
+     - About 18 % of the comments were labels and several names were short.
+     - Routine comments became labels and short names whole words in lib/cisizer, bin/cisizer, the Makefile, the layout scripts and the scripts folder. The netlists, benches and GDS came out unchanged.
+     - the rebuilt entries of signoff/cccii.toml

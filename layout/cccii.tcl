@@ -1,5 +1,6 @@
 # CCCII+ core layout
 
+# output and inputs
 set output build/gds/cccii.gds
 if {[info exists env(CCCII_GDS)] && $env(CCCII_GDS) ne ""} {
     set output $env(CCCII_GDS)
@@ -32,10 +33,10 @@ set floorplan {
     }
 }
 
-# Keep the wires of the nets that set the phase apart from their neighbours
+# widely spaced phase nets
 set rows::critical {ND PD G2 G1}
 
-# Draw, flatten and write the cell
+# Draw and write the cell
 proc draw_cell {devices ports floorplan output} {
     puts "cccii layout: drawing [dict size $devices] devices"
     set ends [rows::build cccii_draw $devices $ports $floorplan]

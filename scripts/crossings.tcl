@@ -1,8 +1,4 @@
 # Crossing corners of the cccii budget
-#
-# Writes build/crossings/cccii.toml, whose corners are the crossings of the
-# plan and whose rows are those of signoff/cccii.limits.toml, then runs each
-# bench that has no mismatch on the extracted netlist. It runs outside CI.
 
 namespace eval crossings {
     variable corners {
@@ -14,6 +10,7 @@ namespace eval crossings {
     variable benches {rx zout phase supply headroom}
 }
 
+# Read a whole file
 proc crossings::slurp {file} {
     set channel [open $file]
     set text [read $channel]
@@ -21,15 +18,14 @@ proc crossings::slurp {file} {
     return $text
 }
 
+# Write a whole file
 proc crossings::spit {file text} {
     set channel [open $file w]
     puts -nonewline $channel $text
     close $channel
 }
 
-# Judge one bench's output by its row lines. Every line that starts with
-# "row" must name a row that was met or missed, and at least one must be
-# there; a missed row, an unread row line or no row fails the bench.
+# Judge one bench output
 proc crossings::judge {output} {
     set rows {}
     set problems {}
@@ -61,7 +57,7 @@ proc crossings::judge {output} {
     dict create pass [expr {[llength $problems] == 0}] rows $rows problems $problems
 }
 
-# Write the limits and configuration with the crossing corners
+# Write the crossing configuration
 proc crossings::prepare {} {
     variable corners
     set limits [slurp signoff/cccii.limits.toml]
@@ -80,14 +76,14 @@ proc crossings::prepare {} {
     file mkdir build/crossings
     spit build/crossings/limits.toml "$text\n$rows"
 
-    # configuration without the rebuilt views and faults
+    # drop rebuilt views and faults
     set config [slurp signoff/cccii.toml]
     set config [string map {signoff/cccii.limits.toml build/crossings/limits.toml} $config]
     set config [string range $config 0 [expr {[string first {[[rebuilt]]} $config] - 1}]]
     spit build/crossings/cccii.toml $config
 }
 
-# Run each bench; a crash or a failed judgement fails the script
+# Run every bench
 proc crossings::main {} {
     variable benches
     prepare

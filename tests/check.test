@@ -318,4 +318,11 @@ test check-7.1 {the check passes on the core as built and fails on invert_z, at 
         [llength [regexp -all -inline -line {^check: alpha .* MISS$} $output]]
 } -output * -match glob -result {0 {check: PASS} 1 {check: FAIL} 3}
 
+test check-7.2 {the check fails on swap_mobility, at both halves} -body {
+    lassign [check_in [project_copy swapped swap_mobility.patch]] status output
+    list $status [lindex [split $output \n] end] \
+        [llength [regexp -all -inline -line {^check: n half .* MISS$} $output]] \
+        [llength [regexp -all -inline -line {^check: p half .* MISS$} $output]]
+} -output * -match glob -result {1 {check: FAIL} 3 3}
+
 cleanupTests

@@ -18,7 +18,7 @@ foreach length {1 2} {
             foreach vgs {0 0.5 1} {
                 lappend lines [join [list $length $vsb $vds $vgs \
                     [expr {100 * $vgs + 10 * $vsb + $length + 2 * $vds}] [expr {20 - 10 * $vgs}] \
-                    [expr {1.0 / ($length + $vsb + $vds)}] 0.2 1 [expr {0.5 + 0.1 * $vsb}]]]
+                    [expr {1.0 / ($length + $vsb + $vds)}] 0.2 1 [expr {0.5 + 0.1 * $vsb}] 0.2]]
             }
         }
     }
@@ -71,7 +71,7 @@ test gmid-1.5 {the lookup by gm/ID finds V_GS and the column there} {
 test gmid-1.6 {an unknown column fails} {
     catch {cisizer::gmid::lookup $table gm 1 0 0.5} message
     string range $message [string length $case] end
-} {: no column 'gm', expected one of: id_w_ua_um, gm_id_1_v, gds_id_1_v, gmb_gm, cgg_w_ff_um, vt_v}
+} {: no column 'gm', expected one of: id_w_ua_um, gm_id_1_v, gds_id_1_v, gmb_gm, cgg_w_ff_um, vt_v, vdsat_v}
 
 # just outside the swept range
 test gmid-2.1 {V_GS just above the sweep fails} {
@@ -118,12 +118,12 @@ test gmid-2.9 {a gm/ID just below the sweep fails} {
 
 # broken tables
 test gmid-3.1 {a garbled number fails and names the line} {
-    load_error [lreplace $lines 8 8 "1 1 0.5 0.5 62 l5 0.4 0.2 1 0.6"]
+    load_error [lreplace $lines 8 8 "1 1 0.5 0.5 62 l5 0.4 0.2 1 0.6 0.2"]
 } {:9: 'l5' is not a number}
 
 test gmid-3.2 {a short line fails} {
     load_error [lreplace $lines 8 8 "1 1 0.5 0.5 62 15 0.4 0.2 1"]
-} {:9: expected 10 numbers, got '1 1 0.5 0.5 62 15 0.4 0.2 1'}
+} {:9: expected 11 numbers, got '1 1 0.5 0.5 62 15 0.4 0.2 1'}
 
 test gmid-3.3 {a table cut after a whole line fails} {
     load_error [lrange $lines 0 end-1]
@@ -131,7 +131,7 @@ test gmid-3.3 {a table cut after a whole line fails} {
 
 test gmid-3.4 {a table cut in a line fails} {
     load_error [lreplace $lines end end "2 1 1.5 1 115 10"]
-} {:27: expected 10 numbers, got '2 1 1.5 1 115 10'}
+} {:27: expected 11 numbers, got '2 1 1.5 1 115 10'}
 
 test gmid-3.5 {a missing block fails even when the row count agrees} {
     load_error [lreplace [lrange $lines 0 end-3] 1 1 [string map {"rows 24" "rows 21"} [lindex $lines 1]]]
@@ -142,12 +142,12 @@ test gmid-3.6 {a V_GS out of order fails} {
 } {:6: V_GS 0.5 does not follow 1}
 
 test gmid-3.7 {a block with another V_GS grid fails} {
-    load_error [lreplace $lines end end "2 1 1.5 1.1 115 10 0.2 0.2 1 0.6"]
+    load_error [lreplace $lines end end "2 1 1.5 1.1 115 10 0.2 0.2 1 0.6 0.2"]
 } {:27: L 2 V_SB 1 V_DS 1.5 has another V_GS grid than the first block}
 
 test gmid-3.8 {a table without the column line fails} {
     load_error [lreplace $lines 2 2]
-} {:3: expected the column line 'l_um vsb_v vds_v vgs_v id_w_ua_um gm_id_1_v gds_id_1_v gmb_gm cgg_w_ff_um vt_v'}
+} {:3: expected the column line 'l_um vsb_v vds_v vgs_v id_w_ua_um gm_id_1_v gds_id_1_v gmb_gm cgg_w_ff_um vt_v vdsat_v'}
 
 test gmid-3.9 {a table without its header fails} {
     load_error [lrange $lines 2 end]

@@ -5,11 +5,12 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require cisizer
-set signoff [file join $root tests cases signoff_report.json]
+set cases [file join $root tests cases]
 
 set predictions [makeFile {set predictions {
     codes {
         0  {i0_ua 1 n_half_us 26.5 p_half_us 20.4 rx_kohm 21.36 rz_mohm 500}
+        8  {i0_ua 13 n_half_us 148.4 p_half_us 129.9 rx_kohm 3.593 rz_mohm 188.9}
         15 {i0_ua 23.5 n_half_us 238.4 p_half_us 200 rx_kohm 2.281 rz_mohm 60}
     }
     alpha 1
@@ -20,15 +21,40 @@ set results [makeFile {set results {
     corner tt
     codes {
         0  {i0_ua 1 n_half_us 28.55 p_half_us 21.53 rx_kohm 19.86 alpha 0.9968 rz_mohm 400}
+        8  {i0_ua 13 n_half_us 149.3 p_half_us 129.6 rx_kohm 3.634 alpha 0.9963 rz_mohm 159.8}
         15 {i0_ua 23.5 n_half_us 208.8 p_half_us 183.5 rx_kohm 2.561 alpha 0.9961 rz_mohm 50}
     }
     supply {corner ff_cold code 15 i0_ua 23.5 ua 120.2}
 }} results_case.tcl]
 
+# Write the datasheet's text for one signoff report of tests/cases
+proc datasheet {case} {
+    global cases predictions results
+    puts "report test: $case"
+    cisizer::report::text $predictions $results [file join $cases $case]
+}
+
+# Return the error of the report step for one case, without its file name
+proc refusal {case} {
+    global cases
+    if {![catch {datasheet $case} message]} {
+        return "no error"
+    }
+    set file [file join $cases $case]
+    if {[string first $file $message] == 0} {
+        return [string range $message [string length $file] end]
+    }
+    return $message
+}
+
+proc cells_of {line} {
+    lmap cell [split [string trim $line |] |] {string trim $cell}
+}
+
 # Return the cells of the table row whose first two cells match
 proc row_of {text figure condition} {
     foreach line [split $text \n] {
-        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        set cells [cells_of $line]
         if {[lindex $cells 0] eq $figure && [string match $condition [lindex $cells 1]]} {
             return $cells
         }
@@ -36,66 +62,152 @@ proc row_of {text figure condition} {
     return "no row $figure $condition"
 }
 
+# Return the header cells of every table
+proc headers_of {text} {
+    set headers {}
+    set previous ""
+    foreach line [split $text \n] {
+        if {[string match "|---*" $line]} {
+            lappend headers [cells_of $previous]
+        }
+        set previous $line
+    }
+    return $headers
+}
+
+# tables of a whole passing run
 test report-1.1 {the datasheet names the command that made it} {
-    set text [cisizer::report::text $predictions $results $signoff]
-    string match "*Made by `bin/cisizer report -predictions *predictions_case.tcl -results *results_case.tcl -signoff tests/cases/signoff_report.json`*" \
+    set text [datasheet report_pass.json]
+    string match "*Made by `bin/cisizer report -predictions *predictions_case.tcl -results *results_case.tcl -signoff tests/cases/report_pass.json`*" \
         [join [lrange [split $text \n] 0 3] \n]
 } 1
 
-test report-1.2 {a row holds the prediction, the schematic figure and the error} {
-    set text [cisizer::report::text $predictions $results $signoff]
-    row_of $text "R_X (kΩ)" "code 15*"
-} {{R_X (kΩ)} {code 15, I0 = 23.5 uA, tt} 2.281 2.561 {-10.9 %} {not measured} {}}
+test report-1.2 {the tables keep the error beside the schematic figure and none beside an extracted one} {
+    headers_of [datasheet report_pass.json]
+} {{Figure Condition Predicted Schematic Error Extracted {Extracted at} Limit} {Figure Extracted {Extracted at} Limit}}
 
-test report-1.3 {an extracted figure comes with its corner and its error} {
-    set text [cisizer::report::text $predictions $results $signoff]
-    list [row_of $text "supply current (uA)" *] [lrange [row_of $text alpha "code 0*"] 5 6] \
-        [lrange [row_of $text alpha "code 15*"] 5 6]
-} {{{supply current (uA)} {I0 = 23.5 uA; predicted from the branch currents, simulated at ff_cold} 118.7 120.2 {-1.2 %} {120 (ff_cold ibias=23.5u)} {-1.1 %}} {{0.97 (tt ibias=1u, 3sigma of 30 samples)} {+3.1 %}} {{not measured} {}}}
-
-test report-1.4 {the R_X ratio is taken between the lowest and highest code} {
-    set text [cisizer::report::text $predictions $results $signoff]
-    lrange [row_of $text "R_X ratio" *] 1 5
-} {{code 0 over code 15, tt} 9.364 7.755 {+20.8 %} {7.5 (ff_cold)}}
-
-test report-1.5 {R_Z has a row at each code with the error of its prediction} {
-    set text [cisizer::report::text $predictions $results $signoff]
-    list [lrange [row_of $text "Z output resistance (MΩ)" "code 0*"] 2 4] \
-        [lrange [row_of $text "Z output resistance (MΩ)" "code 15*"] 2 6]
-} {{500 400 {+25.0 %}} {60 50 {+20.0 %} {40 (ss_hot ibias=23.5u)} {+50.0 %}}}
-
-test report-2.1 {a missing signoff report gives the 'not run' column, never a zero} {
-    set text [cisizer::report::text $predictions $results [file join $root tests cases no_report.json]]
-    set cells {}
+test report-1.3 {no cell right of a 3-sigma figure is an error} {
+    set text [datasheet report_pass.json]
+    set found {}
     foreach line [split $text \n] {
-        if {[string match "| *" $line] && ![string match "| Figure *" $line]} {
-            lappend cells [lindex [split $line |] 6]
+        set cells [cells_of $line]
+        set at [lsearch -glob $cells "*3sigma*"]
+        if {$at >= 0} {
+            lappend found [lindex $cells 0] [lsearch -glob [lrange $cells $at end] "*%"]
         }
     }
-    lsort -unique $cells
-} {{ not run }}
+    set found
+} {alpha -1 {input offset, V(X) - V(Y) (mV)} -1 {DC current out of Z over I0, X unloaded} -1}
 
-test report-2.2 {a garbled signoff report fails and names the file} {
-    set file [makeFile "\{\"figures\": \{\"spec.alpha\": 0.97" garbled.json]
-    catch {cisizer::report::text $predictions $results $file} message
-    string range $message [string length $file] end
+test report-1.4 {a row holds the prediction, the schematic figure and the error} {
+    set text [datasheet report_pass.json]
+    row_of $text "R_X (kΩ)" "code 15*"
+} {{R_X (kΩ)} {code 15, I0 = 23.5 uA, tt} 2.281 2.561 {-10.9 %} {} {} {}}
+
+test report-1.5 {alpha stands at code 0 only, where signoff measured it} {
+    set text [datasheet report_pass.json]
+    lmap code {0 8 15} {lrange [row_of $text alpha "code $code,*"] 5 7}
+} {{0.97 {tt ibias=1u, 3sigma of 30 samples} {at least 0.96, at most 1.04}} {{} {} {}} {{} {} {}}}
+
+test report-1.6 {R_Z stands at code 15 only, where signoff measured it} {
+    set text [datasheet report_pass.json]
+    lmap code {0 8 15} {lrange [row_of $text "Z output resistance (MΩ)" "code $code,*"] 2 7}
+} {{500 400 {+25.0 %} {} {} {}} {188.9 159.8 {+18.2 %} {} {} {}} {60 50 {+20.0 %} 40 {ss_hot ibias=23.5u} {at least 15}}}
+
+test report-1.7 {the R_X ratio is taken between the lowest and highest code} {
+    set text [datasheet report_pass.json]
+    lrange [row_of $text "R_X ratio" *] 1 7
+} {{code 0 over code 15, tt} 9.364 7.755 {+20.8 %} 7.5 ff_cold {at least 5}}
+
+test report-1.8 {the supply row names the corner of its schematic figure} {
+    row_of [datasheet report_pass.json] "supply current (uA)" *
+} {{supply current (uA)} {code 15, I0 = 23.5 uA, ff_cold} 118.7 120.2 {-1.2 %} 120 {ff_cold ibias=23.5u} {at most 130}}
+
+test report-1.9 {rows with no prediction have their own table} {
+    set text [datasheet report_pass.json]
+    lmap figure {{input offset, V(X) - V(Y) (mV)} {headroom, least V_DS of the Y-branch source and sink, M3, M4 and the Z cascodes (V)}} {
+        lrange [row_of $text $figure *] 1 end
+    }
+} {{9.3 {tt ibias=1u, 3sigma of 30 samples} {at least -12, at most 12}} {0.33 {ss_cold ibias=23.5u} {at least 0.3}}}
+
+test report-1.10 {a whole passing run is signed off} {
+    string match "*(SIGNOFF PASS), so the extracted figures are signed off.*" [datasheet report_pass.json]
+} 1
+
+# verdicts that sign nothing off
+test report-2.1 {a partial run is called partial and not signed off} {
+    set text [datasheet report_partial.json]
+    list [string match "*The signoff run was partial (SIGNOFF PARTIAL) and left out lock, drc, lvs, pex, lef, rebuilt, goals and faults, so the extracted figures are not signed off.*" $text] \
+        [string match "*are signed off*" $text] [lrange [row_of $text alpha "code 0,*"] 5 5]
+} {1 0 0.97}
+
+test report-2.2 {a failed run names the failed check} {
+    set text [datasheet report_fail.json]
+    list [string match "*Signoff failed (SIGNOFF FAIL in drc), so the extracted figures are not signed off.*" $text] \
+        [string match "*are signed off*" $text]
+} {1 0}
+
+test report-2.3 {a missing signoff report gives no extracted column, never a zero} {
+    set text [datasheet no_report.json]
+    list [headers_of $text] [string match "*Signoff has not run, so the datasheet holds no extracted figure*" $text]
+} {{{Figure Condition Predicted Schematic Error}} 1}
+
+# reports that the report step refuses
+test report-3.1 {a report that does not parse fails and names the file} {
+    refusal report_not_json.json
 } {: not a signoff report, it does not parse as JSON}
 
-test report-2.3 {a signoff report without figures fails} {
-    set file [makeFile {{"name": "cccii"}} no_figures.json]
-    catch {cisizer::report::text $predictions $results $file} message
-    string range $message [string length $file] end
+test report-3.2 {a report without figures fails} {
+    refusal report_no_figures.json
 } {: not a signoff report, it has no figures}
 
-test report-2.4 {a garbled signoff figure fails} {
-    set file [makeFile {{"figures": {"spec.alpha": "high"}}} bad_figure.json]
-    catch {cisizer::report::text $predictions $results $file} message
-    string range $message [string length $file] end
+test report-3.3 {a report without a verdict fails} {
+    refusal report_no_verdict.json
+} {: the report has no verdict}
+
+test report-3.4 {a report with an unknown verdict fails} {
+    refusal report_unknown_verdict.json
+} {: verdict 'DONE' is none of PASS, OPEN, PARTIAL, FAIL}
+
+test report-3.5 {a report without its spec section fails} {
+    refusal report_no_spec.json
+} {: the report has no spec section}
+
+test report-3.6 {a shown budget row that the report lacks fails, naming the row} {
+    refusal report_no_row.json
+} {: budget row headroom is not in the report}
+
+test report-3.7 {an older report of four rows fails at its first missing row} {
+    refusal signoff_report.json
+} {: budget row offset is not in the report}
+
+test report-3.8 {a shown row without its figure fails, naming the row} {
+    refusal report_no_figure.json
+} {: budget row zout has no figure spec.zout (its item is 'fail')}
+
+test report-3.9 {a garbled figure fails} {
+    refusal report_garbled_figure.json
 } {: figure spec.alpha is 'high', not a number}
 
-test report-2.5 {incomplete results fail} {
+test report-3.10 {a row whose text cannot be read fails} {
+    refusal report_garbled_text.json
+} {: budget row rx_ratio: cannot read signoff's text 'met at every corner'}
+
+test report-3.11 {a row in another unit fails} {
+    refusal report_wrong_unit.json
+} {: budget row zout is in 'kOhm', the datasheet expects 'MOhm'}
+
+test report-3.12 {a figure at a bias of no code fails, never goes beside another code} {
+    refusal report_other_bias.json
+} {: budget row alpha was measured at ibias=5u, the I0 of no code in the results}
+
+test report-3.13 {a supply figure at another bias than the schematic's fails} {
+    refusal report_supply_bias.json
+} {: budget row supply was measured at ibias=1u, the schematic at I0 = 23.5 uA}
+
+test report-3.14 {incomplete results fail} {
     set file [makeFile {set results {corner tt codes {0 {i0_ua 1 rx_kohm 19.86}}}} results_short.tcl]
-    catch {cisizer::report::text $predictions $file $signoff} message
+    catch {cisizer::report::text $predictions $file [file join $cases report_pass.json]} message
     string match "$file: results are incomplete or garbled*" $message
 } 1
 

@@ -113,4 +113,96 @@ test size-3.3 {a density outside the table is an error, not an extrapolation} -b
     cisizer::gmid::vgs_at_density [dict get $inputs tables nmos] 1 0 1e6
 } -returnCodes error -match glob -result {*outside the swept*}
 
+# operating point at every corner
+proc margin_rows {margins} {
+    lmap margin $margins {dict create device M4 corner ss_hot code 15 vds 0.4 vdsat 0.2 need 0.3 margin $margin}
+}
+
+test size-4.1 {a margin 1 mV under its need is a miss, 1 mV over is none} {
+    list [dict get [cisizer::operating::first_miss [margin_rows {0.02 -0.001}]] margin] \
+        [cisizer::operating::first_miss [margin_rows {0.02 0.001}]]
+} {-0.001 {}}
+
+test size-4.2 {the tightest devices are picked with the least first, in the middle or last} {
+    lmap margins {{-0.05 0.1 0.2 0.3} {0.1 0.2 -0.05 0.3} {0.1 0.2 0.3 -0.05}} {
+        lmap row [cisizer::operating::tightest [margin_rows $margins] 2] {dict get $row margin}
+    }
+} {{-0.05 0.1} {-0.05 0.1} {-0.05 0.1}}
+
+test size-4.3 {each device needs V_DS,sat plus 50 mV, and the headroom row's devices at least 0.3 V} -body {
+    set sized [cisizer::size::core $spec data/gmid]
+    set tables [cisizer::size::corner_tables $spec data/gmid]
+    set rows [cisizer::operating::margins $spec [dict get $tables ss_hot] [dict get $sized devices] 23.5 3.0]
+    set wrong {}
+    foreach row $rows {
+        set need [expr {[dict get $row vdsat] + 0.05}]
+        if {[dict get $row device] in {MPS MNS M3 M4 MNXC MPXC}} {
+            set need [expr {max($need, 0.3)}]
+        }
+        if {abs($need - [dict get $row need]) > 1e-9
+                || abs([dict get $row vds] - $need - [dict get $row margin]) > 1e-9} {
+            lappend wrong [dict get $row device]
+        }
+    }
+    list [llength $rows] $wrong
+} -result {20 {}}
+
+# Second simulation: the headroom bench at ss_hot and the top code,
+# 0.357, 0.349 and 0.386 V for M4, MNXC and MPS in signoff sim. MPXC
+# comes out 35 mV high, 7.5 %, from the VBP stack.
+test size-4.4 {the predicted V_DS of the headroom devices lies within 10 % of the headroom bench at ss_hot} -setup {
+    set out [file join build tests size_headroom]
+    file delete -force $out
+    file mkdir $out
+} -body {
+    set sized [cisizer::size::core $spec data/gmid]
+    set tables [cisizer::size::corner_tables $spec data/gmid]
+    set predicted {}
+    foreach row [cisizer::operating::margins $spec [dict get $tables ss_hot] [dict get $sized devices] 23.5 3.0] {
+        dict set predicted [dict get $row device] [dict get $row vds]
+    }
+    set deck [cisizer::check::compose [cisizer::check::header $spec ss_hot "size test: headroom at ss_hot"] \
+        [cisizer::check::read_deck benches headroom] {ibias 23.5u}]
+    cisizer::ngspice::prepare $out ihp-sg13g2 $deck
+    file copy cells/cccii.spice [file join $out cells.spice]
+    cisizer::ngspice::run_all [list $out] 1 ihp-sg13g2 {apply {{folder done} {}}}
+    set names {vsd_source_v MPS vds_sink_v MNS vds_m3_v M3 vsd_m4_v M4 vds_ncasc_v MNXC vsd_pcasc_v MPXC}
+    set simulated [cisizer::check::figures $out [dict keys $names]]
+    set far {}
+    dict for {figure device} $names {
+        if {abs([dict get $predicted $device] - [dict get $simulated $figure]) > 0.1 * [dict get $simulated $figure]} {
+            lappend far [format "%s %.3f against %.3f" $device [dict get $predicted $device] [dict get $simulated $figure]]
+        }
+    }
+    set far
+} -cleanup {
+    file delete -force $out
+} -result {}
+
+test size-4.5 {a specification with R_X of 4.0 kOhm is refused at MPS, ss_hot, code 15} -body {
+    set case [cisizer::spec::read tests/cases/size_rx_4k.spec]
+    set sized [cisizer::size::core $case data/gmid]
+    set failed [catch {cisizer::size::operating_check $case data/gmid [dict get $sized devices] \
+        [dict get $sized currents]} message]
+    list $failed [regexp {^size: MPS at ss_hot, code 15: V_DS 0\.1\d\d V is under the 0\.300 V it needs} $message]
+} -output * -match glob -result {1 1}
+
+test size-4.5a {the same specification ends the command with one line and writes nothing} -setup {
+    set out [file join build tests size_refused]
+    file delete -force $out
+} -body {
+    set failed [catch {exec bin/cisizer size -spec tests/cases/size_rx_4k.spec -out $out 2>@1} output]
+    list $failed [file exists $out] [llength [regexp -all -line -inline {^cisizer: } $output]]
+} -result {1 0 1}
+
+test size-4.6 {the default design prints its three tightest devices and passes} -setup {
+    set out [file join build tests size_tightest]
+    file delete -force $out
+} -body {
+    set output [exec bin/cisizer size -out $out 2>@1]
+    llength [regexp -all -line -inline {^size:   \S+ +\S+ +code +\d+  V_DS .* margin \+} $output]
+} -cleanup {
+    file delete -force $out
+} -result 3
+
 cleanupTests

@@ -2,13 +2,13 @@
 
 namespace eval mim {}
 
-# Paint one rectangle in internal units
+# Paint one box
 proc mim::paint_box {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer
 }
 
-# Stack vias from a Metal3 trunk up to Metal5, or to TopMetal1
+# Stack vias up from Metal3
 proc mim::stack {x y top} {
     paint_box m3 [expr {$x - 20}] [expr {$y - 80}] [expr {$x + 20}] [expr {$y + 80}]
     paint_box m4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
@@ -22,41 +22,40 @@ proc mim::stack {x y top} {
     }
 }
 
-# Draw a cap_cmim below the top edge between the trunks of its two nets
-# and wire the top plate (TopMetal1) and the bottom plate (Metal5) to them
+# Draw and wire the MIM
 proc mim::build {spec ends left right} {
     set name [magic::gencell_makecell sg13g2::cap_cmim w [dict get $spec w] l [dict get $spec l] \
         nx 1 ny 1 guard 0 doports 0]
     set width [dict get $spec w]
     set length [dict get $spec l]
-    set halfx [expr {int(round(($width / 2.0 + 0.6) * 200))}]
-    set halfy [expr {int(round(($length / 2.0 + 0.6) * 200))}]
-    set innerx [expr {int(round($width / 2.0 * 200)) - 40}]
-    set innery [expr {int(round($length / 2.0 * 200)) - 40}]
-    lassign [dict get $ends [dict get $spec plus]] xplus top
-    lassign [dict get $ends [dict get $spec minus]] xminus
+    set halfWidth [expr {int(round(($width / 2.0 + 0.6) * 200))}]
+    set halfLength [expr {int(round(($length / 2.0 + 0.6) * 200))}]
+    set innerHalfWidth [expr {int(round($width / 2.0 * 200)) - 40}]
+    set innerHalfLength [expr {int(round($length / 2.0 * 200)) - 40}]
+    lassign [dict get $ends [dict get $spec plus]] plusX top
+    lassign [dict get $ends [dict get $spec minus]] minusX
 
-    # Centre the cap between the trunks and keep it inside the cell
-    set xc [expr {($xplus + $xminus) / 2}]
-    set xc [expr {max($left + $halfx, min($right - $halfx, $xc))}]
-    set yplus [expr {$top - 120}]
-    set yminus [expr {$yplus - 300}]
-    set yc [expr {$yminus - 200 - $halfy}]
-    box values $xc $yc $xc $yc
-    getcell $name child 0 0 parent $xc $yc
+    # centre between the trunks
+    set centreX [expr {($plusX + $minusX) / 2}]
+    set centreX [expr {max($left + $halfWidth, min($right - $halfWidth, $centreX))}]
+    set plusY [expr {$top - 120}]
+    set minusY [expr {$plusY - 300}]
+    set centreY [expr {$minusY - 200 - $halfLength}]
+    box values $centreX $centreY $centreX $centreY
+    getcell $name child 0 0 parent $centreX $centreY
 
-    # Top plate to the plus trunk on TopMetal1
-    stack $xplus $yplus m6
-    set xtab [expr {max($xc - $innerx + 164, min($xc + $innerx - 164, $xplus))}]
-    paint_box m6 [expr {min($xplus, $xtab) - 164}] [expr {$yplus - 164}] \
-        [expr {max($xplus, $xtab) + 164}] [expr {$yplus + 164}]
-    paint_box m6 [expr {$xtab - 164}] [expr {$yc + $innery - 100}] [expr {$xtab + 164}] [expr {$yplus + 164}]
+    # top plate to plus trunk
+    stack $plusX $plusY m6
+    set tabX [expr {max($centreX - $innerHalfWidth + 164, min($centreX + $innerHalfWidth - 164, $plusX))}]
+    paint_box m6 [expr {min($plusX, $tabX) - 164}] [expr {$plusY - 164}] \
+        [expr {max($plusX, $tabX) + 164}] [expr {$plusY + 164}]
+    paint_box m6 [expr {$tabX - 164}] [expr {$centreY + $innerHalfLength - 100}] [expr {$tabX + 164}] [expr {$plusY + 164}]
 
-    # Bottom plate to the minus trunk on Metal5
-    stack $xminus $yminus m5
-    set xtab [expr {max($xc - $halfx + 50, min($xc + $halfx - 50, $xminus))}]
-    paint_box m5 [expr {min($xminus, $xtab) - 50}] [expr {$yminus - 50}] \
-        [expr {max($xminus, $xtab) + 50}] [expr {$yminus + 50}]
-    paint_box m5 [expr {$xtab - 50}] [expr {$yc + $halfy - 10}] [expr {$xtab + 50}] [expr {$yminus + 50}]
-    return [list [expr {$xc - $halfx}] [expr {$yc - $halfy}] [expr {$xc + $halfx}] [expr {$yc + $halfy}]]
+    # bottom plate to minus trunk
+    stack $minusX $minusY m5
+    set tabX [expr {max($centreX - $halfWidth + 50, min($centreX + $halfWidth - 50, $minusX))}]
+    paint_box m5 [expr {min($minusX, $tabX) - 50}] [expr {$minusY - 50}] \
+        [expr {max($minusX, $tabX) + 50}] [expr {$minusY + 50}]
+    paint_box m5 [expr {$tabX - 50}] [expr {$centreY + $halfLength - 10}] [expr {$tabX + 50}] [expr {$minusY + 50}]
+    return [list [expr {$centreX - $halfWidth}] [expr {$centreY - $halfLength}] [expr {$centreX + $halfWidth}] [expr {$centreY + $halfLength}]]
 }

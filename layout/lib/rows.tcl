@@ -7,10 +7,10 @@ namespace eval rows {
     variable slots {}
     variable dry 0
 
-    # Nets that keep the Metal2 track and Metal3 column on each side free
+    # nets with free neighbour tracks
     variable critical {}
 
-    # Dimensions in internal units (5 nm)
+    # dimensions in 5 nm units
     variable pitch 120
     variable stub 52
     variable wire 40
@@ -23,22 +23,22 @@ namespace eval rows {
     variable ringmargin 120
 
     # Rings around own wells stand 3.1 um off, which keeps the 1.8 um
-    # between wells of different nets (NW.b1) past both well overhangs
+    # between wells of different nets (NW.b1) past both well overhangs.
     variable wellring 620
     variable rowgap 80
     variable tiergap 400
 
-    # An N-well reaches 0.62 um past its ring and must stay 0.62 um from a
-    # substrate tap (NW.f1), so groups of both types stand 2.44 um apart
+    # Groups of both types stand 2.44 um apart, because an N-well reaches
+    # 0.62 um past its ring and must stay 0.62 um from a substrate tap (NW.f1).
     variable mixgap 488
 }
 
 # Convert microns to internal units
-proc rows::iu {value} {
+proc rows::internal_units {value} {
     return [expr {int(round($value * 200.0))}]
 }
 
-# Paint one rectangle in internal units
+# Paint one box
 proc rows::paint_box {layer x1 y1 x2 y2} {
     variable dry
     if {$dry} {
@@ -48,8 +48,8 @@ proc rows::paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Draw a via with its landing pads centred on a point. Metal2 runs
-# across and Metal3 up and down, so their pads are only as wide as a wire.
+# Draw a via centred on a point. The Metal2 and Metal3 pads are only as
+# wide as a wire, because Metal2 runs across and Metal3 up and down.
 proc rows::via {kind x y} {
     variable wire
     set half 20
@@ -65,7 +65,7 @@ proc rows::via {kind x y} {
     paint_box $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Generate one device cell and compute where its terminals lie
+# Generate one device cell
 proc rows::device_cell {type w l ng} {
     variable cells
     set finger [format %.4f [expr {double($w) / $ng}]]
@@ -82,8 +82,9 @@ proc rows::device_cell {type w l ng} {
         guard 0 topc 0 botc 1 conn_gates 1 gate_ring 0 \
         viasrc 0 viadrn 0 viagate 0 doports 0]
 
-    # Follow the generator: contacts 0.19 um from each gate, one bottom
-    # poly contact 0.22 um below the diffusion, the core centred on 0 0
+    # These offsets follow the generator, which puts the contacts 0.19 um from
+    # each gate and one poly contact 0.22 um below the diffusion, with the
+    # core centred on 0 0.
     set pitch [expr {$l + 0.38}]
     set shift 0.095
     set bottom [expr {-$finger / 2.0 + $shift}]
@@ -91,24 +92,24 @@ proc rows::device_cell {type w l ng} {
     set contacts {}
     for {set j 0} {$j <= $ng} {incr j} {
         set x [expr {($j - $ng / 2.0) * $pitch}]
-        lappend contacts [list [iu [expr {$x - 0.08}]] [iu [expr {$bottom + 0.07}]] \
-            [iu [expr {$x + 0.08}]] [iu [expr {$top - 0.07}]]]
+        lappend contacts [list [internal_units [expr {$x - 0.08}]] [internal_units [expr {$bottom + 0.07}]] \
+            [internal_units [expr {$x + 0.08}]] [internal_units [expr {$top - 0.07}]]]
     }
     set gates {}
     for {set j 0} {$j < $ng} {incr j} {
         set x [expr {($j + 0.5 - $ng / 2.0) * $pitch}]
-        lappend gates [list [iu [expr {$x - $l / 2.0 + 0.07}]] [iu [expr {$bottom - 0.30}]] \
-            [iu [expr {$x + $l / 2.0 - 0.07}]] [iu [expr {$bottom - 0.14}]]]
+        lappend gates [list [internal_units [expr {$x - $l / 2.0 + 0.07}]] [internal_units [expr {$bottom - 0.30}]] \
+            [internal_units [expr {$x + $l / 2.0 - 0.07}]] [internal_units [expr {$bottom - 0.14}]]]
     }
     set half [expr {$ng * $pitch / 2.0 + 0.15}]
-    set core [list [iu -$half] [iu [expr {$bottom - 0.37}]] [iu $half] [iu [expr {$top + 0.18}]]]
+    set core [list [internal_units -$half] [internal_units [expr {$bottom - 0.37}]] [internal_units $half] [internal_units [expr {$top + 0.18}]]]
     set record [dict create name $name type $type w $finger l $l ng $ng core $core \
         contacts $contacts gates $gates]
     dict set cells $key $record
     return $record
 }
 
-# Build the item list of one row with a dummy at each end
+# Pad a row with dummies
 proc rows::row_items {devices names rail wells} {
     set items {}
     foreach name $names {
@@ -118,7 +119,7 @@ proc rows::row_items {devices names rail wells} {
         return {}
     }
     # Tie a dummy in an own well to the well net rather than to the rail,
-    # since a source at VDD in a well at Y or X would forward-bias
+    # because a source at VDD in a well at Y or X would forward-bias.
     set ends {}
     foreach position {0 end} {
         lassign [lindex $items $position] name spec
@@ -130,7 +131,7 @@ proc rows::row_items {devices names rail wells} {
     return [list [lindex $ends 0] {*}$items [lindex $ends 1]]
 }
 
-# Lay out one row in its own coordinates
+# Lay out one row
 proc rows::row_layout {devices names rail wells} {
     variable gap
     variable wellgap
@@ -171,7 +172,7 @@ proc rows::row_layout {devices names rail wells} {
         height [expr {$height + 2 * $margin}] margin $margin]
 }
 
-# Draw a line of separate contact squares between two points
+# Draw a contact line
 proc rows::contact_line {contact x1 y1 x2 y2} {
     variable cut
     set half [expr {$cut / 2}]
@@ -180,7 +181,8 @@ proc rows::contact_line {contact x1 y1 x2 y2} {
     set count [expr {($length - $cut) / $step + 1}]
     set start [expr {($length - ($count - 1) * $step) / 2}]
 
-    # Paint squares one by one, since Magic cuts a long contact strip slowly
+    # Paint the squares one by one, because Magic cuts a long contact strip
+    # slowly.
     for {set i 0} {$i < $count} {incr i} {
         set offset [expr {$start + $i * $step}]
         if {$x2 > $x1} {
@@ -194,72 +196,72 @@ proc rows::contact_line {contact x1 y1 x2 y2} {
     }
 }
 
-# Draw a ring of tap diffusion around an inner box
+# Draw a tap ring
 proc rows::ring {inner diffusion contact sides metal} {
     variable band
     variable cut
     variable stub
     lassign $inner x1 y1 x2 y2
-    set o1 [expr {$x1 - $band}]
-    set p1 [expr {$y1 - $band}]
-    set o2 [expr {$x2 + $band}]
-    set p2 [expr {$y2 + $band}]
-    paint_box $diffusion $o1 $p1 $x1 $p2
-    paint_box $diffusion $x2 $p1 $o2 $p2
-    paint_box $diffusion $o1 $p1 $o2 $y1
-    paint_box $diffusion $o1 $y2 $o2 $p2
+    set outerLeft [expr {$x1 - $band}]
+    set outerBottom [expr {$y1 - $band}]
+    set outerRight [expr {$x2 + $band}]
+    set outerTop [expr {$y2 + $band}]
+    paint_box $diffusion $outerLeft $outerBottom $x1 $outerTop
+    paint_box $diffusion $x2 $outerBottom $outerRight $outerTop
+    paint_box $diffusion $outerLeft $outerBottom $outerRight $y1
+    paint_box $diffusion $outerLeft $y2 $outerRight $outerTop
     set half [expr {$cut / 2}]
     set wide [expr {$stub / 2}]
-    set left [expr {($o1 + $x1) / 2}]
-    set right [expr {($o2 + $x2) / 2}]
-    set bottom [expr {($p1 + $y1) / 2}]
-    set top [expr {($p2 + $y2) / 2}]
+    set left [expr {($outerLeft + $x1) / 2}]
+    set right [expr {($outerRight + $x2) / 2}]
+    set bottom [expr {($outerBottom + $y1) / 2}]
+    set top [expr {($outerTop + $y2) / 2}]
 
     # Hold the contacts back from the corners, where two lines would
-    # otherwise meet closer than the contact spacing
-    set c1 [expr {$x1 + $cut}]
-    set c2 [expr {$x2 - $cut}]
-    set d1 [expr {$y1 + $cut}]
-    set d2 [expr {$y2 - $cut}]
+    # otherwise meet closer than the contact spacing.
+    set contactLeft [expr {$x1 + $cut}]
+    set contactRight [expr {$x2 - $cut}]
+    set contactBottom [expr {$y1 + $cut}]
+    set contactTop [expr {$y2 - $cut}]
     foreach side $sides {
         switch $side {
-            l { contact_line $contact $left $d1 $left $d2 }
-            r { contact_line $contact $right $d1 $right $d2 }
-            b { contact_line $contact $c1 $bottom $c2 $bottom }
-            t { contact_line $contact $c1 $top $c2 $top }
+            left { contact_line $contact $left $contactBottom $left $contactTop }
+            right { contact_line $contact $right $contactBottom $right $contactTop }
+            bottom { contact_line $contact $contactLeft $bottom $contactRight $bottom }
+            top { contact_line $contact $contactLeft $top $contactRight $top }
         }
     }
 
-    # Cover the contacts, or the whole ring, with Metal1
+    # Metal1 over contacts or ring
     if {$metal} {
-        set v1 [expr {$bottom - $wide}]
-        set v2 [expr {$top + $wide}]
-        set h1 [expr {$left - $wide}]
-        set h2 [expr {$right + $wide}]
+        set metalBottom [expr {$bottom - $wide}]
+        set metalTop [expr {$top + $wide}]
+        set metalLeft [expr {$left - $wide}]
+        set metalRight [expr {$right + $wide}]
     } else {
-        set v1 [expr {$y1 - 10}]
-        set v2 [expr {$y2 + 10}]
-        set h1 [expr {$x1 - 10}]
-        set h2 [expr {$x2 + 10}]
+        set metalBottom [expr {$y1 - 10}]
+        set metalTop [expr {$y2 + 10}]
+        set metalLeft [expr {$x1 - 10}]
+        set metalRight [expr {$x2 + 10}]
     }
     foreach side $sides {
         switch $side {
-            l { paint_box m1 [expr {$left - $wide}] $v1 [expr {$left + $wide}] $v2 }
-            r { paint_box m1 [expr {$right - $wide}] $v1 [expr {$right + $wide}] $v2 }
-            b { paint_box m1 $h1 [expr {$bottom - $wide}] $h2 [expr {$bottom + $wide}] }
-            t { paint_box m1 $h1 [expr {$top - $wide}] $h2 [expr {$top + $wide}] }
+            left { paint_box m1 [expr {$left - $wide}] $metalBottom [expr {$left + $wide}] $metalTop }
+            right { paint_box m1 [expr {$right - $wide}] $metalBottom [expr {$right + $wide}] $metalTop }
+            bottom { paint_box m1 $metalLeft [expr {$bottom - $wide}] $metalRight [expr {$bottom + $wide}] }
+            top { paint_box m1 $metalLeft [expr {$top - $wide}] $metalRight [expr {$top + $wide}] }
         }
     }
     return [list $left $right $bottom $top]
 }
 
-# Record a connection of a net to a channel
+# Record a channel connection
 proc rows::connect {channel net x {from {}}} {
     variable channels
     dict lappend channels $channel [list $net $x $from]
 }
 
-# Place a laid-out row and record its terminals
+# Draw a laid-out row
 proc rows::draw_row {row x0 y0 channel} {
     variable gap
     variable tiemargin
@@ -270,7 +272,7 @@ proc rows::draw_row {row x0 y0 channel} {
     set base [expr {$y0 + $margin}]
     set left [expr {$x0 + $margin}]
     set items [dict get $row items]
-    set gatelist {}
+    set gateStraps {}
     foreach item $items {
         lassign $item name spec cell dx dy
         set x [expr {$left + $dx}]
@@ -280,32 +282,31 @@ proc rows::draw_row {row x0 y0 channel} {
             getcell [dict get $cell name] child 0 0 parent $x $y
         }
 
-        # Connect stripes, drains inside when the stripes are odd in
-        # number, so a drain has the smaller diffusion and the shorter track
+        # Put the drains inside when the stripes are odd in number, so that a
+        # drain has the smaller diffusion and the shorter track.
         set stripes [llength [dict get $cell contacts]]
         set inside [expr {$stripes % 2}]
         set index 0
         foreach contact [dict get $cell contacts] {
-            lassign $contact c1 c2 c3 c4
+            lassign $contact contactLeft contactBottom contactRight contactTop
             set net [dict get $spec [expr {($index + $inside) % 2 ? "s" : "d"}]]
-            connect "$channel sd" $net [expr {$x + ($c1 + $c3) / 2}] [expr {$y + $c4 - 10}]
+            connect "$channel sd" $net [expr {$x + ($contactLeft + $contactRight) / 2}] [expr {$y + $contactTop - 10}]
             incr index
         }
         set gates [dict get $cell gates]
-        lassign [lindex $gates 0] g1 g2
-        lassign [lindex $gates end] - - g3 g4
-        lappend gatelist [list [dict get $spec g] [expr {$x + $g1}] [expr {$y + $g2}] \
-            [expr {$x + $g3}] [expr {$y + $g4}] [lindex $gates [expr {[llength $gates] / 2}]] $x $y $dx]
+        lassign [lindex $gates 0] gateLeft gateBottom
+        lassign [lindex $gates end] - - gateRight gateTop
+        lappend gateStraps [list [dict get $spec g] [expr {$x + $gateLeft}] [expr {$y + $gateBottom}] \
+            [expr {$x + $gateRight}] [expr {$y + $gateTop}] [lindex $gates [expr {[llength $gates] / 2}]] $x $y $dx]
     }
 
-    # Join the gate straps of neighbours on one net with Metal1 and
-    # connect each run once, at its middle gap
+    # join neighbouring gate straps
     set runs {}
-    foreach entry $gatelist {
-        lassign $entry net a1 a2 a3 a4 - - - dx
+    foreach entry $gateStraps {
+        lassign $entry net strapLeft strapBottom strapRight strapTop - - - dx
         set last [lindex $runs end end]
-        if {[llength $runs] && [lindex $last 0] eq $net && [lindex $last 2] == $a2
-                && $a1 - [lindex $last 3] <= $gap + 200} {
+        if {[llength $runs] && [lindex $last 0] eq $net && [lindex $last 2] == $strapBottom
+                && $strapLeft - [lindex $last 3] <= $gap + 200} {
             lset runs end end+1 $entry
         } else {
             lappend runs [list $entry]
@@ -315,35 +316,35 @@ proc rows::draw_row {row x0 y0 channel} {
         set count [llength $run]
         if {$count == 1} {
             lassign [lindex $run 0] net - - - - middle x y
-            lassign $middle g1 g2 g3 g4
-            connect "$channel g" $net [expr {$x + ($g1 + $g3) / 2}] [expr {$y + $g4 - 10}]
+            lassign $middle gateLeft gateBottom gateRight gateTop
+            connect "$channel g" $net [expr {$x + ($gateLeft + $gateRight) / 2}] [expr {$y + $gateTop - 10}]
             continue
         }
         for {set i 1} {$i < $count} {incr i} {
-            lassign [lindex $run [expr {$i - 1}]] net - a2 a3 a4
-            lassign [lindex $run $i] - b1
-            paint_box m1 [expr {$a3 - 20}] $a2 [expr {$b1 + 20}] $a4
+            lassign [lindex $run [expr {$i - 1}]] net - strapBottom strapRight strapTop
+            lassign [lindex $run $i] - nextLeft
+            paint_box m1 [expr {$strapRight - 20}] $strapBottom [expr {$nextLeft + 20}] $strapTop
         }
         set i [expr {$count / 2}]
-        lassign [lindex $run [expr {$i - 1}]] net - a2 a3 a4
-        lassign [lindex $run $i] - b1
-        connect "$channel g" $net [expr {($a3 + $b1) / 2}] [expr {$a4 - 10}]
+        lassign [lindex $run [expr {$i - 1}]] net - strapBottom strapRight strapTop
+        lassign [lindex $run $i] - nextLeft
+        connect "$channel g" $net [expr {($strapRight + $nextLeft) / 2}] [expr {$strapTop - 10}]
     }
 
-    # Tie each own well to its bulk net with a ring tapped on its sides
+    # tie own wells to bulk
     foreach segment [dict get $row segments] {
-        lassign $segment net s1 s2
-        set inner [list [expr {$left + $s1 - $tiemargin}] [expr {$base - $tiemargin}] \
-            [expr {$left + $s2 + $tiemargin}] [expr {$y0 + [dict get $row height] - $band}]]
-        lassign $inner i1 j1 i2 j2
-        paint_box nwell [expr {$i1 - $band - $wellmargin}] [expr {$j1 - $band - $wellmargin}] \
-            [expr {$i2 + $band + $wellmargin}] [expr {$j2 + $band + $wellmargin}]
-        lassign [ring $inner hvnsd hvnsc {l r} 0] tie
-        connect "$channel sd" $net $tie [expr {$j2 - 20}]
+        lassign $segment net wellStart wellEnd
+        set inner [list [expr {$left + $wellStart - $tiemargin}] [expr {$base - $tiemargin}] \
+            [expr {$left + $wellEnd + $tiemargin}] [expr {$y0 + [dict get $row height] - $band}]]
+        lassign $inner innerLeft innerBottom innerRight innerTop
+        paint_box nwell [expr {$innerLeft - $band - $wellmargin}] [expr {$innerBottom - $band - $wellmargin}] \
+            [expr {$innerRight + $band + $wellmargin}] [expr {$innerTop + $band + $wellmargin}]
+        lassign [ring $inner hvnsd hvnsc {left right} 0] tie
+        connect "$channel sd" $net $tie [expr {$innerTop - 20}]
     }
 }
 
-# Lay out and draw one tier of side-by-side groups
+# Draw one tier
 proc rows::draw_tier {devices tier groups x0 top} {
     variable band
     variable wellmargin
@@ -354,7 +355,7 @@ proc rows::draw_tier {devices tier groups x0 top} {
     variable gap
     variable order
 
-    # Lay out every row and count the rows of the tier
+    # lay out every row
     set count 0
     set layouts {}
     foreach group $groups {
@@ -366,7 +367,7 @@ proc rows::draw_tier {devices tier groups x0 top} {
         set count [expr {max($count, [llength $rowlist])}]
     }
 
-    # Size each row by its tallest group
+    # size rows by tallest group
     set own [expr {"own" in [lmap group $groups {dict get $group wells}]}]
     set heights {}
     for {set r 0} {$r < $count} {incr r} {
@@ -381,7 +382,7 @@ proc rows::draw_tier {devices tier groups x0 top} {
         lappend order "$tier $r sd" "$tier $r g"
     }
 
-    # Stack channels and rows from the top of the tier
+    # stack channels and rows
     set inner [expr {$top - $band}]
     set y [expr {$inner - $ringmargin}]
     set tracks {}
@@ -405,7 +406,7 @@ proc rows::draw_tier {devices tier groups x0 top} {
         set bottom [expr {min($bottom, $previous - $wellring)}]
     }
 
-    # Place each group inside its own ring
+    # place groups in rings
     set x $x0
     set index 0
     foreach group $groups rowlist $layouts {
@@ -417,35 +418,35 @@ proc rows::draw_tier {devices tier groups x0 top} {
         set left [expr {$x + $band + $margin}]
         set r 0
         foreach row $rowlist {
-            set rowx [expr {$left + ($width - [dict get $row width]) / 2}]
+            set rowLeft [expr {$left + ($width - [dict get $row width]) / 2}]
             set rowtop [lindex $rowtops $r]
-            draw_row $row $rowx [expr {$rowtop - [lindex $heights $r]}] "$tier $r"
+            draw_row $row $rowLeft [expr {$rowtop - [lindex $heights $r]}] "$tier $r"
             incr r
         }
         set ringbox [list [expr {$x + $band}] $bottom [expr {$left + $width + $margin}] $inner]
         set rail [dict get $group rail]
         if {[dict get $group type] eq "nmos"} {
-            set sides [ring $ringbox hvpsd hvpsc {l r b t} 1]
+            set sides [ring $ringbox hvpsd hvpsc {left right bottom top} 1]
         } else {
-            set sides [ring $ringbox hvnsd hvnsc {l r b t} 1]
-            lassign $ringbox r1 r2 r3 r4
-            set o1 [expr {$r1 - $band - $wellmargin}]
-            set o2 [expr {$r2 - $band - $wellmargin}]
-            set o3 [expr {$r3 + $band + $wellmargin}]
-            set o4 [expr {$r4 + $band + $wellmargin}]
+            set sides [ring $ringbox hvnsd hvnsc {left right bottom top} 1]
+            lassign $ringbox ringLeft ringBottom ringRight ringTop
+            set wellLeft [expr {$ringLeft - $band - $wellmargin}]
+            set wellBottom [expr {$ringBottom - $band - $wellmargin}]
+            set wellRight [expr {$ringRight + $band + $wellmargin}]
+            set wellTop [expr {$ringTop + $band + $wellmargin}]
 
-            # Keep the well of the ring apart from the own wells inside it
+            # frame well around own wells
             if {[dict get $group wells] eq "own"} {
-                paint_box nwell $o1 $o2 [expr {$r1 + $wellmargin}] $o4
-                paint_box nwell [expr {$r3 - $wellmargin}] $o2 $o3 $o4
-                paint_box nwell $o1 $o2 $o3 [expr {$r2 + $wellmargin}]
-                paint_box nwell $o1 [expr {$r4 - $wellmargin}] $o3 $o4
+                paint_box nwell $wellLeft $wellBottom [expr {$ringLeft + $wellmargin}] $wellTop
+                paint_box nwell [expr {$ringRight - $wellmargin}] $wellBottom $wellRight $wellTop
+                paint_box nwell $wellLeft $wellBottom $wellRight [expr {$ringBottom + $wellmargin}]
+                paint_box nwell $wellLeft [expr {$ringTop - $wellmargin}] $wellRight $wellTop
             } else {
-                paint_box nwell $o1 $o2 $o3 $o4
+                paint_box nwell $wellLeft $wellBottom $wellRight $wellTop
             }
         }
 
-        # Tap the ring to its rail in every source and drain channel
+        # tap ring to rail
         for {set r 0} {$r < $count} {incr r} {
             connect "$tier $r sd" $rail [lindex $sides 0]
         }
@@ -455,7 +456,7 @@ proc rows::draw_tier {devices tier groups x0 top} {
     return [list $tracks [expr {$bottom - $band}]]
 }
 
-# Give the tracks of one channel their heights below a top edge
+# Place the channel tracks
 proc rows::place_tracks {name key top} {
     variable slots
     variable pitch
@@ -470,8 +471,7 @@ proc rows::place_tracks {name key top} {
     return $count
 }
 
-# Space after one group of a tier, wider where an N-well group meets a
-# substrate ring
+# Space after a group
 proc rows::spacing {groups index} {
     variable gap
     variable mixgap
@@ -482,7 +482,7 @@ proc rows::spacing {groups index} {
     return $mixgap
 }
 
-# Width of one tier
+# Measure one tier
 proc rows::tier_width {devices groups} {
     variable band
     variable ringmargin
@@ -503,15 +503,14 @@ proc rows::tier_width {devices groups} {
     return [expr {$total - $gap}]
 }
 
-# Find the free trunk column that adds the least track length to the
-# channels that the net connects in
+# Pick a trunk column
 proc rows::column {columns used spans low high wide pitch} {
     set extent {}
     foreach span $spans {
         lassign $span rank x key
         if {[dict exists $extent $key]} {
-            lassign [dict get $extent $key] a b
-            dict set extent $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+            lassign [dict get $extent $key] lower upper
+            dict set extent $key [list [expr {min($lower, $x)}] [expr {max($upper, $x)}]]
         } else {
             dict set extent $key [list $x $x]
         }
@@ -525,8 +524,8 @@ proc rows::column {columns used spans low high wide pitch} {
                 continue
             }
             foreach span [dict get $used $other] {
-                lassign $span a b
-                if {$low <= $b && $high >= $a} {
+                lassign $span lower upper
+                if {$low <= $upper && $high >= $lower} {
                     set free 0
                     break
                 }
@@ -537,8 +536,8 @@ proc rows::column {columns used spans low high wide pitch} {
         }
         set cost 0
         dict for {key range} $extent {
-            lassign $range a b
-            set cost [expr {$cost + max(0, $a - $x) + max(0, $x - $b)}]
+            lassign $range lower upper
+            set cost [expr {$cost + max(0, $lower - $x) + max(0, $x - $upper)}]
         }
         if {$best eq "" || $cost < $least} {
             set best $x
@@ -551,8 +550,7 @@ proc rows::column {columns used spans low high wide pitch} {
     return $best
 }
 
-# Tell whether a track slot, and for a critical net the slots on both
-# sides of it, are free from a left end onwards
+# Test a track slot
 proc rows::slot_free {ends slot start wide} {
     set near [expr {$wide ? [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] : [list $slot]}]
     foreach other $near {
@@ -563,14 +561,14 @@ proc rows::slot_free {ends slot start wide} {
     return 1
 }
 
-# Choose trunk columns and share tracks between nets that do not overlap
+# Plan trunks and tracks
 proc rows::plan_routes {ports x1 x2} {
     variable channels
     variable order
     variable slots
     variable pitch
 
-    # Number the channels from the top
+    # number the channels
     set rank {}
     set index 0
     foreach key $order {
@@ -578,15 +576,15 @@ proc rows::plan_routes {ports x1 x2} {
         incr index
     }
     set spans {}
-    dict for {key list} $channels {
-        foreach connection $list {
+    dict for {key connections} $channels {
+        foreach connection $connections {
             lassign $connection net x
             dict lappend spans $net [list [dict get $rank $key] $x $key]
         }
     }
 
-    # Give every net on more than one channel a Metal3 trunk, and run the
-    # trunk of every port up to the top edge for the routing above the cell
+    # Give every net on more than one channel a Metal3 trunk. Port trunks run
+    # up to the top edge for the routing above the cell.
     set columns {}
     set used {}
     for {set x [expr {$x1 + 120}]} {$x <= $x2 - 120} {incr x $pitch} {
@@ -594,15 +592,15 @@ proc rows::plan_routes {ports x1 x2} {
         dict set used $x {}
     }
     set reach {}
-    dict for {net list} $spans {
-        set ranks [lmap span $list {lindex $span 0}]
+    dict for {net netSpans} $spans {
+        set ranks [lmap span $netSpans {lindex $span 0}]
         set low [expr {$net in $ports ? -1 : [tcl::mathfunc::min {*}$ranks]}]
         dict set reach $net [list $low [tcl::mathfunc::max {*}$ranks]]
     }
     set nets [lsort -command [list apply {{reach a b} {
-        lassign [dict get $reach $a] a1 a2
-        lassign [dict get $reach $b] b1 b2
-        expr {$a2 - $a1 == $b2 - $b1 ? [string compare $a $b] : ($b2 - $b1) - ($a2 - $a1)}}} $reach] \
+        lassign [dict get $reach $a] aLow aHigh
+        lassign [dict get $reach $b] bLow bHigh
+        expr {$aHigh - $aLow == $bHigh - $bLow ? [string compare $a $b] : ($bHigh - $bLow) - ($aHigh - $aLow)}}} $reach] \
         [dict keys $spans]]
 
     variable critical
@@ -625,7 +623,7 @@ proc rows::plan_routes {ports x1 x2} {
         dict set trunks $net $x
     }
 
-    # Pack the tracks of each channel from the left
+    # pack tracks from the left
     set slots {}
     foreach key $order {
         if {![dict exists $channels $key]} {
@@ -637,18 +635,18 @@ proc rows::plan_routes {ports x1 x2} {
             dict lappend extent $net $x
         }
         set intervals {}
-        dict for {net xs} $extent {
+        dict for {net positions} $extent {
             if {[dict exists $trunks $net]} {
-                lappend xs [dict get $trunks $net]
+                lappend positions [dict get $trunks $net]
             }
-            lappend intervals [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            lappend intervals [list $net [tcl::mathfunc::min {*}$positions] [tcl::mathfunc::max {*}$positions]]
         }
         set ends {}
         foreach interval [lsort -integer -index 1 [lsort -index 0 $intervals]] {
-            lassign $interval net a b
+            lassign $interval net left right
             set wide [expr {$net in $critical}]
             set slot 0
-            while {![slot_free $ends $slot $a $wide]} {
+            while {![slot_free $ends $slot $left $wide]} {
                 incr slot
             }
             set near [expr {$wide ? [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] : [list $slot]}]
@@ -659,7 +657,7 @@ proc rows::plan_routes {ports x1 x2} {
                 while {[llength $ends] <= $other} {
                     lappend ends -1000000
                 }
-                lset ends $other [expr {max([lindex $ends $other], $b)}]
+                lset ends $other [expr {max([lindex $ends $other], $right)}]
             }
             dict set slots $key $net $slot
         }
@@ -676,7 +674,7 @@ proc rows::route {tracks trunks ports} {
     set wide [expr {$stub / 2}]
     set half [expr {$wire / 2}]
 
-    # Draw stubs up or down to their tracks
+    # stubs to tracks
     set extent {}
     foreach key [lsort [dict keys $channels]] {
         foreach connection [dict get $channels $key] {
@@ -691,39 +689,38 @@ proc rows::route {tracks trunks ports} {
         }
     }
 
-    # Draw each track over its connections and its trunk
+    # tracks over connections
     set levels {}
-    dict for {pair xs} $extent {
+    dict for {pair positions} $extent {
         lassign $pair key net
         set y [dict get $tracks $key $net]
         if {[dict exists $trunks $net]} {
             set x [dict get $trunks $net]
-            lappend xs $x
+            lappend positions $x
             via via2 $x $y
             dict lappend levels $net $y
         }
-        set a [tcl::mathfunc::min {*}$xs]
-        set b [tcl::mathfunc::max {*}$xs]
-        if {$b - $a < 90} {
-            set b [expr {$a + 90}]
+        set left [tcl::mathfunc::min {*}$positions]
+        set right [tcl::mathfunc::max {*}$positions]
+        if {$right - $left < 90} {
+            set right [expr {$left + 90}]
         }
-        paint_box m2 [expr {$a - 30}] [expr {$y - $half}] [expr {$b + 30}] [expr {$y + $half}]
+        paint_box m2 [expr {$left - 30}] [expr {$y - $half}] [expr {$right + 30}] [expr {$y + $half}]
     }
 
-    # Draw each trunk between its highest and lowest track
+    # trunks between end tracks
     set ends {}
     dict for {net x} $trunks {
-        set ys [dict get $levels $net]
-        set low [tcl::mathfunc::min {*}$ys]
-        set high [expr {$net in $ports ? $wellmargin - 30 : max([tcl::mathfunc::max {*}$ys], $low + 100)}]
+        set heights [dict get $levels $net]
+        set low [tcl::mathfunc::min {*}$heights]
+        set high [expr {$net in $ports ? $wellmargin - 30 : max([tcl::mathfunc::max {*}$heights], $low + 100)}]
         paint_box m3 [expr {$x - $half}] [expr {$low - 30}] [expr {$x + $half}] [expr {$high + 30}]
         dict set ends $net [list $x $high]
     }
     return $ends
 }
 
-# Lay out every tier from the top, once without drawing to find the
-# terminals and once for real
+# Place every tier
 proc rows::place_tiers {devices tiers widths widest} {
     variable tiergap
     set top 0
@@ -738,8 +735,7 @@ proc rows::place_tiers {devices tiers widths widest} {
     return $tracks
 }
 
-# Append each device that the floorplan leaves out to the first row
-# that holds a device of its group
+# Add unplaced devices to rows
 proc rows::complete {devices floorplan} {
     set placed {}
     set devices [dict filter $devices script {name spec} {expr {[dict get $spec type] in {nmos pmos}}}]
@@ -781,7 +777,7 @@ proc rows::complete {devices floorplan} {
     return $floorplan
 }
 
-# Draw the whole cell from the device table and the floorplan
+# Build the whole cell
 proc rows::build {cell devices ports floorplan} {
     variable channels
     variable order
@@ -789,7 +785,7 @@ proc rows::build {cell devices ports floorplan} {
     variable dry
     set floorplan [complete $devices $floorplan]
 
-    # Classify each group by its devices
+    # classify the groups
     set tiers {}
     foreach tier $floorplan {
         set groups {}
@@ -810,7 +806,8 @@ proc rows::build {cell devices ports floorplan} {
     set widths [lmap groups $tiers {tier_width $devices $groups}]
     set widest [tcl::mathfunc::max {*}$widths]
 
-    # Find the terminals, then the trunks and tracks
+    # Lay out once without drawing to find the terminals, then plan the
+    # trunks and tracks.
     puts "layout: planning [llength $tiers] tiers"
     set dry 1
     set channels {}
@@ -819,12 +816,12 @@ proc rows::build {cell devices ports floorplan} {
     place_tiers $devices $tiers $widths $widest
     set trunks [plan_routes $ports 0 $widest]
     set tracks 0
-    dict for {key list} $slots {
-        set tracks [expr {$tracks + [tcl::mathfunc::max {*}[dict values $list]] + 1}]
+    dict for {key assigned} $slots {
+        set tracks [expr {$tracks + [tcl::mathfunc::max {*}[dict values $assigned]] + 1}]
     }
     puts "layout: [dict size $trunks] trunks, $tracks tracks"
 
-    # Draw devices, rings and routing
+    # draw devices, rings and routing
     set dry 0
     set channels {}
     set order {}
@@ -833,7 +830,7 @@ proc rows::build {cell devices ports floorplan} {
     set tracks [place_tiers $devices $tiers $widths $widest]
     set ends [route $tracks $trunks $ports]
 
-    # Label each port at the top end of its trunk
+    # label ports at trunk tops
     set number 1
     foreach port $ports {
         lassign [dict get $ends $port] x high
@@ -847,7 +844,7 @@ proc rows::build {cell devices ports floorplan} {
     return $ends
 }
 
-# Replace the dates in a GDS file so that equal inputs give equal files
+# Fix the dates in a GDS file, so that equal inputs give equal files.
 proc rows::fix_dates {path} {
     set handle [open $path rb]
     set data [read $handle]
@@ -862,7 +859,7 @@ proc rows::fix_dates {path} {
             break
         }
 
-        # BGNLIB and BGNSTR hold the creation and modification dates
+        # BGNLIB and BGNSTR dates
         if {($kind == 0x0102 || $kind == 0x0502) && $length == 28} {
             set data [string replace $data [expr {$offset + 4}] [expr {$offset + 27}] $stamp]
         }

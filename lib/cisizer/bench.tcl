@@ -3,9 +3,7 @@
 namespace eval cisizer::bench {
     namespace path ::cisizer
 
-    # Each deck with its supply net at the core and its text after the
-    # title. @VCM@, @IS@, @ILOW@, @IHIGH@ and @CORE@ are filled in from the
-    # specification and the sizes file.
+    # decks with their placeholders
     variable decks {
         rx {
             supply vdd_src
@@ -234,16 +232,16 @@ print min_v
         }
     }
 
-    # bench nets of the core's ports, the supply aside
+    # bench net of each port
     variable nets {VSS vss Y y X x Z z IB ib IS is}
 }
 
-# Write a current in uA the way the decks give it
+# Format a deck current
 proc cisizer::bench::microamps {value} {
     return "[format %g $value]u"
 }
 
-# Bias currents of the lowest and highest DAC code, in uA
+# Return the end-code currents
 proc cisizer::bench::code_currents {spec} {
     set dac [dict get $spec dac]
     set top [expr {(1 << [dict get $dac bits]) - 1}]
@@ -251,7 +249,7 @@ proc cisizer::bench::code_currents {spec} {
         [expr {[dict get $dac i_base_ua] + $top * [dict get $dac i_lsb_ua]}]
 }
 
-# Write the core's instance line from the order of its ports
+# Build the core instance line
 proc cisizer::bench::core_line {sizesFile ports supply} {
     variable nets
     set wanted [lsort [list VDD {*}[dict keys $nets]]]
@@ -264,7 +262,7 @@ proc cisizer::bench::core_line {sizesFile ports supply} {
     return "X1 [join $pins] cccii"
 }
 
-# Return each bench's file name and text
+# Fill in every deck
 proc cisizer::bench::texts {spec specFile sizesFile} {
     variable decks
     lassign [netlist::read_sizes $sizesFile] ports
@@ -285,7 +283,7 @@ proc cisizer::bench::texts {spec specFile sizesFile} {
     return $texts
 }
 
-# Write every bench into the output folder
+# Write every bench
 proc cisizer::bench::run {spec specFile sizesFile out} {
     set folder [file join $out benches]
     file mkdir $folder

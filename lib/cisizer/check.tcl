@@ -3,7 +3,7 @@
 namespace eval cisizer::check {
     namespace path ::cisizer
 
-    # largest relative error of each compared figure
+    # relative error limits
     variable limits {rx_kohm 0.10 n_half_us 0.15 p_half_us 0.15 alpha 0.02 rz_mohm 0.30 supply_ua 0.10}
 
     variable names {
@@ -15,11 +15,10 @@ namespace eval cisizer::check {
         supply_ua "supply"
     }
 
-    # quad devices whose small-signal current makes each half
+    # quad devices of each half
     variable halves {n_half_us {M3A M3B} p_half_us {M4A M4B}}
 
-    # Benches run at every code, each with the figures it prints and the
-    # figure of the results that each one gives
+    # per-code benches and their figures
     variable code_benches {
         rx    {rx_low_kohm rx_kohm n_half_us n_half_us p_half_us p_half_us}
         alpha {alpha alpha}
@@ -30,7 +29,7 @@ namespace eval cisizer::check {
     variable results_file [file join build check results.tcl]
 }
 
-# Error of a prediction relative to the simulated figure
+# Compute a relative error
 proc cisizer::check::relative_error {predicted simulated} {
     if {$simulated == 0} {
         return -code error "simulated figure is 0, no relative error"
@@ -50,7 +49,7 @@ proc cisizer::check::row {figure code predicted simulated} {
         error $error limit $limit ok [within $error $limit]
 }
 
-# Compare every figure at every code, then the supply at its one point
+# Compare every figure
 proc cisizer::check::compare {predictions results} {
     variable limits
     set rows {}
@@ -68,7 +67,7 @@ proc cisizer::check::compare {predictions results} {
     return $rows
 }
 
-# Prediction of a figure at a code. Alpha is one figure for every code.
+# Look up one prediction
 proc cisizer::check::predicted {predictions code figure} {
     if {$figure eq "alpha"} {
         return [dict get $predictions alpha]
@@ -76,7 +75,7 @@ proc cisizer::check::predicted {predictions code figure} {
     dict get $predictions codes $code $figure
 }
 
-# Pick the row of largest error per figure; a tie keeps the earlier row
+# Pick the worst rows
 proc cisizer::check::worst {rows} {
     set picked {}
     foreach row $rows {
@@ -119,8 +118,7 @@ proc cisizer::check::worst_line {row} {
         [expr {[dict get $row ok] ? "ok" : "MISS"}]
 }
 
-# Lines of the comparison, each row, then the worst of each figure,
-# then the verdict
+# Write the comparison lines
 proc cisizer::check::summary {predictions results} {
     set rows [compare $predictions $results]
     set lines [lmap row $rows {row_line $row}]
@@ -131,7 +129,7 @@ proc cisizer::check::summary {predictions results} {
     return $lines
 }
 
-# Read and check a predictions file
+# Read a predictions file
 proc cisizer::check::read_predictions {file codes} {
     lassign [netlist::read_variables $file predictions "predictions file"] predictions
     if {[catch {dict size $predictions}]} {
@@ -170,7 +168,7 @@ proc cisizer::check::positive {file path value} {
     }
 }
 
-# Refuse a netlist or bench that is missing or older than its sizes file
+# Refuse stale netlists and benches
 proc cisizer::check::fresh {sizesFile files} {
     if {![file isfile $sizesFile]} {
         return -code error "$sizesFile: sizes file not found"
@@ -185,7 +183,7 @@ proc cisizer::check::fresh {sizesFile files} {
     }
 }
 
-# Codes of the check: lowest, middle and highest, with their I0 in uA
+# List the checked codes
 proc cisizer::check::codes {spec} {
     set dac [dict get $spec dac]
     set top [expr {(1 << [dict get $dac bits]) - 1}]
@@ -196,7 +194,7 @@ proc cisizer::check::codes {spec} {
     return $codes
 }
 
-# Corner of the specification whose devices are typical
+# Find the typical corner
 proc cisizer::check::typical {spec} {
     dict for {name setting} [dict get $spec corners] {
         if {[dict get $setting mos] eq "tt"} {
@@ -206,7 +204,7 @@ proc cisizer::check::typical {spec} {
     return -code error "the specification has no corner with mos tt"
 }
 
-# Corner with the highest supply, where the supply current is largest
+# Find the highest-supply corner
 proc cisizer::check::highest_supply {spec} {
     set picked ""
     dict for {name setting} [dict get $spec corners] {
@@ -217,8 +215,8 @@ proc cisizer::check::highest_supply {spec} {
     return $picked
 }
 
-# Operating-point sum of one half: gm + gmb + gds per NMOS, gm + gds per
-# PMOS, whose bulk sits on its source
+# Sum gm + gmb + gds over the NMOS of a half and gm + gds over the PMOS.
+# The PMOS has no gmb term because its bulk sits on its source.
 proc cisizer::check::half_expression {spec devices figure} {
     variable halves
     set terms {}
@@ -236,7 +234,7 @@ proc cisizer::check::half_expression {spec devices figure} {
     return "([join $terms { + }]) * 1e6"
 }
 
-# Lines that put a corner's models, temperature and supply ahead of a deck
+# Write a corner header
 proc cisizer::check::header {spec corner title} {
     set setting [dict get $spec corners $corner]
     set models [kit::models [dict get $spec kit]]
@@ -251,8 +249,7 @@ proc cisizer::check::header {spec corner title} {
         ".include cells.spice"
 }
 
-# Put a header ahead of a bench deck, parameters after it, and lines of
-# its own right after the start of its control block
+# Compose a run deck
 proc cisizer::check::compose {header deck parameters {probes {}}} {
     set lines [split [string trimright $deck \n] \n]
     if {[string trim [lindex $lines end]] ne ".end"} {
@@ -273,7 +270,7 @@ proc cisizer::check::compose {header deck parameters {probes {}}} {
     return "[join [concat $header $lines] \n]\n"
 }
 
-# Lines that print each half at the bench's first operating point
+# Probe both halves
 proc cisizer::check::half_probes {spec devices} {
     list "op" \
         "let n_half_us = [half_expression $spec $devices n_half_us]" \
@@ -293,8 +290,7 @@ proc cisizer::check::read_deck {folder bench} {
     return $text
 }
 
-# Read the named figures from a run's log. Each must be printed exactly
-# once and be a number; anything else is an error of the run.
+# Read the run figures
 proc cisizer::check::figures {folder names} {
     set file [file join $folder run.log]
     if {![file isfile $file]} {
@@ -324,7 +320,7 @@ proc cisizer::check::figures {folder names} {
     return $values
 }
 
-# Run every deck and gather the simulated figures
+# Simulate every deck
 proc cisizer::check::simulate {spec devices netlistFile benches jobs} {
     variable runs_folder
     variable code_benches
@@ -334,7 +330,7 @@ proc cisizer::check::simulate {spec devices netlistFile benches jobs} {
     set top [lindex [dict keys $codes] end]
     set supplyCorner [highest_supply $spec]
 
-    # Prepare one folder per run with the netlist copied in
+    # prepare the run folders
     set runs {}
     dict for {code current} $codes {
         set parameters [list ibias [bench::microamps $current]]
@@ -361,7 +357,7 @@ proc cisizer::check::simulate {spec devices netlistFile benches jobs} {
         flush stdout
     }} $total]
 
-    # Gather the figures in the results layout
+    # gather the figures
     set results [dict create corner $corner codes {}]
     dict for {code current} $codes {
         set figures [dict create i0_ua $current]
@@ -379,7 +375,7 @@ proc cisizer::check::simulate {spec devices netlistFile benches jobs} {
     return $results
 }
 
-# Write the simulated figures for the datasheet
+# Write the results file
 proc cisizer::check::write_results {file generator results} {
     set lines [list "# generated by $generator; do not edit" "" "set results \{" \
         "    corner [dict get $results corner]" "    codes \{"]
@@ -393,7 +389,7 @@ proc cisizer::check::write_results {file generator results} {
     datafile::write_lines $file $lines
 }
 
-# Check the predictions against ngspice on the netlist and benches just built
+# Check predictions against ngspice
 proc cisizer::check::run {spec specFile sizesFile netlistFile predictionsFile benches jobs} {
     variable results_file
     variable code_benches

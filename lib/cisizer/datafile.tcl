@@ -6,8 +6,7 @@ namespace eval cisizer::datafile {
     variable values {}
 }
 
-# Read a file of "key value" lines in a safe interpreter whose only commands
-# are the expected keys. Returns the values as a dict in file order.
+# Read a key-value file
 proc cisizer::datafile::read {file keys} {
     variable values
     if {![file isfile $file] || ![file readable $file]} {
@@ -17,7 +16,7 @@ proc cisizer::datafile::read {file keys} {
     set text [::read $channel]
     close $channel
 
-    # Hide every command, so a substitution or a stray word fails
+    # Hide every command, so that a substitution or a stray word fails.
     set interp [interp create -safe]
     foreach command [$interp eval {info commands}] {
         $interp hide $command
@@ -40,7 +39,7 @@ proc cisizer::datafile::read {file keys} {
     return $values
 }
 
-# Store one key, refusing a second copy or a missing value
+# Record one key
 proc cisizer::datafile::record {file key args} {
     variable values
     if {[llength $args] != 1} {
@@ -53,12 +52,13 @@ proc cisizer::datafile::record {file key args} {
     return
 }
 
-# Accept a plain decimal number, refusing hex, nan, inf and suffixes
+# Accept plain decimals only, because string is double also takes hex,
+# nan and inf.
 proc cisizer::datafile::is_number {value} {
     regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
 }
 
-# Write lines to a file, making its folder first
+# Write lines to a file
 proc cisizer::datafile::write_lines {file lines} {
     file mkdir [file dirname $file]
     set channel [open $file w]
@@ -66,7 +66,7 @@ proc cisizer::datafile::write_lines {file lines} {
     close $channel
 }
 
-# Lines of a block of figures per code, each value in a format
+# Format figures per code
 proc cisizer::datafile::code_lines {codes format} {
     set lines {}
     dict for {code figures} $codes {

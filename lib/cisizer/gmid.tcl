@@ -3,16 +3,16 @@
 namespace eval cisizer::gmid {
     namespace path ::cisizer
 
-    variable columns {l_um vsb_v vds_v vgs_v id_w_ua_um gm_id_1_v gds_id_1_v gmb_gm cgg_w_ff_um vt_v}
+    variable columns {l_um vsb_v vds_v vgs_v id_w_ua_um gm_id_1_v gds_id_1_v gmb_gm cgg_w_ff_um vt_v vdsat_v}
 
     # key columns before V_GS
     variable keys 3
 
-    # grid tolerance in V and um
+    # grid tolerance, V and um
     variable slack 1e-9
 
-    # gds/ID falls about as 1/(V_A + V_DS), so its reciprocal is the one
-    # that interpolates linearly between two V_DS points
+    # Interpolate gds/ID through its reciprocal, because gds/ID falls about
+    # as 1/(V_A + V_DS) and its reciprocal is linear between two V_DS points.
     variable reciprocal {gds_id_1_v}
 }
 
@@ -20,7 +20,7 @@ proc cisizer::gmid::fail {file line message} {
     return -code error "$file:$line: $message"
 }
 
-# Load a table, checking that every (L, V_SB, V_DS) block has the same V_GS grid
+# Load and check a table
 proc cisizer::gmid::load {file} {
     variable columns
     variable keys
@@ -47,7 +47,7 @@ proc cisizer::gmid::load {file} {
         fail $file 3 "expected the column line '$columns'"
     }
 
-    # rows, grouped by L, V_SB and V_DS
+    # group the rows
     set blocks {}
     set current ""
     set number 3
@@ -82,7 +82,7 @@ proc cisizer::gmid::load {file} {
         fail $file 3 "no rows"
     }
 
-    # Check for a full grid with one V_GS sweep
+    # check the grid
     set lengths [lsort -real -unique [lmap key [dict keys $blocks] {lindex $key 0}]]
     set vsbs [lsort -real -unique [lmap key [dict keys $blocks] {lindex $key 1}]]
     set vdss [lsort -real -unique [lmap key [dict keys $blocks] {lindex $key 2}]]
@@ -110,12 +110,12 @@ proc cisizer::gmid::load {file} {
     dict create file $file header $header lengths $lengths vsbs $vsbs vdss $vdss vgs $vgs data $data
 }
 
-# Highest V_DS of a table, at which the sizing reads it
+# Return the highest V_DS
 proc cisizer::gmid::reference_vds {table} {
     lindex [dict get $table vdss] end
 }
 
-# Find the grid interval that holds a value: lower index and weight
+# Find a grid interval
 proc cisizer::gmid::bracket {table what grid value unit} {
     variable slack
     set low [lindex $grid 0]
@@ -149,8 +149,7 @@ proc cisizer::gmid::column_index {table column} {
     return $index
 }
 
-# Interpolate one column along V_GS at any L, V_SB and V_DS inside the
-# grid. An empty V_DS reads the table at its highest one.
+# Interpolate one column along V_GS
 proc cisizer::gmid::curve {table column length vsb {vds ""}} {
     variable reciprocal
     if {$vds eq ""} {
@@ -163,16 +162,16 @@ proc cisizer::gmid::curve {table column length vsb {vds ""}} {
         set high [expr {min($low + 1, [llength [dict get $table $grid]] - 1)}]
         lappend axes [list $low $high $weight]
     }
-    lassign $axes axisL axisS axisD
+    lassign $axes lengthAxis vsbAxis vdsAxis
     set data [dict get $table data]
     set count [llength [dict get $table vgs]]
 
-    # Weight the eight corners of the cell around the point
+    # weight the cell corners
     set corners {}
-    foreach {pickL pickS pickD} {0 0 0  0 0 1  0 1 0  0 1 1  1 0 0  1 0 1  1 1 0  1 1 1} {
+    foreach {pickLength pickVsb pickVds} {0 0 0  0 0 1  0 1 0  0 1 1  1 0 0  1 0 1  1 1 0  1 1 1} {
         set weight 1.0
         set place {}
-        foreach axis [list $axisL $axisS $axisD] pick [list $pickL $pickS $pickD] {
+        foreach axis [list $lengthAxis $vsbAxis $vdsAxis] pick [list $pickLength $pickVsb $pickVds] {
             lassign $axis low high fraction
             lappend place [expr {$pick ? $high : $low}]
             set weight [expr {$weight * ($pick ? $fraction : 1.0 - $fraction)}]
@@ -197,16 +196,15 @@ proc cisizer::gmid::curve {table column length vsb {vds ""}} {
     return $values
 }
 
-# Look up one column at (L, V_SB, V_GS, V_DS), linear in each
+# Look up one column
 proc cisizer::gmid::lookup {table column length vsb vgs {vds ""}} {
     set values [curve $table $column $length $vsb $vds]
-    lassign [bracket $table V_GS [dict get $table vgs] $vgs V] k wg
-    set k2 [expr {min($k + 1, [llength $values] - 1)}]
-    expr {(1 - $wg) * [lindex $values $k] + $wg * [lindex $values $k2]}
+    lassign [bracket $table V_GS [dict get $table vgs] $vgs V] k weight
+    set next [expr {min($k + 1, [llength $values] - 1)}]
+    expr {(1 - $weight) * [lindex $values $k] + $weight * [lindex $values $next]}
 }
 
-# Find the V_GS at which gm/ID takes a value, searching down from the
-# top of the sweep, and return it with a column there
+# Solve V_GS for gm/ID
 proc cisizer::gmid::at_gm_id {table column length vsb target {vds ""}} {
     set ratios [curve $table gm_id_1_v $length $vsb $vds]
     set vgs [dict get $table vgs]
@@ -227,7 +225,7 @@ proc cisizer::gmid::at_gm_id {table column length vsb target {vds ""}} {
     return -code error "[dict get $table file]: gm/ID $target 1/V is outside the swept [format %.4g [lindex $ratios end]] to [format %.4g $top] 1/V at L $length um V_SB $vsb V"
 }
 
-# Find the V_GS at which I_D/W takes a value; I_D/W rises with V_GS
+# Solve V_GS for I_D/W
 proc cisizer::gmid::vgs_at_density {table length vsb density {vds ""}} {
     set densities [curve $table id_w_ua_um $length $vsb $vds]
     set vgs [dict get $table vgs]

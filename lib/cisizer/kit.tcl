@@ -8,11 +8,8 @@ namespace eval cisizer::kit {
     # corners run the hv devices at these two ends.
     variable hv_supply_v {3.0 3.6}
 
-    # drawn L range of both hv devices, from the same header
-    variable hv_length_um {0.45 10}
-    variable hv_width_um {0.3 10}
-
     variable subcircuits {}
+    variable ranges {}
 }
 
 proc cisizer::kit::root {} {
@@ -38,7 +35,7 @@ proc cisizer::kit::installed {kit} {
     expr {[regexp {^[A-Za-z0-9_.-]+$} $kit] && [file isfile [spiceinit $kit]]}
 }
 
-# List the subcircuits that the kit's ngspice models define
+# List the kit subcircuits
 proc cisizer::kit::subcircuits {kit} {
     variable subcircuits
     if {[dict exists $subcircuits $kit]} {
@@ -56,4 +53,50 @@ proc cisizer::kit::subcircuits {kit} {
     }
     dict set subcircuits $kit [dict keys $names]
     return [dict keys $names]
+}
+
+# Read the hv device ranges
+proc cisizer::kit::hv_ranges {kit} {
+    variable ranges
+    if {[dict exists $ranges $kit]} {
+        return [dict get $ranges $kit]
+    }
+    set file [file join [models $kit] cornerMOShv.lib]
+    if {![file isfile $file]} {
+        return -code error "$file: the kit's hv corner library is missing"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set number {([0-9]+(?:\.[0-9]+)?)}
+    set found {}
+    foreach type {nmos pmos} {
+        if {[regexp -line "^\\*.*L = \\($number - $number\\)um\\s+$type\\s*$" $text -> low high]} {
+            dict set found length $type [list $low $high]
+        }
+    }
+    if {[regexp -line "^\\*\\s+W = \\($number - $number\\)um" $text -> low high]} {
+        dict set found width [list $low $high]
+    }
+    if {[regexp -line "^\\* Maximum drain-source voltage:\\s+$number\\s*$" $text -> vds]} {
+        dict set found vds_max $vds
+    }
+    foreach key {{length nmos} {length pmos} width vds_max} {
+        if {![dict exists $found {*}$key]} {
+            return -code error "$file: no [join $key { }] range in the model header"
+        }
+    }
+    dict set ranges $kit $found
+    return $found
+}
+
+# Return a drawn L range
+proc cisizer::kit::length_range {kit type} {
+    set lengths [dict get [hv_ranges $kit] length]
+    if {$type eq "both"} {
+        lassign [dict get $lengths nmos] nmos_low nmos_high
+        lassign [dict get $lengths pmos] pmos_low pmos_high
+        return [list [expr {max($nmos_low, $pmos_low)}] [expr {min($nmos_high, $pmos_high)}]]
+    }
+    dict get $lengths $type
 }

@@ -10,19 +10,16 @@ namespace eval cisizer::netlist {
         cmim {type plus minus w l group}
     }
 
-    # kit's hv range, per finger
-    variable finger_min 0.3
-    variable finger_max 10.0
-    variable length_min {nmos 0.45 pmos 0.4}
-    variable length_max 10.0
+    # The sizes file names no kit, so the devices above are this kit's and
+    # their ranges come from its model header.
+    variable kit ihp-sg13g2
 }
 
 proc cisizer::netlist::fail {file device message} {
     return -code error "$file: device $device: $message"
 }
 
-# Read a data file that may only set variables, in a safe interpreter,
-# and return the values of the named ones
+# Read named variables safely
 proc cisizer::netlist::read_variables {file names {what "file"}} {
     if {![file isfile $file] || ![file readable $file]} {
         return -code error "$file: $what not found"
@@ -51,10 +48,7 @@ proc cisizer::netlist::read_variables {file names {what "file"}} {
 proc cisizer::netlist::check_device {file name spec} {
     variable models
     variable keys
-    variable finger_min
-    variable finger_max
-    variable length_min
-    variable length_max
+    variable kit
 
     if {[catch {dict size $spec}]} {
         fail $file $name "is not a key-value list"
@@ -80,7 +74,7 @@ proc cisizer::netlist::check_device {file name spec} {
         }
     }
 
-    # sizes
+    # widths and lengths
     foreach key {w l} {
         set value [dict get $spec $key]
         if {![string is double -strict $value] || $value <= 0} {
@@ -96,18 +90,21 @@ proc cisizer::netlist::check_device {file name spec} {
         fail $file $name "ng '$fingers' is not a positive whole number"
     }
 
-    # kit range
+    # kit range, per finger
+    lassign [dict get [kit::hv_ranges $kit] width] finger_min finger_max
     set finger [expr {[dict get $spec w] / $fingers}]
     if {$finger < $finger_min - 1e-9 || $finger > $finger_max + 1e-9} {
-        fail $file $name "finger width [format %g $finger] um is outside $finger_min to $finger_max um"
+        fail $file $name "finger width [format %g $finger] um is outside [format %g $finger_min] to [format %g $finger_max] um"
     }
+    lassign [kit::length_range $kit $type] length_min length_max
     set length [dict get $spec l]
-    if {$length < [dict get $length_min $type] - 1e-9 || $length > $length_max + 1e-9} {
-        fail $file $name "l $length um is outside [dict get $length_min $type] to $length_max um"
+    if {$length < $length_min - 1e-9 || $length > $length_max + 1e-9} {
+        fail $file $name "l $length um is outside [format %g $length_min] to [format %g $length_max] um"
     }
 }
 
-# kit's MIM range: 5,625 um2 at most (MIM.g), sides from 1.14 um
+# Check a MIM against the kit, which allows 5625 um2 at most (MIM.g) and
+# sides from 1.14 um.
 proc cisizer::netlist::check_capacitor {file name spec} {
     foreach key {w l} {
         set side [dict get $spec $key]
@@ -121,7 +118,7 @@ proc cisizer::netlist::check_capacitor {file name spec} {
     }
 }
 
-# Read and check a sizes file, returning its ports and devices
+# Read a sizes file
 proc cisizer::netlist::read_sizes {file} {
     lassign [read_variables $file {cccii_ports cccii_devices} "sizes file"] ports devices
     if {[catch {dict size $devices}] || [dict size $devices] == 0} {
@@ -158,7 +155,7 @@ proc cisizer::netlist::lines {sizesFile} {
     return $lines
 }
 
-# Write the core's schematic into the output folder
+# Write the core schematic
 proc cisizer::netlist::run {sizesFile out} {
     set file [file join $out cells cccii.spice]
     datafile::write_lines $file [lines $sizesFile]

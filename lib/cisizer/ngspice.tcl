@@ -5,7 +5,8 @@ namespace eval cisizer::ngspice {
 
     variable program ngspice
 
-    # last guard only, every run is bounded by its point count and itl limits
+    # This is a last guard only, because every run is bounded by its point
+    # count and itl limits.
     variable timeout_s 300
 
     variable queue {}
@@ -16,7 +17,7 @@ namespace eval cisizer::ngspice {
     variable wake 0
 }
 
-# Make a fresh run folder with the deck and the kit's .spiceinit
+# Make a fresh run folder
 proc cisizer::ngspice::prepare {folder kit deck} {
     file delete -force $folder
     file mkdir $folder
@@ -26,8 +27,7 @@ proc cisizer::ngspice::prepare {folder kit deck} {
     close $channel
 }
 
-# Run prepared folders with at most $jobs ngspice processes at once. The
-# callback gets the folder and the count of finished runs as each ends.
+# Run the prepared folders
 proc cisizer::ngspice::run_all {folders jobs kit command} {
     variable queue $folders
     variable running {}
@@ -47,7 +47,7 @@ proc cisizer::ngspice::run_all {folders jobs kit command} {
     }
 }
 
-# Start runs until the job count is reached; start none after a failure
+# Start queued runs
 proc cisizer::ngspice::launch {jobs} {
     variable queue
     variable running
@@ -73,9 +73,9 @@ proc cisizer::ngspice::launch {jobs} {
     }
 }
 
-# Gather a run's output, and judge the run when it ends. An error in here
-# would go to the background handler and leave run_all waiting, so every
-# error becomes a failure of the run.
+# Gather a run's output. Every error in here is caught as a failure of the
+# run, because it would otherwise go to the background handler and leave
+# run_all waiting.
 proc cisizer::ngspice::collect {channel} {
     variable running
     variable failures
@@ -123,7 +123,7 @@ proc cisizer::ngspice::collect {channel} {
     incr wake
 }
 
-# Judge a finished run by its exit status and its log
+# Judge a finished run
 proc cisizer::ngspice::check_log {folder status output} {
     variable timeout_s
     if {$status eq "124"} {
@@ -139,7 +139,7 @@ proc cisizer::ngspice::check_log {folder status output} {
     }
 }
 
-# Read a wrdata file of exactly $rows lines of $columns numbers each
+# Read a wrdata file
 proc cisizer::ngspice::read_data {folder name rows columns} {
     set file [file join $folder $name]
     if {![file isfile $file]} {

@@ -4,13 +4,13 @@ namespace eval cisizer::predict {
     namespace path ::cisizer
 }
 
-# Mobility times Cox of a device type, from the process file
+# Read µCox of a type
 proc cisizer::predict::mobility {inputs spec type} {
     set device [dict get $spec devices $type]
     dict get $inputs process devices $device tt ucox_ua_v2
 }
 
-# Drawn W/L of a group of parallel devices
+# Return the drawn W/L
 proc cisizer::predict::aspect {devices names} {
     set width 0.0
     foreach name $names {
@@ -20,8 +20,7 @@ proc cisizer::predict::aspect {devices names} {
     list $width $length [expr {$width / $length}]
 }
 
-# V_GS of a diode-connected group at its current. The diode's V_DS is its
-# own V_GS, so the lookup is repeated at the V_DS it found.
+# Solve the diode V_GS
 proc cisizer::predict::diode_vgs {table devices names current_ua} {
     lassign [aspect $devices $names] width length
     set density [expr {$current_ua / $width}]
@@ -32,10 +31,10 @@ proc cisizer::predict::diode_vgs {table devices names current_ua} {
     return $vgs
 }
 
-# Bias of the quad's output pair and of the Z output devices at one I0,
-# from the tt tables and the nominal supply. The cascode bias stacks copy
-# the mirror inputs at one eighth, so each mirror output sits at the
-# drain voltage of its input, and each cascode source at the same node.
+# Bias the quad's output pair and the Z output devices at one I0. Each
+# mirror output and each cascode source is placed at the drain voltage of
+# its mirror input, because the cascode bias stacks copy the mirror inputs
+# at one eighth.
 proc cisizer::predict::bias {inputs spec devices current_ua} {
     set vdd [dict get $spec vdd_v]
     set vcm [dict get $spec vcm_v]
@@ -53,7 +52,7 @@ proc cisizer::predict::bias {inputs spec devices current_ua} {
         MNXC [dict create vds [expr {$vcm - $gate_n}] vsb $gate_n]
 }
 
-# Small-signal figures of a group of parallel devices at its own bias
+# Find small-signal figures
 proc cisizer::predict::device {table devices names current_ua where} {
     lassign [aspect $devices $names] width length
     set vsb [dict get $where vsb]
@@ -67,8 +66,8 @@ proc cisizer::predict::device {table devices names current_ua where} {
     return $figures
 }
 
-# Table gm over the square-law gm of the table's own fit, at one W/L and I_D.
-# It reads the fitted µCox itself and never the K of the prediction.
+# Divide the table gm by the square-law gm of the table's own fit. The
+# fitted µCox is read here, never the K of the prediction.
 proc cisizer::predict::correction {inputs spec type devices names current_ua where} {
     lassign [aspect $devices $names] width length
     set fitted [mobility $inputs $spec $type]
@@ -78,33 +77,31 @@ proc cisizer::predict::correction {inputs spec type devices names current_ua whe
         gmb_gm [expr {[dict get $figures gmb] / [dict get $figures gm]}]
 }
 
-# R_X of each half and in total at one bias current
+# Predict R_X at one I0
 proc cisizer::predict::rx {inputs spec devices current_ua} {
     set bias [bias $inputs $spec $devices $current_ua]
-    lassign [aspect $devices {M3A M3B}] wn ln aspect_n
-    lassign [aspect $devices {M4A M4B}] wp lp aspect_p
+    lassign [aspect $devices {M3A M3B}] width_n length_n aspect_n
+    lassign [aspect $devices {M4A M4B}] width_p length_p aspect_p
 
-    # square law from the drawn sizes
+    # square law, drawn sizes
     set kn [expr {[mobility $inputs $spec nmos] * $aspect_n}]
     set kp [expr {[mobility $inputs $spec pmos] * $aspect_p}]
     set square_n [expr {sqrt(2.0 * $kn * $current_ua)}]
     set square_p [expr {sqrt(2.0 * $kp * $current_ua)}]
 
-    # corrections from the tables at each half's own bias
-    set cn [correction $inputs $spec nmos $devices {M3A M3B} $current_ua [dict get $bias M3]]
-    set cp [correction $inputs $spec pmos $devices {M4A M4B} $current_ua [dict get $bias M4]]
-    set n_half [expr {$square_n * [dict get $cn factor] * (1.0 + [dict get $cn gmb_gm])}]
-    set p_half [expr {$square_p * [dict get $cp factor]}]
+    # table corrections per half
+    set correction_n [correction $inputs $spec nmos $devices {M3A M3B} $current_ua [dict get $bias M3]]
+    set correction_p [correction $inputs $spec pmos $devices {M4A M4B} $current_ua [dict get $bias M4]]
+    set n_half [expr {$square_n * [dict get $correction_n factor] * (1.0 + [dict get $correction_n gmb_gm])}]
+    set p_half [expr {$square_p * [dict get $correction_p factor]}]
 
     dict create i0_ua $current_ua n_half_us $n_half p_half_us $p_half \
         rx_kohm [expr {1000.0 / ($n_half + $p_half)}] \
-        kn_ua_v2 $kn kp_ua_v2 $kp factor_n [dict get $cn factor] factor_p [dict get $cp factor] \
-        eta [dict get $cn gmb_gm]
+        kn_ua_v2 $kn kp_ua_v2 $kp factor_n [dict get $correction_n factor] factor_p [dict get $correction_p factor] \
+        eta [dict get $correction_n gmb_gm]
 }
 
-# Output resistance at Z in MOhm. Each side is a mirror output under a
-# cascode, r_c + r_m + (gm_c + gmb_c) r_c r_m, and the two sides are in
-# parallel.
+# Predict R_Z in MOhm
 proc cisizer::predict::zout {inputs spec devices current_ua} {
     set bias [bias $inputs $spec $devices $current_ua]
     set mirror [dict get $bias mirror_ua]
@@ -123,7 +120,7 @@ proc cisizer::predict::zout {inputs spec devices current_ua} {
     expr {$high * $low / ($high + $low)}
 }
 
-# Every prediction of the core
+# Predict every figure
 proc cisizer::predict::core {spec inputs devices currents} {
     set codes {}
     dict for {code current} [dict get $currents codes] {

@@ -38,22 +38,22 @@ proc cisizer::process::square_law {table length vsb overdrive} {
         }
         set window $picked
 
-        # Fit the square root of the current as a line
-        set n [llength $window]
-        set sx 0.0
-        set sy 0.0
-        set sxx 0.0
-        set sxy 0.0
+        # fit sqrt(I_D/W) as a line
+        set count [llength $window]
+        set sumX 0.0
+        set sumY 0.0
+        set sumSquares 0.0
+        set sumProducts 0.0
         foreach k $window {
             set x [lindex $vgs $k]
             set y [expr {sqrt([lindex $currents $k])}]
-            set sx [expr {$sx + $x}]
-            set sy [expr {$sy + $y}]
-            set sxx [expr {$sxx + $x * $x}]
-            set sxy [expr {$sxy + $x * $y}]
+            set sumX [expr {$sumX + $x}]
+            set sumY [expr {$sumY + $y}]
+            set sumSquares [expr {$sumSquares + $x * $x}]
+            set sumProducts [expr {$sumProducts + $x * $y}]
         }
-        set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
-        set intercept [expr {($sy - $slope * $sx) / $n}]
+        set slope [expr {($count * $sumProducts - $sumX * $sumY) / ($count * $sumSquares - $sumX * $sumX)}]
+        set intercept [expr {($sumY - $slope * $sumX) / $count}]
         if {$slope <= 0} {
             return -code error "$where: the square-law fit has a slope of $slope, expected above 0"
         }
@@ -63,7 +63,7 @@ proc cisizer::process::square_law {table length vsb overdrive} {
         return -code error "$where: the overdrive window did not settle in 50 passes"
     }
 
-    # Measure the residual on the current itself
+    # residual on the current
     set sum 0.0
     foreach k $window {
         set x [lindex $vgs $k]
@@ -76,7 +76,7 @@ proc cisizer::process::square_law {table length vsb overdrive} {
         residual_pct [expr {100.0 * sqrt($sum / [llength $window])}]
 }
 
-# Average a column over a fit window, with its RMS spread in percent
+# Average a column
 proc cisizer::process::mean {table column length vsb window} {
     set values [gmid::curve $table $column $length $vsb]
     set picked [lmap k $window {lindex $values $k}]
@@ -88,7 +88,7 @@ proc cisizer::process::mean {table column length vsb window} {
     list $average [expr {100.0 * sqrt($sum / [llength $picked]) / abs($average)}]
 }
 
-# Fit one device at one corner
+# Fit one table
 proc cisizer::process::fit {table bias} {
     set length [dict get $bias fit_length_um]
     set overdrive [dict get $bias fit_overdrive_v]
@@ -107,11 +107,11 @@ proc cisizer::process::fit {table bias} {
 
     set lambdas {}
     set lambdaResiduals {}
-    foreach each [dict get $table lengths] {
-        set square [square_law $table $each 0 $overdrive]
-        lassign [mean $table gds_id_1_v $each 0 [dict get $square window]] lambda residual
-        lappend lambdas $each [round $lambda]
-        lappend lambdaResiduals $each [round $residual]
+    foreach sweptLength [dict get $table lengths] {
+        set square [square_law $table $sweptLength 0 $overdrive]
+        lassign [mean $table gds_id_1_v $sweptLength 0 [dict get $square window]] lambda residual
+        lappend lambdas $sweptLength [round $lambda]
+        lappend lambdaResiduals $sweptLength [round $residual]
     }
 
     dict create \
@@ -126,7 +126,7 @@ proc cisizer::process::fit {table bias} {
         lambda_residual_pct $lambdaResiduals
 }
 
-# Fit every table and write the process file
+# Write the process file
 proc cisizer::process::write {file generator spec tables} {
     set bias [dict get $spec characterize]
     set lines [list $generator "" \

@@ -20,6 +20,7 @@ namespace eval cisizer::spec {
         ?statistic {choice {3sigma worst mean}}
         ?codes     {list {integer 0 15}}
         ?stretch   {choice {true false}}
+        ?cell      {choice {cccfoa cccii}}
     }}
 
     variable schema [list \
@@ -30,11 +31,11 @@ namespace eval cisizer::spec {
         vcm_v        {number V 0.5 2.5} \
         dac          {dict {
             bits      {integer 1 8}
-            i_base_ua {number uA 0 {}}
+            i_base_ua {positive uA}
             i_lsb_ua  {positive uA}
             reference word
         }} \
-        i_s_ua       {number uA 0 {}} \
+        i_s_ua       {positive uA} \
         rx_high_code_kohm {positive kOhm} \
         inductor     {dict {
             cap        device
@@ -43,7 +44,7 @@ namespace eval cisizer::spec {
         }} \
         characterize {dict {
             lengths_um      {list length}
-            width_um        {number um 0.3 10}
+            width_um        {positive um}
             vds_v           {list {number V 0.1 3.0}}
             vsb_nmos_v      {list {number V 0 2.0}}
             vsb_pmos_v      {list {number V 0 2.0}}
@@ -53,9 +54,39 @@ namespace eval cisizer::spec {
         }} \
         rows         [list table $row] \
     ]
+
+    # bits the block draws
+    variable dac_bits 4
+
+    # nominal corner, at the supply vdd_v
+    variable typical {mos tt temp_c 27 res typ cap typ}
+
+    # Benches of the block and the figures they print. The block's benches
+    # are not written yet, so the figures are those of its lock, and the
+    # bench named after the cell stands for its layout. The core's benches
+    # are read from the decks of the bench step.
+    variable block_benches {
+        rx       ratio
+        offset   vos_mv
+        gain     alpha
+        buffer   bw_mhz
+        supply   idd_ua
+        inductor phase_deg
+        kick     ring_ratio
+        cccfoa   area_um2
+    }
+
+
+    # Every role of the size step also feeds one-finger legs at an eighth
+    # of its width (the cascode bias stacks and the I_s copies), so that
+    # fraction sets the lowest current it can carry.
+    variable narrowest_leg 8
+
+    # tables already loaded, by file
+    variable loaded {}
 }
 
-# Read and check a specification file, returning it as a dict
+# Read a specification file
 proc cisizer::spec::read {file} {
     variable schema
     set values [datafile::read $file [dict keys $schema]]
@@ -71,7 +102,7 @@ proc cisizer::spec::fail {file path message} {
     return -code error "$file: $path: $message"
 }
 
-# Describe a value type for an error message
+# Describe a value type
 proc cisizer::spec::describe {type} {
     switch -- [lindex $type 0] {
         number {
@@ -94,7 +125,7 @@ proc cisizer::spec::describe {type} {
             return "a supply in V from [join $::cisizer::kit::hv_supply_v { to }] (the kit's hv range)"
         }
         length {
-            return "a length in um from [join $::cisizer::kit::hv_length_um { to }]"
+            return "a length in um above 0"
         }
         integer {
             return "a whole number from [lindex $type 1] to [lindex $type 2]"
@@ -123,7 +154,7 @@ proc cisizer::spec::describe {type} {
     }
 }
 
-# Check one value against its type, returning it in schema order
+# Check a value against its type
 proc cisizer::spec::check {file path type value} {
     set expected "expected [describe $type], got '$value'"
     switch -- [lindex $type 0] {
@@ -146,7 +177,11 @@ proc cisizer::spec::check {file path type value} {
                     lassign $::cisizer::kit::hv_supply_v low high
                 }
                 length {
-                    lassign $::cisizer::kit::hv_length_um low high
+                    set low 0
+                    set high ""
+                    if {$value <= 0} {
+                        fail $file $path $expected
+                    }
                 }
             }
             if {($low ne "" && $value < $low) || ($high ne "" && $value > $high)} {
@@ -205,9 +240,7 @@ proc cisizer::spec::check {file path type value} {
             return $items
         }
         dict {
-            if {[catch {dict size $value}]} {
-                fail $file $path $expected
-            }
+            keys $file $path $expected $value
             set fields {}
             set names {}
             foreach {field fieldType} [lindex $type 1] {
@@ -234,7 +267,7 @@ proc cisizer::spec::check {file path type value} {
             return $fields
         }
         table {
-            if {[catch {dict size $value} count] || $count == 0} {
+            if {[keys $file $path $expected $value] == 0} {
                 fail $file $path $expected
             }
             set entries {}
@@ -250,8 +283,27 @@ proc cisizer::spec::check {file path type value} {
     return -code error "unknown type [lindex $type 0]"
 }
 
-# Check the rules that join several keys
+# Refuse a value that is not a list of keys and values, or that gives a
+# key twice, which a dict would silently keep as its last copy
+proc cisizer::spec::keys {file path expected value} {
+    if {[catch {llength $value} count] || $count % 2} {
+        fail $file $path $expected
+    }
+    set seen {}
+    foreach {name -} $value {
+        if {[dict exists $seen $name]} {
+            set prefix [expr {$path eq "" ? "" : "$path."}]
+            return -code error "$file: key '$prefix$name' is given twice"
+        }
+        dict set seen $name 1
+    }
+    dict size $seen
+}
+
+# Check rules across keys
 proc cisizer::spec::cross_check {file spec} {
+    variable dac_bits
+    variable typical
     set kit [dict get $spec kit]
     set known [kit::subcircuits $kit]
     dict for {role device} [dict get $spec devices] {
@@ -259,8 +311,34 @@ proc cisizer::spec::cross_check {file spec} {
             fail $file devices.$role "'$device' is not a subcircuit of kit $kit, expected [describe device]"
         }
     }
+    # lengths and width within the kit's hv ranges
+    set ranges [kit::hv_ranges $kit]
+    lassign [kit::length_range $kit both] low high
+    set index 0
+    foreach length [dict get $spec characterize lengths_um] {
+        if {$length < $low - 1e-9 || $length > $high + 1e-9} {
+            fail $file characterize.lengths_um\[$index\] "expected a length in um from $low to $high (the kit's hv range), got '$length'"
+        }
+        incr index
+    }
+    set length [dict get $spec characterize fit_length_um]
+    if {$length < $low - 1e-9 || $length > $high + 1e-9} {
+        fail $file characterize.fit_length_um "expected a length in um from $low to $high (the kit's hv range), got '$length'"
+    }
+    lassign [dict get $ranges width] low high
+    set width [dict get $spec characterize width_um]
+    if {$width < $low - 1e-9 || $width > $high + 1e-9} {
+        fail $file characterize.width_um "expected a width in um from $low to $high (the kit's hv range), got '$width'"
+    }
+
     if {[dict get $spec inductor cap] ne [dict get $spec devices cap]} {
         fail $file inductor.cap "expected the capacitor named in devices.cap, got '[dict get $spec inductor cap]'"
+    }
+
+    # DAC
+    set bits [dict get $spec dac bits]
+    if {$bits != $dac_bits} {
+        fail $file dac.bits "expected $dac_bits, the bits of the DAC that the block draws, got '$bits'"
     }
 
     # corners
@@ -271,8 +349,24 @@ proc cisizer::spec::cross_check {file spec} {
     if {[dict get $spec corners tt vdd_v] != $vdd} {
         fail $file corners.tt.vdd_v "expected the nominal supply vdd_v $vdd, got '[dict get $spec corners tt vdd_v]'"
     }
-    if {[dict get $spec vcm_v] >= $vdd} {
-        fail $file vcm_v "expected a number below vdd_v $vdd, got '[dict get $spec vcm_v]'"
+    dict for {key want} $typical {
+        set have [dict get $spec corners tt $key]
+        if {![same $have $want]} {
+            fail $file corners.tt.$key "expected $want, the typical setting, got '$have'"
+        }
+    }
+    set earlier {}
+    dict for {name setting} [dict get $spec corners] {
+        dict for {other settings} $earlier {
+            if {[same_corner $setting $settings]} {
+                fail $file corners.$name "expected settings of its own, got those of corner $other"
+            }
+        }
+        dict set earlier $name $setting
+    }
+    set vcm [dict get $spec vcm_v]
+    if {$vcm >= $vdd} {
+        fail $file vcm_v "expected a number below vdd_v $vdd, got '$vcm'"
     }
 
     # characterization bias
@@ -293,6 +387,12 @@ proc cisizer::spec::cross_check {file spec} {
         fail $file characterize.fit_length_um "expected one of lengths_um, got '$fitLength'"
     }
 
+    # keep VCM inside the NMOS V_SB sweep
+    set highest [lindex [dict get $characterize vsb_nmos_v] end]
+    if {$vcm > $highest} {
+        fail $file vcm_v "expected at most $highest V, the highest characterize.vsb_nmos_v, because the quad's n half runs at V_SB = VCM, got '$vcm'"
+    }
+
     # rows
     dict for {name row} [dict get $spec rows] {
         if {![dict exists $row min] && ![dict exists $row max]} {
@@ -302,10 +402,334 @@ proc cisizer::spec::cross_check {file spec} {
                 && [dict get $row min] > [dict get $row max]} {
             fail $file rows.$name "expected min at most max, got min [dict get $row min] and max [dict get $row max]"
         }
+        check_figure $file $name $row
     }
 }
 
-# Write a specification in the form that spec::read takes
+# Compare two settings
+proc cisizer::spec::same {first second} {
+    if {[datafile::is_number $first] && [datafile::is_number $second]} {
+        return [expr {$first == $second}]
+    }
+    expr {$first eq $second}
+}
+
+proc cisizer::spec::same_list {first second} {
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    foreach a $first b $second {
+        if {![same $a $b]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc cisizer::spec::same_corner {first second} {
+    dict for {key value} $first {
+        if {![same $value [dict get $second $key]]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# List a cell's benches and figures
+proc cisizer::spec::benches {cell} {
+    variable block_benches
+    if {$cell eq "cccfoa"} {
+        return $block_benches
+    }
+    set benches {}
+    dict for {name deck} $::cisizer::bench::decks {
+        set figures {}
+        foreach {- figure} [regexp -all -inline -line {^print\s+(\w+)\s*$} [dict get $deck text]] {
+            lappend figures $figure
+        }
+        dict set benches $name $figures
+    }
+    return $benches
+}
+
+# Check a row's figure
+proc cisizer::spec::check_figure {file name row} {
+    set cell [expr {[dict exists $row cell] ? [dict get $row cell] : "cccfoa"}]
+    set benches [benches $cell]
+    set figure [dict get $row figure]
+    set path rows.$name.figure
+    if {![regexp {^(\w+)\.(\w+)$} $figure -> bench printed] || ![dict exists $benches $bench]} {
+        fail $file $path "expected BENCH.FIGURE with BENCH one of the $cell benches [join [dict keys $benches] {, }], got '$figure'"
+    }
+    if {$printed ni [dict get $benches $bench]} {
+        fail $file $path "expected a figure that the $cell bench $bench prints ([join [dict get $benches $bench] {, }]), got '$figure'"
+    }
+}
+
+# Check a specification against the tables and the process file in a
+# folder. Characterize never calls this, because it writes them.
+proc cisizer::spec::check_tables {spec file dir} {
+    cover $spec $file $dir
+    check_process $spec $file $dir
+    check_currents $spec $file $dir
+    check_quad $spec $file $dir
+    check_headroom $spec $file $dir
+}
+
+proc cisizer::spec::again {file dir} {
+    return "; run 'bin/cisizer characterize -spec $file -out $dir' to sweep the tables again"
+}
+
+# Load a role's table at a corner
+proc cisizer::spec::table {spec file dir role corner} {
+    variable loaded
+    set path [file join $dir [dict get $spec devices $role]_$corner.tbl]
+    if {![file isfile $path]} {
+        fail $file corners.$corner "expected the $role table $path, got no such file[again $file $dir]"
+    }
+    set stamp [list [file mtime $path] [file size $path]]
+    if {![dict exists $loaded $path] || [lindex [dict get $loaded $path] 0] ne $stamp} {
+        dict set loaded $path [list $stamp [gmid::load $path]]
+    }
+    lindex [dict get $loaded $path] 1
+}
+
+# Load the size step's inputs
+proc cisizer::spec::inputs {spec dir} {
+    variable loaded
+    set files [list [file join $dir process.tcl]]
+    foreach role {nmos pmos} {
+        lappend files [file join $dir [dict get $spec devices $role]_tt.tbl]
+    }
+    set stamp [lmap path $files {list [file mtime $path] [file size $path]}]
+    set key [list inputs {*}$files]
+    if {![dict exists $loaded $key] || [lindex [dict get $loaded $key] 0] ne $stamp} {
+        dict set loaded $key [list $stamp [size::inputs $spec $dir]]
+    }
+    lindex [dict get $loaded $key] 1
+}
+
+# Check the tables' grid
+proc cisizer::spec::cover {spec file dir} {
+    set bias [dict get $spec characterize]
+    set step [expr {[dict get $bias vgs_step_mv] / 1000.0}]
+    dict for {corner setting} [dict get $spec corners] {
+        foreach role {nmos pmos} {
+            set table [table $spec $file $dir $role $corner]
+            set path [dict get $table file]
+            set header [dict get $table header]
+
+            # header
+            foreach {key column want} [list \
+                    kit kit [dict get $spec kit] \
+                    devices.$role device [dict get $spec devices $role] \
+                    corners.$corner corner $corner \
+                    corners.$corner.mos mos [dict get $setting mos] \
+                    corners.$corner.temp_c temp_c [dict get $setting temp_c] \
+                    characterize.width_um width_um [dict get $bias width_um]] {
+                set have [expr {[dict exists $header $column] ? [dict get $header $column] : "nothing"}]
+                if {![same $have $want]} {
+                    fail $file $key "expected $have as in $path, got '$want'[again $file $dir]"
+                }
+            }
+
+            # L, V_SB and V_DS grid
+            foreach {key grid} [list lengths_um lengths vsb_${role}_v vsbs vds_v vdss] {
+                set swept [dict get $table $grid]
+                set values [dict get $bias $key]
+                foreach value $values {
+                    if {[lsearch -real $swept $value] < 0} {
+                        fail $file characterize.$key "expected values that $path holds ([join $swept {, }]), got '$values'[again $file $dir]"
+                    }
+                }
+            }
+
+            # V_GS sweep, from 0 to the corner supply
+            set vgs [dict get $table vgs]
+            set swept [expr {[llength $vgs] > 1 ? [lindex $vgs 1] - [lindex $vgs 0] : 0}]
+            if {abs($swept - $step) > 1e-9} {
+                fail $file characterize.vgs_step_mv "expected [::format %g [expr {$swept * 1000}]] as in $path, got '[dict get $bias vgs_step_mv]'[again $file $dir]"
+            }
+            set points [expr {int(floor([dict get $setting vdd_v] / $step + 1e-6)) + 1}]
+            if {[llength $vgs] != $points} {
+                fail $file corners.$corner.vdd_v "expected [::format %g [lindex $vgs end]] V, the end of the V_GS sweep in $path, got '[dict get $setting vdd_v]'[again $file $dir]"
+            }
+        }
+    }
+}
+
+# Refuse a process file fitted at other settings, or without a device at tt
+proc cisizer::spec::check_process {spec file dir} {
+    set path [file join $dir process.tcl]
+    if {![file isfile $path]} {
+        fail $file characterize "expected the process file $path, got no such file[again $file $dir]"
+    }
+    set process [process::read $path]
+    set bias [dict get $spec characterize]
+    set fit [dict get $process fit]
+    foreach {key column want} [list \
+            characterize.width_um width_um [dict get $bias width_um] \
+            characterize.vds_v vds_v [lindex [dict get $bias vds_v] end] \
+            characterize.fit_length_um length_um [dict get $bias fit_length_um] \
+            characterize.fit_overdrive_v overdrive_v [dict get $bias fit_overdrive_v]] {
+        set have [expr {[dict exists $fit $column] ? [dict get $fit $column] : "nothing"}]
+        if {![same_list $have $want]} {
+            fail $file $key "expected $have as in $path, got '[dict get $bias [lindex [split $key .] 1]]'[again $file $dir]"
+        }
+    }
+    if {![same [dict get $process kit] [dict get $spec kit]]} {
+        fail $file kit "expected [dict get $process kit] as in $path, got '[dict get $spec kit]'[again $file $dir]"
+    }
+    foreach role {nmos pmos} {
+        set device [dict get $spec devices $role]
+        if {![dict exists $process devices $device tt]} {
+            fail $file devices.$role "expected a device that $path fits at tt, got '$device'[again $file $dir]"
+        }
+    }
+}
+
+# Check currents against finger ranges
+proc cisizer::spec::check_currents {spec file dir} {
+    variable narrowest_leg
+    lassign [dict get [kit::hv_ranges [dict get $spec kit]] width] thinnest widest
+    set currents [size::currents $spec]
+    set top [dict get $currents top_code]
+    set names [dict create \
+        top    [list dac "a top-code I0 (i_base_ua + $top i_lsb_ua)"] \
+        mirror [list dac "a top-code I0 + I_s (i_base_ua + $top i_lsb_ua + i_s_ua)"] \
+        stand  [list i_s_ua "an I_s"]]
+
+    # covered range of each current, with the role at each end
+    set ranges {}
+    foreach kind [dict keys $names] {
+        dict set ranges $kind [dict create low 0 high Inf]
+    }
+    dict for {name role} $::cisizer::size::roles {
+        set kind [dict get $role current]
+        set type [dict get $role type]
+        set length [dict get $role l]
+        set fingers [dict get $role ng]
+        set overdrive [dict get $role overdrive]
+        set table [table $spec $file $dir $type tt]
+        set density [expr {1.0 / [size::table_width $table $length 0 1.0 $overdrive]}]
+        set where "L $length um, $fingers fingers at $overdrive V over V_T, [::format %.4g $density] uA/um in [dict get $table file]"
+        set low [expr {$narrowest_leg * $thinnest * $density}]
+        set high [expr {$fingers * $widest * $density}]
+        if {$low > [dict get $ranges $kind low]} {
+            dict set ranges $kind low $low
+            dict set ranges $kind low_why "the one-finger legs of $name at 1/$narrowest_leg of its width fall under [::format %g $thinnest] um ($where)"
+        }
+        if {$high < [dict get $ranges $kind high]} {
+            dict set ranges $kind high $high
+            dict set ranges $kind high_why "$name needs fingers wider than [::format %g $widest] um ($where)"
+        }
+    }
+
+    foreach kind {stand top mirror} {
+        set range [dict get $ranges $kind]
+        lassign [dict get $names $kind] key what
+        set current [dict get $currents $kind]
+        set low [dict get $range low]
+        set high [dict get $range high]
+        set text "expected $what from [::format %.3g $low] to [::format %.3g $high] uA, got '[::format %g $current]'"
+        if {$current < $low} {
+            fail $file $key "$text; below [::format %.3g $low] uA [dict get $range low_why]"
+        }
+        if {$current > $high} {
+            fail $file $key "$text; above [::format %.3g $high] uA [dict get $range high_why]"
+        }
+    }
+}
+
+# Refuse an R_X that the quad cannot reach at the top-code I0 with
+# fingers inside the kit's range
+proc cisizer::spec::check_quad {spec file dir} {
+    lassign [dict get [kit::hv_ranges [dict get $spec kit]] width] thinnest widest
+    set currents [size::currents $spec]
+    set target [dict get $spec rx_high_code_kohm]
+    set what "an R_X that the quad reaches at the top-code I0 of [::format %g [dict get $currents top]] uA"
+    set inputs [inputs $spec $dir]
+    if {[catch {size::quad $inputs $spec $currents} quad]} {
+        fail $file rx_high_code_kohm "expected $what, got '$target' ([lindex [split $quad \n] 0])"
+    }
+    foreach half {n p} {
+        set fingers [dict get $::cisizer::size::quad $half ng]
+        set finger [expr {[dict get $quad width_$half] / 2.0 / $fingers}]
+        if {$finger < $thinnest || $finger > $widest} {
+            fail $file rx_high_code_kohm "expected $what with fingers of [::format %g $thinnest] to [::format %g $widest] um, got '$target', for which the $half half needs [::format %.3g $finger] um fingers at L [dict get $quad length_$half] um"
+        }
+    }
+}
+
+# Find a diode's V_GS
+proc cisizer::spec::diode {table length vsb density} {
+    set low [lindex [dict get $table vdss] 0]
+    set high [lindex [dict get $table vdss] end]
+    set vgs [gmid::vgs_at_density $table $length $vsb $density]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set vgs [gmid::vgs_at_density $table $length $vsb $density [expr {min($high, max($low, $vgs))}]]
+    }
+    return $vgs
+}
+
+# Refuse a VCM that leaves a device of the headroom row short at any
+# corner. The gates are read from that corner's tables at the tt widths.
+proc cisizer::spec::check_headroom {spec file dir} {
+    set headroom_v $::cisizer::operating::headroom_v
+    set vcm [dict get $spec vcm_v]
+    set currents [size::currents $spec]
+    set top [dict get $currents top]
+    set mirror [dict get $currents mirror]
+    set inputs [inputs $spec $dir]
+    set quad [size::quad $inputs $spec $currents]
+    set roles $::cisizer::size::roles
+
+    # widths as drawn, each pair of halves snapped to the finger grid
+    foreach half {n p} {
+        set fingers [dict get $::cisizer::size::quad $half ng]
+        set widths($half) [expr {2 * [size::snap_width [expr {[dict get $quad width_$half] / 2.0}] $fingers]}]
+    }
+    foreach name {mirror_p mirror_n} {
+        set role [size::role $inputs $spec $name $currents]
+        set snapped [size::snap_width [dict get $role w] [dict get $role ng]]
+        set widths($name) [expr {2 * [size::snap_width [expr {$snapped / 2.0}] [dict get $role ng]]}]
+    }
+
+    dict for {corner setting} [dict get $spec corners] {
+        set n [table $spec $file $dir nmos $corner]
+        set p [table $spec $file $dir pmos $corner]
+        set supply [dict get $setting vdd_v]
+        if {[catch {
+            set vgs1 [diode $n [dict get $quad length_n] $vcm [expr {$top / $widths(n)}]]
+            set vsg2 [diode $p [dict get $quad length_p] 0 [expr {$top / $widths(p)}]]
+            set vsgPxi [diode $p [dict get $roles mirror_p l] 0 [expr {$mirror / $widths(mirror_p)}]]
+            set vgsNxi [diode $n [dict get $roles mirror_n l] 0 [expr {$mirror / $widths(mirror_n)}]]
+        } message]} {
+            fail $file vcm_v "expected a VCM whose headroom the tables give at corner $corner, got '$vcm' ([lindex [split $message \n] 0])"
+        }
+        set low [expr {$headroom_v + max($vsg2, $vgsNxi)}]
+        set high [expr {$supply - $headroom_v - max($vgs1, $vsgPxi)}]
+        set rail "VDD $supply V and"
+        foreach {devices formula room gate table} [list \
+                MPS "VDD - VCM - V_GS1" [expr {$supply - $vcm - $vgs1}] "$rail V_GS1 [::format %.3f $vgs1] V" $n \
+                MNS "VCM - V_SG2" [expr {$vcm - $vsg2}] "V_SG2 [::format %.3f $vsg2] V" $p \
+                "M3 and MPXC" "VDD - V_SG,PXI - VCM" [expr {$supply - $vsgPxi - $vcm}] "$rail V_SG,PXI [::format %.3f $vsgPxi] V" $p \
+                "M4 and MNXC" "VCM - V_GS,NXI" [expr {$vcm - $vgsNxi}] "V_GS,NXI [::format %.3f $vgsNxi] V" $n] {
+            if {$room >= $headroom_v - 1e-9} {
+                continue
+            }
+            set window [::format "%.3f to %.3f V" $low $high]
+            if {$low <= $high} {
+                set advice "the window at this corner is about $window"
+            } else {
+                set advice "no VCM leaves $headroom_v V on all of them at this corner ($window), so rx_high_code_kohm or the currents must change"
+            }
+            fail $file vcm_v "expected a VCM that leaves $headroom_v V across $devices at corner $corner ($formula with $gate from [dict get $table file]), got '$vcm', which leaves [::format %.3f $room] V; $advice"
+        }
+    }
+}
+
+# Write a specification
 proc cisizer::spec::format {spec} {
     variable schema
     set width 0
@@ -335,7 +759,7 @@ proc cisizer::spec::format {spec} {
     return "[join $lines \n]\n"
 }
 
-# Format a key-value list as an indented block
+# Format a key-value block
 proc cisizer::spec::block {pairs depth {raw 0}} {
     set width 0
     foreach key [dict keys $pairs] {

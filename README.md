@@ -10,9 +10,10 @@ Run both from the project root.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: sizes the core, writes its netlist and benches, checks the predictions, writes the datasheet and draws build/gds/cccii.gds |
+| `make` | the main job: sizes the core, writes its netlist and benches, checks the predictions, writes build/doc/datasheet_cccii.md and draws build/gds/cccii.gds |
 | `make test` | runs the unit tests, ending with a line such as `12 passed, 0 failed` |
-| `make signoff` | builds, runs `signoff run` on signoff/cccii.toml and signoff/cccfoa.toml, and writes the datasheet again with the extracted figures |
+| `make signoff` | builds, runs `signoff run` on signoff/cccii.toml and signoff/cccfoa.toml, and writes build/doc/datasheet_cccii.md again with the extracted figures |
+| `make datasheet-commit` | writes the committed doc/datasheet_cccii.md from build/doc/datasheet_cccii.md, after a whole passing `make signoff` |
 | `make characterize` | rewrites the gm/ID tables and the process file in data/gmid |
 | `make check-tables` | sweeps the tables again into build/gmid and fails where they differ from data/gmid |
 | `make clean` | removes build/ |
@@ -38,9 +39,9 @@ A design is signed off only when the last line of `signoff run` reads SIGNOFF PA
 |---|---|---|
 | bin/ | the `cisizer` command | yes |
 | lib/ | the Tcl package behind it | yes |
-| spec/ | specification files, and signoff's spec/table.md and spec/values.csv | after a signoff run |
+| spec/ | the specification; `signoff run` leaves its spec/table.md and spec/values.csv here | yes |
 | data/gmid/ | gm/ID tables and process files | yes |
-| cells/ | device sizes and the committed schematics | yes |
+| cells/ | the committed copies of the generated netlists; the sizes are written to build/sizes.tcl | yes |
 | benches/ | ngspice testbenches that signoff runs | yes |
 | layout/ | Magic Tcl layout scripts | yes |
 | signoff/ | signoff configurations, the locked limits and the pending list | yes |

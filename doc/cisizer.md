@@ -29,18 +29,72 @@ A specification is a list of keys and values, one key a line, with comments on l
 | vdd_v | nominal supply |
 | corners | one entry per lock corner: mos (tt, ss, ff, sf or fs), vdd_v, temp_c, res and cap (typ, wcs or bcs) |
 | vcm_v | common-mode voltage of Y, X and Z |
-| dac | bits, i_base_ua, i_lsb_ua and the reference pin, with I0 = i_base_ua + code × i_lsb_ua |
+| dac | bits (4), i_base_ua, i_lsb_ua and the reference pin, with I0 = i_base_ua + code × i_lsb_ua |
 | i_s_ua | standing current of the CCCII+ mirrors |
 | rx_high_code_kohm | R_X wanted at the highest code |
 | inductor | cap (the capacitor device), c_pf and drive_kohm |
 | characterize | lengths_um, width_um, vds_v (a list), vsb_nmos_v, vsb_pmos_v, vgs_step_mv, fit_length_um and fit_overdrive_v |
-| rows | the specification rows with figure, unit, min, max, samples, statistic, codes and stretch, as the lock states them |
+| rows | the specification rows with figure, unit, min, max, samples, statistic, codes, stretch and cell, as the lock states them |
 
-Every key must be present and no other key is accepted. The reader refuses currents, lengths and capacitances below zero, and it accepts supplies from 3.0 V to 3.6 V. The kit's model header gives 3.3 V as the largest V_DS of the hv devices, and the lock runs them at 3.0 V in ss_hot and at 3.6 V in ff_cold. A characterization length must lie within the kit's 0.45 um to 10 um, and the V_GS step within 5 mV to 100 mV, which bounds each sweep to at most 721 points. An error names the file, the key and what was expected, for example:
+Every key must be present, except the options of a row, and no other key is accepted. This holds at the top level and inside devices, every corner, dac, inductor, characterize and every row. A key given twice is refused at every level, and so is a corner or a row given twice, because a Tcl dict would otherwise keep the last copy without a word. You choose the names of the corners and the rows, but one corner must be named tt.
+
+The reader runs for every command, before anything is written. An error ends the command and names the file, the key and what was expected, for example:
 
 ```
 cisizer: spec/cccfoa.spec: corners.ff_cold.vdd_v: expected a supply in V from 3.0 to 3.6 (the kit's hv range), got '3.7'
 ```
+
+### Values
+
+Supplies must lie from 3.0 V to 3.6 V. The kit's model header gives 3.3 V as the largest V_DS of the hv devices, and the lock runs them at 3.0 V in ss_hot and at 3.6 V in ff_cold. A characterization length must lie within the kit's 0.45 um to 10 um, and the V_GS step within 5 mV to 100 mV, which bounds each sweep to at most 721 points. Lengths and capacitances below zero are refused.
+
+| Rule | Keys | Reason |
+|---|---|---|
+| above 0 uA | dac.i_base_ua, dac.i_lsb_ua, i_s_ua | A base current of zero leaves the quad unbiased at code 0, where R_X has no finite value and the offset bench divides by I0. |
+| exactly 4 | dac.bits | The block draws a 4-bit DAC. |
+| mos tt, temp_c 27, vdd_v equal to the nominal vdd_v, res and cap typ | corners.tt | The size step and the check read the tt corner as the typical one. |
+| settings of its own | every corner | A corner that repeats another under a new name adds runs and no coverage. Numbers are compared by value, so 3.00 repeats 3.0. |
+| below vdd_v | vcm_v | Y, X and Z sit between the rails. |
+| at most the highest vsb_nmos_v | vcm_v | The n half of the quad runs at V_SB = VCM and is read from the tables there. |
+
+The committed VCM of 1.40 V sits exactly at the highest NMOS V_SB of the default sweep, so a higher VCM also needs a wider vsb_nmos_v and new tables.
+
+### Rows
+
+Each row's figure is written BENCH.FIGURE. A row belongs to the block, cccfoa, unless it states `cell cccii`. For the core, BENCH must be one of the decks that `bin/cisizer bench` writes (rx, offset, alpha, zout, phase, supply and headroom), and FIGURE one of the vectors that the deck prints, for instance `headroom.min_v` or `offset.zdc_ratio`. The block's benches are not written yet, so the reader takes the benches of signoff/cccfoa.toml with the figures that the lock names: rx.ratio, offset.vos_mv, gain.alpha, buffer.bw_mhz, supply.idd_ua, inductor.phase_deg and kick.ring_ratio. The cell's own name stands for its layout, whose only figure is area_um2. This list is `block_benches` in lib/cisizer/spec.tcl, and it must be extended when a block bench prints a new figure. A row must also have a min, a max or both, with min at most max.
+
+### Checks against the tables
+
+The gm/ID tables and the process file are checked by `cisizer::spec::check_tables SPEC FILE DIR`, which the size step calls on data/gmid before it sizes anything. Characterize does not call it, because it writes the tables, so you can always sweep a specification that the current tables do not cover.
+
+For every corner and both devices, DIR must hold DEVICE_CORNER.tbl, for instance sg13_hv_nmos_ss_hot.tbl. Its header must give the kit, the device, the corner's mos and temp_c, and the width_um of the specification. Its rows must hold every length of lengths_um, every V_SB of vsb_nmos_v or vsb_pmos_v and every V_DS of vds_v, and its V_GS sweep must step by vgs_step_mv up to the corner's supply. The tables may hold more values than the specification asks for. The process file must be fitted at the specification's width_um, highest V_DS, fit_length_um and fit_overdrive_v, and it must hold both devices at tt. Any difference names the key and the table, and tells you to run characterize again.
+
+The bias currents must stay inside what the tables can size. Each role of the size step gets a width equal to its current over the tt table's I_D/W at its length, V_SB = 0, the highest V_DS and its overdrive above V_T. That width must be at least 8 × 0.3 um, because every role also feeds one-finger legs at an eighth of its width (the cascode bias stacks and the I_s copies), and at most its finger count × 10 um. Each current thus has a range, which the error states with the role at the violated end. With the committed tables the ranges are:
+
+| Current | Range | Low end | High end |
+|---|---|---|---|
+| top-code I0, i_base_ua + 15 i_lsb_ua | 3.54 uA to 94.4 uA | bias_n | bias_p |
+| top-code I0 + I_s | 5.43 uA to 80 uA | cascode_n | mirror_n |
+| I_s | 3.05 uA to 12.5 uA | stand_n | stand_p |
+
+The widths are compared before they snap to the 0.05 um grid, so an edge can be up to one snap step stricter than the netlist step. The quad is then sized as the size step sizes it, and each half's finger must lie within 0.3 um to 10 um, otherwise rx_high_code_kohm is refused. At the committed currents this allows R_X from about 1.7 kΩ upward, and at the committed R_X of 2.5 kΩ a top-code I0 below about 12 uA fails here.
+
+Finally, VCM must leave the 0.3 V of the core's headroom row on the Y-branch source and sink, M3, M4 and both Z cascodes at every corner of the specification, with the ports at VCM and I0 at the top code. The gate voltages are read from that corner's tables at the widths that the size step draws at tt, each diode at its own V_DS.
+
+| Devices | Headroom |
+|---|---|
+| MPS | VDD - VCM - V_GS1 |
+| MNS | VCM - V_SG2 |
+| M3, MPXC | VDD - V_SG,PXI - VCM |
+| M4, MNXC | VCM - V_GS,NXI |
+
+VDD is the corner's own supply. With the committed specification the tightest corner is ss_hot, where VCM may lie from about 1.345 V to 1.49 V. The error gives the window at the failing corner, or says that it is empty when the currents or R_X leave no VCM that works:
+
+```
+cisizer: spec/cccfoa.spec: vcm_v: expected a VCM that leaves 0.3 V across M4 and MNXC at corner ss_hot (VCM - V_GS,NXI with V_GS,NXI 1.045 V from data/gmid/sg13_hv_nmos_ss_hot.tbl), got '1.34', which leaves 0.295 V; the window at this corner is about 1.345 to 1.489 V
+```
+
+This check uses only the lock's corners. The ss_cold corner of the core's own budget is narrower (the CCCII+ core design note, section Headroom at 3.0 V, ss, -40 °C), and the signoff headroom row covers it.
 
 ## Characterization
 
@@ -72,6 +126,7 @@ There is one table per device and corner, for instance data/gmid/sg13_hv_nmos_tt
 | gmb_gm | gmb/gm |
 | cgg_w_ff_um | total gate capacitance per width in fF/um |
 | vt_v | threshold voltage that the model reports |
+| vdsat_v | drain saturation voltage that the model reports (PSP's vdss) |
 
 PMOS values are magnitudes, so vgs_v holds V_SG. Near V_GS = 0 at ff_cold the PMOS carries well under 1 fA, and the model's gm there is negative. Such points are model noise, and you should read no figure below about 1 pA/um.
 
@@ -109,11 +164,21 @@ The other devices follow as fractions of these (the cascode bias stacks at 1/8, 
 
 The predictions are made per half of the R_X loop at codes 0, 8 and 15. Each device is first given its operating point at each code: the gate voltages of the diodes come from the tables, the node voltages follow from them and from VCM, and each device then has its own V_DS and V_SB. Each half is the square-law gm from K = µCox W/L, with the process file's µCox and the drawn W/L, times a correction factor: the table's gm over the square-law gm of the table's own fit at the same W/L and I_D, read at the device's own V_DS and V_SB. The n half gains the table's gmb/gm.
 
+Before it writes anything, the step finds the operating point of every device at every corner of the specification, at the lowest and the highest code, from that corner's tables, with Y, X and Z at VCM. Every device that is meant to be saturated and is not a diode must have a V_DS of at least its V_DS,sat plus 50 mV, and the six devices of the core's headroom row (MPS, MNS, M3, M4, MNXC and MPXC) at least 0.3 V. V_DS,sat is the model's own, read from the tables. The step prints the three devices with the least margin and refuses a design that misses, naming the device, the corner and the code:
+
+```
+size: the three tightest devices over every corner at codes 0 and 15
+size:   M4    ss_hot  code 15  V_DS 0.355 V  V_DS,sat 0.232 V  needs 0.300 V  margin +0.055 V
+cisizer: size: MPS at ss_hot, code 15: V_DS 0.149 V is under the 0.300 V it needs (V_DS,sat 0.211 V plus 50 mV, or the headroom row's 0.3 V); no sizes written
+```
+
+The second line is from the committed specification, and the error from the same specification with R_X of 4.0 kΩ at the highest code. The predicted V_DS of the six headroom devices lies within 10 % of the headroom bench at ss_hot (test size-4.4).
+
 The predictions file also holds alpha (1, because the mirror outputs run at the drain voltage of their inputs), the supply table, and the Z output resistance at each code. R_Z is the parallel of the two cascoded outputs, each r_o,mirror (1 + (gm + gmb) r_o,cascode) with gm, gmb and gds of every device read at its own V_DS and V_SB.
 
 ## Netlist and benches
 
-The netlist and bench steps read the sizes file, build/sizes.tcl by default, in a safe interpreter, so it can only set `cccii_ports` and `cccii_devices`. The netlist step checks every device against the kit's ranges (a finger from 0.3 um to 10 um wide, L from 0.45 um for the NMOS and 0.4 um for the PMOS up to 10 um, a MIM side of at least 1.14 um and an area of at most 5,625 um²) and writes one kit instance per device into build/cells/cccii.spice.
+The netlist and bench steps read the sizes file, build/sizes.tcl by default, in a safe interpreter, so it can only set `cccii_ports` and `cccii_devices`. The netlist step checks every device against the kit's ranges, which it reads from the header of the kit's hv corner library (a finger from 0.3 um to 10 um wide, L from 0.45 um for the NMOS and 0.4 um for the PMOS up to 10 um), and every MIM against a side of at least 1.14 um and an area of at most 5,625 um² (rule MIM.g) and writes one kit instance per device into build/cells/cccii.spice.
 
 The bench step writes the seven decks of the core's budget rows into build/benches. The common-mode voltage, the standing current and the bias currents of the lowest and highest DAC code come from the specification, and the pin order of the core comes from the sizes file. The decks' supply is the parameter `vdd`, which signoff sets per corner.
 
@@ -146,5 +211,16 @@ Two test patches are faults of signoff/cccii.toml. tests/faults/swap_mobility.pa
 
 ## Datasheet
 
-`bin/cisizer report` writes doc/datasheet_cccii.md from the predictions, the check's results and, when it exists, the report of `signoff run signoff/cccii.toml` (build/signoff/cccii/report.json). Each row holds the prediction, the schematic figure and the extracted figure, each with the error of the prediction against it. Signoff gives one figure per budget row, at its worst corner, and the datasheet names that corner beside the value. When signoff has not run, the extracted column says "not run", and a report that does not parse fails the command. `make signoff` writes the datasheet again after the signoff runs, so that it carries the extracted figures.
+`bin/cisizer report` writes the CCCII+ core datasheet from the predictions, the check's results and, when it exists, the report of `signoff run signoff/cccii.toml` (build/signoff/cccii/report.json). `make`, `make signoff` and CI write it to build/doc/datasheet_cccii.md. The committed copy in doc/ changes only when you run `make datasheet-commit`, which copies the built datasheet if it is of a whole passing signoff run and that run is newer than the netlist and the layout. Without -out, `bin/cisizer report` writes build/doc/datasheet_cccii.md too.
 
+The first table holds, for each code, the prediction, the schematic figure at the corner that ends the condition, and the error of the prediction against that figure in percent of it. Signoff gives one figure for each budget row, the worst over its corners or its mismatch statistic (3sigma of 30 samples), so that figure stands in its own columns with the place that signoff names and the row's limit, and it carries no error. A figure that signoff measures at one bias is placed beside the code whose I0 equals that bias and beside no other, so alpha (ibias=1u) stands at code 0 and R_Z (ibias=23.5u) at code 15. The rows with no prediction (offset, phase, zdc and headroom) go in a second table.
+
+The datasheet shows the budget rows rx_ratio, offset, alpha, zout, phase, supply, zdc and headroom of signoff/cccii.limits.toml. The report step fails, naming the report, when the report:
+
+- does not parse, or has no figures, no verdict, or a verdict other than PASS, OPEN, PARTIAL and FAIL
+- has no spec section
+- lacks a shown row, or the row's figure spec.ROW (signoff records no figure for a row that failed)
+- holds a figure that is not a number, or a row text whose value, unit, limit or place cannot be read or disagrees with the figure
+- places a one-bias figure at an ibias that is the I0 of no code, or the supply at another I0 than the check's
+
+Only a whole run with the verdict SIGNOFF PASS is called signed off. A partial run (SIGNOFF PARTIAL, from --only) is called partial and the datasheet lists the checks that it left out. A run that stands open or failed is named as such. The figures of those runs are shown, but never as signed off. When signoff has not run, the datasheet holds the first table without the extracted columns and says that signoff has not run.

@@ -12,16 +12,20 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 SPEC := spec/cccfoa.spec
+CELLS := cccii
 PROCESS := data/gmid/process.tcl
 SIZES := build/sizes.tcl
 PREDICTIONS := build/predictions.tcl
-NETLIST := build/cells/cccii.spice
-BENCHES := $(patsubst %,build/benches/cccii_%.sp,rx offset alpha zout phase supply headroom)
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+BENCH_STAMPS := $(CELLS:%=build/stamps/%.benches)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+DATASHEETS := $(CELLS:%=build/doc/datasheet_%.md)
 RESULTS := build/check/results.tcl
-SIGNOFF_REPORT := build/signoff/cccii/report.json
-DATASHEET := build/doc/datasheet_cccii.md
-COMMITTED_DATASHEET := doc/datasheet_cccii.md
-TOOL := bin/cisizer lib/cisizer/pkgIndex.tcl lib/cisizer/datafile.tcl lib/cisizer/spec.tcl
+TOOL := bin/cisizer lib/cisizer/pkgIndex.tcl lib/cisizer/datafile.tcl lib/cisizer/spec.tcl lib/cisizer/cells.tcl
+MODULES := $(CELLS:%=lib/cisizer/cells/%.tcl)
+
+# JOBS, when set, bounds the parallel ngspice runs of the check
+JOBS ?=
 
 .PHONY: all sizes netlists benches check report layout test signoff lock clean
 
@@ -32,74 +36,90 @@ $(PROCESS):
 	@echo "== characterize -> data/gmid, as $@ is missing"
 	bin/cisizer characterize -spec $(SPEC) -out data/gmid
 
-# sizes and predictions
+# sizes and predictions of every cell
 sizes: $(SIZES)
 
-$(SIZES) $(PREDICTIONS) &: $(SPEC) $(PROCESS) $(wildcard data/gmid/*.tbl) $(TOOL) \
-		lib/cisizer/size.tcl lib/cisizer/predict.tcl lib/cisizer/gmid.tcl lib/cisizer/process.tcl
+$(SIZES) $(PREDICTIONS) &: $(SPEC) $(PROCESS) $(wildcard data/gmid/*.tbl) $(TOOL) $(MODULES) \
+		lib/cisizer/size.tcl lib/cisizer/operating.tcl lib/cisizer/gmid.tcl lib/cisizer/process.tcl
 	@echo "== size -> $(SIZES) and $(PREDICTIONS)"
 	bin/cisizer size -spec $(SPEC) -out build
 
 # schematics and benches
-netlists: $(NETLIST) $(BENCHES)
+netlists: $(NETLISTS) $(BENCH_STAMPS)
 
-$(NETLIST): $(SIZES) $(TOOL) lib/cisizer/netlist.tcl
-	@echo "== netlist cccii -> $@"
-	bin/cisizer netlist -sizes $(SIZES) -out build
+build/cells/%.spice: $(SIZES) $(TOOL) lib/cisizer/cells/%.tcl lib/cisizer/netlist.tcl
+	@echo "== netlist $* -> $@"
+	bin/cisizer netlist -cell $* -spec $(SPEC) -sizes $(SIZES) -out build
 
-benches: $(BENCHES)
+benches: $(BENCH_STAMPS)
 
-$(BENCHES) &: $(SPEC) $(SIZES) $(TOOL) lib/cisizer/netlist.tcl lib/cisizer/bench.tcl
-	@echo "== bench cccii -> build/benches"
-	bin/cisizer bench -spec $(SPEC) -sizes $(SIZES) -out build
+# The stamp stands for every bench of a cell, whose names only the cell
+# module knows.
+build/stamps/%.benches: $(SPEC) $(SIZES) $(TOOL) lib/cisizer/cells/%.tcl lib/cisizer/netlist.tcl lib/cisizer/bench.tcl
+	@echo "== bench $* -> build/benches"
+	bin/cisizer bench -cell $* -spec $(SPEC) -sizes $(SIZES) -out build
+	@mkdir -p $(@D)
+	@touch $@
 
-# check and datasheet
+# check and datasheets
 check: $(RESULTS)
 
-$(RESULTS): $(NETLIST) $(BENCHES) $(SIZES) $(PREDICTIONS) $(TOOL) lib/cisizer/check.tcl lib/cisizer/ngspice.tcl
+$(RESULTS): $(NETLISTS) $(BENCH_STAMPS) $(SIZES) $(PREDICTIONS) $(TOOL) $(MODULES) \
+		lib/cisizer/check.tcl lib/cisizer/ngspice.tcl
 	@echo "== check predictions against ngspice -> $@"
-	bin/cisizer check -spec $(SPEC) -sizes $(SIZES) -netlist $(NETLIST) -benches build/benches -predictions $(PREDICTIONS)
+	bin/cisizer check -spec $(SPEC) -sizes $(SIZES) -benches build/benches -predictions $(PREDICTIONS) \
+		$(if $(JOBS),-jobs $(JOBS))
 
-report: $(DATASHEET)
+report: $(DATASHEETS)
 
-$(DATASHEET): $(RESULTS) $(PREDICTIONS) $(wildcard $(SIGNOFF_REPORT)) $(TOOL) lib/cisizer/report.tcl
-	@echo "== report -> $@"
-	bin/cisizer report -predictions $(PREDICTIONS) -results $(RESULTS) -signoff $(SIGNOFF_REPORT) -out $@
+.SECONDEXPANSION:
+build/doc/datasheet_%.md: $(RESULTS) $(PREDICTIONS) $$(wildcard build/signoff/$$*/report.json) $(TOOL) \
+		lib/cisizer/cells/%.tcl lib/cisizer/report.tcl
+	@echo "== report $* -> $@"
+	bin/cisizer report -cell $* -spec $(SPEC) -predictions $(PREDICTIONS) -results $(RESULTS) \
+		-signoff build/signoff/$*/report.json -out $@
 
-# Write the committed doc/datasheet_cccii.md from build/. Only a datasheet
-# of a whole passing signoff run that is newer than the netlist and the
-# layout is copied, to avoid committing figures of an older core.
+# Write the committed datasheets from build/. Only a datasheet of a whole
+# passing signoff run that is newer than the cell's netlist and layout is
+# copied, to avoid committing figures of an older cell.
 .PHONY: datasheet-commit
 
-datasheet-commit: $(DATASHEET)
-	@echo "== datasheet-commit: writes the committed $(COMMITTED_DATASHEET) from $(DATASHEET)"
-	@if [[ ! -f $(SIGNOFF_REPORT) ]]; then \
-		echo "datasheet-commit: $(SIGNOFF_REPORT) is missing, run make signoff first"; exit 1; \
-	fi
-	@for built in $(NETLIST) build/gds/cccii.gds; do \
-		if [[ ! -f $$built || ! $(SIGNOFF_REPORT) -nt $$built ]]; then \
-			echo "datasheet-commit: $(SIGNOFF_REPORT) is older than $$built, run make signoff first"; exit 1; \
+datasheet-commit: $(DATASHEETS)
+	@for cell in $(CELLS); do \
+		report=build/signoff/$$cell/report.json; \
+		datasheet=build/doc/datasheet_$$cell.md; \
+		echo "== datasheet-commit: writes the committed doc/datasheet_$$cell.md from $$datasheet"; \
+		if [[ ! -f $$report ]]; then \
+			echo "datasheet-commit: $$report is missing, run make signoff first"; exit 1; \
+		fi; \
+		for built in build/cells/$$cell.spice build/gds/$$cell.gds; do \
+			if [[ ! -f $$built || ! $$report -nt $$built ]]; then \
+				echo "datasheet-commit: $$report is older than $$built, run make signoff first"; exit 1; \
+			fi; \
+		done; \
+		if ! grep -q '(SIGNOFF PASS), so the extracted figures are signed off' $$datasheet; then \
+			echo "datasheet-commit: $$datasheet is not of a whole passing signoff run"; exit 1; \
 		fi; \
 	done
-	@if ! grep -q '(SIGNOFF PASS), so the extracted figures are signed off' $(DATASHEET); then \
-		echo "datasheet-commit: $(DATASHEET) is not of a whole passing signoff run"; exit 1; \
-	fi
-	cp $(DATASHEET) $(COMMITTED_DATASHEET)
+	@for cell in $(CELLS); do \
+		echo "cp build/doc/datasheet_$$cell.md doc/datasheet_$$cell.md"; \
+		cp build/doc/datasheet_$$cell.md doc/datasheet_$$cell.md; \
+	done
 
-# cell layout
-layout: build/gds/cccii.gds
+# cell layouts
+layout: $(LAYOUTS)
 
 # Magic exits 0 after a Tcl error in its script, so the log and the GDS are
 # checked instead of its exit status.
-build/gds/cccii.gds: layout/cccii.tcl $(wildcard layout/lib/*.tcl) $(SIZES)
-	@echo "== layout cccii -> $@ (log in $(@D)/cccii.magic.log)"
+build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl) $(SIZES)
+	@echo "== layout $* -> $@ (log in $(@D)/$*.magic.log)"
 	@mkdir -p $(@D)
 	@rm -f $@
-	CCCII_SIZES=$(SIZES) CCCII_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/cccii.tcl \
-		</dev/null >$(@D)/cccii.magic.log 2>&1
-	@if grep -q '^Error parsing' $(@D)/cccii.magic.log || [[ ! -s $@ ]]; then \
-		tail -n 30 $(@D)/cccii.magic.log; \
-		echo "layout cccii failed, see $(@D)/cccii.magic.log"; \
+	LAYOUT_SIZES=$(SIZES) LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+		</dev/null >$(@D)/$*.magic.log 2>&1
+	@if grep -q '^Error parsing' $(@D)/$*.magic.log || [[ ! -s $@ ]]; then \
+		tail -n 30 $(@D)/$*.magic.log; \
+		echo "layout $* failed, see $(@D)/$*.magic.log"; \
 		rm -f $@; exit 1; \
 	fi
 
@@ -121,16 +141,18 @@ test:
 	@echo "== unit tests"
 	tclsh tests/all.tcl
 
-# both signoff runs
+# every signoff run, the block's last
 signoff: all
 	@status=0; \
-	for config in signoff/cccii.toml signoff/cccfoa.toml; do \
+	for config in $(CELLS:%=signoff/%.toml) signoff/cccfoa.toml; do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; \
-	echo "== report -> $(DATASHEET), with the extracted figures"; \
-	bin/cisizer report -predictions $(PREDICTIONS) -results $(RESULTS) \
-		-signoff $(SIGNOFF_REPORT) -out $(DATASHEET) || status=1; \
+	for cell in $(CELLS); do \
+		echo "== report -> build/doc/datasheet_$$cell.md, with the extracted figures"; \
+		bin/cisizer report -cell $$cell -spec $(SPEC) -predictions $(PREDICTIONS) -results $(RESULTS) \
+			-signoff build/signoff/$$cell/report.json -out build/doc/datasheet_$$cell.md || status=1; \
+	done; \
 	exit $$status
 
 # This copy is for developers only, because CI checks the lock and does

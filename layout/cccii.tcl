@@ -1,14 +1,11 @@
 # CCCII+ core layout
 
 # output and inputs
-set output build/gds/cccii.gds
-if {[info exists env(CCCII_GDS)] && $env(CCCII_GDS) ne ""} {
-    set output $env(CCCII_GDS)
-}
 drc off
 source [file join [file dirname [info script]] lib rows.tcl]
 source [file join [file dirname [info script]] lib mim.tcl]
-source [expr {[info exists env(CCCII_SIZES)] && $env(CCCII_SIZES) ne "" ? $env(CCCII_SIZES) : "build/sizes.tcl"}]
+source [file join [file dirname [info script]] lib sizes.tcl]
+set output [sizes::output cccii]
 
 # Tiers from top to bottom, each a list of groups side by side. Each
 # mirror sits in the tier next to the quad half that drives it, and each
@@ -72,7 +69,10 @@ proc draw_cell {devices ports floorplan output} {
 }
 
 # Leave Magic with a failing status on any error, so that make stops
-if {[catch {draw_cell $cccii_devices $cccii_ports $floorplan $output} message]} {
+if {[catch {
+    lassign [sizes::read cccii] ports devices
+    draw_cell $devices $ports $floorplan $output
+} message]} {
     puts stderr "cccii layout: $message"
     exit 1
 }

@@ -3,28 +3,6 @@
 namespace eval cisizer::check {
     namespace path ::cisizer
 
-    # relative error limits
-    variable limits {rx_kohm 0.10 n_half_us 0.15 p_half_us 0.15 alpha 0.02 rz_mohm 0.30 supply_ua 0.10}
-
-    variable names {
-        rx_kohm   "R_X"
-        n_half_us "n half"
-        p_half_us "p half"
-        alpha     "alpha"
-        rz_mohm   "R_Z"
-        supply_ua "supply"
-    }
-
-    # quad devices of each half
-    variable halves {n_half_us {M3A M3B} p_half_us {M4A M4B}}
-
-    # per-code benches and their figures
-    variable code_benches {
-        rx    {rx_low_kohm rx_kohm n_half_us n_half_us p_half_us p_half_us}
-        alpha {alpha alpha}
-        zout  {rz_mohm rz_mohm}
-    }
-
     variable runs_folder [file join build runs check]
     variable results_file [file join build check results.tcl]
 }
@@ -41,38 +19,19 @@ proc cisizer::check::within {error limit} {
     expr {abs($error) <= $limit}
 }
 
-proc cisizer::check::row {figure code predicted simulated} {
-    variable limits
-    set limit [dict get $limits $figure]
+proc cisizer::check::row {limits figure code predicted simulated} {
+    set limit [dict get $limits $figure limit]
     set error [relative_error $predicted $simulated]
-    dict create figure $figure code $code predicted $predicted simulated $simulated \
-        error $error limit $limit ok [within $error $limit]
+    dict create figure $figure label [dict get $limits $figure label] code $code \
+        predicted $predicted simulated $simulated error $error limit $limit ok [within $error $limit]
 }
 
-# Compare every figure
-proc cisizer::check::compare {predictions results} {
-    variable limits
-    set rows {}
-    foreach figure {rx_kohm n_half_us p_half_us alpha rz_mohm} {
-        dict for {code simulated} [dict get $results codes] {
-            lappend rows [row $figure $code [predicted $predictions $code $figure] \
-                [dict get $simulated $figure]]
-        }
+# Compare every figure of a cell
+proc cisizer::check::compare {cell predictions results} {
+    set limits [cells::call $cell limits]
+    lmap pair [cells::call $cell compare $predictions $results] {
+        row $limits {*}$pair
     }
-    if {[dict exists $results supply]} {
-        set supply [dict get $results supply]
-        lappend rows [row supply_ua [dict get $supply code] \
-            [dict get $predictions supply_ua total] [dict get $supply ua]]
-    }
-    return $rows
-}
-
-# Look up one prediction
-proc cisizer::check::predicted {predictions code figure} {
-    if {$figure eq "alpha"} {
-        return [dict get $predictions alpha]
-    }
-    dict get $predictions codes $code $figure
 }
 
 # Pick the worst rows
@@ -102,25 +61,23 @@ proc cisizer::check::percent {value} {
 }
 
 proc cisizer::check::row_line {row} {
-    variable names
     format "check: %-6s code %2s  predicted %9.4g  simulated %9.4g  error %6s %%  limit %2g %%  %s" \
-        [dict get $names [dict get $row figure]] [dict get $row code] \
+        [dict get $row label] [dict get $row code] \
         [dict get $row predicted] [dict get $row simulated] \
         [percent [dict get $row error]] [expr {100 * [dict get $row limit]}] \
         [expr {[dict get $row ok] ? "ok" : "MISS"}]
 }
 
 proc cisizer::check::worst_line {row} {
-    variable names
     format "check: worst %s at code %s: error %s %% (limit %g %%) %s" \
-        [dict get $names [dict get $row figure]] [dict get $row code] \
+        [dict get $row label] [dict get $row code] \
         [percent [dict get $row error]] [expr {100 * [dict get $row limit]}] \
         [expr {[dict get $row ok] ? "ok" : "MISS"}]
 }
 
 # Write the comparison lines
-proc cisizer::check::summary {predictions results} {
-    set rows [compare $predictions $results]
+proc cisizer::check::summary {cell predictions results} {
+    set rows [compare $cell $predictions $results]
     set lines [lmap row $rows {row_line $row}]
     dict for {figure row} [worst $rows] {
         lappend lines [worst_line $row]
@@ -129,43 +86,19 @@ proc cisizer::check::summary {predictions results} {
     return $lines
 }
 
-# Read a predictions file
-proc cisizer::check::read_predictions {file codes} {
+# Read a cell's predictions
+proc cisizer::check::read_predictions {file cell spec} {
     lassign [netlist::read_variables $file predictions "predictions file"] predictions
     if {[catch {dict size $predictions}]} {
-        return -code error "$file: predictions is not a list of keys and values"
+        return -code error "$file: predictions is not a list of cells"
     }
-    foreach key {codes alpha supply_ua} {
-        if {![dict exists $predictions $key]} {
-            return -code error "$file: predictions: missing key '$key'"
-        }
+    if {![dict exists $predictions $cell]} {
+        return -code error "$file: no predictions of cell $cell, run bin/cisizer size"
     }
-    foreach code $codes {
-        if {[catch {dict exists [dict get $predictions codes] $code} present] || !$present} {
-            return -code error "$file: predictions: no figures at code $code"
-        }
-        foreach key {i0_ua n_half_us p_half_us rx_kohm rz_mohm} {
-            positive $file "codes.$code.$key" [dict_value [dict get $predictions codes $code] $key]
-        }
+    if {[catch {cells::call $cell verify_predictions $spec [dict get $predictions $cell]} message]} {
+        return -code error "$file: predictions of $cell: $message"
     }
-    positive $file alpha [dict get $predictions alpha]
-    foreach key {i0_ua total} {
-        positive $file supply_ua.$key [dict_value [dict get $predictions supply_ua] $key]
-    }
-    return $predictions
-}
-
-proc cisizer::check::dict_value {entry key} {
-    if {[catch {dict get $entry $key} value]} {
-        return ""
-    }
-    return $value
-}
-
-proc cisizer::check::positive {file path value} {
-    if {![datafile::is_number $value] || $value <= 0} {
-        return -code error "$file: predictions: $path: expected a number above 0, got '$value'"
-    }
+    dict get $predictions $cell
 }
 
 # Refuse stale netlists and benches
@@ -181,17 +114,6 @@ proc cisizer::check::fresh {sizesFile files} {
             return -code error "$file: $what is older than the sizes file $sizesFile, run bin/cisizer $command"
         }
     }
-}
-
-# List the checked codes
-proc cisizer::check::codes {spec} {
-    set dac [dict get $spec dac]
-    set top [expr {(1 << [dict get $dac bits]) - 1}]
-    set codes {}
-    foreach code [list 0 [expr {($top + 1) / 2}] $top] {
-        dict set codes $code [expr {[dict get $dac i_base_ua] + $code * [dict get $dac i_lsb_ua]}]
-    }
-    return $codes
 }
 
 # Find the typical corner
@@ -213,25 +135,6 @@ proc cisizer::check::highest_supply {spec} {
         }
     }
     return $picked
-}
-
-# Sum gm + gmb + gds over the NMOS of a half and gm + gds over the PMOS.
-# The PMOS has no gmb term because its bulk sits on its source.
-proc cisizer::check::half_expression {spec devices figure} {
-    variable halves
-    set terms {}
-    foreach name [dict get $halves $figure] {
-        if {![dict exists $devices $name]} {
-            return -code error "the sizes have no device $name of the quad"
-        }
-        set type [dict get $devices $name type]
-        set probe "@n.x1.x[string tolower $name].n[dict get $spec devices $type]"
-        set quantities [expr {$type eq "nmos" ? {gm gmb gds} : {gm gds}}]
-        foreach quantity $quantities {
-            lappend terms "$probe\[$quantity\]"
-        }
-    }
-    return "([join $terms { + }]) * 1e6"
 }
 
 # Write a corner header
@@ -270,17 +173,9 @@ proc cisizer::check::compose {header deck parameters {probes {}}} {
     return "[join [concat $header $lines] \n]\n"
 }
 
-# Probe both halves
-proc cisizer::check::half_probes {spec devices} {
-    list "op" \
-        "let n_half_us = [half_expression $spec $devices n_half_us]" \
-        "let p_half_us = [half_expression $spec $devices p_half_us]" \
-        "print n_half_us" \
-        "print p_half_us"
-}
-
-proc cisizer::check::read_deck {folder bench} {
-    set file [file join $folder cccii_$bench.sp]
+# Read a built bench
+proc cisizer::check::read_deck {folder cell bench} {
+    set file [file join $folder ${cell}_$bench.sp]
     if {![file isfile $file]} {
         return -code error "$file: bench not found, run bin/cisizer bench"
     }
@@ -320,34 +215,19 @@ proc cisizer::check::figures {folder names} {
     return $values
 }
 
-# Simulate every deck
-proc cisizer::check::simulate {spec devices netlistFile benches jobs} {
+# Simulate every run of a cell
+proc cisizer::check::simulate {cell spec devices netlistFile benches jobs} {
     variable runs_folder
-    variable code_benches
     set kit [dict get $spec kit]
-    set corner [typical $spec]
-    set codes [codes $spec]
-    set top [lindex [dict keys $codes] end]
-    set supplyCorner [highest_supply $spec]
+    set runs [cells::call $cell check_runs $spec $devices]
 
     # prepare the run folders
-    set runs {}
-    dict for {code current} $codes {
-        set parameters [list ibias [bench::microamps $current]]
-        dict for {bench printed} $code_benches {
-            set probes [expr {$bench eq "rx" ? [half_probes $spec $devices] : {}}]
-            set title "cisizer check: cccii_$bench at $corner, code $code, I0 $current uA"
-            dict set runs ${bench}_$code [list [compose [header $spec $corner $title] \
-                [read_deck $benches $bench] $parameters $probes] [dict keys $printed]]
-        }
-    }
-    set title "cisizer check: cccii_supply at $supplyCorner, code $top"
-    dict set runs supply [list [compose [header $spec $supplyCorner $title] [read_deck $benches supply] \
-        [list ibias [bench::microamps [dict get $codes $top]]]] {idd_ua}]
     set folders {}
     dict for {name run} $runs {
-        set folder [file join $runs_folder $name]
-        ngspice::prepare $folder $kit [lindex $run 0]
+        set folder [file join $runs_folder $cell $name]
+        set deck [compose [header $spec [dict get $run corner] [dict get $run title]] \
+            [read_deck $benches $cell [dict get $run bench]] [dict get $run parameters] [dict get $run probes]]
+        ngspice::prepare $folder $kit $deck
         file copy $netlistFile [file join $folder cells.spice]
         lappend folders $folder
     }
@@ -358,52 +238,48 @@ proc cisizer::check::simulate {spec devices netlistFile benches jobs} {
     }} $total]
 
     # gather the figures
-    set results [dict create corner $corner codes {}]
-    dict for {code current} $codes {
-        set figures [dict create i0_ua $current]
-        dict for {bench printed} $code_benches {
-            set values [figures [file join $runs_folder ${bench}_$code] [dict keys $printed]]
-            dict for {name key} $printed {
-                dict set figures $key [dict get $values $name]
-            }
-        }
-        dict set results codes $code $figures
+    set figures {}
+    dict for {name run} $runs {
+        dict set figures $name [figures [file join $runs_folder $cell $name] [dict get $run printed]]
     }
-    set values [figures [file join $runs_folder supply] {idd_ua}]
-    dict set results supply [dict create corner $supplyCorner code $top \
-        i0_ua [dict get $codes $top] ua [dict get $values idd_ua]]
-    return $results
+    cells::call $cell results $spec $figures
 }
 
-# Write the results file
-proc cisizer::check::write_results {file generator results} {
-    set lines [list "# generated by $generator; do not edit" "" "set results \{" \
-        "    corner [dict get $results corner]" "    codes \{"]
-    lappend lines {*}[datafile::code_lines [dict get $results codes] %.6g]
-    lappend lines "    \}"
-    set text {}
-    dict for {name value} [dict get $results supply] {
-        lappend text $name [expr {[string is double -strict $value] ? [format %.6g $value] : $value}]
-    }
-    lappend lines "    supply {$text}" "\}"
-    datafile::write_lines $file $lines
-}
-
-# Check predictions against ngspice
-proc cisizer::check::run {spec specFile sizesFile netlistFile predictionsFile benches jobs} {
+# Check predictions against ngspice, cell by cell, and return 1 when every
+# figure is within its limit
+proc cisizer::check::run {spec specFile sizesFile netlists predictionsFile benches jobs} {
     variable results_file
-    variable code_benches
-    set files [list $netlistFile netlist netlist]
-    foreach bench [concat [dict keys $code_benches] supply] {
-        lappend files [file join $benches cccii_$bench.sp] bench bench
+    set generator "bin/cisizer check -spec [characterize::spec_name $specFile]"
+    set cells [dict keys $netlists]
+
+    # refuse stale or missing inputs of every cell
+    set checked {}
+    foreach cell $cells {
+        set files [list [dict get $netlists $cell] netlist netlist]
+        dict for {bench -} [cells::call $cell benches] {
+            lappend files [file join $benches ${cell}_$bench.sp] bench bench
+        }
+        fresh $sizesFile $files
+        lassign [netlist::read_sizes $sizesFile $cell] ports devices
+        dict set checked $cell [list $devices [read_predictions $predictionsFile $cell $spec]]
     }
-    fresh $sizesFile $files
-    lassign [netlist::read_sizes $sizesFile] ports devices
-    set predictions [read_predictions $predictionsFile [dict keys [codes $spec]]]
-    set results [simulate $spec $devices $netlistFile $benches $jobs]
-    write_results $results_file "bin/cisizer check -spec [characterize::spec_name $specFile]" $results
+
+    set results [datafile::earlier $results_file results]
+    set lines {}
+    set ok 1
+    dict for {cell entry} $checked {
+        lassign $entry devices predictions
+        set found [simulate $cell $spec $devices [dict get $netlists $cell] $benches $jobs]
+        dict set results $cell $found
+        set summary [summary $cell $predictions $found]
+        lappend lines {*}[lrange $summary 0 end-1]
+        if {[lindex $summary end] ne "check: PASS"} {
+            set ok 0
+        }
+    }
+    datafile::write_cells $results_file $generator results $results %.6g
     puts "check: wrote $results_file"
-    set lines [summary $predictions $results]
+    lappend lines "check: [expr {$ok ? "PASS" : "FAIL"}]"
     puts [join $lines \n]
-    expr {[lindex $lines end] eq "check: PASS"}
+    return $ok
 }

@@ -1,40 +1,21 @@
-# CCCII+ core datasheet
+# Report step
 
 namespace eval cisizer::report {
     namespace path ::cisizer
 
-    # shown budget rows and units
-    variable shown {rx_ratio "" offset mV alpha "" zout MOhm phase deg supply uA zdc "" headroom V}
-
-    # rows with no prediction
-    variable unpredicted {
-        offset "input offset, V(X) - V(Y) (mV)"
-        phase "phase shift of I_Z / V_Y, 10 kHz to 500 kHz (deg)"
-        zdc "DC current out of Z over I0, X unloaded"
-        headroom "headroom, least V_DS of the Y-branch source and sink, M3, M4 and the Z cascodes (V)"
-    }
-
     variable verdicts {PASS OPEN PARTIAL FAIL}
 }
 
-# Read the results file
-proc cisizer::report::read_results {file} {
+# Read a cell's results
+proc cisizer::report::read_results {file cell} {
     lassign [netlist::read_variables $file results "results file"] results
-    if {[catch {
-        dict get $results corner
-        dict for {code figures} [dict get $results codes] {
-            foreach key {i0_ua n_half_us p_half_us rx_kohm alpha rz_mohm} {
-                number [dict get $figures $key]
-            }
-        }
-        dict get $results supply corner
-        dict get $results supply code
-        number [dict get $results supply ua]
-        number [dict get $results supply i0_ua]
-    } message]} {
-        return -code error "$file: results are incomplete or garbled ($message)"
+    if {[catch {dict get $results $cell} entry]} {
+        return -code error "$file: no results of cell $cell, run bin/cisizer check"
     }
-    return $results
+    if {[catch {cells::call $cell verify_results $entry} message]} {
+        return -code error "$file: results of $cell are incomplete or garbled ($message)"
+    }
+    return $entry
 }
 
 proc cisizer::report::number {value} {
@@ -45,8 +26,7 @@ proc cisizer::report::number {value} {
 
 # Read signoff's report. A missing report gives an empty dict, so that the
 # datasheet can be written before signoff has run.
-proc cisizer::report::read_signoff {file} {
-    variable shown
+proc cisizer::report::read_signoff {file shown} {
     variable verdicts
     if {![file exists $file]} {
         return {}
@@ -171,79 +151,10 @@ proc cisizer::report::extracted_cells {signoff name} {
     list [value [dict get $row value]] [dict get $row where] [dict get $row limit]
 }
 
-# Build the prediction rows
-proc cisizer::report::rows {predictions results signoff} {
-    set corner [dict get $results corner]
-    set codes [dict keys [dict get $results codes]]
-
-    # codes of the one-bias rows
-    set placed {alpha {} zout {}}
-    if {$signoff ne ""} {
-        foreach name {alpha zout} {
-            dict set placed $name [code_at $results $name [dict get $signoff rows $name ibias]]
-        }
-    }
-
-    set rows {}
-    foreach {key label row} {rx_kohm "R_X (kΩ)" "" n_half_us "n half, gm3 (1 + η3) (uS)" ""
-            p_half_us "p half, gm4 (uS)" "" alpha "alpha" alpha rz_mohm "Z output resistance (MΩ)" zout} {
-        dict for {code figures} [dict get $results codes] {
-            set i0 [format %g [dict get $figures i0_ua]]
-            if {$key eq "alpha"} {
-                set predicted [dict get $predictions alpha]
-            } else {
-                set predicted [dict get $predictions codes $code $key]
-            }
-            set simulated [dict get $figures $key]
-            set cells [list $label "code $code, I0 = $i0 uA, $corner" [value $predicted] \
-                [value $simulated] [error_text $predicted $simulated]]
-            if {$signoff ne ""} {
-                set here [expr {$row ne "" && [dict get $placed $row] eq $code ? $row : ""}]
-                lappend cells {*}[extracted_cells $signoff $here]
-            }
-            lappend rows $cells
-        }
-    }
-
-    # R_X ratio of end codes
-    set low [lindex $codes 0]
-    set high [lindex $codes end]
-    set predicted [expr {[dict get $predictions codes $low rx_kohm] / [dict get $predictions codes $high rx_kohm]}]
-    set simulated [expr {[dict get $results codes $low rx_kohm] / [dict get $results codes $high rx_kohm]}]
-    set cells [list "R_X ratio" "code $low over code $high, $corner" [value $predicted] \
-        [value $simulated] [error_text $predicted $simulated]]
-    if {$signoff ne ""} {
-        lappend cells {*}[extracted_cells $signoff rx_ratio]
-    }
-    lappend rows $cells
-
-    # Hold the predicted supply against the corner that the check ran, because
-    # the sum of the branch currents is the same at every corner.
-    set supply [dict get $results supply]
-    set i0 [dict get $supply i0_ua]
-    set predicted [dict get $predictions supply_ua total]
-    set cells [list "supply current (uA)" \
-        "code [dict get $supply code], I0 = [format %g $i0] uA, [dict get $supply corner]" \
-        [value $predicted] [value [dict get $supply ua]] [error_text $predicted [dict get $supply ua]]]
-    if {$signoff ne ""} {
-        set ibias [dict get $signoff rows supply ibias]
-        if {$ibias eq ""} {
-            return -code error -errorcode {CISIZER PLACE} "budget row supply names no ibias"
-        }
-        if {abs($ibias - $i0) > 1e-6 * $i0} {
-            return -code error -errorcode {CISIZER PLACE} "budget row supply was measured at ibias=[format %g $ibias]u, the schematic at I0 = [format %g $i0] uA"
-        }
-        lappend cells {*}[extracted_cells $signoff supply]
-    }
-    lappend rows $cells
-    return $rows
-}
-
 # Build the unpredicted rows
-proc cisizer::report::unpredicted_rows {signoff} {
-    variable unpredicted
+proc cisizer::report::unpredicted_rows {cell signoff} {
     set rows {}
-    dict for {name label} $unpredicted {
+    dict for {name label} [cells::call $cell unpredicted] {
         lappend rows [list $label {*}[extracted_cells $signoff $name]]
     }
     return $rows
@@ -293,42 +204,42 @@ proc cisizer::report::table {header rows} {
 }
 
 # Compose the datasheet
-proc cisizer::report::text {predictionsFile resultsFile signoffFile} {
-    set results [read_results $resultsFile]
-    set predictions [check::read_predictions $predictionsFile [dict keys [dict get $results codes]]]
-    set signoff [read_signoff $signoffFile]
+proc cisizer::report::text {spec cell predictionsFile resultsFile signoffFile} {
+    set results [read_results $resultsFile $cell]
+    set predictions [check::read_predictions $predictionsFile $cell $spec]
+    set signoff [read_signoff $signoffFile [cells::call $cell shown]]
     set names [lmap file [list $predictionsFile $resultsFile $signoffFile] {characterize::spec_name $file}]
     lassign $names predictionsName resultsName signoffName
     if {$signoff ne ""} {
         try {
-            set rows [rows $predictions $results $signoff]
+            set rows [cells::call $cell datasheet_rows $predictions $results $signoff]
         } trap {CISIZER PLACE} message {
             return -code error "$signoffFile: $message"
         }
     }
 
-    set lines [list "# CCCII+ core datasheet" "" \
+    set lines [list "# [cells::call $cell title] datasheet" "" \
         "Made by `bin/cisizer report -predictions $predictionsName -results $resultsName -signoff $signoffName`. Do not edit." \
         "" \
         "The predictions come from `bin/cisizer size` and the schematic figures from `bin/cisizer check`, at the corner that ends each condition. Each error is that of the prediction against the schematic figure, in percent of that figure. The predicted supply current is the sum of the branch currents, which is the same at every corner."]
     if {$signoff eq ""} {
         lappend lines "" "Signoff has not run, so the datasheet holds no extracted figure ($signoffName is missing)." \
             "" "## Figures with a prediction" "" \
-            {*}[table {Figure Condition Predicted Schematic Error} [rows $predictions $results {}]]
+            {*}[table {Figure Condition Predicted Schematic Error} [cells::call $cell datasheet_rows $predictions $results {}]]
         return "[join $lines \n]\n"
     }
 
     lappend lines "" \
-        "The extracted figures come from `signoff run signoff/cccii.toml` on the drawn layout. Each is the worst case of its budget row, at the corner, bias and statistic given beside it, so it carries no error against a prediction made at [dict get $results corner]. A figure that signoff measures at one bias stands beside the code of that bias only. [verdict_text $signoff]" \
+        "The extracted figures come from `signoff run signoff/$cell.toml` on the drawn layout. Each is the worst case of its budget row, at the corner, bias and statistic given beside it, so it carries no error against a prediction made at [dict get $results corner]. A figure that signoff measures at one bias stands beside the code of that bias only. [verdict_text $signoff]" \
         "" "## Figures with a prediction" "" \
         {*}[table {Figure Condition Predicted Schematic Error Extracted "Extracted at" Limit} $rows] \
         "" "## Figures without a prediction" "" \
-        {*}[table {Figure Extracted "Extracted at" Limit} [unpredicted_rows $signoff]]
+        {*}[table {Figure Extracted "Extracted at" Limit} [unpredicted_rows $cell $signoff]]
     return "[join $lines \n]\n"
 }
 
-proc cisizer::report::run {predictionsFile resultsFile signoffFile out} {
-    set text [text $predictionsFile $resultsFile $signoffFile]
+proc cisizer::report::run {spec cell predictionsFile resultsFile signoffFile out} {
+    set text [text $spec $cell $predictionsFile $resultsFile $signoffFile]
     file mkdir [file dirname $out]
     set channel [open $out w]
     puts -nonewline $channel $text

@@ -20,13 +20,14 @@ namespace eval cisizer::spec {
         ?statistic {choice {3sigma worst mean}}
         ?codes     {list {integer 0 15}}
         ?stretch   {choice {true false}}
-        ?cell      {choice {cccfoa cccii}}
+        ?cell      cell
     }}
 
     variable schema [list \
         kit          kit \
         devices      {dict {nmos device pmos device cap device}} \
         vdd_v        supply \
+        cells        cells \
         corners      [list table $corner] \
         vcm_v        {number V 0.5 2.5} \
         dac          {dict {
@@ -63,8 +64,8 @@ namespace eval cisizer::spec {
 
     # Benches of the block and the figures they print. The block's benches
     # are not written yet, so the figures are those of its lock, and the
-    # bench named after the cell stands for its layout. The core's benches
-    # are read from the decks of the bench step.
+    # bench named after the cell stands for its layout. The benches of
+    # every other cell come from its cell module.
     variable block_benches {
         rx       ratio
         offset   vos_mv
@@ -75,12 +76,6 @@ namespace eval cisizer::spec {
         kick     ring_ratio
         cccfoa   area_um2
     }
-
-
-    # Every role of the size step also feeds one-finger legs at an eighth
-    # of its width (the cascode bias stacks and the I_s copies), so that
-    # fraction sets the lowest current it can carry.
-    variable narrowest_leg 8
 
     # tables already loaded, by file
     variable loaded {}
@@ -135,6 +130,12 @@ proc cisizer::spec::describe {type} {
         }
         choice {
             return "one of [join [lindex $type 1] {, }]"
+        }
+        cell {
+            return "one of [join [concat cccfoa [cells::known]] {, }]"
+        }
+        cells {
+            return "a list of cells, each one of [join [cells::known] {, }]"
         }
         kit {
             return "a kit installed under PDK_ROOT"
@@ -205,6 +206,28 @@ proc cisizer::spec::check {file path type value} {
         choice {
             if {$value ni [lindex $type 1]} {
                 fail $file $path $expected
+            }
+            return $value
+        }
+        cell {
+            if {$value ni [concat cccfoa [cells::known]]} {
+                fail $file $path $expected
+            }
+            return $value
+        }
+        cells {
+            if {[catch {llength $value} count] || $count == 0} {
+                fail $file $path $expected
+            }
+            set seen {}
+            foreach item $value {
+                if {$item ni [cells::known]} {
+                    fail $file $path "unknown cell '$item', expected one of: [join [cells::known] {, }]"
+                }
+                if {$item in $seen} {
+                    fail $file $path "cell '$item' is given twice"
+                }
+                lappend seen $item
             }
             return $value
         }
@@ -441,15 +464,7 @@ proc cisizer::spec::benches {cell} {
     if {$cell eq "cccfoa"} {
         return $block_benches
     }
-    set benches {}
-    dict for {name deck} $::cisizer::bench::decks {
-        set figures {}
-        foreach {- figure} [regexp -all -inline -line {^print\s+(\w+)\s*$} [dict get $deck text]] {
-            lappend figures $figure
-        }
-        dict set benches $name $figures
-    }
-    return $benches
+    cells::call $cell benches
 }
 
 # Check a row's figure
@@ -467,13 +482,18 @@ proc cisizer::spec::check_figure {file name row} {
 }
 
 # Check a specification against the tables and the process file in a
-# folder. Characterize never calls this, because it writes them.
-proc cisizer::spec::check_tables {spec file dir} {
+# folder, then against each cell's own needs, every cell of the
+# specification by default. Characterize never calls this, because it
+# writes the tables.
+proc cisizer::spec::check_tables {spec file dir {cells ""}} {
     cover $spec $file $dir
     check_process $spec $file $dir
-    check_currents $spec $file $dir
-    check_quad $spec $file $dir
-    check_headroom $spec $file $dir
+    if {$cells eq ""} {
+        set cells [dict get $spec cells]
+    }
+    foreach cell $cells {
+        cells::call $cell check_tables $spec $file $dir
+    }
 }
 
 proc cisizer::spec::again {file dir} {
@@ -584,147 +604,6 @@ proc cisizer::spec::check_process {spec file dir} {
         set device [dict get $spec devices $role]
         if {![dict exists $process devices $device tt]} {
             fail $file devices.$role "expected a device that $path fits at tt, got '$device'[again $file $dir]"
-        }
-    }
-}
-
-# Check currents against finger ranges
-proc cisizer::spec::check_currents {spec file dir} {
-    variable narrowest_leg
-    lassign [dict get [kit::hv_ranges [dict get $spec kit]] width] thinnest widest
-    set currents [size::currents $spec]
-    set top [dict get $currents top_code]
-    set names [dict create \
-        top    [list dac "a top-code I0 (i_base_ua + $top i_lsb_ua)"] \
-        mirror [list dac "a top-code I0 + I_s (i_base_ua + $top i_lsb_ua + i_s_ua)"] \
-        stand  [list i_s_ua "an I_s"]]
-
-    # covered range of each current, with the role at each end
-    set ranges {}
-    foreach kind [dict keys $names] {
-        dict set ranges $kind [dict create low 0 high Inf]
-    }
-    dict for {name role} $::cisizer::size::roles {
-        set kind [dict get $role current]
-        set type [dict get $role type]
-        set length [dict get $role l]
-        set fingers [dict get $role ng]
-        set overdrive [dict get $role overdrive]
-        set table [table $spec $file $dir $type tt]
-        set density [expr {1.0 / [size::table_width $table $length 0 1.0 $overdrive]}]
-        set where "L $length um, $fingers fingers at $overdrive V over V_T, [::format %.4g $density] uA/um in [dict get $table file]"
-        set low [expr {$narrowest_leg * $thinnest * $density}]
-        set high [expr {$fingers * $widest * $density}]
-        if {$low > [dict get $ranges $kind low]} {
-            dict set ranges $kind low $low
-            dict set ranges $kind low_why "the one-finger legs of $name at 1/$narrowest_leg of its width fall under [::format %g $thinnest] um ($where)"
-        }
-        if {$high < [dict get $ranges $kind high]} {
-            dict set ranges $kind high $high
-            dict set ranges $kind high_why "$name needs fingers wider than [::format %g $widest] um ($where)"
-        }
-    }
-
-    foreach kind {stand top mirror} {
-        set range [dict get $ranges $kind]
-        lassign [dict get $names $kind] key what
-        set current [dict get $currents $kind]
-        set low [dict get $range low]
-        set high [dict get $range high]
-        set text "expected $what from [::format %.3g $low] to [::format %.3g $high] uA, got '[::format %g $current]'"
-        if {$current < $low} {
-            fail $file $key "$text; below [::format %.3g $low] uA [dict get $range low_why]"
-        }
-        if {$current > $high} {
-            fail $file $key "$text; above [::format %.3g $high] uA [dict get $range high_why]"
-        }
-    }
-}
-
-# Refuse an R_X that the quad cannot reach at the top-code I0 with
-# fingers inside the kit's range
-proc cisizer::spec::check_quad {spec file dir} {
-    lassign [dict get [kit::hv_ranges [dict get $spec kit]] width] thinnest widest
-    set currents [size::currents $spec]
-    set target [dict get $spec rx_high_code_kohm]
-    set what "an R_X that the quad reaches at the top-code I0 of [::format %g [dict get $currents top]] uA"
-    set inputs [inputs $spec $dir]
-    if {[catch {size::quad $inputs $spec $currents} quad]} {
-        fail $file rx_high_code_kohm "expected $what, got '$target' ([lindex [split $quad \n] 0])"
-    }
-    foreach half {n p} {
-        set fingers [dict get $::cisizer::size::quad $half ng]
-        set finger [expr {[dict get $quad width_$half] / 2.0 / $fingers}]
-        if {$finger < $thinnest || $finger > $widest} {
-            fail $file rx_high_code_kohm "expected $what with fingers of [::format %g $thinnest] to [::format %g $widest] um, got '$target', for which the $half half needs [::format %.3g $finger] um fingers at L [dict get $quad length_$half] um"
-        }
-    }
-}
-
-# Find a diode's V_GS
-proc cisizer::spec::diode {table length vsb density} {
-    set low [lindex [dict get $table vdss] 0]
-    set high [lindex [dict get $table vdss] end]
-    set vgs [gmid::vgs_at_density $table $length $vsb $density]
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set vgs [gmid::vgs_at_density $table $length $vsb $density [expr {min($high, max($low, $vgs))}]]
-    }
-    return $vgs
-}
-
-# Refuse a VCM that leaves a device of the headroom row short at any
-# corner. The gates are read from that corner's tables at the tt widths.
-proc cisizer::spec::check_headroom {spec file dir} {
-    set headroom_v $::cisizer::operating::headroom_v
-    set vcm [dict get $spec vcm_v]
-    set currents [size::currents $spec]
-    set top [dict get $currents top]
-    set mirror [dict get $currents mirror]
-    set inputs [inputs $spec $dir]
-    set quad [size::quad $inputs $spec $currents]
-    set roles $::cisizer::size::roles
-
-    # widths as drawn, each pair of halves snapped to the finger grid
-    foreach half {n p} {
-        set fingers [dict get $::cisizer::size::quad $half ng]
-        set widths($half) [expr {2 * [size::snap_width [expr {[dict get $quad width_$half] / 2.0}] $fingers]}]
-    }
-    foreach name {mirror_p mirror_n} {
-        set role [size::role $inputs $spec $name $currents]
-        set snapped [size::snap_width [dict get $role w] [dict get $role ng]]
-        set widths($name) [expr {2 * [size::snap_width [expr {$snapped / 2.0}] [dict get $role ng]]}]
-    }
-
-    dict for {corner setting} [dict get $spec corners] {
-        set n [table $spec $file $dir nmos $corner]
-        set p [table $spec $file $dir pmos $corner]
-        set supply [dict get $setting vdd_v]
-        if {[catch {
-            set vgs1 [diode $n [dict get $quad length_n] $vcm [expr {$top / $widths(n)}]]
-            set vsg2 [diode $p [dict get $quad length_p] 0 [expr {$top / $widths(p)}]]
-            set vsgPxi [diode $p [dict get $roles mirror_p l] 0 [expr {$mirror / $widths(mirror_p)}]]
-            set vgsNxi [diode $n [dict get $roles mirror_n l] 0 [expr {$mirror / $widths(mirror_n)}]]
-        } message]} {
-            fail $file vcm_v "expected a VCM whose headroom the tables give at corner $corner, got '$vcm' ([lindex [split $message \n] 0])"
-        }
-        set low [expr {$headroom_v + max($vsg2, $vgsNxi)}]
-        set high [expr {$supply - $headroom_v - max($vgs1, $vsgPxi)}]
-        set rail "VDD $supply V and"
-        foreach {devices formula room gate table} [list \
-                MPS "VDD - VCM - V_GS1" [expr {$supply - $vcm - $vgs1}] "$rail V_GS1 [::format %.3f $vgs1] V" $n \
-                MNS "VCM - V_SG2" [expr {$vcm - $vsg2}] "V_SG2 [::format %.3f $vsg2] V" $p \
-                "M3 and MPXC" "VDD - V_SG,PXI - VCM" [expr {$supply - $vsgPxi - $vcm}] "$rail V_SG,PXI [::format %.3f $vsgPxi] V" $p \
-                "M4 and MNXC" "VCM - V_GS,NXI" [expr {$vcm - $vgsNxi}] "V_GS,NXI [::format %.3f $vgsNxi] V" $n] {
-            if {$room >= $headroom_v - 1e-9} {
-                continue
-            }
-            set window [::format "%.3f to %.3f V" $low $high]
-            if {$low <= $high} {
-                set advice "the window at this corner is about $window"
-            } else {
-                set advice "no VCM leaves $headroom_v V on all of them at this corner ($window), so rx_high_code_kohm or the currents must change"
-            }
-            fail $file vcm_v "expected a VCM that leaves $headroom_v V across $devices at corner $corner ($formula with $gate from [dict get $table file]), got '$vcm', which leaves [::format %.3f $room] V; $advice"
         }
     }
 }

@@ -9,7 +9,7 @@ cd $root
 set spec [cisizer::spec::read spec/cccfoa.spec]
 set kit [dict get $spec kit]
 set corner ss_hot
-set deck [cisizer::check::read_deck build/benches phase]
+set deck [cisizer::check::read_deck build/benches cccii phase]
 set channel [open build/cells/cccii.spice]
 set cell [read $channel]
 close $channel

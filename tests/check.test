@@ -32,7 +32,7 @@ proc judge {figure predicted simulated} {
         }
     }
     set results [dict create codes [dict create 0 $figures] supply $supply]
-    foreach row [cisizer::check::compare $predictions $results] {
+    foreach row [cisizer::check::compare cccii $predictions $results] {
         if {[dict get $row figure] eq $figure} {
             return [list [format %.2f [expr {100 * [dict get $row error]}]] [dict get $row ok]]
         }
@@ -183,7 +183,7 @@ test check-2.5 {the printed comparison names the worst miss and ends in FAIL} {
         codes {0 {n_half_us 100 p_half_us 100 rx_kohm 12 rz_mohm 100}}]
     set results [dict create codes {0 {n_half_us 100 p_half_us 100 rx_kohm 10 alpha 1.0 rz_mohm 100}} \
         supply {code 0 ua 100}]
-    set lines [cisizer::check::summary $predictions $results]
+    set lines [cisizer::check::summary cccii $predictions $results]
     list [lindex $lines end] [lsearch -inline $lines "check: worst R_X*"]
 } {{check: FAIL} {check: worst R_X at code 0: error +20.0 % (limit 10 %) MISS}}
 
@@ -253,36 +253,36 @@ test check-4.3 {a stale netlist ends the command with exit status 1 before any r
 
 # predictions file
 test check-5.1 {the check runs at the lowest, middle and highest code} {
-    cisizer::check::codes $spec
+    cisizer::cells::cccii::codes $spec
 } {0 1.0 8 13.0 15 23.5}
 
 test check-5.2 {a predictions file without a code fails and names it} {
-    set file [makeFile "set predictions {codes {0 {i0_ua 1 n_half_us 26.5 p_half_us 20.4 rx_kohm 21.36 rz_mohm 500}} alpha 1 supply_ua {i0_ua 23.5 total 118.7}}" predictions_case.tcl]
-    catch {cisizer::check::read_predictions $file {0 8 15}} message
+    set file [makeFile "set predictions {cccii {codes {0 {i0_ua 1 n_half_us 26.5 p_half_us 20.4 rx_kohm 21.36 rz_mohm 500}} alpha 1 supply_ua {i0_ua 23.5 total 118.7}}}" predictions_case.tcl]
+    catch {cisizer::check::read_predictions $file cccii $spec} message
     string range $message [string length $file] end
-} {: predictions: no figures at code 8}
+} {: predictions of cccii: no figures at code 8}
 
 test check-5.3 {a garbled prediction fails} {
-    set file [makeFile "set predictions {codes {0 {i0_ua 1 n_half_us 26.5x p_half_us 20.4 rx_kohm 21.36 rz_mohm 500}} alpha 1 supply_ua {i0_ua 23.5 total 118.7}}" predictions_case.tcl]
-    catch {cisizer::check::read_predictions $file {0}} message
+    set file [makeFile "set predictions {cccii {codes {0 {i0_ua 1 n_half_us 26.5x p_half_us 20.4 rx_kohm 21.36 rz_mohm 500}} alpha 1 supply_ua {i0_ua 23.5 total 118.7}}}" predictions_case.tcl]
+    catch {cisizer::check::read_predictions $file cccii $spec} message
     string range $message [string length $file] end
-} {: predictions: codes.0.n_half_us: expected a number above 0, got '26.5x'}
+} {: predictions of cccii: codes.0.n_half_us: expected a number above 0, got '26.5x'}
 
 test check-5.4 {a missing predictions file fails} {
-    catch {cisizer::check::read_predictions [file join $scratch no_predictions.tcl] {0}} message
+    catch {cisizer::check::read_predictions [file join $scratch no_predictions.tcl] cccii $spec} message
     string match "*no_predictions.tcl: predictions file not found" $message
 } 1
 
 test check-5.5 {a prediction without R_Z fails} {
-    set file [makeFile "set predictions {codes {0 {i0_ua 1 n_half_us 26.5 p_half_us 20.4 rx_kohm 21.36}} alpha 1 supply_ua {i0_ua 23.5 total 118.7}}" predictions_case.tcl]
-    catch {cisizer::check::read_predictions $file {0}} message
+    set file [makeFile "set predictions {cccii {codes {0 {i0_ua 1 n_half_us 26.5 p_half_us 20.4 rx_kohm 21.36} 8 {} 15 {}} alpha 1 supply_ua {i0_ua 23.5 total 118.7}}}" predictions_case.tcl]
+    catch {cisizer::check::read_predictions $file cccii $spec} message
     string range $message [string length $file] end
-} {: predictions: codes.0.rz_mohm: expected a number above 0, got ''}
+} {: predictions of cccii: codes.0.rz_mohm: expected a number above 0, got ''}
 
 test check-5.6 {the half sums read gm, gmb and gds of the NMOS and gm and gds of the PMOS} {
     set devices {M3A {type nmos} M3B {type nmos} M4A {type pmos} M4B {type pmos}}
-    list [cisizer::check::half_expression $spec $devices n_half_us] \
-        [llength [regexp -all -inline {\[g} [cisizer::check::half_expression $spec $devices p_half_us]]]
+    list [cisizer::cells::cccii::half_expression $spec $devices n_half_us] \
+        [llength [regexp -all -inline {\[g} [cisizer::cells::cccii::half_expression $spec $devices p_half_us]]]
 } {{(@n.x1.xm3a.nsg13_hv_nmos[gm] + @n.x1.xm3a.nsg13_hv_nmos[gmb] + @n.x1.xm3a.nsg13_hv_nmos[gds] + @n.x1.xm3b.nsg13_hv_nmos[gm] + @n.x1.xm3b.nsg13_hv_nmos[gmb] + @n.x1.xm3b.nsg13_hv_nmos[gds]) * 1e6} 4}
 
 # decks of the check from the bench decks

@@ -68,7 +68,7 @@ proc add_run {name bench standin parameters {probes {}}} {
     global runs kit benches cases
     set header [list "* decks test: cccii_$bench on $standin, run $name" \
         ".param vdd=3.3" ".include standin.spice"]
-    set deck [cisizer::check::compose $header [cisizer::check::read_deck $benches $bench] \
+    set deck [cisizer::check::compose $header [cisizer::check::read_deck $benches cccii $bench] \
         $parameters $probes]
     set folder [run_folder $name]
     cisizer::ngspice::prepare $folder $kit $deck

@@ -6,32 +6,37 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require cisizer
 set cases [file join $root tests cases]
+set spec [cisizer::spec::read [file join $root spec cccfoa.spec]]
 
 set predictions [makeFile {set predictions {
-    codes {
-        0  {i0_ua 1 n_half_us 26.5 p_half_us 20.4 rx_kohm 21.36 rz_mohm 500}
-        8  {i0_ua 13 n_half_us 148.4 p_half_us 129.9 rx_kohm 3.593 rz_mohm 188.9}
-        15 {i0_ua 23.5 n_half_us 238.4 p_half_us 200 rx_kohm 2.281 rz_mohm 60}
+    cccii {
+        codes {
+            0  {i0_ua 1 n_half_us 26.5 p_half_us 20.4 rx_kohm 21.36 rz_mohm 500}
+            8  {i0_ua 13 n_half_us 148.4 p_half_us 129.9 rx_kohm 3.593 rz_mohm 188.9}
+            15 {i0_ua 23.5 n_half_us 238.4 p_half_us 200 rx_kohm 2.281 rz_mohm 60}
+        }
+        alpha 1
+        supply_ua {i0_ua 23.5 total 118.7 branches {}}
     }
-    alpha 1
-    supply_ua {i0_ua 23.5 total 118.7 branches {}}
 }} predictions_case.tcl]
 
 set results [makeFile {set results {
-    corner tt
-    codes {
-        0  {i0_ua 1 n_half_us 28.55 p_half_us 21.53 rx_kohm 19.86 alpha 0.9968 rz_mohm 400}
-        8  {i0_ua 13 n_half_us 149.3 p_half_us 129.6 rx_kohm 3.634 alpha 0.9963 rz_mohm 159.8}
-        15 {i0_ua 23.5 n_half_us 208.8 p_half_us 183.5 rx_kohm 2.561 alpha 0.9961 rz_mohm 50}
+    cccii {
+        corner tt
+        codes {
+            0  {i0_ua 1 n_half_us 28.55 p_half_us 21.53 rx_kohm 19.86 alpha 0.9968 rz_mohm 400}
+            8  {i0_ua 13 n_half_us 149.3 p_half_us 129.6 rx_kohm 3.634 alpha 0.9963 rz_mohm 159.8}
+            15 {i0_ua 23.5 n_half_us 208.8 p_half_us 183.5 rx_kohm 2.561 alpha 0.9961 rz_mohm 50}
+        }
+        supply {corner ff_cold code 15 i0_ua 23.5 ua 120.2}
     }
-    supply {corner ff_cold code 15 i0_ua 23.5 ua 120.2}
 }} results_case.tcl]
 
 # Write the datasheet's text for one signoff report of tests/cases
 proc datasheet {case} {
-    global cases predictions results
+    global cases predictions results spec
     puts "report test: $case"
-    cisizer::report::text $predictions $results [file join $cases $case]
+    cisizer::report::text $spec cccii $predictions $results [file join $cases $case]
 }
 
 # Return the error of the report step for one case, without its file name
@@ -206,9 +211,9 @@ test report-3.13 {a supply figure at another bias than the schematic's fails} {
 } {: budget row supply was measured at ibias=1u, the schematic at I0 = 23.5 uA}
 
 test report-3.14 {incomplete results fail} {
-    set file [makeFile {set results {corner tt codes {0 {i0_ua 1 rx_kohm 19.86}}}} results_short.tcl]
-    catch {cisizer::report::text $predictions $file [file join $cases report_pass.json]} message
-    string match "$file: results are incomplete or garbled*" $message
+    set file [makeFile {set results {cccii {corner tt codes {0 {i0_ua 1 rx_kohm 19.86}}}}} results_short.tcl]
+    catch {cisizer::report::text $spec cccii $predictions $file [file join $cases report_pass.json]} message
+    string match "$file: results of cccii are incomplete or garbled*" $message
 } 1
 
 cleanupTests

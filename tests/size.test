@@ -15,17 +15,17 @@ proc near {value expected percent} {
 
 # hand calculation of the design note, section R_X
 test size-1.1 {square-law R_X of the quad equals the design note's 2.338 kOhm within 1 %} {
-    set rx [cisizer::size::rx_square_law [expr {113 * 7.2}] [expr {28.58 * 14.2 / 0.5}] 0.189 23.5]
+    set rx [cisizer::cells::cccii::rx_square_law [expr {113 * 7.2}] [expr {28.58 * 14.2 / 0.5}] 0.189 23.5]
     near $rx 2.338 1
 } 1
 
 test size-1.2 {square-law K for 2.338 kOhm gives the design note's W/L of 7.2 and 28.4 within 1 %} {
-    set k [cisizer::size::k_for_rx 2.338 0.189 23.5]
+    set k [cisizer::cells::cccii::k_for_rx 2.338 0.189 23.5]
     list [near [expr {$k / 113.0}] 7.2 1] [near [expr {$k / 28.58}] 28.4 1]
 } {1 1}
 
 test size-1.3 {a K 3 % off moves the square-law R_X out of the 1 % band} {
-    set rx [cisizer::size::rx_square_law [expr {113 * 7.2 * 1.03}] [expr {28.58 * 28.4 * 1.03}] 0.189 23.5]
+    set rx [cisizer::cells::cccii::rx_square_law [expr {113 * 7.2 * 1.03}] [expr {28.58 * 28.4 * 1.03}] 0.189 23.5]
     near $rx 2.338 1
 } 0
 
@@ -36,28 +36,28 @@ test size-1.4 {the supply table adds up to the hand sum at two bias points} {
     set totals {}
     foreach {top stand} {23.5 5 1 5} {
         set currents [dict create top $top stand $stand mirror [expr {$top + $stand}]]
-        lappend totals [format %.3f [dict get [cisizer::size::supply $currents] total]]
+        lappend totals [format %.3f [dict get [cisizer::cells::cccii::supply $currents] total]]
     }
     set totals
 } {118.625 23.000}
 
 test size-1.5 {codes 0, 8 and 15 carry 1.0, 13.0 and 23.5 uA} {
-    dict get [cisizer::size::currents $spec] codes
+    dict get [cisizer::cells::cccii::currents $spec] codes
 } {0 1.0 8 13.0 15 23.5}
 
 # table correction
 test size-2.1 {the sized quad meets the R_X wanted at the top code} {
-    set sized [cisizer::size::core $spec data/gmid]
+    set sized [cisizer::cells::cccii::core $spec data/gmid]
     near [dict get $sized quad rx_kohm] [dict get $spec rx_high_code_kohm] 0.1
 } 1
 
 test size-2.2 {the correction factor of each half comes from the tables, not from K} {
     set inputs [dict get $sized inputs]
     set devices [dict get $sized devices]
-    set figures [cisizer::predict::rx $inputs $spec $devices 23.5]
+    set figures [cisizer::cells::cccii::rx $inputs $spec $devices 23.5]
     set table [dict get $inputs tables nmos]
-    set bias [dict get [cisizer::predict::bias $inputs $spec $devices 23.5] M3]
-    set gm [dict get [cisizer::predict::device $table $devices {M3A M3B} 23.5 $bias] gm]
+    set bias [dict get [cisizer::cells::cccii::bias $inputs $spec $devices 23.5] M3]
+    set gm [dict get [cisizer::cells::cccii::device_figures $table $devices {M3A M3B} 23.5 $bias] gm]
     set square [expr {sqrt(2.0 * [dict get $figures kn_ua_v2] * 23.5)}]
     near [expr {$square * [dict get $figures factor_n]}] $gm 0.01
 } 1
@@ -85,11 +85,11 @@ test size-2.4 {the corrected R_X at the top code lies within 10 % of the schemat
     exec bin/cisizer size -out $out
     exec bin/cisizer netlist -sizes $out/sizes.tcl -out $out
     exec bin/cisizer bench -sizes $out/sizes.tcl -out $out
-    cisizer::check::run $spec spec/cccfoa.spec $out/sizes.tcl $out/cells/cccii.spice $out/predictions.tcl \
-        $out/benches 2
+    cisizer::check::run $spec spec/cccfoa.spec $out/sizes.tcl [list cccii $out/cells/cccii.spice] \
+        $out/predictions.tcl $out/benches 2
     source $out/results.tcl
-    set predicted [dict get [cisizer::check::read_predictions $out/predictions.tcl {0 8 15}] codes 15 rx_kohm]
-    near $predicted [dict get $results codes 15 rx_kohm] 10
+    set predicted [dict get [cisizer::check::read_predictions $out/predictions.tcl cccii $spec] codes 15 rx_kohm]
+    near $predicted [dict get $results cccii codes 15 rx_kohm] 10
 } -cleanup {
     lassign $kept cisizer::check::results_file cisizer::check::runs_folder
     file delete -force $out
@@ -99,14 +99,14 @@ test size-2.4 {the corrected R_X at the top code lies within 10 % of the schemat
 test size-3.1 {a missing process file is named} -setup {
     set dir [makeDirectory nodata]
 } -body {
-    cisizer::size::core $spec $dir
+    cisizer::cells::cccii::core $spec $dir
 } -returnCodes error -match glob -result {*nodata/process.tcl: process file not found*}
 
 test size-3.2 {a missing table is named} -setup {
     set dir [makeDirectory notables]
     file copy -force data/gmid/process.tcl $dir
 } -body {
-    cisizer::size::core $spec $dir
+    cisizer::cells::cccii::core $spec $dir
 } -returnCodes error -match glob -result {*notables/sg13_hv_nmos_tt.tbl: gm/ID table not found*}
 
 test size-3.3 {a density outside the table is an error, not an extrapolation} -body {
@@ -130,9 +130,9 @@ test size-4.2 {the tightest devices are picked with the least first, in the midd
 } {{-0.05 0.1} {-0.05 0.1} {-0.05 0.1}}
 
 test size-4.3 {each device needs V_DS,sat plus 50 mV, and the headroom row's devices at least 0.3 V} -body {
-    set sized [cisizer::size::core $spec data/gmid]
+    set sized [cisizer::cells::cccii::core $spec data/gmid]
     set tables [cisizer::size::corner_tables $spec data/gmid]
-    set rows [cisizer::operating::margins $spec [dict get $tables ss_hot] [dict get $sized devices] 23.5 3.0]
+    set rows [cisizer::cells::cccii::margins $spec [dict get $tables ss_hot] [dict get $sized devices] 23.5 3.0]
     set wrong {}
     foreach row $rows {
         set need [expr {[dict get $row vdsat] + 0.05}]
@@ -155,14 +155,14 @@ test size-4.4 {the predicted V_DS of the headroom devices lies within 10 % of th
     file delete -force $out
     file mkdir $out
 } -body {
-    set sized [cisizer::size::core $spec data/gmid]
+    set sized [cisizer::cells::cccii::core $spec data/gmid]
     set tables [cisizer::size::corner_tables $spec data/gmid]
     set predicted {}
-    foreach row [cisizer::operating::margins $spec [dict get $tables ss_hot] [dict get $sized devices] 23.5 3.0] {
+    foreach row [cisizer::cells::cccii::margins $spec [dict get $tables ss_hot] [dict get $sized devices] 23.5 3.0] {
         dict set predicted [dict get $row device] [dict get $row vds]
     }
     set deck [cisizer::check::compose [cisizer::check::header $spec ss_hot "size test: headroom at ss_hot"] \
-        [cisizer::check::read_deck benches headroom] {ibias 23.5u}]
+        [cisizer::check::read_deck benches cccii headroom] {ibias 23.5u}]
     cisizer::ngspice::prepare $out ihp-sg13g2 $deck
     file copy cells/cccii.spice [file join $out cells.spice]
     cisizer::ngspice::run_all [list $out] 1 ihp-sg13g2 {apply {{folder done} {}}}
@@ -181,8 +181,8 @@ test size-4.4 {the predicted V_DS of the headroom devices lies within 10 % of th
 
 test size-4.5 {a specification with R_X of 4.0 kOhm is refused at MPS, ss_hot, code 15} -body {
     set case [cisizer::spec::read tests/cases/size_rx_4k.spec]
-    set sized [cisizer::size::core $case data/gmid]
-    set failed [catch {cisizer::size::operating_check $case data/gmid [dict get $sized devices] \
+    set sized [cisizer::cells::cccii::core $case data/gmid]
+    set failed [catch {cisizer::cells::cccii::operating_check $case data/gmid [dict get $sized devices] \
         [dict get $sized currents]} message]
     list $failed [regexp {^size: MPS at ss_hot, code 15: V_DS 0\.1\d\d V is under the 0\.300 V it needs} $message]
 } -output * -match glob -result {1 1}

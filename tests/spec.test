@@ -129,7 +129,7 @@ test spec-2.1 {a missing key fails} {
 
 test spec-2.2 {an unknown key fails} {
     spec_error {^vcm_v .*$} "vcm_v 1.40\nvss_v 0"
-} {: unknown key 'vss_v', expected one of: kit, devices, vdd_v, corners, vcm_v, dac, i_s_ua, rx_high_code_kohm, inductor, characterize, rows}
+} {: unknown key 'vss_v', expected one of: kit, devices, vdd_v, cells, corners, vcm_v, dac, i_s_ua, rx_high_code_kohm, inductor, characterize, rows}
 
 test spec-2.3 {an unknown nested key fails} {
     spec_error {^    bits      4$} "    bits 4\n    bit_time_ns 10"
@@ -145,7 +145,7 @@ test spec-2.5 {a key given twice fails} {
 
 test spec-2.6 {a command in the file fails in the safe reader} {
     spec_error {^vcm_v .*$} {vcm_v [exec true]}
-} {: unknown key 'exec', expected one of: kit, devices, vdd_v, corners, vcm_v, dac, i_s_ua, rx_high_code_kohm, inductor, characterize, rows}
+} {: unknown key 'exec', expected one of: kit, devices, vdd_v, cells, corners, vcm_v, dac, i_s_ua, rx_high_code_kohm, inductor, characterize, rows}
 
 # numbers
 test spec-3.1 {a garbled number fails} {
@@ -377,7 +377,7 @@ test spec-9.2 {the case file with I0 + I_s of 81 uA fails on the NMOS mirror} {
 
 test spec-9.3 {I0 + I_s of 79.5 uA passes the current check} {
     set file [spec_with {^    i_lsb_ua  1.5$} "    i_lsb_ua 4.9"]
-    cisizer::spec::check_currents [cisizer::spec::read $file] $file [file join data gmid]
+    cisizer::cells::cccii::check_currents [cisizer::spec::read $file] $file [file join data gmid]
 } {}
 
 test spec-9.4 {a top-code I0 of 2.8 uA fails on the legs of the I0 reference} {
@@ -386,7 +386,7 @@ test spec-9.4 {a top-code I0 of 2.8 uA fails on the legs of the I0 reference} {
 
 test spec-9.5 {a top-code I0 of 3.55 uA passes the current check} {
     set file [spec_with {^    i_lsb_ua  1.5$} "    i_lsb_ua 0.17"]
-    cisizer::spec::check_currents [cisizer::spec::read $file] $file [file join data gmid]
+    cisizer::cells::cccii::check_currents [cisizer::spec::read $file] $file [file join data gmid]
 } {}
 
 test spec-9.6 {I_s of 3.0 uA fails, 3.1 uA passes} {

@@ -366,6 +366,32 @@ test spec-8.7 {an unknown cell fails} {
     spec_error {^    area .*$} "    area {figure cccfoa.area_um2 unit um2 max 10000 stretch true cell cccx}"
 } {: rows.area.cell: expected one of cccfoa, cccii, got 'cccx'}
 
+# cells
+test spec-8.8 {the default specification names the core} {
+    dict get [cisizer::spec::read $default] cells
+} cccii
+
+test spec-8.9 {the case file with a cell that no module gives fails and names the known cells} {
+    case_error spec_cells_unknown
+} {: cells: unknown cell 'bobuf', expected one of: cccii}
+
+test spec-8.10 {the case file with the core given twice fails} {
+    case_error spec_cells_twice
+} {: cells: cell 'cccii' is given twice}
+
+test spec-8.11 {the case file with no cell fails} {
+    case_error spec_cells_empty
+} {: cells: expected a list of cells, each one of cccii, got ''}
+
+test spec-8.12 {a missing cells key fails} {
+    spec_error {^cells .*$} ""
+} {: missing key 'cells', expected a list of cells, each one of cccii}
+
+test spec-8.13 {a row of the core still names its cell} {
+    set file [spec_with {^    area .*$} "&\n    headroom {figure headroom.min_v unit V min 0.3 cell cccii}"]
+    dict get [cisizer::spec::read $file] rows headroom cell
+} cccii
+
 # currents against the tables
 test spec-9.1 {the default specification passes the table check} {
     tables_error $default
@@ -555,6 +581,9 @@ foreach {name message} {
     spec_corner_tt     "corners.tt.temp_c: expected"
     spec_corner_repeat "corners.ff_cold: expected"
     spec_tables        "characterize.vsb_nmos_v: expected"
+    spec_cells_unknown "cells: unknown cell 'bobuf'"
+    spec_cells_twice   "cells: cell 'cccii' is given twice"
+    spec_cells_empty   "cells: expected"
 } {
     test spec-15.[incr number] "the size step refuses $name with one line and writes nothing" \
         [list size_refusal $name $message] {1 1 1 {}}

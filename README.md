@@ -2,7 +2,7 @@
 
 chipinductor-sizer is a Tcl tool that sizes balanced-output current-controlled current-feedback amplifiers (BO-CCCFOA) and the grounded active inductors built from them, on the IHP SG13G2 3.3 V devices. It writes the netlists and testbenches from one set of sizes, a Magic script draws the layout from the same sizes, and the `signoff` tool judges the result.
 
-The tool command `bin/cisizer` reads the specification, sweeps the kit's devices into gm/ID tables, sizes the first cell (the CCCII+ core `cccii`), writes its netlist and benches, holds its own predictions against ngspice and writes a datasheet. The cisizer user guide in doc/ tells how to run it. The CCCII+ core design note gives the core's circuit and its hand calculation at the current sizes, and the CCCII+ core datasheet gives the tool's predictions against the simulated and extracted figures.
+The tool command `bin/cisizer` reads the specification, sweeps the kit's devices into gm/ID tables, sizes each cell that the specification names, writes its netlist and benches, holds its own predictions against ngspice and writes its datasheet. Each cell is a module of the tool, and the first one is the CCCII+ core `cccii`. The cisizer user guide in doc/ tells how to run it. The CCCII+ core design note gives the core's circuit and its hand calculation at the current sizes, and the CCCII+ core datasheet gives the tool's predictions against the simulated and extracted figures.
 
 ## Commands
 
@@ -10,15 +10,15 @@ Run both from the project root.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: sizes the core, writes its netlist and benches, checks the predictions, writes build/doc/datasheet_cccii.md and draws build/gds/cccii.gds |
+| `make` | the main job: sizes every cell of CELLS, writes their netlists and benches, checks the predictions, writes build/doc/datasheet_CELL.md and draws build/gds/CELL.gds for each (for the core, build/doc/datasheet_cccii.md and build/gds/cccii.gds) |
 | `make test` | runs the unit tests, ending with a line such as `12 passed, 0 failed` |
-| `make signoff` | builds, runs `signoff run` on signoff/cccii.toml and signoff/cccfoa.toml, and writes build/doc/datasheet_cccii.md again with the extracted figures |
-| `make datasheet-commit` | writes the committed doc/datasheet_cccii.md from build/doc/datasheet_cccii.md, after a whole passing `make signoff` |
+| `make signoff` | builds, runs `signoff run` on signoff/CELL.toml of every cell and on signoff/cccfoa.toml, and writes each datasheet again with the extracted figures |
+| `make datasheet-commit` | writes each committed doc/datasheet_CELL.md from build/doc, after a whole passing `make signoff` |
 | `make characterize` | rewrites the gm/ID tables and the process file in data/gmid |
 | `make check-tables` | sweeps the tables again into build/gmid and fails where they differ from data/gmid |
 | `make clean` | removes build/ |
 
-The Makefile sets PDK=ihp-sg13g2 for its own runs, because the machine's default PDK points the IHP ngspice setup at the wrong kit. Developers copy the locked limits with `make lock`.
+The Makefile sets PDK=ihp-sg13g2 for its own runs, because the machine's default PDK points the IHP ngspice setup at the wrong kit. CELLS in the Makefile lists the cells, and `make JOBS=2` bounds the check to two ngspice runs at a time. Developers copy the locked limits with `make lock`.
 
 ## Tools you need
 
@@ -38,10 +38,10 @@ A design is signed off only when the last line of `signoff run` reads SIGNOFF PA
 | Folder | Contents | Exists now |
 |---|---|---|
 | bin/ | the `cisizer` command | yes |
-| lib/ | the Tcl package behind it | yes |
+| lib/ | the Tcl package behind it, with one module per cell in lib/cisizer/cells | yes |
 | spec/ | the specification; `signoff run` leaves its spec/table.md and spec/values.csv here | yes |
 | data/gmid/ | gm/ID tables and process files | yes |
-| cells/ | the committed copies of the generated netlists; the sizes are written to build/sizes.tcl | yes |
+| cells/ | the committed copies of the generated netlists, while the sizes of every cell are written to build/sizes.tcl | yes |
 | benches/ | ngspice testbenches that signoff runs | yes |
 | layout/ | Magic Tcl layout scripts | yes |
 | signoff/ | signoff configurations, the locked limits and the pending list | yes |

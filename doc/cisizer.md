@@ -8,15 +8,24 @@
 |---|---|
 | `bin/cisizer spec [FILE]` | reads and checks a specification, then prints it in the form that it reads |
 | `bin/cisizer characterize [-spec FILE] [-jobs N] [-out DIR]` | sweeps both hv devices at every corner and writes the gm/ID tables and the process file |
-| `bin/cisizer netlist [-sizes FILE] [-out DIR]` | writes the core's schematic, DIR/cells/cccii.spice |
-| `bin/cisizer bench [-spec FILE] [-sizes FILE] [-out DIR]` | writes the core's ngspice benches, DIR/benches/cccii_*.sp |
-| `bin/cisizer check [-spec FILE] [-sizes FILE] [-netlist FILE] [-predictions FILE] [-jobs N]` | simulates the schematic and holds the predictions against it |
-| `bin/cisizer report [-predictions FILE] [-results FILE] [-signoff FILE] [-out FILE]` | writes the datasheet with predicted, simulated and extracted figures |
-| `make` | runs characterize when data/gmid/process.tcl is missing, then size, netlist, bench, check, report and the layout |
+| `bin/cisizer size [-cell CELL] [-spec FILE] [-out DIR]` | sizes the cells and writes DIR/sizes.tcl and DIR/predictions.tcl |
+| `bin/cisizer netlist [-cell CELL] [-spec FILE] [-sizes FILE] [-out DIR]` | writes each cell's schematic, DIR/cells/CELL.spice |
+| `bin/cisizer bench [-cell CELL] [-spec FILE] [-sizes FILE] [-out DIR]` | writes each cell's ngspice benches, DIR/benches/CELL_*.sp |
+| `bin/cisizer check [-cell CELL] [-spec FILE] [-sizes FILE] [-netlist FILE] [-benches DIR] [-predictions FILE] [-jobs N]` | simulates each schematic and holds the predictions against it |
+| `bin/cisizer report [-cell CELL] [-spec FILE] [-predictions FILE] [-results FILE] [-signoff FILE] [-out FILE]` | writes each cell's datasheet with predicted, simulated and extracted figures |
+| `make` | runs characterize when data/gmid/process.tcl is missing, then size, netlist, bench, check, report and the layout of every cell |
 | `make characterize` | runs characterize on spec/cccfoa.spec into data/gmid |
 | `make check-tables` | runs characterize into build/gmid and fails when any file differs from data/gmid |
 
-The default specification is spec/cccfoa.spec, the default output folder is data/gmid, and `-jobs` defaults to the number of cores that `nproc` reports. Every error ends the command with exit status 1 and one line that starts with `cisizer:`.
+The default specification is spec/cccfoa.spec, the default output folder of characterize is data/gmid and that of the other steps is build, and `-jobs` defaults to the number of cores that `nproc` reports. `make JOBS=2` passes `-jobs 2` to the check. Every error ends the command with exit status 1 and one line that starts with `cisizer:`.
+
+The steps size, netlist, bench, check and report work on every cell that the specification names in its `cells` key, one after the other. With `-cell CELL` a step works on that cell only and leaves the files of the other cells as they are. An unknown cell is refused before anything is read or written:
+
+```
+cisizer: unknown cell 'bobuf', expected one of: cccii
+```
+
+The options that name one cell's file (`-netlist` of the check, `-signoff` and `-out` of the report) are accepted only when the step works on one cell. Without them the check reads build/cells/CELL.spice, and the report reads build/signoff/CELL/report.json and writes build/doc/datasheet_CELL.md.
 
 ## Specification
 
@@ -27,6 +36,7 @@ A specification is a list of keys and values, one key a line, with comments on l
 | kit | the kit, which must be installed under PDK_ROOT |
 | devices | the kit devices for the roles nmos, pmos and cap, each a subcircuit of the kit's ngspice models |
 | vdd_v | nominal supply |
+| cells | the cells that the tool sizes, for instance `{cccii}`, at least one, each a cell of a module (see Cells) and each named once |
 | corners | one entry per lock corner: mos (tt, ss, ff, sf or fs), vdd_v, temp_c, res and cap (typ, wcs or bcs) |
 | vcm_v | common-mode voltage of Y, X and Z |
 | dac | bits (4), i_base_ua, i_lsb_ua and the reference pin, with I0 = i_base_ua + code × i_lsb_ua |
@@ -61,11 +71,11 @@ The committed VCM of 1.40 V sits exactly at the highest NMOS V_SB of the default
 
 ### Rows
 
-Each row's figure is written BENCH.FIGURE. A row belongs to the block, cccfoa, unless it states `cell cccii`. For the core, BENCH must be one of the decks that `bin/cisizer bench` writes (rx, offset, alpha, zout, phase, supply and headroom), and FIGURE one of the vectors that the deck prints, for instance `headroom.min_v` or `offset.zdc_ratio`. The block's benches are not written yet, so the reader takes the benches of signoff/cccfoa.toml with the figures that the lock names: rx.ratio, offset.vos_mv, gain.alpha, buffer.bw_mhz, supply.idd_ua, inductor.phase_deg and kick.ring_ratio. The cell's own name stands for its layout, whose only figure is area_um2. This list is `block_benches` in lib/cisizer/spec.tcl, and it must be extended when a block bench prints a new figure. A row must also have a min, a max or both, with min at most max.
+Each row's figure is written BENCH.FIGURE. A row belongs to the block, cccfoa, unless it names a cell of a module, such as `cell cccii`. For such a cell, BENCH must be one of the benches of its module and FIGURE one of the vectors that the bench prints. For the core these are the decks that `bin/cisizer bench` writes (rx, offset, alpha, zout, phase, supply and headroom), for instance `headroom.min_v` or `offset.zdc_ratio`. The block's benches are not written yet, so the reader takes the benches of signoff/cccfoa.toml with the figures that the lock names: rx.ratio, offset.vos_mv, gain.alpha, buffer.bw_mhz, supply.idd_ua, inductor.phase_deg and kick.ring_ratio. The cell's own name stands for its layout, whose only figure is area_um2. This list is `block_benches` in lib/cisizer/spec.tcl, and it must be extended when a block bench prints a new figure. A row must also have a min, a max or both, with min at most max.
 
 ### Checks against the tables
 
-The gm/ID tables and the process file are checked by `cisizer::spec::check_tables SPEC FILE DIR`, which the size step calls on data/gmid before it sizes anything. Characterize does not call it, because it writes the tables, so you can always sweep a specification that the current tables do not cover.
+The gm/ID tables and the process file are checked by `cisizer::spec::check_tables SPEC FILE DIR ?CELLS?`, which the size step calls on data/gmid before it sizes anything. It checks the grid of the tables and the process file, and then calls the `check_tables` proc of each cell, so the current, quad and headroom checks below are those of the core's module. Characterize does not call it, because it writes the tables, so you can always sweep a specification that the current tables do not cover.
 
 For every corner and both devices, DIR must hold DEVICE_CORNER.tbl, for instance sg13_hv_nmos_ss_hot.tbl. Its header must give the kit, the device, the corner's mos and temp_c, and the width_um of the specification. Its rows must hold every length of lengths_um, every V_SB of vsb_nmos_v or vsb_pmos_v and every V_DS of vds_v, and its V_GS sweep must step by vgs_step_mv up to the corner's supply. The tables may hold more values than the specification asks for. The process file must be fitted at the specification's width_um, highest V_DS, fit_length_um and fit_overdrive_v, and it must hold both devices at tt. Any difference names the key and the table, and tells you to run characterize again.
 
@@ -150,7 +160,7 @@ The λ figures hold in strong inversion only. gds/ID rises at low overdrive, and
 
 ## Sizing
 
-`bin/cisizer size` sizes the CCCII+ core for the specification and writes build/sizes.tcl and build/predictions.tcl. Every device is first sized in square law with the tt µCox of the process file, and then from the tt gm/ID tables, and the table's width is the one drawn. Widths snap to 0.05 um per finger.
+`bin/cisizer size` sizes each cell for the specification and writes build/sizes.tcl and build/predictions.tcl, with one entry per cell. A run of one cell keeps the entries of the other cells in both files. The rest of this section describes the CCCII+ core. Every device is first sized in square law with the tt µCox of the process file, and then from the tt gm/ID tables, and the table's width is the one drawn. Widths snap to 0.05 um per finger.
 
 | Role | Devices | L (um) | Sized for |
 |---|---|---|---|
@@ -178,9 +188,23 @@ The predictions file also holds alpha (1, because the mirror outputs run at the 
 
 ## Netlist and benches
 
-The netlist and bench steps read the sizes file, build/sizes.tcl by default, in a safe interpreter, so it can only set `cccii_ports` and `cccii_devices`. The netlist step checks every device against the kit's ranges, which it reads from the header of the kit's hv corner library (a finger from 0.3 um to 10 um wide, L from 0.45 um for the NMOS and 0.4 um for the PMOS up to 10 um), and every MIM against a side of at least 1.14 um and an area of at most 5,625 um² (rule MIM.g) and writes one kit instance per device into build/cells/cccii.spice.
+The netlist and bench steps read the sizes file, build/sizes.tcl by default, in a safe interpreter, so it can only set variables. It sets one variable, `cells`, which holds an entry per cell with the cell's `ports` in subcircuit order and its `devices`, each device a list of keys and values:
 
-The bench step writes the seven decks of the core's budget rows into build/benches. The common-mode voltage, the standing current and the bias currents of the lowest and highest DAC code come from the specification, and the pin order of the core comes from the sizes file. The decks' supply is the parameter `vdd`, which signoff sets per corner.
+```
+set cells {
+    cccii {
+        ports {VDD VSS Y X Z IB IS}
+        devices {
+            M1A   {type nmos d G1 g G1 s Y b VSS w 3.6 l 1 ng 1 group quadn}
+            ...
+        }
+    }
+}
+```
+
+The layout scripts read the same file through layout/lib/sizes.tcl, which takes the file from the variable LAYOUT_SIZES and the GDS to write from LAYOUT_GDS. The netlist step checks every device against the kit's ranges, which it reads from the header of the kit's hv corner library (a finger from 0.3 um to 10 um wide, L from 0.45 um for the NMOS and 0.4 um for the PMOS up to 10 um), and every MIM against a side of at least 1.14 um and an area of at most 5,625 um² (rule MIM.g) and writes one kit instance per device into build/cells/CELL.spice.
+
+The bench step writes the decks of each cell's module into build/benches, as CELL_BENCH.sp. For the core these are the seven decks of its budget rows. The common-mode voltage, the standing current and the bias currents of the lowest and highest DAC code come from the specification, and the pin order of the core comes from the sizes file. The decks' supply is the parameter `vdd`, which signoff sets per corner.
 
 The committed cells/cccii.spice and benches/cccii_*.sp are copies of these files, and the `[[rebuilt]]` entries of signoff/cccii.toml fail when they differ. After a change of the sizes or the specification you run `make netlists` and copy build/cells and build/benches over them.
 
@@ -205,13 +229,13 @@ check: worst R_X at code 15: error -4.0 % (limit 10 %) ok
 check: PASS
 ```
 
-The figures go into build/check/results.tcl for the datasheet. Every run has its own folder under build/runs/check and follows the rules of characterization: one thread, a fixed seed, the kit's .spiceinit and PDK set. A run whose log is missing or empty, or that prints a figure twice, not at all or as something other than a number, fails the command.
+The figures go into build/check/results.tcl for the datasheet, with one entry per cell, and a run of one cell keeps the entries of the others. The predictions file likewise holds one entry per cell. Every run has its own folder under build/runs/check and follows the rules of characterization: one thread, a fixed seed, the kit's .spiceinit and PDK set. A run whose log is missing or empty, or that prints a figure twice, not at all or as something other than a number, fails the command.
 
-Two test patches are faults of signoff/cccii.toml. tests/faults/swap_mobility.patch swaps µn Cox and µp Cox in the K of the R_X prediction, which this check must catch. tests/faults/invert_z.patch swaps the Z mirror outputs in the size step's device table, so that I_Z = -I_X in the netlist and in the layout, which both this check and signoff's alpha row must catch.
+Two test patches of the core's module are faults of signoff/cccii.toml. tests/faults/swap_mobility.patch swaps µn Cox and µp Cox in the K of the R_X prediction, which this check must catch. tests/faults/invert_z.patch swaps the Z mirror outputs in the core's device table, so that I_Z = -I_X in the netlist and in the layout, which both this check and signoff's alpha row must catch.
 
 ## Datasheet
 
-`bin/cisizer report` writes the CCCII+ core datasheet from the predictions, the check's results and, when it exists, the report of `signoff run signoff/cccii.toml` (build/signoff/cccii/report.json). `make`, `make signoff` and CI write it to build/doc/datasheet_cccii.md. The committed copy in doc/ changes only when you run `make datasheet-commit`, which copies the built datasheet if it is of a whole passing signoff run and that run is newer than the netlist and the layout. Without -out, `bin/cisizer report` writes build/doc/datasheet_cccii.md too.
+`bin/cisizer report` writes one datasheet per cell from the predictions, the check's results and, when it exists, the report of `signoff run signoff/CELL.toml` (build/signoff/CELL/report.json). `make`, `make signoff` and CI write it to build/doc/datasheet_CELL.md, which is also where `bin/cisizer report` writes it without -out. The committed copy in doc/ changes only when you run `make datasheet-commit`, which copies each built datasheet if it is of a whole passing signoff run and that run is newer than the cell's netlist and layout. The rest of this section describes the CCCII+ core datasheet.
 
 The first table holds, for each code, the prediction, the schematic figure at the corner that ends the condition, and the error of the prediction against that figure in percent of it. Signoff gives one figure for each budget row, the worst over its corners or its mismatch statistic (3sigma of 30 samples), so that figure stands in its own columns with the place that signoff names and the row's limit, and it carries no error. A figure that signoff measures at one bias is placed beside the code whose I0 equals that bias and beside no other, so alpha (ibias=1u) stands at code 0 and R_Z (ibias=23.5u) at code 15. The rows with no prediction (offset, phase, zdc and headroom) go in a second table.
 
@@ -224,3 +248,38 @@ The datasheet shows the budget rows rx_ratio, offset, alpha, zout, phase, supply
 - places a one-bias figure at an ibias that is the I0 of no code, or the supply at another I0 than the check's
 
 Only a whole run with the verdict SIGNOFF PASS is called signed off. A partial run (SIGNOFF PARTIAL, from --only) is called partial and the datasheet lists the checks that it left out. A run that stands open or failed is named as such. The figures of those runs are shown, but never as signed off. When signoff has not run, the datasheet holds the first table without the extracted columns and says that signoff has not run.
+
+## Cells
+
+Each cell is a module, a Tcl file in lib/cisizer/cells named after the cell, which defines its procs in the namespace `cisizer::cells::CELL`. The package loads every file of that folder when it starts, and the steps call a cell only through these procs, so you add a cell by adding its module and change no step. A module that lacks one of the procs below, or gives one with other arguments, fails at load, with the file, the cell and the proc named:
+
+```
+cisizer: /home/you/chipinductor-sizer/lib/cisizer/cells/bobuf.tcl: cell bobuf has no proc limits, which every cell module gives
+```
+
+| Proc | Arguments | Returns |
+|---|---|---|
+| title | none | the cell's name in words, for the netlist and the datasheet heading (`CCCII+ core`) |
+| ports | none | the ports in subcircuit order |
+| check_tables | spec, file, dir | nothing, after it has refused a specification that the tables in dir cannot size for this cell, naming file and the key |
+| size | spec, dir | a dict with `devices` (name to device entry, as in the sizes file) and `predictions` (keys and values of plain numbers, written per cell with four significant digits) |
+| benches | none | a dict of bench names, each with the list of figures that its deck prints |
+| decks | spec, ports | a dict of bench names, each with `title` (the first line, without the `*`) and `text` (the deck after the header, ending in `.end`), for the ports read from the sizes file |
+| check_runs | spec, devices | a dict of run names, each with `bench`, `corner`, `title`, `parameters` (added before `.end`), `probes` (added after `.control`) and `printed` (the figures to read) |
+| results | spec, figures | the results of the cell, from the figures read per run name |
+| verify_predictions | spec, predictions | the predictions, after it has refused incomplete ones with a short message |
+| verify_results | results | the results, after it has refused incomplete ones |
+| compare | predictions, results | a list of rows, each figure, code, predicted and simulated value |
+| limits | none | a dict of figures, each with `label` (as printed by the check) and `limit` (relative error) |
+| shown | none | the signoff budget rows that the datasheet reads, each with its unit |
+| datasheet_rows | predictions, results, signoff | the rows of the table of figures with a prediction, without the extracted columns when signoff is empty |
+| unpredicted | none | the budget rows without a prediction, each with its label |
+
+The check composes each run's deck from the built bench, runs it in build/runs/check/CELL/RUN, and reads the printed figures. It then rounds every number of the results to six significant digits. The rows of `compare` are judged against `limits` as described under Prediction check.
+
+A new cell also needs, outside the tool:
+
+- its name in the `cells` key of the specification and in CELLS of the Makefile, whose pattern rules then build its netlist, benches (with the stamp build/stamps/CELL.benches), datasheet and layout
+- a layout script layout/CELL.tcl, which reads its sizes with `sizes::read CELL` and writes the GDS named by `sizes::output CELL`
+- a signoff configuration signoff/CELL.toml with its limits, and the committed copies of its netlist and benches in cells/ and benches/
+- its tests, which can load a small module from tests/cases with `cisizer::cells::load FILE`, as the cell tests do

@@ -12,13 +12,15 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 SPEC := spec/cccfoa.spec
-CELLS := cccii
+CELLS := cccii bobuf
+# cells with a drawn layout; the buffer's comes with its own issue
+LAYOUT_CELLS := cccii
 PROCESS := data/gmid/process.tcl
 SIZES := build/sizes.tcl
 PREDICTIONS := build/predictions.tcl
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 BENCH_STAMPS := $(CELLS:%=build/stamps/%.benches)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 DATASHEETS := $(CELLS:%=build/doc/datasheet_%.md)
 RESULTS := build/check/results.tcl
 TOOL := bin/cisizer lib/cisizer/pkgIndex.tcl lib/cisizer/datafile.tcl lib/cisizer/spec.tcl lib/cisizer/cells.tcl
@@ -84,8 +86,8 @@ build/doc/datasheet_%.md: $(RESULTS) $(PREDICTIONS) $$(wildcard build/signoff/$$
 # copied, to avoid committing figures of an older cell.
 .PHONY: datasheet-commit
 
-datasheet-commit: $(DATASHEETS)
-	@for cell in $(CELLS); do \
+datasheet-commit: $(LAYOUT_CELLS:%=build/doc/datasheet_%.md)
+	@for cell in $(LAYOUT_CELLS); do \
 		report=build/signoff/$$cell/report.json; \
 		datasheet=build/doc/datasheet_$$cell.md; \
 		echo "== datasheet-commit: writes the committed doc/datasheet_$$cell.md from $$datasheet"; \
@@ -101,7 +103,7 @@ datasheet-commit: $(DATASHEETS)
 			echo "datasheet-commit: $$datasheet is not of a whole passing signoff run"; exit 1; \
 		fi; \
 	done
-	@for cell in $(CELLS); do \
+	@for cell in $(LAYOUT_CELLS); do \
 		echo "cp build/doc/datasheet_$$cell.md doc/datasheet_$$cell.md"; \
 		cp build/doc/datasheet_$$cell.md doc/datasheet_$$cell.md; \
 	done

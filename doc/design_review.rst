@@ -69,7 +69,7 @@ First review
      - costs margin
      - Size each output transconductance for 85 uS at ss and 125 °C, with tails of 12 to 14 uA, and book the current.
      - buffer_bw row at every corner
-     - Not covered yet. The buffer_bw row will cover it.
+     - Covered for the bobuf cell on the schematic, not yet for the block. ``bin/cisizer size`` sizes each output transconductance at ss_hot for the bandwidth rows of the specification's buffer block (78.8 uS for W+, 135 uS for W-, tails of 10.5 and 18 uA, 47 uA in all). The bw_wp and bw_wn rows of signoff/bobuf.limits.toml ask 12 MHz into 1 pF at every corner, and ``signoff run signoff/bobuf.toml`` gave 13.76 MHz (W+) and 23.47 MHz (W-) at ss_hot on the schematic (balanced buffer design note). ``bin/cisizer check`` holds the predicted bandwidths within 15 % (tests bobuf-5.x). The extracted rows wait for the buffer's layout, and the block's buffer_bw row for the block.
    * - DR10
      - At ss, -40 °C and 3.0 V, V_GS1 reaches 1.25 V at code 15, so the Y branch keeps only 0.10 V to 0.18 V of headroom.
      - costs margin
@@ -126,6 +126,18 @@ The document's second part reviews the plan as revised after the core was signed
      - A PMOS V_SB list (0, 0.7, 1.4 V) and a second V_DS in the characterize block, and every device evaluated at its own V_SB and V_DS.
      - R_Z compared by ``bin/cisizer check`` within 30 % at codes 0, 8 and 15 (tests check-1.5, check-2.1 to check-2.3), the table tests gmid-1.2, gmid-1.3, gmid-2.5, gmid-2.6a and characterize-6.1a
      - Covered for cccii. The tables hold V_DS of 0.3, 0.5 and 1.65 V and V_SB of 0, 0.7 and 1.4 V for both devices. ``make all`` gives R_Z errors of +13.4 %, +18.2 % and +3.4 % at codes 0, 8 and 15 (CCCII+ core datasheet). The DAC's cascode is not built yet.
+   * - DR16
+     - The feedforward capacitor was modelled as input-node capacitance only, and a real W- with a pole near 23 MHz adds about 1.3 degrees at code 0 and ss_hot.
+     - costs margin on the phase row
+     - CFF stays, the pole list carries its loss term, and the W- pole inside the inductor, loaded by Y2 and C_FF2, is a figure of the buffer's own budget.
+     - bw_wn_inductor row of signoff/bobuf.limits.toml; inductor phase in the check and the phase row
+     - Covered for the buffer's share on the schematic. The bw_wn_inductor row asks 30 MHz into 0.7 pF at every corner, and ``signoff run signoff/bobuf.toml`` gave 32.61 MHz at ss_hot. ``bin/cisizer size`` predicts it at tt (42.85 MHz against 42.42 MHz simulated, ``make check``). The pole list, the inductor phase and the CFF choice come with the inductor study.
+   * - DR17
+     - Settle pulls against phase. With a 15 MHz W- pole, code 15 oscillates at ff_cold; a 50 kΩ resistor in series with C_FF, a 16 uA top current and a W- pole of at least 30 MHz into the inductor's load held both rows in a probe.
+     - blocks the settle row
+     - The loop delay must stay under L/Rs at code 15 and every corner; the size step predicts the largest stable drive and refuses a design under 12.5 kΩ.
+     - settle row at codes 0 and 15; source-resistance sweep at code 15; the buffer's own row for its W- pole into the inductor's load
+     - Covered for the buffer's W- pole only, by the bw_wn_inductor row (32.61 MHz at ss_hot, the least over the four corners, on the schematic). The series resistor, the DAC step, the settle prediction and the refusal come with the inductor study.
 
 Repairs of the core's measurements
 ----------------------------------

@@ -245,7 +245,7 @@ test check-4.3 {a stale netlist ends the command with exit status 1 before any r
     file mtime $netlist [expr {[file mtime $sizes] - 10}]
     set status 0
     if {[catch {exec [info nameofexecutable] [file join $root bin cisizer] check \
-            -sizes $sizes -netlist $netlist 2>@1} message options]} {
+            -cell cccii -sizes $sizes -netlist $netlist 2>@1} message options]} {
         set status [lindex [dict get $options -errorcode] 2]
     }
     list $status [string match "cisizer: $netlist: netlist is older than*" $message]
@@ -324,5 +324,14 @@ test check-7.2 {the check fails on swap_mobility, at both halves} -body {
         [llength [regexp -all -inline -line {^check: n half .* MISS$} $output]] \
         [llength [regexp -all -inline -line {^check: p half .* MISS$} $output]]
 } -output * -match glob -result {1 {check: FAIL} 3 3}
+
+test check-7.3 {the check fails on gain_ratio at the W- gain, its gm and both W- bandwidths, and passes W+} -body {
+    lassign [check_in [project_copy narrow gain_ratio.patch]] status output
+    list $status [lindex [split $output \n] end] \
+        [llength [regexp -all -inline -line {^check: W- gain .* MISS$} $output]] \
+        [llength [regexp -all -inline -line {^check: gm +W- .* MISS$} $output]] \
+        [llength [regexp -all -inline -line {^check: bw +W- .* MISS$} $output]] \
+        [llength [regexp -all -inline -line {^check: (W\+ gain|gm +W\+|bw +W\+) .* MISS$} $output]]
+} -output * -match glob -result {1 {check: FAIL} 1 1 2 0}
 
 cleanupTests

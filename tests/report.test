@@ -216,4 +216,61 @@ test report-3.14 {incomplete results fail} {
     string match "$file: results of cccii are incomplete or garbled*" $message
 } 1
 
+# the buffer, which has no layout yet
+set bufferPredictions [makeFile {set predictions {
+    bobuf {
+        corner tt
+        sizing_corner ss_hot
+        gain_wp 0.9948
+        gain_wn -0.9897
+        gm_wp_us 101.7
+        gm_wn_us 174.2
+        bw_mhz {wp 17.42 wn 30.42 wn_inductor 42.85}
+        offset_wp_mv -1.805
+        offset_wn_mv -3.61
+        supply_ua {total 47 branches {}}
+        swing_wn_v 0.19
+    }
+}} predictions_bobuf_case.tcl]
+
+set bufferResults [makeFile {set results {
+    bobuf {
+        corner tt
+        gain_wp 0.995362
+        gain_wn -0.990436
+        gm_wp_us 102.352
+        gm_wn_us 178.104
+        bw {
+            wp {load_pf 1 mhz 17.8993}
+            wn {load_pf 1 mhz 30.6128}
+            wn_inductor {load_pf 0.7 mhz 42.4175}
+        }
+        offset_wp_mv -1.63519
+        offset_wn_mv -3.21009
+        supply {corner ff_cold ua 48.184}
+    }
+}} results_bobuf_case.tcl]
+
+proc buffer_datasheet {case} {
+    global cases spec bufferPredictions bufferResults
+    puts "report test: bobuf $case"
+    cisizer::report::text $spec bobuf $bufferPredictions $bufferResults [file join $cases $case]
+}
+
+test report-4.1 {the buffer's open run gives no extracted column and names the verdict} {
+    set text [buffer_datasheet report_bobuf_open.json]
+    list [headers_of $text] [string match "*Signoff judges none of this cell's rows on a drawn layout yet*Signoff stands open (SIGNOFF OPEN)*" $text] \
+        [string match "*are signed off*" $text]
+} {{{Figure Condition Predicted Schematic Error}} 1 0}
+
+test report-4.2 {the buffer's rows keep the sign of the W- gain and name the load of each bandwidth} {
+    set text [buffer_datasheet report_bobuf_open.json]
+    list [row_of $text "W- gain" tt] [row_of $text "-3 dB bandwidth (MHz)" "W- 0.7 pF, tt"] \
+        [row_of $text "supply current (uA)" ff_cold]
+} {{{W- gain} tt -0.9897 -0.9904 {-0.1 %}} {{-3 dB bandwidth (MHz)} {W- 0.7 pF, tt} 42.85 42.42 {+1.0 %}} {{supply current (uA)} ff_cold 47 48.18 {-2.5 %}}}
+
+test report-4.3 {the buffer without a signoff report says that signoff has not run} {
+    string match "*Signoff has not run, so the datasheet holds no extracted figure*" [buffer_datasheet no_report.json]
+} 1
+
 cleanupTests

@@ -129,7 +129,7 @@ test spec-2.1 {a missing key fails} {
 
 test spec-2.2 {an unknown key fails} {
     spec_error {^vcm_v .*$} "vcm_v 1.40\nvss_v 0"
-} {: unknown key 'vss_v', expected one of: kit, devices, vdd_v, cells, corners, vcm_v, dac, i_s_ua, rx_high_code_kohm, inductor, characterize, rows}
+} {: unknown key 'vss_v', expected one of: kit, devices, vdd_v, cells, corners, vcm_v, dac, i_s_ua, rx_high_code_kohm, buffer, inductor, characterize, rows}
 
 test spec-2.3 {an unknown nested key fails} {
     spec_error {^    bits      4$} "    bits 4\n    bit_time_ns 10"
@@ -145,7 +145,7 @@ test spec-2.5 {a key given twice fails} {
 
 test spec-2.6 {a command in the file fails in the safe reader} {
     spec_error {^vcm_v .*$} {vcm_v [exec true]}
-} {: unknown key 'exec', expected one of: kit, devices, vdd_v, cells, corners, vcm_v, dac, i_s_ua, rx_high_code_kohm, inductor, characterize, rows}
+} {: unknown key 'exec', expected one of: kit, devices, vdd_v, cells, corners, vcm_v, dac, i_s_ua, rx_high_code_kohm, buffer, inductor, characterize, rows}
 
 # numbers
 test spec-3.1 {a garbled number fails} {
@@ -364,16 +364,16 @@ test spec-8.6 {a core row with a figure its deck does not print fails} {
 
 test spec-8.7 {an unknown cell fails} {
     spec_error {^    area .*$} "    area {figure cccfoa.area_um2 unit um2 max 10000 stretch true cell cccx}"
-} {: rows.area.cell: expected one of cccfoa, cccii, got 'cccx'}
+} {: rows.area.cell: expected one of cccfoa, bobuf, cccii, got 'cccx'}
 
 # cells
 test spec-8.8 {the default specification names the core} {
     dict get [cisizer::spec::read $default] cells
-} cccii
+} {cccii bobuf}
 
 test spec-8.9 {the case file with a cell that no module gives fails and names the known cells} {
     case_error spec_cells_unknown
-} {: cells: unknown cell 'bobuf', expected one of: cccii}
+} {: cells: unknown cell 'nocell', expected one of: bobuf, cccii}
 
 test spec-8.10 {the case file with the core given twice fails} {
     case_error spec_cells_twice
@@ -381,11 +381,11 @@ test spec-8.10 {the case file with the core given twice fails} {
 
 test spec-8.11 {the case file with no cell fails} {
     case_error spec_cells_empty
-} {: cells: expected a list of cells, each one of cccii, got ''}
+} {: cells: expected a list of cells, each one of bobuf, cccii, got ''}
 
 test spec-8.12 {a missing cells key fails} {
     spec_error {^cells .*$} ""
-} {: missing key 'cells', expected a list of cells, each one of cccii}
+} {: missing key 'cells', expected a list of cells, each one of bobuf, cccii}
 
 test spec-8.13 {a row of the core still names its cell} {
     set file [spec_with {^    area .*$} "&\n    headroom {figure headroom.min_v unit V min 0.3 cell cccii}"]
@@ -581,12 +581,33 @@ foreach {name message} {
     spec_corner_tt     "corners.tt.temp_c: expected"
     spec_corner_repeat "corners.ff_cold: expected"
     spec_tables        "characterize.vsb_nmos_v: expected"
-    spec_cells_unknown "cells: unknown cell 'bobuf'"
+    spec_cells_unknown "cells: unknown cell 'nocell'"
     spec_cells_twice   "cells: cell 'cccii' is given twice"
     spec_cells_empty   "cells: expected"
 } {
     test spec-15.[incr number] "the size step refuses $name with one line and writes nothing" \
         [list size_refusal $name $message] {1 1 1 {}}
 }
+
+# the buffer block
+test spec-16.1 {a buffer with an unknown key fails} {
+    spec_error {^    unit_ua .*$} "    unit_ua    0.5\n    tail_ua    1"
+} {: unknown key 'buffer.tail_ua', expected one of: ibuf_ua, unit_ua, bandwidths}
+
+test spec-16.2 {a buffer key given twice fails} {
+    spec_error {^    unit_ua .*$} "    unit_ua    0.5\n    unit_ua    0.5"
+} {: key 'buffer.unit_ua' is given twice}
+
+test spec-16.3 {a tail unit of zero fails} {
+    spec_error {^    unit_ua .*$} "    unit_ua    0"
+} {: buffer.unit_ua: expected a number in uA above 0, got '0'}
+
+test spec-16.4 {a bandwidth entry without its load fails} {
+    spec_error {^        wn_inductor .*$} "        wn_inductor {mhz 30}"
+} {: missing key 'buffer.bandwidths.wn_inductor.load_pf', expected a number in pF above 0}
+
+test spec-16.5 {a bandwidth of zero fails} {
+    spec_error {^        wp  .*$} "        wp          {mhz 0 load_pf 1}"
+} {: buffer.bandwidths.wp.mhz: expected a number in MHz above 0, got '0'}
 
 cleanupTests

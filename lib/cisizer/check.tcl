@@ -60,17 +60,25 @@ proc cisizer::check::percent {value} {
     format %+.1f [expr {100.0 * $value}]
 }
 
+# Name a row's code, or its condition when it has none
+proc cisizer::check::where {code {width %2s}} {
+    if {[string is integer -strict $code]} {
+        return [format "code $width" $code]
+    }
+    return $code
+}
+
 proc cisizer::check::row_line {row} {
-    format "check: %-6s code %2s  predicted %9.4g  simulated %9.4g  error %6s %%  limit %2g %%  %s" \
-        [dict get $row label] [dict get $row code] \
+    format "check: %-6s %s  predicted %9.4g  simulated %9.4g  error %6s %%  limit %2g %%  %s" \
+        [dict get $row label] [where [dict get $row code]] \
         [dict get $row predicted] [dict get $row simulated] \
         [percent [dict get $row error]] [expr {100 * [dict get $row limit]}] \
         [expr {[dict get $row ok] ? "ok" : "MISS"}]
 }
 
 proc cisizer::check::worst_line {row} {
-    format "check: worst %s at code %s: error %s %% (limit %g %%) %s" \
-        [dict get $row label] [dict get $row code] \
+    format "check: worst %s at %s: error %s %% (limit %g %%) %s" \
+        [dict get $row label] [where [dict get $row code] %s] \
         [percent [dict get $row error]] [expr {100 * [dict get $row limit]}] \
         [expr {[dict get $row ok] ? "ok" : "MISS"}]
 }
@@ -199,7 +207,7 @@ proc cisizer::check::figures {folder names} {
     }
     set values {}
     foreach name $names {
-        set found [regexp -all -inline -line "^(?:\\S+\\.)?$name\\s*=\\s*(.*)$" $text]
+        set found [regexp -all -inline -line "^(?:\\S+\\.)?$name\[ \t\]*=\[ \t\]*(.*)$" $text]
         if {[llength $found] == 0} {
             return -code error "run $folder: run.log holds no value of $name"
         }

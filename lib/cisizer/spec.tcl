@@ -38,6 +38,14 @@ namespace eval cisizer::spec {
         }} \
         i_s_ua       {positive uA} \
         rx_high_code_kohm {positive kOhm} \
+        buffer       {dict {
+            ibuf_ua    {positive uA}
+            unit_ua    {positive uA}
+            bandwidths {table {dict {
+                mhz     {positive MHz}
+                load_pf {positive pF}
+            }}}
+        }} \
         inductor     {dict {
             cap        device
             c_pf       {positive pF}

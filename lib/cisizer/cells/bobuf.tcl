@@ -1,0 +1,892 @@
+# Balanced buffer cell
+
+namespace eval cisizer::cells::bobuf {
+    namespace path ::cisizer
+
+    variable ports {VDD VSS IN VCM WP WN IBUF}
+
+    # input pairs and their finger width limit
+    variable pair {type pmos l 0.5 gm_id 15 finger_um 10}
+
+    # Tails and the reference run at gm/ID 6 at the sizing corner, which
+    # keeps them in strong inversion for matching.
+    variable tail {type pmos l 4 gm_id 6}
+    variable reference {type nmos l 8 gm_id 6}
+
+    # NMOS loads, sized for this V_GS at tt
+    variable load {type nmos l 4 vgs_v 1.05}
+
+    # V_DS margin over V_DS,sat
+    variable margin_v 0.05
+
+    # input swing of the headroom check
+    variable swing_v 0.3
+
+    # decks with their placeholders
+    variable decks {
+        bw {
+            supply vdd_src
+            title "bobuf -3 dB bandwidth of W+ and W- with both outputs loaded"
+            text {.param cload=1p
+
+* supply and bias
+VDD vdd_src 0 {vdd}
+VSS vss 0 0
+IB0 vdd_src ibuf @IBUF@
+VCM vcm 0 @VCM@
+
+* input about VCM, both outputs loaded
+VIN in 0 dc @VCM@ ac 1
+@BUFFER@
+CWP wp 0 {cload}
+CWN wn 0 {cload}
+
+.control
+set num_threads=1
+ac dec 100 10k 1g
+let wp_rel_db = db(v(wp) / v(wp)[0])
+let wn_rel_db = db(v(wn) / v(wn)[0])
+meas ac wp_hz when wp_rel_db=-3.0103 fall=1
+meas ac wn_hz when wn_rel_db=-3.0103 fall=1
+let wp_mhz = wp_hz / 1e6
+let wn_mhz = wn_hz / 1e6
+print wp_mhz
+print wn_mhz
+.endc
+.end
+}
+        }
+        gain {
+            supply vdd_src
+            title "bobuf gain of W+ and W- at 10 kHz, with its sign"
+            text {.param cload=1p
+
+* supply and bias
+VDD vdd_src 0 {vdd}
+VSS vss 0 0
+IB0 vdd_src ibuf @IBUF@
+VCM vcm 0 @VCM@
+
+* input about VCM, both outputs loaded
+VIN in 0 dc @VCM@ ac 1
+@BUFFER@
+CWP wp 0 {cload}
+CWN wn 0 {cload}
+
+.control
+set num_threads=1
+ac lin 1 10k 10k
+let wp = real(v(wp))
+let wn = real(v(wn))
+print wp
+print wn
+.endc
+.end
+}
+        }
+        offset {
+            supply vdd_src
+            title "bobuf output offset of W+ and W- from VCM"
+            text {
+* supply and bias
+VDD vdd_src 0 {vdd}
+VSS vss 0 0
+IB0 vdd_src ibuf @IBUF@
+VCM vcm 0 @VCM@
+
+* input at VCM
+VIN in 0 @VCM@
+@BUFFER@
+
+.control
+set num_threads=1
+op
+let wp_mv = (v(wp) - v(vcm)) * 1000
+let wn_mv = (v(wn) - v(vcm)) * 1000
+print wp_mv
+print wn_mv
+.endc
+.end
+}
+        }
+        lin {
+            supply vdd_src
+            title "bobuf large-signal gain error of W- from IN = VCM to IN = VCM + swing"
+            text {.param swing=0.3
+
+* supply and bias
+VDD vdd_src 0 {vdd}
+VSS vss 0 0
+IB0 vdd_src ibuf @IBUF@
+VCM vcm 0 @VCM@
+
+* input stepped from VCM to VCM + swing
+VSTEP step 0 0
+BIN in 0 v = @VCM@ + v(step) * {swing}
+@BUFFER@
+
+.control
+set num_threads=1
+dc VSTEP 0 1 1
+let err_pct = 100 * ((v(wn)[1] - v(wn)[0]) / (-(v(in)[1] - v(in)[0])) - 1)
+print err_pct
+.endc
+.end
+}
+        }
+        supply {
+            supply vdd
+            title "bobuf supply current, the IBUF source excluded"
+            text {
+* supply, with the meter after the IBUF source
+VDD vdd_src 0 {vdd}
+VIDD vdd_src vdd 0
+VSS vss 0 0
+IB0 vdd_src ibuf @IBUF@
+VCM vcm 0 @VCM@
+
+* input at VCM
+VIN in 0 @VCM@
+@BUFFER@
+
+.control
+set num_threads=1
+op
+let idd_ua = i(vidd) * 1e6
+print idd_ua
+.endc
+.end
+}
+        }
+    }
+
+    # bench net of each port
+    variable nets {VSS vss IN in VCM vcm WP wp WN wn IBUF ibuf}
+
+    # relative error limits of the check, with the printed names
+    variable limits {
+        gain_wp   {label "W+ gain" limit 0.02}
+        gain_wn   {label "W- gain" limit 0.02}
+        gm_us     {label "gm"      limit 0.15}
+        bw_mhz    {label "bw"      limit 0.15}
+        supply_ua {label "supply"  limit 0.10}
+    }
+
+    # probed pair of each output
+    variable probed {wp {M1A M1B} wn {M8A M8B}}
+
+    variable shown {}
+    variable unpredicted {}
+}
+
+proc cisizer::cells::bobuf::title {} {
+    return "balanced buffer"
+}
+
+proc cisizer::cells::bobuf::ports {} {
+    variable ports
+    return $ports
+}
+
+proc cisizer::cells::bobuf::fail {message} {
+    return -code error $message
+}
+
+# sizing inputs
+
+# Pick the sizing corner
+proc cisizer::cells::bobuf::sizing_corner {spec} {
+    set picked ""
+    dict for {name setting} [dict get $spec corners] {
+        if {[dict get $setting mos] ne "ss"} {
+            continue
+        }
+        if {$picked eq "" || [dict get $setting temp_c] > [dict get $spec corners $picked temp_c]} {
+            set picked $name
+        }
+    }
+    if {$picked eq ""} {
+        fail "the specification has no corner with mos ss to size the buffer at"
+    }
+    return $picked
+}
+
+# Read µCox of a type at a corner
+proc cisizer::cells::bobuf::mobility {inputs spec type corner} {
+    set device [dict get $spec devices $type]
+    dict get $inputs process devices $device $corner ucox_ua_v2
+}
+
+# Read the target transconductances
+proc cisizer::cells::bobuf::targets {spec} {
+    set targets {}
+    dict for {name entry} [dict get $spec buffer bandwidths] {
+        set output [string range $name 0 1]
+        set gm [expr {2.0 * acos(-1) * [dict get $entry mhz] * [dict get $entry load_pf]}]
+        if {![dict exists $targets $output] || $gm > [dict get $targets $output]} {
+            dict set targets $output $gm
+        }
+    }
+    return $targets
+}
+
+# Count the tail units of a pair
+proc cisizer::cells::bobuf::tail_units {gm_us gm_id unit_ua} {
+    expr {int(ceil(2.0 * $gm_us / $gm_id / $unit_ua - 1e-9))}
+}
+
+# Size one transconductor from the square law, corrected by the table.
+# The correction is the ratio of the table's width to the square-law
+# width with the table's own fitted µCox, so the µCox passed in sets the
+# drawn width.
+proc cisizer::cells::bobuf::transconductor {inputs spec corner tables type ucox gm_us side_ua} {
+    variable pair
+    set length [dict get $pair l]
+    set table [dict get $tables $type]
+    lassign [gmid::at_gm_id $table id_w_ua_um $length 0 [dict get $pair gm_id]] vgs density
+    set width [expr {$side_ua / $density}]
+    set fitted [mobility $inputs $spec $type $corner]
+    set fitted_square [expr {$gm_us * $gm_us * $length / (2.0 * $fitted * $side_ua)}]
+    set correction [expr {$width / $fitted_square}]
+    set square [expr {$gm_us * $gm_us * $length / (2.0 * $ucox * $side_ua)}]
+    dict create square $square correction $correction w [expr {$square * $correction}] \
+        l $length density $density vgs $vgs
+}
+
+# Find the width at a gm/ID
+proc cisizer::cells::bobuf::unit_width {tables role current_ua} {
+    set table [dict get $tables [dict get $role type]]
+    lassign [gmid::at_gm_id $table id_w_ua_um [dict get $role l] 0 [dict get $role gm_id]] vgs density
+    expr {$current_ua / $density}
+}
+
+# Find the load density at tt
+proc cisizer::cells::bobuf::load_density {inputs} {
+    variable load
+    gmid::lookup [dict get $inputs tables [dict get $load type]] id_w_ua_um [dict get $load l] 0 [dict get $load vgs_v]
+}
+
+# Split a pair width into two halves
+proc cisizer::cells::bobuf::halves {width} {
+    variable pair
+    set half [expr {$width / 2.0}]
+    set fingers [expr {max(1, int(ceil($half / [dict get $pair finger_um] - 1e-9)))}]
+    list [size::snap_width $half $fingers] $fingers
+}
+
+# Size every device
+proc cisizer::cells::bobuf::cell {spec dir} {
+    variable pair
+    variable tail
+    variable reference
+    variable load
+    set inputs [size::inputs $spec $dir]
+    set corner [sizing_corner $spec]
+    set tables [dict get [size::corner_tables $spec $dir] $corner]
+    set unit [dict get $spec buffer unit_ua]
+    set ibuf [dict get $spec buffer ibuf_ua]
+    set gm_id [dict get $pair gm_id]
+    set targets [targets $spec]
+
+    # tails and side currents
+    set units [dict create wp [tail_units [dict get $targets wp] $gm_id $unit] \
+        wn [tail_units [dict get $targets wn] $gm_id $unit]]
+    set side_wp [expr {[dict get $units wp] * $unit / 2.0}]
+    set side_wn [expr {[dict get $units wn] * $unit / 2.0}]
+    set gm_wp [expr {$gm_id * $side_wp}]
+    set gm_wn [expr {$gm_id * $side_wn}]
+
+    # transconductors, each sized with the µCox of its own type
+    set follower [transconductor $inputs $spec $corner $tables pmos [mobility $inputs $spec pmos $corner] $gm_wp $side_wp]
+    set input [transconductor $inputs $spec $corner $tables pmos [mobility $inputs $spec pmos $corner] $gm_wn $side_wn]
+    set feedback [transconductor $inputs $spec $corner $tables pmos [mobility $inputs $spec pmos $corner] $gm_wn $side_wn]
+
+    # reference, tail and load units
+    set unit_n [size::snap_width [unit_width $tables $reference $unit] 1]
+    set unit_p [size::snap_width [unit_width $tables $tail $unit] 1]
+    set density [load_density $inputs]
+    set load_wp [size::snap_width [expr {$side_wp / $density / 2.0}] 1]
+    set load_wn [size::snap_width [expr {2.0 * $side_wn / $density / 2.0}] 1]
+    set legs [expr {int(round($ibuf / $unit))}]
+
+    set devices {}
+    set length_n [dict get $reference l]
+    set length_p [dict get $tail l]
+    set length_load [dict get $load l]
+
+    # bias
+    set half_legs [expr {$legs / 2}]
+    foreach name {MNRA MNRB} {
+        dict set devices $name [size::device nmos IBUF IBUF VSS VSS [expr {$half_legs * $unit_n}] $length_n $half_legs refn]
+    }
+    dict set devices MNB [size::device nmos PB IBUF VSS VSS $unit_n $length_n 1 refn]
+    dict set devices MPB [size::device pmos PB PB VDD VDD $unit_p $length_p 1 tailp]
+
+    # tails
+    foreach {name node count} [list MPT1 T1 [dict get $units wp] MPT2 T2 [dict get $units wn] MPT3 T3 [dict get $units wn]] {
+        dict set devices $name [size::device pmos $node PB VDD VDD \
+            [size::snap_width [expr {$count * $unit_p}] $count] $length_p $count tailp]
+    }
+
+    # W+ follower
+    lassign [halves [dict get $follower w]] width fingers
+    set length [dict get $follower l]
+    foreach {name nets} {M1A {D1 IN T1 T1} M1B {D1 IN T1 T1} M2A {WP WP T1 T1} M2B {WP WP T1 T1}} {
+        dict set devices $name [size::device pmos {*}$nets $width $length $fingers pairwp]
+    }
+    foreach {name nets} {M3A {D1 D1 VSS VSS} M3B {D1 D1 VSS VSS} M4A {WP D1 VSS VSS} M4B {WP D1 VSS VSS}} {
+        dict set devices $name [size::device nmos {*}$nets $load_wp $length_load 1 loadwp]
+    }
+
+    # W- input and feedback transconductors
+    lassign [halves [dict get $input w]] width fingers
+    foreach {name nets} {M5A {D2 VCM T2 T2} M5B {D2 VCM T2 T2} M6A {WN IN T2 T2} M6B {WN IN T2 T2}} {
+        dict set devices $name [size::device pmos {*}$nets $width $length $fingers pairwn]
+    }
+    lassign [halves [dict get $feedback w]] width fingers
+    foreach {name nets} {M7A {D2 VCM T3 T3} M7B {D2 VCM T3 T3} M8A {WN WN T3 T3} M8B {WN WN T3 T3}} {
+        dict set devices $name [size::device pmos {*}$nets $width $length $fingers pairwn]
+    }
+    foreach {name nets} {M9A {D2 D2 VSS VSS} M9B {D2 D2 VSS VSS} M10A {WN D2 VSS VSS} M10B {WN D2 VSS VSS}} {
+        dict set devices $name [size::device nmos {*}$nets $load_wn $length_load 1 loadwn]
+    }
+
+    dict create devices $devices inputs $inputs corner $corner targets $targets units $units \
+        transconductors [dict create follower $follower input $input feedback $feedback] \
+        sides [dict create wp $side_wp wn $side_wn] load_density $density
+}
+
+# Sum the supply branches
+proc cisizer::cells::bobuf::supply {spec units} {
+    set unit [dict get $spec buffer unit_ua]
+    set branches [list \
+        "PB diode" $unit \
+        "W+ tail" [expr {[dict get $units wp] * $unit}] \
+        "W- input tail" [expr {[dict get $units wn] * $unit}] \
+        "W- feedback tail" [expr {[dict get $units wn] * $unit}]]
+    set total 0.0
+    foreach {name value} $branches {
+        set total [expr {$total + $value}]
+    }
+    dict create branches $branches total $total
+}
+
+# predictions
+
+# Find gm, gds and cgg of a device at tt
+proc cisizer::cells::bobuf::figures {table length density current vds} {
+    set vgs [gmid::vgs_at_density $table $length 0 $density $vds]
+    dict create vgs $vgs \
+        gm [expr {[gmid::lookup $table gm_id_1_v $length 0 $vgs $vds] * $current}] \
+        gds [expr {[gmid::lookup $table gds_id_1_v $length 0 $vgs $vds] * $current}] \
+        cgg [expr {[gmid::lookup $table cgg_w_ff_um $length 0 $vgs $vds] * $current / $density}]
+}
+
+# Predict one output at tt. Each device is taken at the density that its
+# role was sized for, not at its drawn width, so a width that misses its
+# density shows in the check.
+proc cisizer::cells::bobuf::stage {inputs spec sized output} {
+    variable pair
+    variable load
+    set vcm [dict get $spec vcm_v]
+    set pmos [dict get $inputs tables pmos]
+    set nmos [dict get $inputs tables nmos]
+    set length [dict get $pair l]
+    set side [dict get $sized sides $output]
+    set key [dict get {wp follower wn feedback} $output]
+    set density [dict get $sized transconductors $key density]
+    set loadDensity [dict get $sized load_density]
+
+    # nodes
+    set source [gmid::vgs_at_density $pmos $length 0 $density $vcm]
+    set tail [expr {$vcm + $source}]
+    set mirror [expr {$output eq "wp" ? $side : 2.0 * $side}]
+    set diode [gmid::vgs_at_density $nmos [dict get $load l] 0 $loadDensity 1.0]
+    set diode [gmid::vgs_at_density $nmos [dict get $load l] 0 $loadDensity $diode]
+
+    # devices
+    set input [figures $pmos $length $density $side [expr {$tail - $diode}]]
+    set output_pair [figures $pmos $length $density $side $source]
+    set sink [figures $nmos [dict get $load l] $loadDensity $mirror $vcm]
+    set sinkDiode [figures $nmos [dict get $load l] $loadDensity $mirror $diode]
+    set step [expr {$vcm - $diode}]
+
+    set gm [dict get $output_pair gm]
+    if {$output eq "wp"} {
+        set gm [dict get $input gm]
+        set loss [expr {[dict get $output_pair gds] + [dict get $sink gds]}]
+        set open [expr {$gm / $loss}]
+        set gain [expr {$open / (1.0 + $open)}]
+        set offsetScale 1.0
+    } else {
+        set loss [expr {2.0 * [dict get $output_pair gds] + [dict get $sink gds]}]
+        set gain [expr {-$gm / ($gm + $loss)}]
+        set offsetScale 2.0
+    }
+
+    # Systematic offset: the output sink and the pair side that drives the
+    # output sit at VCM, their mirror partners at the diode voltage.
+    set lambda [expr {([dict get $sink gds] + [dict get $sinkDiode gds]) / (2.0 * $mirror)
+        + ([dict get $input gds] + [dict get $output_pair gds]) / (2.0 * $side)}]
+    set offset [expr {-1000.0 * $offsetScale * $lambda * $step * $side / [dict get $output_pair gm]}]
+
+    # mirror pole, from the diode's gm over both gates
+    set pole [expr {[dict get $sinkDiode gm] * 1e-6 / (2.0 * [dict get $sinkDiode cgg] * 1e-15)}]
+
+    dict create gm_us $gm gain $gain loss_us $loss pole_rad_s $pole cgg_ff [dict get $output_pair cgg] \
+        offset_mv $offset tail_v $tail diode_v $diode
+}
+
+# Square the response of an output at one frequency. The pair's half that
+# reaches the output through the mirror falls off at the mirror pole, both
+# in the input and in the feedback path, and the output's gate sees a
+# source that moves by half its swing.
+proc cisizer::cells::bobuf::response {gm_us loss_us pole farads omega} {
+    set gm [expr {$gm_us * 1e-6}]
+    set loss [expr {$loss_us * 1e-6}]
+    set scale [expr {$pole * $pole + $omega * $omega}]
+    set real [expr {$gm / 2.0 * (1.0 + $pole * $pole / $scale)}]
+    set imaginary [expr {-$gm / 2.0 * $pole * $omega / $scale}]
+    set denominatorReal [expr {$real + $loss}]
+    set denominatorImaginary [expr {$imaginary + $omega * $farads}]
+    expr {($real * $real + $imaginary * $imaginary)
+        / ($denominatorReal * $denominatorReal + $denominatorImaginary * $denominatorImaginary)}
+}
+
+# Find the -3 dB frequency in Hz by bisection
+proc cisizer::cells::bobuf::corner_frequency {gm_us loss_us pole farads} {
+    set target [expr {[response $gm_us $loss_us $pole $farads 0.0] / 2.0}]
+    set low [expr {log(2.0 * acos(-1) * 1e3)}]
+    set high [expr {log(2.0 * acos(-1) * 1e11)}]
+    if {[response $gm_us $loss_us $pole $farads [expr {exp($high)}]] > $target} {
+        fail "the buffer response does not fall by 3 dB below 100 GHz"
+    }
+    if {[response $gm_us $loss_us $pole $farads [expr {exp($low)}]] <= $target} {
+        fail "the buffer response falls by 3 dB below 1 kHz"
+    }
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[response $gm_us $loss_us $pole $farads [expr {exp($middle)}]] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {exp(($low + $high) / 2.0) / (2.0 * acos(-1))}
+}
+
+# Predict every figure at tt
+proc cisizer::cells::bobuf::predict {spec sized} {
+    set inputs [dict get $sized inputs]
+    set stages {}
+    foreach output {wp wn} {
+        dict set stages $output [stage $inputs $spec $sized $output]
+    }
+
+    # bandwidth into each load
+    set bandwidths {}
+    dict for {name entry} [dict get $spec buffer bandwidths] {
+        set figures [dict get $stages [string range $name 0 1]]
+        set farads [expr {[dict get $entry load_pf] * 1e-12 + [dict get $figures cgg_ff] * 0.5e-15}]
+        dict set bandwidths $name [expr {[corner_frequency [dict get $figures gm_us] [dict get $figures loss_us] \
+            [dict get $figures pole_rad_s] $farads] / 1e6}]
+    }
+    set supply [supply $spec [dict get $sized units]]
+    dict create corner tt sizing_corner [dict get $sized corner] \
+        gain_wp [dict get $stages wp gain] gain_wn [dict get $stages wn gain] \
+        gm_wp_us [dict get $stages wp gm_us] gm_wn_us [dict get $stages wn gm_us] \
+        bw_mhz $bandwidths \
+        offset_wp_mv [dict get $stages wp offset_mv] offset_wn_mv [dict get $stages wn offset_mv] \
+        supply_ua [dict create total [dict get $supply total] branches [dict get $supply branches]]
+}
+
+# headroom
+
+# Find the margins at one corner. Each tail is taken at the highest input
+# with its whole current in one side, the W+ input side at the lowest
+# input, and the W- sides that drive the D2 diode with IN at VCM.
+proc cisizer::cells::bobuf::margins {spec tables devices current vdd} {
+    variable margin_v
+    variable swing_v
+    set vcm [dict get $spec vcm_v]
+    set pmos [dict get $tables pmos]
+    set nmos [dict get $tables nmos]
+    set rows {}
+    foreach {tail pair diode mirrors gate} [list MPT1 {M1A M1B} {M3A M3B} 1 [expr {$vcm - $swing_v}] \
+            MPT2 {M5A M5B} {M9A M9B} 2 $vcm MPT3 {M7A M7B} {M9A M9B} 2 $vcm] {
+        set side [expr {$current * [dict get $devices $tail ng] / 2.0}]
+        set full [expr {2.0 * $side}]
+
+        # tail
+        set node [expr {$vcm + $swing_v + [operating::diode $pmos $devices $pair $full]}]
+        set vds [expr {$vdd - $node}]
+        lassign [operating::bias_of $pmos $devices $tail $full 0 $vds] - vdsat
+        lappend rows [dict create device $tail vds $vds vdsat $vdsat \
+            need [expr {$vdsat + $margin_v}] margin [expr {$vds - $vdsat - $margin_v}]]
+
+        # pair side over its mirror diode
+        set drain [operating::diode $nmos $devices $diode [expr {$mirrors * $side}]]
+        set vds [expr {$gate + [operating::diode $pmos $devices $pair $side] - $drain}]
+        lassign [operating::bias_of $pmos $devices $pair $side 0 $vds] - vdsat
+        lappend rows [dict create device [lindex $pair 0] vds $vds vdsat $vdsat \
+            need [expr {$vdsat + $margin_v}] margin [expr {$vds - $vdsat - $margin_v}]]
+    }
+    return $rows
+}
+
+# Find the W- input range. With IN below VCM the input side M6 carries the
+# whole tail while WN rises by as much, so its V_DS falls by twice the
+# swing, and the stage leaves its -1 gain once M6 leaves saturation.
+proc cisizer::cells::bobuf::linear_swing {spec dir devices} {
+    variable margin_v
+    set unit [dict get $spec buffer unit_ua]
+    set full [expr {$unit * [dict get $devices MPT2 ng]}]
+    set least ""
+    dict for {corner tables} [size::corner_tables $spec $dir] {
+        set pmos [dict get $tables pmos]
+        set source [operating::diode $pmos $devices {M6A M6B} $full]
+        lassign [operating::bias_of $pmos $devices {M6A M6B} $full 0 $source] - vdsat
+        set swing [expr {($source - $vdsat - $margin_v) / 2.0}]
+        if {$least eq "" || $swing < [dict get $least swing_v]} {
+            set least [dict create swing_v $swing corner $corner]
+        }
+    }
+    return $least
+}
+
+# Check V_DS at every corner
+proc cisizer::cells::bobuf::operating_check {spec dir devices} {
+    variable swing_v
+    set unit [dict get $spec buffer unit_ua]
+    set rows [operating::sweep $spec [size::corner_tables $spec $dir] $devices [dict create 0 $unit] \
+        [namespace which margins]]
+    puts [format "size: the three tightest devices over every corner, IN at VCM +- %.1f V" $swing_v]
+    foreach row [operating::tightest $rows 3] {
+        puts [format "size:   %-5s %-7s V_DS %.3f V  V_DS,sat %.3f V  needs %.3f V  margin %+.3f V" \
+            [dict get $row device] [dict get $row corner] [dict get $row vds] \
+            [dict get $row vdsat] [dict get $row need] [dict get $row margin]]
+    }
+    set miss [operating::first_miss $rows]
+    if {[llength $miss]} {
+        fail [format "size: %s at %s: V_DS %.3f V is under the %.3f V it needs with IN at VCM +- %.1f V (V_DS,sat %.3f V plus the margin); no sizes written" \
+            [dict get $miss device] [dict get $miss corner] [dict get $miss vds] [dict get $miss need] \
+            $swing_v [dict get $miss vdsat]]
+    }
+    return $rows
+}
+
+# Size the buffer and predict its figures
+proc cisizer::cells::bobuf::size {spec dir} {
+    variable pair
+    set sized [cell $spec $dir]
+    set devices [dict get $sized devices]
+    set corner [dict get $sized corner]
+    foreach {output key} {wp follower wn input wn feedback} {
+        set entry [dict get $sized transconductors $key]
+        puts [format "size: %-8s pair gm %6.1f uS at %s: W %7.3f um in square law, x %.3f from the table, %7.3f um, %5.2f uA per side" \
+            $key [expr {[dict get $pair gm_id] * [dict get $sized sides $output]}] $corner [dict get $entry square] \
+            [dict get $entry correction] [dict get $entry w] [dict get $sized sides $output]]
+    }
+    dict for {output units} [dict get $sized units] {
+        puts [format "size: %s tail %d units, gm target %.1f uS" $output $units [dict get $sized targets $output]]
+    }
+    set predictions [predict $spec $sized]
+    puts "size: supply of the buffer, the sum of its branch currents at any corner, IBUF excluded"
+    foreach {name value} [dict get $predictions supply_ua branches] {
+        puts [format "size:   %-40s %7.2f uA" $name $value]
+    }
+    puts [format "size:   %-40s %7.2f uA" total [dict get $predictions supply_ua total]]
+    operating_check $spec $dir $devices
+    set swing [linear_swing $spec $dir $devices]
+    dict set predictions swing_wn_v [dict get $swing swing_v]
+    puts [format "size: W- keeps M6 saturated for IN down to VCM - %.3f V (at %s); a wider swing leaves the -1 gain" \
+        [dict get $swing swing_v] [dict get $swing corner]]
+    puts [format "size: tt: W+ gain %.4f, gm %.1f uS; W- gain %.4f, gm %.1f uS; offsets %.2f and %.2f mV" \
+        [dict get $predictions gain_wp] [dict get $predictions gm_wp_us] [dict get $predictions gain_wn] \
+        [dict get $predictions gm_wn_us] [dict get $predictions offset_wp_mv] [dict get $predictions offset_wn_mv]]
+    dict for {name mhz} [dict get $predictions bw_mhz] {
+        puts [format "size: tt: bandwidth %s %.2f MHz" $name $mhz]
+    }
+    dict create devices $devices predictions $predictions
+}
+
+# table checks
+
+proc cisizer::cells::bobuf::check_tables {spec file dir} {
+    variable pair
+    variable tail
+    variable reference
+    set buffer [dict get $spec buffer]
+
+    # IBUF in an even count of units
+    set legs [expr {[dict get $buffer ibuf_ua] / [dict get $buffer unit_ua]}]
+    if {abs($legs - round($legs)) > 1e-6 || round($legs) < 2 || int(round($legs)) % 2} {
+        spec::fail $file buffer.ibuf_ua "expected an even number of units of buffer.unit_ua ([dict get $buffer unit_ua] uA), got [dict get $buffer ibuf_ua] uA"
+    }
+
+    # both outputs have a bandwidth
+    set outputs {}
+    foreach name [dict keys [dict get $buffer bandwidths]] {
+        if {![regexp {^(wp|wn)(_\w+)?$} $name -> output]} {
+            spec::fail $file buffer.bandwidths.$name "expected a name that starts with wp or wn, alone or followed by _ and a word, for the output it loads"
+        }
+        lappend outputs $output
+    }
+    foreach output {wp wn} {
+        if {$output ni $outputs} {
+            spec::fail $file buffer.bandwidths "expected a bandwidth of output $output, got none"
+        }
+    }
+
+    # every gm/ID reachable at the sizing corner
+    if {[catch {sizing_corner $spec} corner]} {
+        spec::fail $file corners $corner
+    }
+    foreach {name role} [list pair $pair tail $tail reference $reference] {
+        set path [file join $dir [dict get $spec devices [dict get $role type]]_$corner.tbl]
+        if {![file isfile $path]} {
+            spec::fail $file corners.$corner "expected the table $path, got no such file"
+        }
+        if {[catch {gmid::at_gm_id [gmid::load $path] id_w_ua_um [dict get $role l] 0 [dict get $role gm_id]} message]} {
+            spec::fail $file buffer "the $name gm/ID [dict get $role gm_id] at $corner: $message"
+        }
+    }
+}
+
+# benches
+
+# List the benches and the figures each prints
+proc cisizer::cells::bobuf::benches {} {
+    variable decks
+    set benches {}
+    dict for {name deck} $decks {
+        set figures {}
+        foreach {- figure} [regexp -all -inline -line {^print\s+(\w+)\s*$} [dict get $deck text]] {
+            lappend figures $figure
+        }
+        dict set benches $name $figures
+    }
+    return $benches
+}
+
+# Build the buffer instance line
+proc cisizer::cells::bobuf::instance_line {ports supply} {
+    variable nets
+    set wanted [lsort [list VDD {*}[dict keys $nets]]]
+    if {[lsort $ports] ne $wanted} {
+        return -code error "ports '$ports' are not the ports [join $wanted {, }]"
+    }
+    set pins [lmap port $ports {
+        expr {$port eq "VDD" ? $supply : [dict get $nets $port]}
+    }]
+    return "X1 [join $pins] bobuf"
+}
+
+# Fill in every deck
+proc cisizer::cells::bobuf::decks {spec ports} {
+    variable decks
+    set texts {}
+    dict for {name deck} $decks {
+        set values [list \
+            @VCM@ [format %g [dict get $spec vcm_v]] \
+            @IBUF@ [bench::microamps [dict get $spec buffer ibuf_ua]] \
+            @BUFFER@ [instance_line $ports [dict get $deck supply]]]
+        dict set texts $name [dict create title [dict get $deck title] \
+            text [string map $values [dict get $deck text]]]
+    }
+    return $texts
+}
+
+# prediction check
+
+# Sum gm over a pair
+proc cisizer::cells::bobuf::gm_expression {spec devices output} {
+    variable probed
+    set terms {}
+    foreach name [dict get $probed $output] {
+        if {![dict exists $devices $name]} {
+            return -code error "the sizes have no device $name of the $output pair"
+        }
+        lappend terms "@n.x1.x[string tolower $name].n[dict get $spec devices [dict get $devices $name type]]\[gm\]"
+    }
+    return "([join $terms { + }]) * 1e6"
+}
+
+# Probe both pairs
+proc cisizer::cells::bobuf::gm_probes {spec devices} {
+    list "op" \
+        "let gm_wp_us = [gm_expression $spec $devices wp]" \
+        "let gm_wn_us = [gm_expression $spec $devices wn]" \
+        "print gm_wp_us" \
+        "print gm_wn_us"
+}
+
+# List the check's runs
+proc cisizer::cells::bobuf::check_runs {spec devices} {
+    set corner [check::typical $spec]
+    set supplyCorner [check::highest_supply $spec]
+    set runs [dict create gain [dict create bench gain corner $corner \
+        title "cisizer check: bobuf_gain at $corner" \
+        parameters {} probes [gm_probes $spec $devices] printed {wp wn gm_wp_us gm_wn_us}]]
+    dict for {name entry} [dict get $spec buffer bandwidths] {
+        set output [string range $name 0 1]
+        set load [format %g [dict get $entry load_pf]]
+        dict set runs bw_$name [dict create bench bw corner $corner \
+            title "cisizer check: bobuf_bw at $corner, $load pF" \
+            parameters [list cload ${load}p] probes {} printed [list ${output}_mhz]]
+    }
+    dict set runs offset [dict create bench offset corner $corner \
+        title "cisizer check: bobuf_offset at $corner" parameters {} probes {} printed {wp_mv wn_mv}]
+    dict set runs supply [dict create bench supply corner $supplyCorner \
+        title "cisizer check: bobuf_supply at $supplyCorner" parameters {} probes {} printed {idd_ua}]
+    return $runs
+}
+
+# Gather the figures of the runs
+proc cisizer::cells::bobuf::results {spec figures} {
+    set gain [dict get $figures gain]
+    set results [dict create corner [check::typical $spec] \
+        gain_wp [dict get $gain wp] gain_wn [dict get $gain wn] \
+        gm_wp_us [dict get $gain gm_wp_us] gm_wn_us [dict get $gain gm_wn_us]]
+    set bandwidths {}
+    dict for {name entry} [dict get $spec buffer bandwidths] {
+        set output [string range $name 0 1]
+        dict set bandwidths $name [dict create load_pf [dict get $entry load_pf] \
+            mhz [dict get $figures bw_$name ${output}_mhz]]
+    }
+    dict set results bw $bandwidths
+    dict set results offset_wp_mv [dict get $figures offset wp_mv]
+    dict set results offset_wn_mv [dict get $figures offset wn_mv]
+    dict set results supply [dict create corner [check::highest_supply $spec] \
+        ua [dict get $figures supply idd_ua]]
+    return $results
+}
+
+proc cisizer::cells::bobuf::number {path value} {
+    if {![datafile::is_number $value]} {
+        return -code error "$path: expected a number, got '$value'"
+    }
+}
+
+proc cisizer::cells::bobuf::value_of {entry args} {
+    if {[catch {dict get $entry {*}$args} value]} {
+        return ""
+    }
+    return $value
+}
+
+# Check the predictions
+proc cisizer::cells::bobuf::verify_predictions {spec predictions} {
+    if {[catch {dict size $predictions}]} {
+        return -code error "not a list of keys and values"
+    }
+    foreach key {gain_wp gain_wn gm_wp_us gm_wn_us offset_wp_mv offset_wn_mv} {
+        number $key [value_of $predictions $key]
+    }
+    set positive [list gm_wp_us [dict get $predictions gm_wp_us] gm_wn_us [dict get $predictions gm_wn_us]]
+    foreach name [dict keys [dict get $spec buffer bandwidths]] {
+        lappend positive bw_mhz.$name [value_of $predictions bw_mhz $name]
+    }
+    lappend positive supply_ua.total [value_of $predictions supply_ua total]
+    foreach {key value} $positive {
+        number $key $value
+        if {$value <= 0} {
+            return -code error "$key: expected a number above 0, got '$value'"
+        }
+    }
+    return $predictions
+}
+
+# Check the results of the datasheet
+proc cisizer::cells::bobuf::verify_results {results} {
+    if {[catch {dict size $results}]} {
+        return -code error "not a list of keys and values"
+    }
+    if {[value_of $results corner] eq ""} {
+        return -code error "corner: missing"
+    }
+    foreach key {gain_wp gain_wn gm_wp_us gm_wn_us offset_wp_mv offset_wn_mv} {
+        number $key [value_of $results $key]
+    }
+    set bandwidths [value_of $results bw]
+    if {[catch {dict size $bandwidths} count] || $count == 0} {
+        return -code error "bw: no bandwidth"
+    }
+    dict for {name entry} $bandwidths {
+        number bw.$name.load_pf [value_of $entry load_pf]
+        number bw.$name.mhz [value_of $entry mhz]
+    }
+    if {[value_of $results supply corner] eq ""} {
+        return -code error "supply.corner: missing"
+    }
+    number supply.ua [value_of $results supply ua]
+    return $results
+}
+
+# Name the condition of a bandwidth
+proc cisizer::cells::bobuf::load_text {name load} {
+    return "[expr {[string match wp* $name] ? "W+" : "W-"}] [format %g $load] pF"
+}
+
+# Pair every prediction with its simulated figure
+proc cisizer::cells::bobuf::compare {predictions results} {
+    set corner [dict get $results corner]
+    set rows {}
+    lappend rows [list gain_wp $corner [dict get $predictions gain_wp] [dict get $results gain_wp]]
+    lappend rows [list gain_wn $corner [dict get $predictions gain_wn] [dict get $results gain_wn]]
+    lappend rows [list gm_us W+ [dict get $predictions gm_wp_us] [dict get $results gm_wp_us]]
+    lappend rows [list gm_us W- [dict get $predictions gm_wn_us] [dict get $results gm_wn_us]]
+    dict for {name entry} [dict get $results bw] {
+        lappend rows [list bw_mhz [load_text $name [dict get $entry load_pf]] \
+            [dict get $predictions bw_mhz $name] [dict get $entry mhz]]
+    }
+    if {[dict exists $results supply]} {
+        lappend rows [list supply_ua [dict get $results supply corner] \
+            [dict get $predictions supply_ua total] [dict get $results supply ua]]
+    }
+    return $rows
+}
+
+proc cisizer::cells::bobuf::limits {} {
+    variable limits
+    return $limits
+}
+
+# datasheet
+
+proc cisizer::cells::bobuf::shown {} {
+    variable shown
+    return $shown
+}
+
+proc cisizer::cells::bobuf::unpredicted {} {
+    variable unpredicted
+    return $unpredicted
+}
+
+# Build the prediction rows
+proc cisizer::cells::bobuf::datasheet_rows {predictions results signoff} {
+    set corner [dict get $results corner]
+    set rows {}
+    foreach {label predicted simulated} [list \
+            "W+ gain" [dict get $predictions gain_wp] [dict get $results gain_wp] \
+            "W- gain" [dict get $predictions gain_wn] [dict get $results gain_wn] \
+            "W+ pair gm (uS)" [dict get $predictions gm_wp_us] [dict get $results gm_wp_us] \
+            "W- feedback pair gm (uS)" [dict get $predictions gm_wn_us] [dict get $results gm_wn_us] \
+            "W+ offset from VCM (mV)" [dict get $predictions offset_wp_mv] [dict get $results offset_wp_mv] \
+            "W- offset from VCM (mV)" [dict get $predictions offset_wn_mv] [dict get $results offset_wn_mv]] {
+        lappend rows [list $label $corner [report::value $predicted] [report::value $simulated] \
+            [report::error_text $predicted $simulated]]
+    }
+    dict for {name entry} [dict get $results bw] {
+        set predicted [dict get $predictions bw_mhz $name]
+        lappend rows [list "-3 dB bandwidth (MHz)" "[load_text $name [dict get $entry load_pf]], $corner" \
+            [report::value $predicted] [report::value [dict get $entry mhz]] \
+            [report::error_text $predicted [dict get $entry mhz]]]
+    }
+    set predicted [dict get $predictions supply_ua total]
+    set supply [dict get $results supply]
+    lappend rows [list "supply current (uA)" [dict get $supply corner] [report::value $predicted] \
+        [report::value [dict get $supply ua]] [report::error_text $predicted [dict get $supply ua]]]
+    return $rows
+}

@@ -2,7 +2,7 @@
 
 chipinductor-sizer is a Tcl tool that sizes balanced-output current-controlled current-feedback amplifiers (BO-CCCFOA) and the grounded active inductors built from them, on the IHP SG13G2 3.3 V devices. It writes the netlists and testbenches from one set of sizes, a Magic script draws the layout from the same sizes, and the `signoff` tool judges the result.
 
-The tool command `bin/cisizer` reads the specification, sweeps the kit's devices into gm/ID tables, sizes each cell that the specification names, writes its netlist and benches, holds its own predictions against ngspice and writes its datasheet. Each cell is a module of the tool, and the first one is the CCCII+ core `cccii`. The cisizer user guide in doc/ tells how to run it. The CCCII+ core design note gives the core's circuit and its hand calculation at the current sizes, and the CCCII+ core datasheet gives the tool's predictions against the simulated and extracted figures.
+The tool command `bin/cisizer` reads the specification, sweeps the kit's devices into gm/ID tables, sizes each cell that the specification names, writes its netlist and benches, holds its own predictions against ngspice and writes its datasheet. Each cell is a module of the tool: the CCCII+ core `cccii` and the balanced buffer `bobuf`, which has no layout yet. The cisizer user guide in doc/ tells how to run it. The CCCII+ core design note and the balanced buffer design note give each cell's circuit and its hand calculation at the current sizes, and the CCCII+ core datasheet gives the tool's predictions against the simulated and extracted figures.
 
 ## Commands
 
@@ -10,7 +10,7 @@ Run both from the project root.
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: sizes every cell of CELLS, writes their netlists and benches, checks the predictions, writes build/doc/datasheet_CELL.md and draws build/gds/CELL.gds for each (for the core, build/doc/datasheet_cccii.md and build/gds/cccii.gds) |
+| `make` | the main job: sizes every cell of CELLS, writes their netlists and benches, checks the predictions, writes build/doc/datasheet_CELL.md for each and draws build/gds/CELL.gds for each cell of LAYOUT_CELLS (for the core, build/doc/datasheet_cccii.md and build/gds/cccii.gds) |
 | `make test` | runs the unit tests, ending with a line such as `12 passed, 0 failed` |
 | `make signoff` | builds, runs `signoff run` on signoff/CELL.toml of every cell and on signoff/cccfoa.toml, and writes each datasheet again with the extracted figures |
 | `make datasheet-commit` | writes each committed doc/datasheet_CELL.md from build/doc, after a whole passing `make signoff` |
@@ -18,7 +18,7 @@ Run both from the project root.
 | `make check-tables` | sweeps the tables again into build/gmid and fails where they differ from data/gmid |
 | `make clean` | removes build/ |
 
-The Makefile sets PDK=ihp-sg13g2 for its own runs, because the machine's default PDK points the IHP ngspice setup at the wrong kit. CELLS in the Makefile lists the cells, and `make JOBS=2` bounds the check to two ngspice runs at a time. Developers copy the locked limits with `make lock`.
+The Makefile sets PDK=ihp-sg13g2 for its own runs, because the machine's default PDK points the IHP ngspice setup at the wrong kit. CELLS in the Makefile lists the cells and LAYOUT_CELLS those with a layout script, and `make JOBS=2` bounds the check to two ngspice runs at a time. Developers copy the locked limits with `make lock`.
 
 ## Tools you need
 

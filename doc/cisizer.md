@@ -22,7 +22,7 @@ The default specification is spec/cccfoa.spec, the default output folder of char
 The steps size, netlist, bench, check and report work on every cell that the specification names in its `cells` key, one after the other. With `-cell CELL` a step works on that cell only and leaves the files of the other cells as they are. An unknown cell is refused before anything is read or written:
 
 ```
-cisizer: unknown cell 'bobuf', expected one of: cccii
+cisizer: unknown cell 'nocell', expected one of: bobuf, cccii
 ```
 
 The options that name one cell's file (`-netlist` of the check, `-signoff` and `-out` of the report) are accepted only when the step works on one cell. Without them the check reads build/cells/CELL.spice, and the report reads build/signoff/CELL/report.json and writes build/doc/datasheet_CELL.md.
@@ -36,17 +36,18 @@ A specification is a list of keys and values, one key a line, with comments on l
 | kit | the kit, which must be installed under PDK_ROOT |
 | devices | the kit devices for the roles nmos, pmos and cap, each a subcircuit of the kit's ngspice models |
 | vdd_v | nominal supply |
-| cells | the cells that the tool sizes, for instance `{cccii}`, at least one, each a cell of a module (see Cells) and each named once |
+| cells | the cells that the tool sizes, for instance `{cccii bobuf}`, at least one, each a cell of a module (see Cells) and each named once |
 | corners | one entry per lock corner: mos (tt, ss, ff, sf or fs), vdd_v, temp_c, res and cap (typ, wcs or bcs) |
 | vcm_v | common-mode voltage of Y, X and Z |
 | dac | bits (4), i_base_ua, i_lsb_ua and the reference pin, with I0 = i_base_ua + code × i_lsb_ua |
 | i_s_ua | standing current of the CCCII+ mirrors |
 | rx_high_code_kohm | R_X wanted at the highest code |
+| buffer | the balanced buffer's ibuf_ua (the current pushed into IBUF, an even number of tail units), unit_ua (the tail unit) and bandwidths, one entry per row with mhz and load_pf, each named after the output it loads (wp, wn, or wp_ or wn_ and a word) |
 | inductor | cap (the capacitor device), c_pf and drive_kohm |
 | characterize | lengths_um, width_um, vds_v (a list), vsb_nmos_v, vsb_pmos_v, vgs_step_mv, fit_length_um and fit_overdrive_v |
 | rows | the specification rows with figure, unit, min, max, samples, statistic, codes, stretch and cell, as the lock states them |
 
-Every key must be present, except the options of a row, and no other key is accepted. This holds at the top level and inside devices, every corner, dac, inductor, characterize and every row. A key given twice is refused at every level, and so is a corner or a row given twice, because a Tcl dict would otherwise keep the last copy without a word. You choose the names of the corners and the rows, but one corner must be named tt.
+Every key must be present, except the options of a row, and no other key is accepted. This holds at the top level and inside devices, every corner, dac, buffer, inductor, characterize and every row. A key given twice is refused at every level, and so is a corner or a row given twice, because a Tcl dict would otherwise keep the last copy without a word. You choose the names of the corners and the rows, but one corner must be named tt.
 
 The reader runs for every command, before anything is written. An error ends the command and names the file, the key and what was expected, for example:
 
@@ -71,7 +72,7 @@ The committed VCM of 1.40 V sits exactly at the highest NMOS V_SB of the default
 
 ### Rows
 
-Each row's figure is written BENCH.FIGURE. A row belongs to the block, cccfoa, unless it names a cell of a module, such as `cell cccii`. For such a cell, BENCH must be one of the benches of its module and FIGURE one of the vectors that the bench prints. For the core these are the decks that `bin/cisizer bench` writes (rx, offset, alpha, zout, phase, supply and headroom), for instance `headroom.min_v` or `offset.zdc_ratio`. The block's benches are not written yet, so the reader takes the benches of signoff/cccfoa.toml with the figures that the lock names: rx.ratio, offset.vos_mv, gain.alpha, buffer.bw_mhz, supply.idd_ua, inductor.phase_deg and kick.ring_ratio. The cell's own name stands for its layout, whose only figure is area_um2. This list is `block_benches` in lib/cisizer/spec.tcl, and it must be extended when a block bench prints a new figure. A row must also have a min, a max or both, with min at most max.
+Each row's figure is written BENCH.FIGURE. A row belongs to the block, cccfoa, unless it names a cell of a module, such as `cell cccii`. For such a cell, BENCH must be one of the benches of its module and FIGURE one of the vectors that the bench prints. For the core these are the decks that `bin/cisizer bench` writes (rx, offset, alpha, zout, phase, supply and headroom), for instance `headroom.min_v` or `offset.zdc_ratio`, and for the buffer bw, gain, offset, lin and supply. The block's benches are not written yet, so the reader takes the benches of signoff/cccfoa.toml with the figures that the lock names: rx.ratio, offset.vos_mv, gain.alpha, buffer.bw_mhz, supply.idd_ua, inductor.phase_deg and kick.ring_ratio. The cell's own name stands for its layout, whose only figure is area_um2. This list is `block_benches` in lib/cisizer/spec.tcl, and it must be extended when a block bench prints a new figure. A row must also have a min, a max or both, with min at most max.
 
 ### Checks against the tables
 
@@ -204,9 +205,9 @@ set cells {
 
 The layout scripts read the same file through layout/lib/sizes.tcl, which takes the file from the variable LAYOUT_SIZES and the GDS to write from LAYOUT_GDS. The netlist step checks every device against the kit's ranges, which it reads from the header of the kit's hv corner library (a finger from 0.3 um to 10 um wide, L from 0.45 um for the NMOS and 0.4 um for the PMOS up to 10 um), and every MIM against a side of at least 1.14 um and an area of at most 5,625 um² (rule MIM.g) and writes one kit instance per device into build/cells/CELL.spice.
 
-The bench step writes the decks of each cell's module into build/benches, as CELL_BENCH.sp. For the core these are the seven decks of its budget rows. The common-mode voltage, the standing current and the bias currents of the lowest and highest DAC code come from the specification, and the pin order of the core comes from the sizes file. The decks' supply is the parameter `vdd`, which signoff sets per corner.
+The bench step writes the decks of each cell's module into build/benches, as CELL_BENCH.sp. For the core these are the seven decks of its budget rows, and for the buffer the five of its own (bandwidth, gain, offset, gain error over a 0.3 V step, and supply). The common-mode voltage, the standing current and the bias currents of the lowest and highest DAC code come from the specification, and the pin order of the core comes from the sizes file. The decks' supply is the parameter `vdd`, which signoff sets per corner.
 
-The committed cells/cccii.spice and benches/cccii_*.sp are copies of these files, and the `[[rebuilt]]` entries of signoff/cccii.toml fail when they differ. After a change of the sizes or the specification you run `make netlists` and copy build/cells and build/benches over them.
+The committed cells/CELL.spice and benches/CELL_*.sp are copies of these files, and the `[[rebuilt]]` entries of signoff/CELL.toml fail when they differ. After a change of the sizes or the specification you run `make netlists` and copy build/cells and build/benches over them.
 
 ## Prediction check
 
@@ -231,7 +232,19 @@ check: PASS
 
 The figures go into build/check/results.tcl for the datasheet, with one entry per cell, and a run of one cell keeps the entries of the others. The predictions file likewise holds one entry per cell. Every run has its own folder under build/runs/check and follows the rules of characterization: one thread, a fixed seed, the kit's .spiceinit and PDK set. A run whose log is missing or empty, or that prints a figure twice, not at all or as something other than a number, fails the command.
 
-Two test patches of the core's module are faults of signoff/cccii.toml. tests/faults/swap_mobility.patch swaps µn Cox and µp Cox in the K of the R_X prediction, which this check must catch. tests/faults/invert_z.patch swaps the Z mirror outputs in the core's device table, so that I_Z = -I_X in the netlist and in the layout, which both this check and signoff's alpha row must catch.
+For the buffer, the gain deck runs at tt with the check's probes of gm of M1A plus M1B (the W+ input side) and of M8A plus M8B (the W- feedback pair) at the start of its control block, the bandwidth deck once per entry of `buffer bandwidths` with `.param cload=...` after it, and the offset deck at tt. The supply deck runs at the corner of the highest supply. A buffer row names its output and load, or its corner, where a core row names its code.
+
+| Figure | Bench and printed figure | Limit |
+|---|---|---|
+| W+ gain | gain, wp, real(V(WP) / V(IN)) at 10 kHz | 2 % |
+| W- gain | gain, wn, real(V(WN) / V(IN)) at 10 kHz, with its sign | 2 % |
+| gm | the check's probes of the W+ input side and the W- feedback pair | 15 % |
+| bw | bw, wp_mhz or wn_mhz, the -3 dB frequency into each load | 15 % |
+| supply | supply, idd_ua, the current into the VDD pin, the IBUF source excluded | 10 % |
+
+The buffer's offsets are predicted and shown in its datasheet beside the schematic figures, but not compared.
+
+Two test patches of the core's module are faults of signoff/cccii.toml. tests/faults/swap_mobility.patch swaps µn Cox and µp Cox in the K of the R_X prediction, which this check must catch. tests/faults/invert_z.patch swaps the Z mirror outputs in the core's device table, so that I_Z = -I_X in the netlist and in the layout, which both this check and signoff's alpha row must catch. tests/faults/gain_ratio.patch sizes the buffer's W- feedback pair from the NMOS µCox, so the pair is drawn at 0.28 of its width, and it is a fault of signoff/bobuf.toml that this check must catch.
 
 ## Datasheet
 
@@ -247,14 +260,14 @@ The datasheet shows the budget rows rx_ratio, offset, alpha, zout, phase, supply
 - holds a figure that is not a number, or a row text whose value, unit, limit or place cannot be read or disagrees with the figure
 - places a one-bias figure at an ibias that is the I0 of no code, or the supply at another I0 than the check's
 
-Only a whole run with the verdict SIGNOFF PASS is called signed off. A partial run (SIGNOFF PARTIAL, from --only) is called partial and the datasheet lists the checks that it left out. A run that stands open or failed is named as such. The figures of those runs are shown, but never as signed off. When signoff has not run, the datasheet holds the first table without the extracted columns and says that signoff has not run.
+Only a whole run with the verdict SIGNOFF PASS is called signed off. A partial run (SIGNOFF PARTIAL, from --only) is called partial and the datasheet lists the checks that it left out. A run that stands open or failed is named as such. The figures of those runs are shown, but never as signed off. When signoff has not run, the datasheet holds the first table without the extracted columns and says that signoff has not run. A cell that shows no budget row, such as the buffer before its layout exists, gets the same table with signoff's verdict.
 
 ## Cells
 
 Each cell is a module, a Tcl file in lib/cisizer/cells named after the cell, which defines its procs in the namespace `cisizer::cells::CELL`. The package loads every file of that folder when it starts, and the steps call a cell only through these procs, so you add a cell by adding its module and change no step. A module that lacks one of the procs below, or gives one with other arguments, fails at load, with the file, the cell and the proc named:
 
 ```
-cisizer: /home/you/chipinductor-sizer/lib/cisizer/cells/bobuf.tcl: cell bobuf has no proc limits, which every cell module gives
+cisizer: /home/you/chipinductor-sizer/lib/cisizer/cells/dac4.tcl: cell dac4 has no proc limits, which every cell module gives
 ```
 
 | Proc | Arguments | Returns |
@@ -269,7 +282,7 @@ cisizer: /home/you/chipinductor-sizer/lib/cisizer/cells/bobuf.tcl: cell bobuf ha
 | results | spec, figures | the results of the cell, from the figures read per run name |
 | verify_predictions | spec, predictions | the predictions, after it has refused incomplete ones with a short message |
 | verify_results | results | the results, after it has refused incomplete ones |
-| compare | predictions, results | a list of rows, each figure, code, predicted and simulated value |
+| compare | predictions, results | a list of rows, each figure, code (or a condition in words), predicted and simulated value |
 | limits | none | a dict of figures, each with `label` (as printed by the check) and `limit` (relative error) |
 | shown | none | the signoff budget rows that the datasheet reads, each with its unit |
 | datasheet_rows | predictions, results, signoff | the rows of the table of figures with a prediction, without the extracted columns when signoff is empty |
@@ -279,7 +292,7 @@ The check composes each run's deck from the built bench, runs it in build/runs/c
 
 A new cell also needs, outside the tool:
 
-- its name in the `cells` key of the specification and in CELLS of the Makefile, whose pattern rules then build its netlist, benches (with the stamp build/stamps/CELL.benches), datasheet and layout
+- its name in the `cells` key of the specification and in CELLS of the Makefile, whose pattern rules then build its netlist, benches (with the stamp build/stamps/CELL.benches) and datasheet, and in LAYOUT_CELLS once its layout script exists
 - a layout script layout/CELL.tcl, which reads its sizes with `sizes::read CELL` and writes the GDS named by `sizes::output CELL`
 - a signoff configuration signoff/CELL.toml with its limits, and the committed copies of its netlist and benches in cells/ and benches/
 - its tests, which can load a small module from tests/cases with `cisizer::cells::load FILE`, as the cell tests do

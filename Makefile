@@ -23,7 +23,8 @@ BENCH_STAMPS := $(CELLS:%=build/stamps/%.benches)
 LAYOUTS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 DATASHEETS := $(CELLS:%=build/doc/datasheet_%.md)
 RESULTS := build/check/results.tcl
-TOOL := bin/cisizer lib/cisizer/pkgIndex.tcl lib/cisizer/datafile.tcl lib/cisizer/spec.tcl lib/cisizer/cells.tcl
+TOOL := bin/cisizer lib/cisizer/pkgIndex.tcl lib/cisizer/datafile.tcl lib/cisizer/spec.tcl lib/cisizer/cells.tcl \
+	lib/cisizer/inductor.tcl
 MODULES := $(CELLS:%=lib/cisizer/cells/%.tcl)
 
 # JOBS, when set, bounds the parallel ngspice runs of the check

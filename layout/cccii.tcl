@@ -5,6 +5,7 @@ drc off
 source [file join [file dirname [info script]] lib rows.tcl]
 source [file join [file dirname [info script]] lib mim.tcl]
 source [file join [file dirname [info script]] lib sizes.tcl]
+source [file join [file dirname [info script]] lib resistors.tcl]
 set output [sizes::output cccii]
 
 # Tiers from top to bottom, each a list of groups side by side. Each
@@ -40,10 +41,20 @@ proc draw_cell {devices ports floorplan output} {
     select top cell
     lassign [box values] left bottom right top
     select clear
+    set mimbox {}
+    set types {}
     foreach name [dict keys $devices] {
-        if {[dict get $devices $name type] eq "cmim"} {
-            mim::build [dict get $devices $name] $ends $left $right
+        set type [dict get $devices $name type]
+        lappend types $type
+        if {$type eq "cmim"} {
+            set mimbox [mim::build [dict get $devices $name] $ends $left $right]
         }
+    }
+
+    # feedforward resistor below the rows
+    set extblock {}
+    if {"rppd" in $types} {
+        set extblock [resistors::build $devices $ends $mimbox [list $left $bottom $right $top]]
     }
     load cccii_draw
     select top cell
@@ -54,8 +65,9 @@ proc draw_cell {devices ports floorplan output} {
     # thick oxide that Magic writes reaches 0.27 um beyond the diffusion,
     # so the drawing starts that far in.
     select top cell
-    select area
     units internal
+    lassign [box values] oldLeft oldBottom
+    select area
     move to 54 54
     select clear
     select top cell
@@ -64,6 +76,16 @@ proc draw_cell {devices ports floorplan output} {
     file mkdir [file dirname $output]
     gds write $output
     rows::fix_dates $output
+
+    # add the EXTBlock over the rppd chain
+    set boxes [lmap area $extblock {
+        lassign $area a b c d
+        list [expr {($a + 54 - $oldLeft) * 5}] [expr {($b + 54 - $oldBottom) * 5}] \
+            [expr {($c + 54 - $oldLeft) * 5}] [expr {($d + 54 - $oldBottom) * 5}]
+    }]
+    if {[llength $boxes]} {
+        resistors::add_gds_boxes $output cccii 111 0 $boxes
+    }
     puts [format "cccii layout: %.2f um x %.2f um drawn, written to %s" \
         [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}] $output]
 }

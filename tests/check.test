@@ -102,9 +102,9 @@ proc check_in {copy} {
     cd $copy
     set status 0
     set failed [catch {
-        foreach step {size netlist bench} {
+        foreach step {{size -cell cccii} {size -cell bobuf} netlist bench} {
             puts "check test: bin/cisizer $step in [file tail $copy]"
-            exec [info nameofexecutable] bin/cisizer $step
+            exec [info nameofexecutable] bin/cisizer {*}$step
         }
         exec [info nameofexecutable] bin/cisizer check -jobs 2
     } output options]
@@ -254,7 +254,7 @@ test check-4.3 {a stale netlist ends the command with exit status 1 before any r
 # predictions file
 test check-5.1 {the check runs at the lowest, middle and highest code} {
     cisizer::cells::cccii::codes $spec
-} {0 1.0 8 13.0 15 23.5}
+} {0 1.0 8 9.0 15 16.0}
 
 test check-5.2 {a predictions file without a code fails and names it} {
     set file [makeFile "set predictions {cccii {codes {0 {i0_ua 1 n_half_us 26.5 p_half_us 20.4 rx_kohm 21.36 rz_mohm 500}} alpha 1 supply_ua {i0_ua 23.5 total 118.7}}}" predictions_case.tcl]

@@ -131,8 +131,8 @@ proc nodes {g1 g2 pd nd nc pc} {
 
 # R_X at the two bias points
 add_run rx_plain rx standin_rx.spice {rx_gain 50u rx_fixed 0}
-add_run rx_under rx standin_rx.spice {rx_gain 10u rx_fixed 47u}
-add_run rx_over rx standin_rx.spice {rx_gain 10u rx_fixed 46u}
+add_run rx_under rx standin_rx.spice {rx_gain 10u rx_fixed 28u}
+add_run rx_over rx standin_rx.spice {rx_gain 10u rx_fixed 27u}
 
 # offset and Z current
 add_run offset_small offset standin_offset.spice {offset_v 5.1m zdc_gain 0.3u}
@@ -196,21 +196,21 @@ test decks-1.1 {the limits of every figure are read from the sign-off file} {
 } {{5 {}} {-12 12} {-0.5 0.5} {15 {}} {{} 1} {{} 130} {0.3 {}}}
 
 # R_X ratio, each R_X checked so that swapped or repeated plots fail
-test decks-2.1 {R_X of 20 and 0.851 kOhm give the ratio 23.5, inside} {
-    # 1/(50 uS/V x 1 V) = 20 kOhm, 1/(50 uS/V x 23.5 V) = 0.8510638 kOhm
-    judge rx_plain {rx_low_kohm 20.0 rx_high_kohm 0.8510638 ratio 23.5} ratio
+test decks-2.1 {R_X of 20 and 1.25 kOhm give the ratio 16, inside} {
+    # 1/(50 uS/V x 1 V) = 20 kOhm, 1/(50 uS/V x 16 V) = 1.25 kOhm
+    judge rx_plain {rx_low_kohm 20.0 rx_high_kohm 1.25 ratio 16.0} ratio
 } {ok ok ok inside}
 
-test decks-2.2 {a fixed 47 uS at X brings the ratio just under 5, past} {
-    # 1/(10 uS + 47 uS) = 17.54386 kOhm, 1/(235 uS + 47 uS) = 3.546099 kOhm,
-    # ratio 282/57 = 4.947368
-    judge rx_under {rx_low_kohm 17.54386 rx_high_kohm 3.546099 ratio 4.947368} ratio
+test decks-2.2 {a fixed 28 uS at X brings the ratio just under 5, past} {
+    # 1/(10 uS + 28 uS) = 26.31579 kOhm, 1/(160 uS + 28 uS) = 5.319149 kOhm,
+    # ratio 188/38 = 4.947368
+    judge rx_under {rx_low_kohm 26.31579 rx_high_kohm 5.319149 ratio 4.947368} ratio
 } {ok ok ok past}
 
-test decks-2.3 {a fixed 46 uS at X leaves the ratio just over 5, inside} {
-    # 1/(10 uS + 46 uS) = 17.85714 kOhm, 1/(235 uS + 46 uS) = 3.558719 kOhm,
-    # ratio 281/56 = 5.017857
-    judge rx_over {rx_low_kohm 17.85714 rx_high_kohm 3.558719 ratio 5.017857} ratio
+test decks-2.3 {a fixed 27 uS at X leaves the ratio just over 5, inside} {
+    # 1/(10 uS + 27 uS) = 27.02703 kOhm, 1/(160 uS + 27 uS) = 5.347594 kOhm,
+    # ratio 187/37 = 5.054054
+    judge rx_over {rx_low_kohm 27.02703 rx_high_kohm 5.347594 ratio 5.054054} ratio
 } {ok ok ok inside}
 
 # offset

@@ -41,9 +41,9 @@ test size-1.4 {the supply table adds up to the hand sum at two bias points} {
     set totals
 } {118.625 23.000}
 
-test size-1.5 {codes 0, 8 and 15 carry 1.0, 13.0 and 23.5 uA} {
+test size-1.5 {codes 0, 8 and 15 carry 1.0, 9.0 and 16.0 uA} {
     dict get [cisizer::cells::cccii::currents $spec] codes
-} {0 1.0 8 13.0 15 23.5}
+} {0 1.0 8 9.0 15 16.0}
 
 # table correction
 test size-2.1 {the sized quad meets the R_X wanted at the top code} {
@@ -65,7 +65,7 @@ test size-2.2 {the correction factor of each half comes from the tables, not fro
 test size-2.3 {each width snaps to the finger grid} {
     set off {}
     dict for {name entry} $devices {
-        if {[dict get $entry type] eq "cmim"} continue
+        if {[dict get $entry type] in {cmim rppd}} continue
         set finger [expr {[dict get $entry w] / [dict get $entry ng] / 0.05}]
         if {abs($finger - round($finger)) > 1e-6} {
             lappend off $name

@@ -85,7 +85,7 @@ proc lock_rows {file} {
 
 test spec-1.1 {the default specification reads} {
     dict get [cisizer::spec::read $default] dac i_lsb_ua
-} 1.5
+} 1.0
 
 test spec-1.2 {a printed specification reads back to the same dict} {
     set first [cisizer::spec::read $default]
@@ -129,14 +129,14 @@ test spec-2.1 {a missing key fails} {
 
 test spec-2.2 {an unknown key fails} {
     spec_error {^vcm_v .*$} "vcm_v 1.40\nvss_v 0"
-} {: unknown key 'vss_v', expected one of: kit, devices, vdd_v, cells, corners, vcm_v, dac, i_s_ua, rx_high_code_kohm, buffer, inductor, characterize, rows}
+} {: unknown key 'vss_v', expected one of: kit, devices, vdd_v, cells, corners, vcm_v, dac, i_s_ua, rx_high_code_kohm, feedforward, buffer, inductor, characterize, rows}
 
 test spec-2.3 {an unknown nested key fails} {
     spec_error {^    bits      4$} "    bits 4\n    bit_time_ns 10"
 } {: unknown key 'dac.bit_time_ns', expected one of: bits, i_base_ua, i_lsb_ua, reference}
 
 test spec-2.4 {a missing nested key fails} {
-    spec_error {^    i_lsb_ua  1.5$} ""
+    spec_error {^    i_lsb_ua  1.0$} ""
 } {: missing key 'dac.i_lsb_ua', expected a number in uA above 0}
 
 test spec-2.5 {a key given twice fails} {
@@ -145,7 +145,7 @@ test spec-2.5 {a key given twice fails} {
 
 test spec-2.6 {a command in the file fails in the safe reader} {
     spec_error {^vcm_v .*$} {vcm_v [exec true]}
-} {: unknown key 'exec', expected one of: kit, devices, vdd_v, cells, corners, vcm_v, dac, i_s_ua, rx_high_code_kohm, buffer, inductor, characterize, rows}
+} {: unknown key 'exec', expected one of: kit, devices, vdd_v, cells, corners, vcm_v, dac, i_s_ua, rx_high_code_kohm, feedforward, buffer, inductor, characterize, rows}
 
 # numbers
 test spec-3.1 {a garbled number fails} {
@@ -163,8 +163,8 @@ test spec-3.3 {a negative current fails} {
 # A base current of zero would leave the quad unbiased at code 0, where R_X
 # has no value and the offset bench divides by I0.
 test spec-3.4 {a zero step or base current fails, 0.01 uA passes} {
-    list [spec_error {^    i_lsb_ua  1.5$} "    i_lsb_ua 0"] \
-        [spec_error {^    i_lsb_ua  1.5$} "    i_lsb_ua 0.01"] \
+    list [spec_error {^    i_lsb_ua  1.0$} "    i_lsb_ua 0"] \
+        [spec_error {^    i_lsb_ua  1.0$} "    i_lsb_ua 0.01"] \
         [spec_error {^    i_base_ua 1.0$} "    i_base_ua 0"] \
         [spec_error {^    i_base_ua 1.0$} "    i_base_ua 0.01"]
 } {{: dac.i_lsb_ua: expected a number in uA above 0, got '0'} {no error} {: dac.i_base_ua: expected a number in uA above 0, got '0'} {no error}}
@@ -402,16 +402,16 @@ test spec-9.2 {the case file with I0 + I_s of 81 uA fails on the NMOS mirror} {
 } {: dac: expected a top-code I0 + I_s (i_base_ua + 15 i_lsb_ua + i_s_ua) from 5.43 to 80 uA, got '81'; above 80 uA mirror_n needs fingers wider than 10 um (L 4 um, 4 fingers at 0.43 V over V_T, 1.999 uA/um in data/gmid/sg13_hv_nmos_tt.tbl)}
 
 test spec-9.3 {I0 + I_s of 79.5 uA passes the current check} {
-    set file [spec_with {^    i_lsb_ua  1.5$} "    i_lsb_ua 4.9"]
+    set file [spec_with {^    i_lsb_ua  1.0$} "    i_lsb_ua 4.9"]
     cisizer::cells::cccii::check_currents [cisizer::spec::read $file] $file [file join data gmid]
 } {}
 
 test spec-9.4 {a top-code I0 of 2.8 uA fails on the legs of the I0 reference} {
-    spec_tables_error {^    i_lsb_ua  1.5$} "    i_lsb_ua 0.12"
+    spec_tables_error {^    i_lsb_ua  1.0$} "    i_lsb_ua 0.12"
 } {: dac: expected a top-code I0 (i_base_ua + 15 i_lsb_ua) from 3.54 to 94.4 uA, got '2.8'; below 3.54 uA the one-finger legs of bias_n at 1/8 of its width fall under 0.3 um (L 2 um, 8 fingers at 0.25 V over V_T, 1.473 uA/um in data/gmid/sg13_hv_nmos_tt.tbl)}
 
 test spec-9.5 {a top-code I0 of 3.55 uA passes the current check} {
-    set file [spec_with {^    i_lsb_ua  1.5$} "    i_lsb_ua 0.17"]
+    set file [spec_with {^    i_lsb_ua  1.0$} "    i_lsb_ua 0.17"]
     cisizer::cells::cccii::check_currents [cisizer::spec::read $file] $file [file join data gmid]
 } {}
 
@@ -423,17 +423,18 @@ test spec-9.7 {I_s of 12.6 uA fails, 12.4 uA passes} {
     list [spec_tables_error {^i_s_ua .*$} "i_s_ua 12.6"] [spec_tables_error {^i_s_ua .*$} "i_s_ua 12.4"]
 } {{: i_s_ua: expected an I_s from 3.05 to 12.5 uA, got '12.6'; above 12.5 uA stand_p needs fingers wider than 10 um (L 4 um, 2 fingers at 0.39 V over V_T, 0.6254 uA/um in data/gmid/sg13_hv_pmos_tt.tbl)} {no error}}
 
-test spec-9.8 {the case file with R_X of 1.65 kOhm fails on the n half of the quad} {
+test spec-9.8 {the case file with R_X of 2.1 kOhm fails on the n half of the quad} {
     case_error spec_quad_range
-} {: rx_high_code_kohm: expected an R_X that the quad reaches at the top-code I0 of 23.5 uA with fingers of 0.3 to 10 um, got '1.65', for which the n half needs 10.4 um fingers at L 1 um}
+} {: rx_high_code_kohm: expected an R_X that the quad reaches at the top-code I0 of 16 uA with fingers of 0.3 to 10 um, got '2.1', for which the n half needs 10.4 um fingers at L 1 um}
 
-test spec-9.9 {an R_X of 1.7 kOhm passes} {
-    spec_tables_error {^rx_high_code_kohm .*$} "rx_high_code_kohm 1.7"
-} {no error}
+test spec-9.9 {an R_X of 2.14 kOhm passes, 2.13 kOhm fails at the top-code I0 of 16 uA} {
+    list [spec_tables_error {^rx_high_code_kohm .*$} "rx_high_code_kohm 2.14"] \
+        [spec_tables_error {^rx_high_code_kohm .*$} "rx_high_code_kohm 2.13"]
+} {{no error} {: rx_high_code_kohm: expected an R_X that the quad reaches at the top-code I0 of 16 uA with fingers of 0.3 to 10 um, got '2.13', for which the n half needs 10 um fingers at L 1 um}}
 
-test spec-9.10 {a top-code I0 of 7 uA fails in the quad} {
-    spec_tables_error {^    i_lsb_ua  1.5$} "    i_lsb_ua 0.4"
-} {: rx_high_code_kohm: expected an R_X that the quad reaches at the top-code I0 of 7 uA, got '2.5' (quad: R_X did not settle on 2.5 kOhm after 20 passes)}
+test spec-9.10 {a top-code I0 of 5.5 uA fails in the quad} {
+    spec_tables_error {^    i_lsb_ua  1.0$} "    i_lsb_ua 0.3"
+} {: rx_high_code_kohm: expected an R_X that the quad reaches at the top-code I0 of 5.5 uA, got '3.14' (quad: R_X did not settle on 3.14 kOhm after 20 passes)}
 
 # DAC
 test spec-10.1 {the case file with a 5-bit DAC fails} {
@@ -451,20 +452,20 @@ test spec-11.1 {the case file with VCM beyond the swept NMOS V_SB fails, the com
 
 test spec-11.2 {the case file with VCM 1.34 V leaves M4 short at ss_hot} {
     case_error spec_vcm_headroom
-} {: vcm_v: expected a VCM that leaves 0.3 V across M4 and MNXC at corner ss_hot (VCM - V_GS,NXI with V_GS,NXI 1.045 V from data/gmid/sg13_hv_nmos_ss_hot.tbl), got '1.34', which leaves 0.295 V; the window at this corner is about 1.345 to 1.489 V}
+} {: vcm_v: expected a VCM that leaves 0.3 V across M4 and MNXC at corner ss_hot (VCM - V_GS,NXI with V_GS,NXI 1.043 V from data/gmid/sg13_hv_nmos_ss_hot.tbl), got '1.34', which leaves 0.297 V; the window at this corner is about 1.343 to 1.546 V}
 
 test spec-11.3 {VCM 1.35 V passes} {
     spec_tables_error {^vcm_v .*$} "vcm_v 1.35"
 } {no error}
 
-test spec-11.4 {an R_X of 3.05 kOhm raises V_GS1 until MPS is short at ss_hot, 3.0 kOhm passes} {
-    list [spec_tables_error {^rx_high_code_kohm .*$} "rx_high_code_kohm 3.05"] \
-        [spec_tables_error {^rx_high_code_kohm .*$} "rx_high_code_kohm 3.0"]
-} {{: vcm_v: expected a VCM that leaves 0.3 V across MPS at corner ss_hot (VDD - VCM - V_GS1 with VDD 3.0 V and V_GS1 1.307 V from data/gmid/sg13_hv_nmos_ss_hot.tbl), got '1.40', which leaves 0.293 V; the window at this corner is about 1.345 to 1.393 V} {no error}}
+test spec-11.4 {an R_X of 4.45 kOhm raises V_GS1 until MPS is short at ss_hot, 4.4 kOhm passes} {
+    list [spec_tables_error {^rx_high_code_kohm .*$} "rx_high_code_kohm 4.45"] \
+        [spec_tables_error {^rx_high_code_kohm .*$} "rx_high_code_kohm 4.4"]
+} {{: vcm_v: expected a VCM that leaves 0.3 V across MPS at corner ss_hot (VDD - VCM - V_GS1 with VDD 3.0 V and V_GS1 1.305 V from data/gmid/sg13_hv_nmos_ss_hot.tbl), got '1.40', which leaves 0.295 V; the window at this corner is about 1.343 to 1.395 V} {no error}}
 
 test spec-11.5 {an R_X that closes the window says so} {
-    spec_tables_error {^rx_high_code_kohm .*$} "rx_high_code_kohm 4.0"
-} {: vcm_v: expected a VCM that leaves 0.3 V across MPS at corner ss_hot (VDD - VCM - V_GS1 with VDD 3.0 V and V_GS1 1.451 V from data/gmid/sg13_hv_nmos_ss_hot.tbl), got '1.40', which leaves 0.149 V; no VCM leaves 0.3 V on all of them at this corner (1.345 to 1.249 V), so rx_high_code_kohm or the currents must change}
+    spec_tables_error {^rx_high_code_kohm .*$} "rx_high_code_kohm 5.0"
+} {: vcm_v: expected a VCM that leaves 0.3 V across MPS at corner ss_hot (VDD - VCM - V_GS1 with VDD 3.0 V and V_GS1 1.358 V from data/gmid/sg13_hv_nmos_ss_hot.tbl), got '1.40', which leaves 0.242 V; no VCM leaves 0.3 V on all of them at this corner (1.343 to 1.342 V), so rx_high_code_kohm or the currents must change}
 
 # corners
 test spec-12.1 {the case file with tt at 25 degC fails} {

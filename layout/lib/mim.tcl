@@ -33,7 +33,11 @@ proc mim::build {spec ends left right} {
     set innerHalfWidth [expr {int(round($width / 2.0 * 200)) - 40}]
     set innerHalfLength [expr {int(round($length / 2.0 * 200)) - 40}]
     lassign [dict get $ends [dict get $spec plus]] plusX top
-    lassign [dict get $ends [dict get $spec minus]] minusX
+    set trunk [dict exists $ends [dict get $spec minus]]
+    set minusX $plusX
+    if {$trunk} {
+        lassign [dict get $ends [dict get $spec minus]] minusX
+    }
 
     # centre between the trunks
     set centreX [expr {($plusX + $minusX) / 2}]
@@ -50,6 +54,11 @@ proc mim::build {spec ends left right} {
     paint_box m6 [expr {min($plusX, $tabX) - 164}] [expr {$plusY - 164}] \
         [expr {max($plusX, $tabX) + 164}] [expr {$plusY + 164}]
     paint_box m6 [expr {$tabX - 164}] [expr {$centreY + $innerHalfLength - 100}] [expr {$tabX + 164}] [expr {$plusY + 164}]
+
+    # Leave the bottom plate to the caller when its net has no trunk
+    if {!$trunk} {
+        return [list [expr {$centreX - $halfWidth}] [expr {$centreY - $halfLength}] [expr {$centreX + $halfWidth}] [expr {$centreY + $halfLength}]]
+    }
 
     # bottom plate to minus trunk
     stack $minusX $minusY m5

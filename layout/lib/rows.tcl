@@ -715,7 +715,7 @@ proc rows::route {tracks trunks ports} {
         set low [tcl::mathfunc::min {*}$heights]
         set high [expr {$net in $ports ? $wellmargin - 30 : max([tcl::mathfunc::max {*}$heights], $low + 100)}]
         paint_box m3 [expr {$x - $half}] [expr {$low - 30}] [expr {$x + $half}] [expr {$high + 30}]
-        dict set ends $net [list $x $high]
+        dict set ends $net [list $x $high $low]
     }
     return $ends
 }

@@ -285,6 +285,25 @@ proc cisizer::check::run {spec specFile sizesFile netlists predictionsFile bench
             set ok 0
         }
     }
+    # the inductor of both cells
+    if {[inductor::wanted $spec] && "cccii" in $cells && "bobuf" in $cells} {
+        foreach bench {phase kick} {
+            fresh $sizesFile [list [file join $benches inductor_$bench.sp] bench bench]
+        }
+        if {[catch {inductor::check_predictions $spec [file join data gmid] $sizesFile} predicted]} {
+            lappend lines "check: inductor: no prediction ($predicted) MISS"
+            set ok 0
+        } else {
+            set found [inductor::simulate $spec $netlists $benches $jobs]
+            dict set results inductor $found
+            foreach row [inductor::compare $predicted $found] {
+                lappend lines [inductor::row_line $row]
+                if {![lindex $row end]} {
+                    set ok 0
+                }
+            }
+        }
+    }
     datafile::write_cells $results_file $generator results $results %.6g
     puts "check: wrote $results_file"
     lappend lines "check: [expr {$ok ? "PASS" : "FAIL"}]"

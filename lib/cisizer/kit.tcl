@@ -10,6 +10,7 @@ namespace eval cisizer::kit {
 
     variable subcircuits {}
     variable ranges {}
+    variable resistors {}
 }
 
 proc cisizer::kit::root {} {
@@ -88,6 +89,64 @@ proc cisizer::kit::hv_ranges {kit} {
     }
     dict set ranges $kit $found
     return $found
+}
+
+# Read the rppd resistor of the kit at its typical corner: the sheet
+# resistance, the end resistance of each contact (rzspec over the width)
+# and the width that the model adds to the drawn one (weff and xw)
+proc cisizer::kit::rppd {kit} {
+    variable resistors
+    if {[dict exists $resistors $kit]} {
+        return [dict get $resistors $kit]
+    }
+    set found {}
+    set file [file join [models $kit] cornerRES.lib]
+    if {![file isfile $file]} {
+        return -code error "$file: the kit's resistor corner library is missing"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\.LIB res_typ\n(.*?)\.ENDL res_typ} $text -> typical]
+            || ![regexp -line {^\s*\.param rsh_rppd\s*=\s*([0-9.eE+-]+)} $typical -> sheet]} {
+        return -code error "$file: no rsh_rppd in its res_typ section"
+    }
+    dict set found sheet_ohm $sheet
+    set file [file join [models $kit] resistors_mod.lib]
+    if {![file isfile $file]} {
+        return -code error "$file: the kit's resistor models are missing"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\.subckt rppd 1 2 bn\n(.*?)\.ends} $text -> body]
+            || ![regexp -line {rzspec=([0-9.eE+-]+)} $body -> end]
+            || ![regexp -line {weff=w\+([0-9.eE+-]+)} $body -> widen]
+            || ![regexp {\.model res_rppd r3_cmc(.*?)\n\n} $text -> card]
+            || ![regexp -line {^\+xw=([0-9.eE+-]+)} $card -> xw]} {
+        return -code error "$file: cannot read rzspec, weff and xw of rppd"
+    }
+    dict set found end_ohm_um [expr {$end * 1e6}]
+    dict set found widen_um [expr {$widen * 1e6 + $xw}]
+    dict set resistors $kit $found
+    return $found
+}
+
+# Find the rppd length for a value
+proc cisizer::kit::rppd_length {kit ohms width_um} {
+    set model [rppd $kit]
+    set ends [expr {2.0 * [dict get $model end_ohm_um] / $width_um}]
+    if {$ohms <= $ends} {
+        return -code error "[format %g $ohms] Ohm is at or under the [format %g $ends] Ohm of the rppd contacts at w $width_um um"
+    }
+    expr {($ohms - $ends) * ($width_um + [dict get $model widen_um]) / [dict get $model sheet_ohm]}
+}
+
+# Return an rppd value
+proc cisizer::kit::rppd_ohms {kit width_um length_um} {
+    set model [rppd $kit]
+    expr {2.0 * [dict get $model end_ohm_um] / $width_um
+        + [dict get $model sheet_ohm] * $length_um / ($width_um + [dict get $model widen_um])}
 }
 
 # Return a drawn L range

@@ -3,12 +3,16 @@
 namespace eval cisizer::netlist {
     namespace path ::cisizer
 
-    variable models {nmos sg13_hv_nmos pmos sg13_hv_pmos cmim cap_cmim}
+    variable models {nmos sg13_hv_nmos pmos sg13_hv_pmos cmim cap_cmim rppd rppd}
     variable keys {
         nmos {type d g s b w l ng group}
         pmos {type d g s b w l ng group}
         cmim {type plus minus w l group}
+        rppd {type plus minus bulk w l group}
     }
+
+    # rppd width and length from the kit's PCell limits
+    variable resistor_min_um 0.5
 
     # The sizes file names no kit, so the devices above are this kit's and
     # their ranges come from its model header.
@@ -60,7 +64,7 @@ proc cisizer::netlist::check_device {file name spec} {
     }
     set type [dict get $spec type]
     if {![dict exists $models $type]} {
-        fail $file $name "type '$type' is not nmos, pmos or cmim"
+        fail $file $name "type '$type' is not nmos, pmos, cmim or rppd"
     }
     set wanted [dict get $keys $type]
     foreach key $wanted {
@@ -83,6 +87,10 @@ proc cisizer::netlist::check_device {file name spec} {
     }
     if {$type eq "cmim"} {
         check_capacitor $file $name $spec
+        return
+    }
+    if {$type eq "rppd"} {
+        check_resistor $file $name $spec
         return
     }
     set fingers [dict get $spec ng]
@@ -118,6 +126,17 @@ proc cisizer::netlist::check_capacitor {file name spec} {
     }
 }
 
+# Check an rppd against its least width and length
+proc cisizer::netlist::check_resistor {file name spec} {
+    variable resistor_min_um
+    foreach key {w l} {
+        set value [dict get $spec $key]
+        if {$value < $resistor_min_um - 1e-9} {
+            fail $file $name "$key $value um is under the kit's $resistor_min_um um"
+        }
+    }
+}
+
 # Read one cell of a sizes file
 proc cisizer::netlist::read_sizes {file cell} {
     lassign [read_variables $file cells "sizes file"] cells
@@ -147,6 +166,10 @@ proc cisizer::netlist::device_line {name spec} {
     if {[dict get $spec type] eq "cmim"} {
         return [format "X%s %s %s %s w=%gu l=%gu" $name [dict get $spec plus] \
             [dict get $spec minus] $model [dict get $spec w] [dict get $spec l]]
+    }
+    if {[dict get $spec type] eq "rppd"} {
+        return [format "X%s %s %s %s %s w=%gu l=%gu b=0 m=1" $name [dict get $spec plus] \
+            [dict get $spec minus] [dict get $spec bulk] $model [dict get $spec w] [dict get $spec l]]
     }
     set nets [lmap pin {d g s b} {dict get $spec $pin}]
     return [format "X%s %s %s w=%gu l=%gu ng=%d" $name [join $nets] $model \

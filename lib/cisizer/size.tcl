@@ -5,6 +5,19 @@ namespace eval cisizer::size {
 
     # finger width grid, um
     variable snap 0.05
+
+    # tables already loaded, by file
+    variable loaded {}
+}
+
+# Load a table once per file version
+proc cisizer::size::table {file} {
+    variable loaded
+    set stamp [list [file mtime $file] [file size $file]]
+    if {![dict exists $loaded $file] || [lindex [dict get $loaded $file] 0] ne $stamp} {
+        dict set loaded $file [list $stamp [gmid::load $file]]
+    }
+    lindex [dict get $loaded $file] 1
 }
 
 proc cisizer::size::fail {message} {
@@ -25,7 +38,7 @@ proc cisizer::size::inputs {spec dir} {
         if {![file exists $file]} {
             fail "$file: gm/ID table not found, run 'bin/cisizer characterize' first"
         }
-        dict set tables $role [gmid::load $file]
+        dict set tables $role [table $file]
     }
     dict create process $process tables $tables dir $dir
 }
@@ -39,7 +52,7 @@ proc cisizer::size::corner_tables {spec dir} {
             if {![file exists $file]} {
                 fail "$file: gm/ID table of corner $corner not found, run 'bin/cisizer characterize' first"
             }
-            dict set tables $corner $role [gmid::load $file]
+            dict set tables $corner $role [table $file]
         }
     }
     return $tables
@@ -107,6 +120,14 @@ proc cisizer::size::run {specFile out {cell ""}} {
         dict set sized $name [cells::call $name size $spec $dir]
     }
 
+    # Predict the inductor when both of its cells were sized, before
+    # anything is written, so that a refusal leaves no file.
+    set inductor {}
+    if {[inductor::wanted $spec] && "cccii" in $names && "bobuf" in $names} {
+        puts "size: grounded inductor of two cccii cores and two bobuf buffers"
+        set inductor [inductor::run $spec $dir $sized]
+    }
+
     # merge with the other cells
     set sizesFile [file join $out sizes.tcl]
     set predictionsFile [file join $out predictions.tcl]
@@ -115,6 +136,11 @@ proc cisizer::size::run {specFile out {cell ""}} {
     dict for {name entry} $sized {
         dict set sizes $name [dict create ports [cells::call $name ports] devices [dict get $entry devices]]
         dict set predictions $name [dict get $entry predictions]
+    }
+    if {[dict size $inductor]} {
+        dict set predictions inductor $inductor
+    } elseif {[dict exists $predictions inductor]} {
+        dict unset predictions inductor
     }
     write_sizes $sizesFile $generator $sizes
     datafile::write_cells $predictionsFile $generator predictions $predictions %.4g

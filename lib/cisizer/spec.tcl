@@ -38,6 +38,10 @@ namespace eval cisizer::spec {
         }} \
         i_s_ua       {positive uA} \
         rx_high_code_kohm {positive kOhm} \
+        feedforward  {dict {
+            c_ff   {positive fF}
+            r_kohm {positive kOhm}
+        }} \
         buffer       {dict {
             ibuf_ua    {positive uA}
             unit_ua    {positive uA}

@@ -21,8 +21,8 @@ namespace eval cisizer::cells::cccii {
     # quad L and fingers
     variable quad {n {l 1 ng 1} p {l 0.5 ng 2}}
 
-    # MIM side of the Y-to-Z feedforward capacitor, about 340 fF
-    variable feedforward_um 15
+    # feedforward branch: MIM density, rppd width and longest segment
+    variable feedforward {density_ff_um2 1.5 resistor_w 0.5 segment_um 25}
 
     # V_DS margin over V_DS,sat
     variable margin_v 0.05
@@ -411,9 +411,26 @@ proc cisizer::cells::cccii::quad {inputs spec currents} {
 }
 
 # Size every device
+# Size the feedforward branch. The MIM side is rounded to 0.1 um, and R_FF
+# is split into equal rppd segments of at most segment_um, so that it folds
+# beside the capacitor.
+proc cisizer::cells::cccii::feedforward {spec} {
+    variable feedforward
+    set kit [dict get $spec kit]
+    set side [expr {round(sqrt([dict get $spec feedforward c_ff] / [dict get $feedforward density_ff_um2]) * 10) / 10.0}]
+    set width [dict get $feedforward resistor_w]
+    set ohms [expr {[dict get $spec feedforward r_kohm] * 1000.0}]
+    set total [kit::rppd_length $kit $ohms $width]
+    set count [expr {max(1, int(ceil($total / [dict get $feedforward segment_um] - 1e-9)))}]
+    set length [kit::rppd_length $kit [expr {$ohms / $count}] $width]
+    set length [expr {round($length * 100) / 100.0}]
+    dict create side $side w $width l $length count $count \
+        c_ff [expr {[dict get $feedforward density_ff_um2] * $side * $side}] \
+        r_ohm [expr {$count * [kit::rppd_ohms $kit $width $length]}]
+}
+
 proc cisizer::cells::cccii::core {spec dir} {
     variable quad
-    variable feedforward_um
     set inputs [size::inputs $spec $dir]
     set currents [currents $spec]
 
@@ -497,10 +514,18 @@ proc cisizer::cells::cccii::core {spec dir} {
     dict set devices MNC1 [size::device nmos NB1 NB1 VSS VSS [size::finger_width $mirrorWidthN ${mirror_n.ng}] ${mirror_n.l} 1 mirrorn]
     dict set devices MNC2 [size::device nmos VBN VBN NB1 VSS [size::finger_width ${cascode_n.w} ${cascode_n.ng}] ${cascode_n.l} 1 cascn]
 
-    # feedforward capacitor
-    dict set devices CFF [list type cmim plus Z minus Y w $feedforward_um l $feedforward_um group feedforward]
+    # feedforward capacitor and its series rppd segments
+    set branch [feedforward $spec]
+    set side [dict get $branch side]
+    dict set devices CFF [list type cmim plus Z minus FF0 w $side l $side group feedforward]
+    set count [dict get $branch count]
+    for {set k 1} {$k <= $count} {incr k} {
+        set far [expr {$k == $count ? "Y" : "FF$k"}]
+        dict set devices RFF$k [list type rppd plus FF[expr {$k - 1}] minus $far bulk VSS \
+            w [dict get $branch w] l [dict get $branch l] group feedforward]
+    }
 
-    dict create devices $devices quad $quadSizes roles $roles currents $currents inputs $inputs
+    dict create devices $devices quad $quadSizes roles $roles currents $currents inputs $inputs branch $branch
 }
 
 # Sum the supply branches
@@ -569,6 +594,11 @@ proc cisizer::cells::cccii::size {spec dir} {
         puts [format "size: %-9s W %7.3f um in square law, %7.3f um from the table, L %g um" \
             $name [dict get $role square] [dict get $role w] [dict get $role l]]
     }
+
+    set branch [dict get $sized branch]
+    puts [format "size: feedforward C_FF %.1f fF (MIM %.1f um square), R_FF %.2f kOhm in %d rppd segments of %.2f/%.2f um" \
+        [dict get $branch c_ff] [dict get $branch side] [expr {[dict get $branch r_ohm] / 1000.0}] \
+        [dict get $branch count] [dict get $branch w] [dict get $branch l]]
 
     set supply [supply $currents]
     print_supply $supply

@@ -1,0 +1,55 @@
+#!/bin/bash
+# Run every bobuf bench at every corner, two ngspice runs at a time
+set -u
+here=$(cd "$(dirname "$0")" && pwd)
+runs=$(cd "$here/../.." && pwd)/build/studies/bobuf_ab
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export PDK=ihp-sg13g2
+designs=${DESIGNS:-"bobuf_ab bobuf_classA"}
+corners=${CORNERS:-"tt ss_hot ff_cold ss_cold"}
+benches=${BENCHES:-"lin bw_0p7 bw_1p gain offset supply step_20mv step_300mv hold"}
+
+# Give the model section, temperature and supply of a corner
+corner_header() {
+    case $1 in
+        tt)      echo "mos_tt 27 3.3" ;;
+        ss_hot)  echo "mos_ss 125 3.0" ;;
+        ff_cold) echo "mos_ff -40 3.6" ;;
+        ss_cold) echo "mos_ss -40 3.0" ;;
+        *) echo "unknown corner $1" >&2; exit 1 ;;
+    esac
+}
+
+# Prepare one folder per design, corner and bench
+jobs=()
+for design in $designs; do
+    for corner in $corners; do
+        read -r section temp vdd <<<"$(corner_header "$corner")"
+        for bench in $benches; do
+            dir=$runs/$design/$corner/$bench
+            mkdir -p "$dir"
+            cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/"
+            cp "$here/$design.spice" "$dir/dut.spice"
+            cp "$here/decks/$bench.sp" "$dir/deck.sp"
+            printf '.lib %s/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib %s\n.temp %s\n.param vdd=%s\n' \
+                "$PDK_ROOT" "$section" "$temp" "$vdd" >"$dir/corner.inc"
+            jobs+=("$dir")
+        done
+    done
+done
+
+# Run them, at most two at a time
+echo "running ${#jobs[@]} decks"
+printf '%s\n' "${jobs[@]}" | xargs -P 2 -I{} sh -c \
+    'cd {} && timeout 300 ngspice -b deck.sp >log.txt 2>&1; echo "done $? {}"' | sed "s|$runs/||"
+
+# Collect the printed figures
+out=$runs/results.txt
+: >"$out"
+for dir in "${jobs[@]}"; do
+    rel=${dir#$runs/}
+    figures=$(grep -E '^[a-z_]+ += ' "$dir/log.txt" | awk '{printf "%s=%s ", $1, $3}')
+    [ -z "$figures" ] && figures="NO FIGURES (see $rel/log.txt)"
+    echo "$rel $figures" >>"$out"
+done
+column -t "$out" 2>/dev/null || cat "$out"

@@ -122,8 +122,18 @@ A class-A pair that stays linear over ±0.3 V needs an overdrive of at least 0.3
 |---|---|---|---|---|
 | 1 | the design above, pairs at gm/ID 15 | -36.7 % (ff_cold, -0.3 V) | all met | `signoff run signoff/bobuf.toml` |
 | 2 | W- pairs made narrow and long (2 × 6/2 um) to run in strong inversion at the same 18 uA tails | -1.57 % | W- bandwidth 7.1 MHz into 1 pF and 10.2 MHz into 0.7 pF at ss_hot, W- offset -12.0 mV at 3 sigma | an earlier schematic study whose scripts are no longer in the project, so its command cannot be given |
+| 3 | class-AB W- stage, written by hand (scripts/bobuf_ab/bobuf_ab.spice) | -1.66 % (ff_cold, +0.3 V) | W- bandwidth 32.1 MHz into 0.7 pF at ss_hot, quiescent supply 46.9 uA, offsets within 1.8 mV without mismatch | `scripts/bobuf_ab/run_all.sh`, figures in build/studies/bobuf_ab/results.txt |
 
-A third attempt with a class-AB W- stage, whose output current can exceed its quiescent tail, is the remaining route within 50 uA. Until it is recorded, the row stays open on signoff/pending with the best figure of the design, -36.7 %.
+In the class-AB stage each transconductor is an NMOS cross-coupled quad fed by flipped voltage followers, one per input, so its output current grows with the square of the input instead of stopping at a tail current. The transfer of each transconductor is odd, the two are drawn alike, and drain clamps hold the V_DS of the WN and D2 sides close, so the gain stays at -1 over ±0.3 V. The same script runs the class-A buffer of an earlier sizing (W+ tail of 20 units, W- halves of 50 um) with the same decks, for comparison (-38.2 % at ff_cold).
+
+Attempt 3 meets the row on the nominal schematic with little margin (0.34 points at ff_cold), and it has weaknesses that keep it out of the cell for now:
+
+- With IN held at VCM ± 0.3 V the buffer draws 123 to 203 uA, against the 47 uA at rest that the supply row measures.
+- Nearby sizings oscillated at IN = VCM + 0.3 V (about 50 MHz at ff_cold), and the loops of the followers have not been analysed.
+- The WN-side clamp runs in triode at ss_hot, and the error moves with the clamp bias (-1.94 % at ff_cold with shorter bias diodes).
+- Mismatch, extraction and area have not been run, and W- grows from 16 to 35 devices.
+
+The row therefore stays open on signoff/pending with the design's figure, -36.7 %, until the tool sizes a class-AB W- stage and its mismatch and stability have been run.
 
 ## Area
 

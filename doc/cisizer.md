@@ -42,12 +42,13 @@ A specification is a list of keys and values, one key a line, with comments on l
 | dac | bits (4), i_base_ua, i_lsb_ua and the reference pin, with I0 = i_base_ua + code × i_lsb_ua |
 | i_s_ua | standing current of the CCCII+ mirrors |
 | rx_high_code_kohm | R_X wanted at the highest code |
+| feedforward | the core's feedforward branch from Z to Y: c_ff, the capacitance in fF, and r_kohm, the rppd resistor in series |
 | buffer | the balanced buffer's ibuf_ua (the current pushed into IBUF, an even number of tail units), unit_ua (the tail unit) and bandwidths, one entry per row with mhz and load_pf, each named after the output it loads (wp, wn, or wp_ or wn_ and a word) |
 | inductor | cap (the capacitor device), c_pf and drive_kohm |
 | characterize | lengths_um, width_um, vds_v (a list), vsb_nmos_v, vsb_pmos_v, vgs_step_mv, fit_length_um and fit_overdrive_v |
 | rows | the specification rows with figure, unit, min, max, samples, statistic, codes, stretch and cell, as the lock states them |
 
-Every key must be present, except the options of a row, and no other key is accepted. This holds at the top level and inside devices, every corner, dac, buffer, inductor, characterize and every row. A key given twice is refused at every level, and so is a corner or a row given twice, because a Tcl dict would otherwise keep the last copy without a word. You choose the names of the corners and the rows, but one corner must be named tt.
+Every key must be present, except the options of a row, and no other key is accepted. This holds at the top level and inside devices, every corner, dac, feedforward, buffer, inductor, characterize and every row. A key given twice is refused at every level, and so is a corner or a row given twice, because a Tcl dict would otherwise keep the last copy without a word. You choose the names of the corners and the rows, but one corner must be named tt.
 
 The reader runs for every command, before anything is written. An error ends the command and names the file, the key and what was expected, for example:
 

@@ -120,6 +120,24 @@ The document's second part reviews the plan as revised after the core was signed
      - Fix in the plan
      - Test or run that covers it
      - Status
+   * - DR12
+     - The rule "smallest I_lsb whose ratio is at least 4.8" picks 0.75 uA with the quad held, which fails the core's own ratio row of at least 5, and resizing the quad instead lowers the code-0 poles until the phase gate refuses the pick.
+     - breaks the flow
+     - The quad is held, I_lsb and R_X at the top code are specification inputs (1.0 uA and 3.14 kΩ), and the size step predicts the ratio, the supply and the code-0 phase, refuses outside 5.25, 180 uA and 88 to 92 degrees, and prints the same figures for I_lsb from 0.75 to 1.5 uA.
+     - size-step refusals inductor-3.2 to inductor-3.9 just past and inside each limit, and inductor-5.2 and inductor-5.3 on case files; the candidate table printed by ``bin/cisizer size``
+     - Covered by the tool. The specification sets I_lsb = 1.0 uA with the quad held at 3.6/1 um and 7.1/0.5 um. ``signoff run signoff/cccii.toml`` gave R_X ratios of 5.70 at ff_cold (the least of the three corners) on the extracted core. The candidate table is printed by the size step and given in the CCCII+ core design note, section Grounded inductor, not in the datasheet.
+   * - DR13
+     - The size step would have run the inductor bench on netlists and benches that are written after it.
+     - breaks the flow
+     - The schematic inductor run moves into ``bin/cisizer check``, after netlist and bench.
+     - check-7.1 to check-7.3 on fresh copies, which run the inductor; the drop_cff_loss fault of signoff/cccii.toml
+     - Covered. ``bin/cisizer check`` runs benches/inductor_phase.sp at code 0 and ss_hot and at codes 0 and 15 at tt, and benches/inductor_kick.sp at code 15 and ff_cold, after size, netlist and bench, and fails with exit status 1 on a miss. CI keeps the order size, netlist, bench, check, layout, signoff.
+   * - DR14
+     - An inductance row against C R_X1 R_X2 fails a correct design by about 9 %, because C_FF, the Y-to-Z transconductance and Z1's own capacitance move L.
+     - a row would fail a good design
+     - The block's own row takes the ratio of L to (C + C_FF) / (g1 g2 |A_W-|), and ``bin/cisizer check`` holds the predicted L, with C_FF and the W- gain, within 15 % at codes 0 and 15 at tt.
+     - inductor-4.4 just past 15 % on both sides; the L rows of ``bin/cisizer check``
+     - Covered for the check, not for the block's own row. ``make check`` gave L at 100 kHz of 3646 uH predicted against 3592 uH simulated at code 0 (+1.5 %) and 84.2 uH against 96.2 uH at code 15 (-12.5 %). The block's row in signoff/cccfoa.toml waits for the block.
    * - DR15
      - The PMOS tables held V_SB = 0 only, but MPXC, MPISC, MPC2 and the DAC's output cascode sit near 1.0 to 1.2 V. The prediction of R_Z passed V_SB = 0 for both Z cascodes, lost their gmb and came out 4.3 times too high.
      - a check could pass or refuse wrongly
@@ -130,14 +148,14 @@ The document's second part reviews the plan as revised after the core was signed
      - The feedforward capacitor was modelled as input-node capacitance only, and a real W- with a pole near 23 MHz adds about 1.3 degrees at code 0 and ss_hot.
      - costs margin on the phase row
      - CFF stays, the pole list carries its loss term, and the W- pole inside the inductor, loaded by Y2 and C_FF2, is a figure of the buffer's own budget.
-     - bw_wn_inductor row of signoff/bobuf.limits.toml; inductor phase in the check and the phase row
-     - Covered for the buffer's share on the schematic. The bw_wn_inductor row asks 30 MHz into 0.7 pF at every corner, and ``signoff run signoff/bobuf.toml`` gave 32.61 MHz at ss_hot. ``bin/cisizer size`` predicts it at tt (42.85 MHz against 42.42 MHz simulated, ``make check``). The pole list, the inductor phase and the CFF choice come with the inductor study.
+     - bw_wn_inductor row of signoff/bobuf.limits.toml; the inductor phase in ``bin/cisizer check``; the drop_cff_loss fault; inductor-1.8 against the hand value ω C_FF R_X
+     - Covered on the schematic, not yet for the block's phase row. The size step's model carries each CFF branch in series with R_FF, with the loss term and 2 C_FF at the input, and predicts 90.97 degrees at 500 kHz, code 0 and ss_hot, against 91.01 degrees simulated (``make check``). The bw_wn_inductor row gave 32.61 MHz at ss_hot. The drop_cff_loss fault moves the prediction by about 1.8 degrees and the check catches it.
    * - DR17
      - Settle pulls against phase. With a 15 MHz W- pole, code 15 oscillates at ff_cold; a 50 kΩ resistor in series with C_FF, a 16 uA top current and a W- pole of at least 30 MHz into the inductor's load held both rows in a probe.
      - blocks the settle row
      - The loop delay must stay under L/Rs at code 15 and every corner; the size step predicts the largest stable drive and refuses a design under 12.5 kΩ.
-     - settle row at codes 0 and 15; source-resistance sweep at code 15; the buffer's own row for its W- pole into the inductor's load
-     - Covered for the buffer's W- pole only, by the bw_wn_inductor row (32.61 MHz at ss_hot, the least over the four corners, on the schematic). The series resistor, the DAC step, the settle prediction and the refusal come with the inductor study.
+     - the kick of ``bin/cisizer check`` at code 15 and ff_cold; inductor-1.10, inductor-1.11 and inductor-3.6; ``tclsh scripts/inductor_study.tcl``, the drive sweep at code 15
+     - Covered on the schematic, not yet for the block's settle row. The core carries R_FF of 50 kΩ (four rppd segments) and runs to 16 uA, and W- reaches 32.6 MHz into 0.7 pF at ss_hot. The size step predicts a largest stable drive of 15.9 kΩ (ff_cold), 19.9 kΩ (tt) and 25.1 kΩ (ss_hot) at code 15, and the drive sweep of ``tclsh scripts/inductor_study.tcl`` found the inductor settling at 15 kΩ at every lock corner and ringing at 22 kΩ at tt and ff_cold.
 
 Repairs of the core's measurements
 ----------------------------------

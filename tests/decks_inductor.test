@@ -71,7 +71,7 @@ proc judge {name hands {relative 1e-4}} {
 proc verdict {name run figure} {
     set value [dict get [figures_of $name [list $figure]] $figure]
     set predictions {points {ff_cold {15 {drive_kohm 15.9}}} }
-    set results [dict create $run [dict create corner ff_cold code 15 $figure $value]]
+    set results [dict create $run [dict create corner ff_cold code 15 printed [list $figure] $figure $value]]
     set row [lindex [cisizer::inductor::compare $predictions $results] 0]
     expr {[lindex $row 6] ? "inside" : "past"}
 }

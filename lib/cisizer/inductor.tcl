@@ -187,7 +187,7 @@ proc cisizer::inductor::times {a b} {
 proc cisizer::inductor::over {a b} {
     lassign $a ar ai
     lassign $b br bi
-    set scale [expr {$br * $br + $bi * $bi}]
+    set scale [expr {double($br * $br + $bi * $bi)}]
     list [expr {($ar * $br + $ai * $bi) / $scale}] [expr {($ai * $br - $ar * $bi) / $scale}]
 }
 
@@ -364,13 +364,14 @@ proc cisizer::inductor::print_figures {predictions} {
     set branch [dict get $predictions branch]
     puts [format "size: inductor figures with C_FF %.1f fF and R_FF %.1f kOhm in each core; the CFF branch adds the loss term C_FF / (C' R_X2) and 2 C_FF at the input" \
         [dict get $branch c_ff] [expr {[dict get $branch r_ohm] / 1000.0}]]
-    puts [format "size:   %-7s %4s  %8s %9s %9s %9s %9s %9s %11s" corner code "R_X kOhm" "L uH" "R_Z MOhm" "loss uS" "50k deg" "500k deg" "drive kOhm"]
+    puts [format "size:   %-7s %4s  %8s %9s %9s %9s %9s %9s %11s %11s" corner code "R_X kOhm" "L uH" "R_Z MOhm" "loss uS" "50k deg" "500k deg" "drive kOhm" "L/tau kOhm"]
     dict for {corner codes} [dict get $predictions points] {
         dict for {code point} $codes {
             set drive [dict get $point drive_kohm]
-            puts [format "size:   %-7s %4d  %8.3f %9.1f %9.1f %9.2f %9.2f %9.2f %11s" $corner $code \
+            puts [format "size:   %-7s %4d  %8.3f %9.1f %9.1f %9.2f %9.2f %9.2f %11s %11.1f" $corner $code \
                 [expr {[dict get $point rx_ohm] / 1000.0}] [expr {[dict get $point l_h] * 1e6}] [dict get $point rz_mohm] \
-                [dict get $point loss_us] [dict get $point phase_low_deg] [dict get $point phase_high_deg] [drive_text $drive]]
+                [dict get $point loss_us] [dict get $point phase_low_deg] [dict get $point phase_high_deg] [drive_text $drive] \
+                [dict get $point first_order_kohm]]
         }
     }
 }
@@ -382,7 +383,7 @@ proc cisizer::inductor::drive_text {drive} {
 
 # Print the supply table
 proc cisizer::inductor::print_supply {supply corner current} {
-    puts [format "size: block supply at %s and I0 %g uA, the sum of its branch currents" $corner $current]
+    puts [format "size: supply of one block at %s and I0 %g uA, the sum of its branch currents" $corner $current]
     foreach {name value} [dict get $supply branches] {
         puts [format "size:   %-46s %7.2f uA" $name $value]
     }
@@ -703,6 +704,11 @@ proc cisizer::inductor::compare {predictions results} {
     variable check_limits
     set rows {}
     dict for {name run} $results {
+        foreach figure [dict get $run printed] {
+            if {![dict exists $run $figure]} {
+                fail "inductor run $name printed no $figure"
+            }
+        }
         set corner [dict get $run corner]
         set code [dict get $run code]
         set predicted [dict get $predictions points $corner $code]

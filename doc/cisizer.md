@@ -188,6 +188,23 @@ The second line is from the committed specification, and the error from the same
 
 The predictions file also holds alpha (1, because the mirror outputs run at the drain voltage of their inputs), the supply table, and the Z output resistance at each code. R_Z is the parallel of the two cascoded outputs, each r_o,mirror (1 + (gm + gmb) r_o,cascode) with gm, gmb and gds of every device read at its own V_DS and V_SB.
 
+### Grounded inductor
+
+When the specification names both cccii and bobuf and the step sizes both, it also predicts the grounded inductor: two cores, two buffers, the capacitor C of `inductor c_pf` on Z1 and the drive of `inductor drive_kohm` from VCM. The step refuses a design that misses a limit below, before it writes anything, with one line that names the figure, the corner and the code.
+
+- Pole list. For each lock corner and for codes 0 and 15, the core's operating point gives gm, gmb and the gate capacitance of every device from that corner's tables. Each signal node (G1, PD and PC on the n half, G2, ND and NC on the p half) has the pole g / C of the devices that load it and of the gates on it. The W- stage of the buffer is taken at the same corner with its load inside the inductor (`buffer bandwidths wn_inductor`), with the half of each pair that crosses the NMOS mirror lagging by the mirror pole.
+- Input admittance. Core 1 drives Z1, which carries C, R_Z1 and the CFF branch of core 1 back to the input. W- drives Y2 through its own output impedance, and the CFF branch of core 2 runs from the input into that node. Core 2 returns V(Y2) / R_X2 to the input. Each core's transfer passes each half through the poles of its own nodes, and each CFF branch is C_FF in series with R_FF. At low frequency this gives Z_in = s (C + C_FF) R_X1 R_X2 with the loss term C_FF / (C' R_X2) and 2 C_FF at the input, as in the plan's Phase budget.
+- Phase. The phase of Z_in at 50 kHz and 500 kHz at code 0 must lie within 88 to 92 degrees at every lock corner.
+- Largest stable drive. Where the input admittance turns from inductive to capacitive, its real part must stay above -1 / Rs. The largest Rs that holds at code 15 must be at least 12.5 kΩ at every lock corner. The step also prints the first-order figure L / τ of the plan, with τ the sum of the loop's delays, which comes out about half as large, because it leaves out the CFF branches, which damp the input node above 1 / (R_FF C_FF).
+- R_X ratio and supply. R_X at code 0 over R_X at code 15 must be at least 5.25 at every lock corner, and the block supply at code 15 at most 180 uA. The supply table adds the core's branches, the DAC legs (I0 of the top code), I_s, an estimate of 4 uA for IREF and the DAC's reference diodes from the plan's supply budget, and the buffer with its IBUF. The DAC is not sized yet, so its two rows are estimates.
+
+The step prints the pole list, the inductor's figures, the supply table and a table of DAC steps from 0.75 uA to 1.5 uA with the sized design held, which shows the R_X ratio and the largest stable drive that each step would give:
+
+```
+size:   corner  code  R_X kOhm      L uH  R_Z MOhm   loss uS   50k deg  500k deg  drive kOhm  L/tau kOhm
+size:   ff_cold   15     2.746      57.2     139.4     14.78     89.93     91.04        15.9         8.3
+```
+
 ## Netlist and benches
 
 The netlist and bench steps read the sizes file, build/sizes.tcl by default, in a safe interpreter, so it can only set variables. It sets one variable, `cells`, which holds an entry per cell with the cell's `ports` in subcircuit order and its `devices`, each device a list of keys and values:
@@ -245,7 +262,16 @@ For the buffer, the gain deck runs at tt with the check's probes of gm of M1A pl
 
 The buffer's offsets are predicted and shown in its datasheet beside the schematic figures, but not compared.
 
-Two test patches of the core's module are faults of signoff/cccii.toml. tests/faults/swap_mobility.patch swaps µn Cox and µp Cox in the K of the R_X prediction, which this check must catch. tests/faults/invert_z.patch swaps the Z mirror outputs in the core's device table, so that I_Z = -I_X in the netlist and in the layout, which both this check and signoff's alpha row must catch. tests/faults/gain_ratio.patch sizes the buffer's W- feedback pair from the NMOS µCox, so the pair is drawn at 0.28 of its width, and it is a fault of signoff/bobuf.toml that this check must catch.
+When the specification names both cells, the bench step also writes build/benches/inductor_phase.sp and inductor_kick.sp (committed as benches/inductor_*.sp), and the check runs them on both netlists with ideal bias currents. It computes the inductor's prediction afresh from the sizes file, so a size step of one cell, which writes no inductor prediction, cannot leave an old one behind.
+
+| Figure | Run | Limit |
+|---|---|---|
+| phase of Z_in at 50 kHz and 500 kHz | inductor_phase at code 0 and the ss corner of the sizing, against the prediction | 0.5 degrees |
+| L at 100 kHz | inductor_phase at codes 0 and 15 at tt, against the prediction | 15 % |
+| ring after a kick | inductor_kick at code 15 at the corner of the highest supply, with the specification's drive | ring ratio at most 0.1 |
+| Z1 - VCM | each inductor_phase run | 0.3 V |
+
+Two test patches of the core's module are faults of signoff/cccii.toml. tests/faults/swap_mobility.patch swaps µn Cox and µp Cox in the K of the R_X prediction, which this check must catch. tests/faults/invert_z.patch swaps the Z mirror outputs in the core's device table, so that I_Z = -I_X in the netlist and in the layout, which both this check and signoff's alpha row must catch. tests/faults/drop_cff_loss.patch drops the current of core 1's CFF branch into Z1 from the inductor model, the loss term of the pole list, and is a fault of signoff/cccii.toml that this check catches at the code-0 phase. tests/faults/gain_ratio.patch sizes the buffer's W- feedback pair from the NMOS µCox, so the pair is drawn at 0.28 of its width, and it is a fault of signoff/bobuf.toml that this check must catch.
 
 ## Datasheet
 

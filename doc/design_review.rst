@@ -21,7 +21,7 @@ First review
      - blocks the phase row
      - A pole budget per sized node at codes 0 and 15 and every corner. I_base, short L in the quad and a standing current are the levers, and the size step refuses a design whose predicted phase misses.
      - inductor bench at codes 0 and 15 at every lock corner, and the size-step gate at code 0 and ss_hot
-     - Not covered yet for the block. The core's share, at most 1 degree of I_Z / V_Y from 10 kHz to 500 kHz at 1.0 uA and 23.5 uA at every corner, is the phase row of signoff/cccii.toml. The core meets it with a 340 fF feedforward capacitor from Y to Z, whose lead ω C R_X tracks the lag of the quad nodes over the codes. It acts on V_Y to I_Z only, unlike the series resistor of DR11, and its effect on the inductor's input node is still to be run in the inductor benches.
+     - Not covered yet for the block. The core's share, at most 1 degree of I_Z / V_Y from 10 kHz to 500 kHz at 1.0 uA and 16 uA at every corner, is the phase row of signoff/cccii.toml. The core meets it with a 342 fF feedforward capacitor from Z to Y with 50 kΩ in series, whose lead ω C R_X offsets the lag of the quad and mirror nodes. It acts on V_Y to I_Z only, unlike the series resistor of DR11. In the inductor the schematic runs of ``tclsh scripts/inductor_study.tcl`` gave 90.06 to 91.23 degrees at code 0 over the lock corners (CCCII+ core design note, section Grounded inductor).
    * - DR2
      - A voltage drive leaves Z1 with no DC path, so it rails. A current drive leaves the input node negatively damped, and a 1 uA kick grew into a 3.25 V oscillation.
      - blocks the phase row
@@ -39,13 +39,13 @@ First review
      - blocks the alpha row
      - Systematic error plus 3 sigma within ±4 % at codes 0 and 15, sized together with the phase, with an optional standing current I_s in the mirrors.
      - alpha row with 30 samples at codes 0 and 15, and a 300-sample run outside CI for the datasheet
-     - Not covered yet for the block. For cccii, the mirrors carry a standing current of 5 uA and their outputs run at the drain voltage of their inputs, and the alpha row of signoff/cccii.toml (0.96 to 1.04 at 3 sigma, 30 samples at 1.0 uA and 23.5 uA) covers the core. A 300-sample run on the extracted core gave a low 3-sigma bound of 0.981 (CCCII+ core design note, section Runs outside CI).
+     - Not covered yet for the block. For cccii, the mirrors carry a standing current of 5 uA and their outputs run at the drain voltage of their inputs, and the alpha row of signoff/cccii.toml (0.96 to 1.04 at 3 sigma, 30 samples at 1.0 uA and 16 uA) covers the core. A 300-sample run on the extracted core of the previous sizing (23.5 uA at the top code) gave a low 3-sigma bound of 0.981, and it has not been rerun at 16 uA (CCCII+ core design note, section Runs outside CI).
    * - DR5
      - Unit DAC legs with their drains at VDD - V_SG gave I0 16 % to 35 % high at code 15, and the cascode bias was not booked, so the supply reached 188 to 244 uA at ff_cold.
      - blocks the supply row
      - Cascoded DAC outputs, the DAC sinking the Y branch directly, cascode bias booked at I0/4 or less, and a supply table that the tool prints for the sized design.
      - supply row at codes 0 and 15 at every corner, and the printed budget held against one simulated point
-     - Not covered yet for the block. For cccii, the cascode bias runs at (I0 + I_s)/8, the design note's supply table is held against the supply row of signoff/cccii.toml (at most 130 uA at 23.5 uA, every corner).
+     - Not covered yet for the block. For cccii, the cascode bias runs at (I0 + I_s)/8, the design note's supply table is held against the supply row of signoff/cccii.toml (at most 130 uA at 16 uA, every corner).
    * - DR6
      - With the body effect, the mobility swap moves the predicted R_X by only 14 % to 18 %, while the nominal-I0 prediction already erred by 8 % to 12 %. A correct tool could fail, or the fault could escape.
      - breaks the flow
@@ -102,7 +102,7 @@ The second review was made by reading the plan alone, with nothing simulated, an
      - At code 0 the mirrors carry I0 plus I_s, and matched sources remove I_s at Z. Their mismatch leaves about 0.8 uA at Z at 3 sigma, close to I0 = 1 uA, which the inductor turns into about 20 % less L. No row measures the DC current at Z.
      - blocks the phase row at code 0
      - Suggested: a 30-sample bench of Z's DC current at codes 0 and 15 with real I_s sources and a limit relative to I0, with the mirrors and removal sources sized to meet it.
-     - zdc row of signoff/cccii.toml, from the offset bench (X unloaded, Y and Z at VCM, 30 samples at 1.0 uA and 23.5 uA), limit ±0.5 I0 at 3 sigma
+     - zdc row of signoff/cccii.toml, from the offset bench (X unloaded, Y and Z at VCM, 30 samples at 1.0 uA and 16 uA), limit ±0.5 I0 at 3 sigma
      - Held for the plan. The cccii core feeds I_s into both mirror inputs and lets the two copies cancel at Z, with no removal pair. The mirrors and I_s sources are sized for the zdc row, and the design note gives the hand figure.
 
 Review of the revised plan

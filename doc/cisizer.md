@@ -229,7 +229,7 @@ The committed cells/CELL.spice and benches/CELL_*.sp are copies of these files, 
 
 ## Prediction check
 
-`bin/cisizer check` runs the built bench decks, the same files that signoff runs, on the netlist in ngspice, so it never reads the results of an earlier run. It first refuses a netlist or a bench that is older than the sizes file. Each deck gets the models, temperature and supply of its corner ahead of it and the bias current of its code after it (`.param ibias=...`), and the check reads the figures that the deck prints. Only the probes of the two halves are the check's own lines, placed at the start of the R_X deck's control block, because they name schematic devices that extraction renumbers. The R_X, alpha and Z-resistance decks run at the tt corner of the specification at codes 0, 8 and 15 (I0 of 1.0 uA, 13.0 uA and 23.5 uA). The supply deck runs once at the top code and at the corner of the highest supply.
+`bin/cisizer check` runs the built bench decks, the same files that signoff runs, on the netlist in ngspice, so it never reads the results of an earlier run. It first refuses a netlist or a bench that is older than the sizes file. Each deck gets the models, temperature and supply of its corner ahead of it and the bias current of its code after it (`.param ibias=...`), and the check reads the figures that the deck prints. Only the probes of the two halves are the check's own lines, placed at the start of the R_X deck's control block, because they name schematic devices that extraction renumbers. The R_X, alpha and Z-resistance decks run at the tt corner of the specification at codes 0, 8 and 15 (I0 of 1.0 uA, 9.0 uA and 16 uA). The supply deck runs once at the top code and at the corner of the highest supply.
 
 | Figure | Bench and printed figure | Limit |
 |---|---|---|
@@ -277,7 +277,7 @@ Two test patches of the core's module are faults of signoff/cccii.toml. tests/fa
 
 `bin/cisizer report` writes one datasheet per cell from the predictions, the check's results and, when it exists, the report of `signoff run signoff/CELL.toml` (build/signoff/CELL/report.json). `make`, `make signoff` and CI write it to build/doc/datasheet_CELL.md, which is also where `bin/cisizer report` writes it without -out. The committed copy in doc/ changes only when you run `make datasheet-commit`, which copies each built datasheet if it is of a whole passing signoff run and that run is newer than the cell's netlist and layout. The rest of this section describes the CCCII+ core datasheet.
 
-The first table holds, for each code, the prediction, the schematic figure at the corner that ends the condition, and the error of the prediction against that figure in percent of it. Signoff gives one figure for each budget row, the worst over its corners or its mismatch statistic (3sigma of 30 samples), so that figure stands in its own columns with the place that signoff names and the row's limit, and it carries no error. A figure that signoff measures at one bias is placed beside the code whose I0 equals that bias and beside no other, so alpha (ibias=1u) stands at code 0 and R_Z (ibias=23.5u) at code 15. The rows with no prediction (offset, phase, zdc and headroom) go in a second table.
+The first table holds, for each code, the prediction, the schematic figure at the corner that ends the condition, and the error of the prediction against that figure in percent of it. Signoff gives one figure for each budget row, the worst over its corners or its mismatch statistic (3sigma of 30 samples), so that figure stands in its own columns with the place that signoff names and the row's limit, and it carries no error. A figure that signoff measures at one bias is placed beside the code whose I0 equals that bias and beside no other, so alpha (ibias=1u) stands at code 0 and R_Z (ibias=16u) at code 15. The rows with no prediction (offset, phase, zdc and headroom) go in a second table.
 
 The datasheet shows the budget rows rx_ratio, offset, alpha, zout, phase, supply, zdc and headroom of signoff/cccii.limits.toml. The report step fails, naming the report, when the report:
 

@@ -13,8 +13,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 SPEC := spec/cccfoa.spec
 CELLS := cccii bobuf
-# cells with a drawn layout; the buffer's comes with its own issue
-LAYOUT_CELLS := cccii
+# cells with a drawn layout
+LAYOUT_CELLS := cccii bobuf
+# cells with a committed datasheet, which only a whole passing signoff run
+# writes; the buffer's gain-error row is open, so it has none yet
+SIGNED_CELLS := cccii
 PROCESS := data/gmid/process.tcl
 SIZES := build/sizes.tcl
 PREDICTIONS := build/predictions.tcl
@@ -87,8 +90,8 @@ build/doc/datasheet_%.md: $(RESULTS) $(PREDICTIONS) $$(wildcard build/signoff/$$
 # copied, to avoid committing figures of an older cell.
 .PHONY: datasheet-commit
 
-datasheet-commit: $(LAYOUT_CELLS:%=build/doc/datasheet_%.md)
-	@for cell in $(LAYOUT_CELLS); do \
+datasheet-commit: $(SIGNED_CELLS:%=build/doc/datasheet_%.md)
+	@for cell in $(SIGNED_CELLS); do \
 		report=build/signoff/$$cell/report.json; \
 		datasheet=build/doc/datasheet_$$cell.md; \
 		echo "== datasheet-commit: writes the committed doc/datasheet_$$cell.md from $$datasheet"; \
@@ -104,7 +107,7 @@ datasheet-commit: $(LAYOUT_CELLS:%=build/doc/datasheet_%.md)
 			echo "datasheet-commit: $$datasheet is not of a whole passing signoff run"; exit 1; \
 		fi; \
 	done
-	@for cell in $(LAYOUT_CELLS); do \
+	@for cell in $(SIGNED_CELLS); do \
 		echo "cp build/doc/datasheet_$$cell.md doc/datasheet_$$cell.md"; \
 		cp build/doc/datasheet_$$cell.md doc/datasheet_$$cell.md; \
 	done

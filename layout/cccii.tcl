@@ -56,38 +56,19 @@ proc draw_cell {devices ports floorplan output} {
     if {"rppd" in $types} {
         set extblock [resistors::build $devices $ends $mimbox [list $left $bottom $right $top]]
     }
-    load cccii_draw
-    select top cell
-    flatten cccii
-    load cccii
-
-    # Move the drawing so that its lower left corner is the origin. The
-    # thick oxide that Magic writes reaches 0.27 um beyond the diffusion,
-    # so the drawing starts that far in.
-    select top cell
-    units internal
-    lassign [box values] oldLeft oldBottom
-    select area
-    move to 54 54
-    select clear
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    file mkdir [file dirname $output]
-    gds write $output
-    rows::fix_dates $output
+    lassign [rows::write cccii_draw cccii $output] shiftX shiftY width height
 
     # add the EXTBlock over the rppd chain
     set boxes [lmap area $extblock {
         lassign $area a b c d
-        list [expr {($a + 54 - $oldLeft) * 5}] [expr {($b + 54 - $oldBottom) * 5}] \
-            [expr {($c + 54 - $oldLeft) * 5}] [expr {($d + 54 - $oldBottom) * 5}]
+        list [expr {($a + $shiftX) * 5}] [expr {($b + $shiftY) * 5}] \
+            [expr {($c + $shiftX) * 5}] [expr {($d + $shiftY) * 5}]
     }]
     if {[llength $boxes]} {
         resistors::add_gds_boxes $output cccii 111 0 $boxes
     }
     puts [format "cccii layout: %.2f um x %.2f um drawn, written to %s" \
-        [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}] $output]
+        [expr {$width / 200.0}] [expr {$height / 200.0}] $output]
 }
 
 # Leave Magic with a failing status on any error, so that make stops

@@ -216,7 +216,7 @@ test report-3.14 {incomplete results fail} {
     string match "$file: results of cccii are incomplete or garbled*" $message
 } 1
 
-# the buffer, which has no layout yet
+# the buffer
 set bufferPredictions [makeFile {set predictions {
     bobuf {
         corner tt
@@ -257,17 +257,22 @@ proc buffer_datasheet {case} {
     cisizer::report::text $spec bobuf $bufferPredictions $bufferResults [file join $cases $case]
 }
 
-test report-4.1 {the buffer's open run gives no extracted column and names the verdict} {
+test report-4.1 {the buffer's open run puts the extracted figures beside the schematic ones and names the verdict} {
     set text [buffer_datasheet report_bobuf_open.json]
-    list [headers_of $text] [string match "*Signoff judges none of this cell's rows on a drawn layout yet*Signoff stands open (SIGNOFF OPEN)*" $text] \
+    list [headers_of $text] [string match "*Signoff stands open (SIGNOFF OPEN)*" $text] \
         [string match "*are signed off*" $text]
-} {{{Figure Condition Predicted Schematic Error}} 1 0}
+} {{{Figure Condition Predicted Schematic Error Extracted {Extracted at} Limit} {Figure Extracted {Extracted at} Limit}} 1 0}
 
 test report-4.2 {the buffer's rows keep the sign of the W- gain and name the load of each bandwidth} {
     set text [buffer_datasheet report_bobuf_open.json]
     list [row_of $text "W- gain" tt] [row_of $text "-3 dB bandwidth (MHz)" "W- 0.7 pF, tt"] \
-        [row_of $text "supply current (uA)" ff_cold]
-} {{{W- gain} tt -0.9897 -0.9904 {-0.1 %}} {{-3 dB bandwidth (MHz)} {W- 0.7 pF, tt} 42.85 42.42 {+1.0 %}} {{supply current (uA)} ff_cold 47 48.18 {-2.5 %}}}
+        [row_of $text "supply current (uA)" ff_cold] [row_of $text "W+ pair gm (uS)" tt]
+} {{{W- gain} tt -0.9897 -0.9904 {-0.1 %} -0.9838 {tt, 3sigma of 30 samples} {at least -1.02, at most -0.98}} {{-3 dB bandwidth (MHz)} {W- 0.7 pF, tt} 42.85 42.42 {+1.0 %} 31 {ss_hot cload=0.7p} {at least 30}} {{supply current (uA)} ff_cold 47 48.18 {-2.5 %} 48.18 ff_cold {at most 50}} {{W+ pair gm (uS)} tt 101.7 102.4 {-0.6 %} {} {} {}}}
+
+test report-4.4 {the buffer's gain error, which has no prediction, stands in the second table with its limit} {
+    set text [buffer_datasheet report_bobuf_open.json]
+    row_of $text "W- gain error from IN = VCM to VCM ± 0.3 V (%)" "*"
+} {{W- gain error from IN = VCM to VCM ± 0.3 V (%)} -36.66 {ff_cold swing=-0.3} {at least -2, at most 2}}
 
 test report-4.3 {the buffer without a signoff report says that signoff has not run} {
     string match "*Signoff has not run, so the datasheet holds no extracted figure*" [buffer_datasheet no_report.json]

@@ -1,4 +1,4 @@
-# Matched rows, rings and channel routing
+# Matched rows
 
 namespace eval rows {
     variable cells {}
@@ -9,6 +9,9 @@ namespace eval rows {
 
     # nets with free neighbour tracks
     variable critical {}
+
+    # ports whose trunks take the leftmost or rightmost free column
+    variable sides {}
 
     # dimensions in 5 nm units
     variable pitch 120
@@ -33,6 +36,10 @@ namespace eval rows {
     variable mixgap 488
 }
 
+# rings and routing of the rows
+source [file join [file dirname [info script]] rings.tcl]
+source [file join [file dirname [info script]] routing.tcl]
+
 # Convert microns to internal units
 proc rows::internal_units {value} {
     return [expr {int(round($value * 200.0))}]
@@ -46,23 +53,6 @@ proc rows::paint_box {layer x1 y1 x2 y2} {
     }
     box values $x1 $y1 $x2 $y2
     paint $layer
-}
-
-# Draw a via centred on a point. The Metal2 and Metal3 pads are only as
-# wide as a wire, because Metal2 runs across and Metal3 up and down.
-proc rows::via {kind x y} {
-    variable wire
-    set half 20
-    set land 30
-    set thin [expr {$wire / 2}]
-    if {$kind eq "via1"} {
-        paint_box m1 [expr {$x - $land}] [expr {$y - $land}] [expr {$x + $land}] [expr {$y + $land}]
-        paint_box m2 [expr {$x - $land}] [expr {$y - $thin}] [expr {$x + $land}] [expr {$y + $thin}]
-    } else {
-        paint_box m2 [expr {$x - $land}] [expr {$y - $thin}] [expr {$x + $land}] [expr {$y + $thin}]
-        paint_box m3 [expr {$x - $thin}] [expr {$y - $land}] [expr {$x + $thin}] [expr {$y + $land}]
-    }
-    paint_box $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Generate one device cell
@@ -113,6 +103,10 @@ proc rows::device_cell {type w l ng} {
 proc rows::row_items {devices names rail wells} {
     set items {}
     foreach name $names {
+        if {$name eq "TAP"} {
+            lappend items [list TAP {}]
+            continue
+        }
         lappend items [list $name [dict get $devices $name]]
     }
     if {![llength $items]} {
@@ -144,8 +138,21 @@ proc rows::row_layout {devices names rail wells} {
     set cursor 0
     set height 0
     set previous ""
+    set type ""
     foreach item $items {
         lassign $item name spec
+
+        # A tap stands a tie margin off its neighbours.
+        if {$name eq "TAP"} {
+            if {$wells eq "own"} {
+                error "a tap in a row of own wells is not drawn"
+            }
+            set cursor [expr {$cursor + $tiemargin}]
+            lappend placed [list TAP {} {} $cursor 0]
+            set cursor [expr {$cursor + $band + $tiemargin - $gap}]
+            continue
+        }
+        set type [dict get $spec type]
         set cell [device_cell [dict get $spec type] [dict get $spec w] [dict get $spec l] [dict get $spec ng]]
         lassign [dict get $cell core] x1 y1 x2 y2
         set bulk [dict get $spec b]
@@ -169,96 +176,7 @@ proc rows::row_layout {devices names rail wells} {
     }
     set margin [expr {$wells eq "own" ? $tiemargin + $band : 0}]
     return [dict create items $placed segments $segments width [expr {$cursor + 2 * $margin}] \
-        height [expr {$height + 2 * $margin}] margin $margin]
-}
-
-# Draw a contact line
-proc rows::contact_line {contact x1 y1 x2 y2} {
-    variable cut
-    set half [expr {$cut / 2}]
-    set step 80
-    set length [expr {max($x2 - $x1, $y2 - $y1)}]
-    set count [expr {($length - $cut) / $step + 1}]
-    set start [expr {($length - ($count - 1) * $step) / 2}]
-
-    # Paint the squares one by one, because Magic cuts a long contact strip
-    # slowly.
-    for {set i 0} {$i < $count} {incr i} {
-        set offset [expr {$start + $i * $step}]
-        if {$x2 > $x1} {
-            set x [expr {$x1 + $offset}]
-            set y $y1
-        } else {
-            set x $x1
-            set y [expr {$y1 + $offset}]
-        }
-        paint_box $contact [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-}
-
-# Draw a tap ring
-proc rows::ring {inner diffusion contact sides metal} {
-    variable band
-    variable cut
-    variable stub
-    lassign $inner x1 y1 x2 y2
-    set outerLeft [expr {$x1 - $band}]
-    set outerBottom [expr {$y1 - $band}]
-    set outerRight [expr {$x2 + $band}]
-    set outerTop [expr {$y2 + $band}]
-    paint_box $diffusion $outerLeft $outerBottom $x1 $outerTop
-    paint_box $diffusion $x2 $outerBottom $outerRight $outerTop
-    paint_box $diffusion $outerLeft $outerBottom $outerRight $y1
-    paint_box $diffusion $outerLeft $y2 $outerRight $outerTop
-    set half [expr {$cut / 2}]
-    set wide [expr {$stub / 2}]
-    set left [expr {($outerLeft + $x1) / 2}]
-    set right [expr {($outerRight + $x2) / 2}]
-    set bottom [expr {($outerBottom + $y1) / 2}]
-    set top [expr {($outerTop + $y2) / 2}]
-
-    # Hold the contacts back from the corners, where two lines would
-    # otherwise meet closer than the contact spacing.
-    set contactLeft [expr {$x1 + $cut}]
-    set contactRight [expr {$x2 - $cut}]
-    set contactBottom [expr {$y1 + $cut}]
-    set contactTop [expr {$y2 - $cut}]
-    foreach side $sides {
-        switch $side {
-            left { contact_line $contact $left $contactBottom $left $contactTop }
-            right { contact_line $contact $right $contactBottom $right $contactTop }
-            bottom { contact_line $contact $contactLeft $bottom $contactRight $bottom }
-            top { contact_line $contact $contactLeft $top $contactRight $top }
-        }
-    }
-
-    # Metal1 over contacts or ring
-    if {$metal} {
-        set metalBottom [expr {$bottom - $wide}]
-        set metalTop [expr {$top + $wide}]
-        set metalLeft [expr {$left - $wide}]
-        set metalRight [expr {$right + $wide}]
-    } else {
-        set metalBottom [expr {$y1 - 10}]
-        set metalTop [expr {$y2 + 10}]
-        set metalLeft [expr {$x1 - 10}]
-        set metalRight [expr {$x2 + 10}]
-    }
-    foreach side $sides {
-        switch $side {
-            left { paint_box m1 [expr {$left - $wide}] $metalBottom [expr {$left + $wide}] $metalTop }
-            right { paint_box m1 [expr {$right - $wide}] $metalBottom [expr {$right + $wide}] $metalTop }
-            bottom { paint_box m1 $metalLeft [expr {$bottom - $wide}] $metalRight [expr {$bottom + $wide}] }
-            top { paint_box m1 $metalLeft [expr {$top - $wide}] $metalRight [expr {$top + $wide}] }
-        }
-    }
-    return [list $left $right $bottom $top]
-}
-
-# Record a channel connection
-proc rows::connect {channel net x {from {}}} {
-    variable channels
-    dict lappend channels $channel [list $net $x $from]
+        height [expr {$height + 2 * $margin}] margin $margin cells $height type $type rail $rail]
 }
 
 # Draw a laid-out row
@@ -266,7 +184,6 @@ proc rows::draw_row {row x0 y0 channel} {
     variable gap
     variable tiemargin
     variable band
-    variable wellmargin
     variable dry
     set margin [dict get $row margin]
     set base [expr {$y0 + $margin}]
@@ -277,6 +194,12 @@ proc rows::draw_row {row x0 y0 channel} {
         lassign $item name spec cell dx dy
         set x [expr {$left + $dx}]
         set y [expr {$base + $dy}]
+        if {$name eq "TAP"} {
+            set tie [tap [dict get $row type] $x [expr {$base + 74}] [expr {$base + [dict get $row cells] - 36}]]
+            connect "$channel sd" [dict get $row rail] {*}$tie
+            lappend gateStraps {}
+            continue
+        }
         if {!$dry} {
             box values $x $y $x $y
             getcell [dict get $cell name] child 0 0 parent $x $y
@@ -302,15 +225,21 @@ proc rows::draw_row {row x0 y0 channel} {
 
     # join neighbouring gate straps
     set runs {}
+    set broken 0
     foreach entry $gateStraps {
+        if {$entry eq ""} {
+            set broken 1
+            continue
+        }
         lassign $entry net strapLeft strapBottom strapRight strapTop - - - dx
         set last [lindex $runs end end]
-        if {[llength $runs] && [lindex $last 0] eq $net && [lindex $last 2] == $strapBottom
+        if {[llength $runs] && !$broken && [lindex $last 0] eq $net && [lindex $last 2] == $strapBottom
                 && $strapLeft - [lindex $last 3] <= $gap + 200} {
             lset runs end end+1 $entry
         } else {
             lappend runs [list $entry]
         }
+        set broken 0
     }
     foreach run $runs {
         set count [llength $run]
@@ -336,18 +265,14 @@ proc rows::draw_row {row x0 y0 channel} {
         lassign $segment net wellStart wellEnd
         set inner [list [expr {$left + $wellStart - $tiemargin}] [expr {$base - $tiemargin}] \
             [expr {$left + $wellEnd + $tiemargin}] [expr {$y0 + [dict get $row height] - $band}]]
-        lassign $inner innerLeft innerBottom innerRight innerTop
-        paint_box nwell [expr {$innerLeft - $band - $wellmargin}] [expr {$innerBottom - $band - $wellmargin}] \
-            [expr {$innerRight + $band + $wellmargin}] [expr {$innerTop + $band + $wellmargin}]
-        lassign [ring $inner hvnsd hvnsc {left right} 0] tie
-        connect "$channel sd" $net $tie [expr {$innerTop - 20}]
+        set tie [well_tie $inner]
+        connect "$channel sd" $net $tie [expr {[lindex $inner 3] - 20}]
     }
 }
 
 # Draw one tier
 proc rows::draw_tier {devices tier groups x0 top} {
     variable band
-    variable wellmargin
     variable pitch
     variable ringmargin
     variable wellring
@@ -424,51 +349,16 @@ proc rows::draw_tier {devices tier groups x0 top} {
             incr r
         }
         set ringbox [list [expr {$x + $band}] $bottom [expr {$left + $width + $margin}] $inner]
-        set rail [dict get $group rail]
-        if {[dict get $group type] eq "nmos"} {
-            set sides [ring $ringbox hvpsd hvpsc {left right bottom top} 1]
-        } else {
-            set sides [ring $ringbox hvnsd hvnsc {left right bottom top} 1]
-            lassign $ringbox ringLeft ringBottom ringRight ringTop
-            set wellLeft [expr {$ringLeft - $band - $wellmargin}]
-            set wellBottom [expr {$ringBottom - $band - $wellmargin}]
-            set wellRight [expr {$ringRight + $band + $wellmargin}]
-            set wellTop [expr {$ringTop + $band + $wellmargin}]
-
-            # frame well around own wells
-            if {[dict get $group wells] eq "own"} {
-                paint_box nwell $wellLeft $wellBottom [expr {$ringLeft + $wellmargin}] $wellTop
-                paint_box nwell [expr {$ringRight - $wellmargin}] $wellBottom $wellRight $wellTop
-                paint_box nwell $wellLeft $wellBottom $wellRight [expr {$ringBottom + $wellmargin}]
-                paint_box nwell $wellLeft [expr {$ringTop - $wellmargin}] $wellRight $wellTop
-            } else {
-                paint_box nwell $wellLeft $wellBottom $wellRight $wellTop
-            }
-        }
+        set sides [group_ring $group $ringbox]
 
         # tap ring to rail
         for {set r 0} {$r < $count} {incr r} {
-            connect "$tier $r sd" $rail [lindex $sides 0]
+            connect "$tier $r sd" [dict get $group rail] [lindex $sides 0]
         }
         set x [expr {$left + $width + $margin + $band + [spacing $groups $index]}]
         incr index
     }
     return [list $tracks [expr {$bottom - $band}]]
-}
-
-# Place the channel tracks
-proc rows::place_tracks {name key top} {
-    variable slots
-    variable pitch
-    upvar $name tracks
-    set count 0
-    if {[dict exists $slots $key]} {
-        dict for {net slot} [dict get $slots $key] {
-            dict set tracks $key $net [expr {$top - $pitch / 2 - $slot * $pitch}]
-            set count [expr {max($count, $slot + 1)}]
-        }
-    }
-    return $count
 }
 
 # Space after a group
@@ -503,223 +393,6 @@ proc rows::tier_width {devices groups} {
     return [expr {$total - $gap}]
 }
 
-# Pick a trunk column
-proc rows::column {columns used spans low high wide pitch} {
-    set extent {}
-    foreach span $spans {
-        lassign $span rank x key
-        if {[dict exists $extent $key]} {
-            lassign [dict get $extent $key] lower upper
-            dict set extent $key [list [expr {min($lower, $x)}] [expr {max($upper, $x)}]]
-        } else {
-            dict set extent $key [list $x $x]
-        }
-    }
-    set best ""
-    foreach x $columns {
-        set free 1
-        set near [expr {$wide ? [list [expr {$x - $pitch}] $x [expr {$x + $pitch}]] : [list $x]}]
-        foreach other $near {
-            if {![dict exists $used $other]} {
-                continue
-            }
-            foreach span [dict get $used $other] {
-                lassign $span lower upper
-                if {$low <= $upper && $high >= $lower} {
-                    set free 0
-                    break
-                }
-            }
-        }
-        if {!$free} {
-            continue
-        }
-        set cost 0
-        dict for {key range} $extent {
-            lassign $range lower upper
-            set cost [expr {$cost + max(0, $lower - $x) + max(0, $x - $upper)}]
-        }
-        if {$best eq "" || $cost < $least} {
-            set best $x
-            set least $cost
-        }
-    }
-    if {$best eq ""} {
-        error "no free Metal3 column for a trunk between channels $low and $high"
-    }
-    return $best
-}
-
-# Test a track slot
-proc rows::slot_free {ends slot start wide} {
-    set near [expr {$wide ? [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] : [list $slot]}]
-    foreach other $near {
-        if {$other >= 0 && $other < [llength $ends] && [lindex $ends $other] + 180 > $start} {
-            return 0
-        }
-    }
-    return 1
-}
-
-# Plan trunks and tracks
-proc rows::plan_routes {ports x1 x2} {
-    variable channels
-    variable order
-    variable slots
-    variable pitch
-
-    # number the channels
-    set rank {}
-    set index 0
-    foreach key $order {
-        dict set rank $key $index
-        incr index
-    }
-    set spans {}
-    dict for {key connections} $channels {
-        foreach connection $connections {
-            lassign $connection net x
-            dict lappend spans $net [list [dict get $rank $key] $x $key]
-        }
-    }
-
-    # Give every net on more than one channel a Metal3 trunk. Port trunks run
-    # up to the top edge for the routing above the cell.
-    set columns {}
-    set used {}
-    for {set x [expr {$x1 + 120}]} {$x <= $x2 - 120} {incr x $pitch} {
-        lappend columns $x
-        dict set used $x {}
-    }
-    set reach {}
-    dict for {net netSpans} $spans {
-        set ranks [lmap span $netSpans {lindex $span 0}]
-        set low [expr {$net in $ports ? -1 : [tcl::mathfunc::min {*}$ranks]}]
-        dict set reach $net [list $low [tcl::mathfunc::max {*}$ranks]]
-    }
-    set nets [lsort -command [list apply {{reach a b} {
-        lassign [dict get $reach $a] aLow aHigh
-        lassign [dict get $reach $b] bLow bHigh
-        expr {$aHigh - $aLow == $bHigh - $bLow ? [string compare $a $b] : ($bHigh - $bLow) - ($aHigh - $aLow)}}} $reach] \
-        [dict keys $spans]]
-
-    variable critical
-    set nets [concat [lmap net $critical {expr {$net in $nets ? $net : [continue]}}] \
-        [lmap net $nets {expr {$net in $critical ? [continue] : $net}}]]
-    set trunks {}
-    foreach net $nets {
-        lassign [dict get $reach $net] low high
-        if {$low == $high} {
-            continue
-        }
-        set wide [expr {$net in $critical}]
-        set x [column $columns $used [dict get $spans $net] $low $high $wide $pitch]
-        set near [expr {$wide ? [list [expr {$x - $pitch}] $x [expr {$x + $pitch}]] : [list $x]}]
-        foreach other $near {
-            if {[dict exists $used $other]} {
-                dict lappend used $other [list $low $high]
-            }
-        }
-        dict set trunks $net $x
-    }
-
-    # pack tracks from the left
-    set slots {}
-    foreach key $order {
-        if {![dict exists $channels $key]} {
-            continue
-        }
-        set extent {}
-        foreach connection [dict get $channels $key] {
-            lassign $connection net x
-            dict lappend extent $net $x
-        }
-        set intervals {}
-        dict for {net positions} $extent {
-            if {[dict exists $trunks $net]} {
-                lappend positions [dict get $trunks $net]
-            }
-            lappend intervals [list $net [tcl::mathfunc::min {*}$positions] [tcl::mathfunc::max {*}$positions]]
-        }
-        set ends {}
-        foreach interval [lsort -integer -index 1 [lsort -index 0 $intervals]] {
-            lassign $interval net left right
-            set wide [expr {$net in $critical}]
-            set slot 0
-            while {![slot_free $ends $slot $left $wide]} {
-                incr slot
-            }
-            set near [expr {$wide ? [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] : [list $slot]}]
-            foreach other $near {
-                if {$other < 0} {
-                    continue
-                }
-                while {[llength $ends] <= $other} {
-                    lappend ends -1000000
-                }
-                lset ends $other [expr {max([lindex $ends $other], $right)}]
-            }
-            dict set slots $key $net $slot
-        }
-    }
-    return $trunks
-}
-
-# Draw stubs, tracks and trunks
-proc rows::route {tracks trunks ports} {
-    variable channels
-    variable stub
-    variable wire
-    variable wellmargin
-    set wide [expr {$stub / 2}]
-    set half [expr {$wire / 2}]
-
-    # stubs to tracks
-    set extent {}
-    foreach key [lsort [dict keys $channels]] {
-        foreach connection [dict get $channels $key] {
-            lassign $connection net x from
-            set y [dict get $tracks $key $net]
-            if {$from ne ""} {
-                paint_box m1 [expr {$x - $wide}] [expr {min($from, $y - 30)}] \
-                    [expr {$x + $wide}] [expr {max($from, $y + 30)}]
-            }
-            via via1 $x $y
-            dict lappend extent [list $key $net] $x
-        }
-    }
-
-    # tracks over connections
-    set levels {}
-    dict for {pair positions} $extent {
-        lassign $pair key net
-        set y [dict get $tracks $key $net]
-        if {[dict exists $trunks $net]} {
-            set x [dict get $trunks $net]
-            lappend positions $x
-            via via2 $x $y
-            dict lappend levels $net $y
-        }
-        set left [tcl::mathfunc::min {*}$positions]
-        set right [tcl::mathfunc::max {*}$positions]
-        if {$right - $left < 90} {
-            set right [expr {$left + 90}]
-        }
-        paint_box m2 [expr {$left - 30}] [expr {$y - $half}] [expr {$right + 30}] [expr {$y + $half}]
-    }
-
-    # trunks between end tracks
-    set ends {}
-    dict for {net x} $trunks {
-        set heights [dict get $levels $net]
-        set low [tcl::mathfunc::min {*}$heights]
-        set high [expr {$net in $ports ? $wellmargin - 30 : max([tcl::mathfunc::max {*}$heights], $low + 100)}]
-        paint_box m3 [expr {$x - $half}] [expr {$low - 30}] [expr {$x + $half}] [expr {$high + 30}]
-        dict set ends $net [list $x $high $low]
-    }
-    return $ends
-}
-
 # Place every tier
 proc rows::place_tiers {devices tiers widths widest} {
     variable tiergap
@@ -741,7 +414,7 @@ proc rows::complete {devices floorplan} {
     set devices [dict filter $devices script {name spec} {expr {[dict get $spec type] in {nmos pmos}}}]
     foreach tier $floorplan {
         foreach group $tier {
-            lappend placed {*}[concat {*}[dict get $group rows]]
+            lappend placed {*}[lsearch -all -inline -not -exact [concat {*}[dict get $group rows]] TAP]
         }
     }
     foreach name $placed {
@@ -760,7 +433,9 @@ proc rows::complete {devices floorplan} {
                 set group [lindex $floorplan $t $g]
                 set rowlist [dict get $group rows]
                 for {set r 0} {$r < [llength $rowlist] && !$done} {incr r} {
-                    set kinds [lmap other [lindex $rowlist $r] {dict get $devices $other group}]
+                    set kinds [lmap other [lindex $rowlist $r] {
+                        expr {$other eq "TAP" ? [continue] : [dict get $devices $other group]}
+                    }]
                     if {$kind in $kinds} {
                         lset rowlist $r end+1 $name
                         lset floorplan $t $g [dict replace $group rows $rowlist]
@@ -777,6 +452,27 @@ proc rows::complete {devices floorplan} {
     return $floorplan
 }
 
+# Split a device into parallel parts of equal fingers
+proc rows::split {devices name parts} {
+    set spec [dict get $devices $name]
+    set fingers [dict get $spec ng]
+    if {$fingers % $parts} {
+        error "$name has $fingers fingers, which do not split into $parts parts"
+    }
+    set part [dict replace $spec w [expr {double([dict get $spec w]) / $parts}] ng [expr {$fingers / $parts}]]
+    set result {}
+    dict for {key spec} $devices {
+        if {$key ne $name} {
+            dict set result $key $spec
+            continue
+        }
+        for {set i 1} {$i <= $parts} {incr i} {
+            dict set result ${name}_$i $part
+        }
+    }
+    return $result
+}
+
 # Build the whole cell
 proc rows::build {cell devices ports floorplan} {
     variable channels
@@ -790,7 +486,7 @@ proc rows::build {cell devices ports floorplan} {
     foreach tier $floorplan {
         set groups {}
         foreach group $tier {
-            set names [concat {*}[dict get $group rows]]
+            set names [lsearch -all -inline -not -exact [concat {*}[dict get $group rows]] TAP]
             set type [dict get $devices [lindex $names 0] type]
             set rail [expr {$type eq "nmos" ? "VSS" : "VDD"}]
             set wells shared
@@ -842,6 +538,29 @@ proc rows::build {cell devices ports floorplan} {
         incr number
     }
     return $ends
+}
+
+# Flatten the drawing into the cell and write it. The thick oxide that
+# Magic writes reaches 0.27 um beyond the diffusion, so the drawing is
+# moved that far in from the origin. Return the shift and the size.
+proc rows::write {draw cell output} {
+    load $draw
+    select top cell
+    flatten $cell
+    load $cell
+    select top cell
+    units internal
+    lassign [box values] oldLeft oldBottom
+    select area
+    move to 54 54
+    select clear
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    file mkdir [file dirname $output]
+    gds write $output
+    fix_dates $output
+    return [list [expr {54 - $oldLeft}] [expr {54 - $oldBottom}] [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
 # Fix the dates in a GDS file, so that equal inputs give equal files.

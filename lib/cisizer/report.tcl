@@ -222,12 +222,6 @@ proc cisizer::report::text {spec cell predictionsFile resultsFile signoffFile} {
         "Made by `bin/cisizer report -predictions $predictionsName -results $resultsName -signoff $signoffName`. Do not edit." \
         "" \
         "The predictions come from `bin/cisizer size` and the schematic figures from `bin/cisizer check`, at the corner that ends each condition. Each error is that of the prediction against the schematic figure, in percent of that figure. The predicted supply current is the sum of the branch currents, which is the same at every corner."]
-    if {$signoff ne "" && [dict size [cells::call $cell shown]] == 0} {
-        lappend lines "" "Signoff judges none of this cell's rows on a drawn layout yet, so the datasheet holds no extracted figure. [verdict_text $signoff]" \
-            "" "## Figures with a prediction" "" \
-            {*}[table {Figure Condition Predicted Schematic Error} [cells::call $cell datasheet_rows $predictions $results {}]]
-        return "[join $lines \n]\n"
-    }
     if {$signoff eq ""} {
         lappend lines "" "Signoff has not run, so the datasheet holds no extracted figure ($signoffName is missing)." \
             "" "## Figures with a prediction" "" \

@@ -175,8 +175,14 @@ print idd_ua
     # probed pair of each output
     variable probed {wp {M1A M1B} wn {M8A M8B}}
 
-    variable shown {}
-    variable unpredicted {}
+    # shown budget rows and units
+    variable shown {bw_wp MHz bw_wn MHz bw_wn_inductor MHz gain_wp "" gain_wn "" offset_wp mV offset_wn mV \
+        gain_error_wn % supply uA}
+
+    # rows with no prediction
+    variable unpredicted {
+        gain_error_wn "W- gain error from IN = VCM to VCM ± 0.3 V (%)"
+    }
 }
 
 proc cisizer::cells::bobuf::title {} {
@@ -868,25 +874,38 @@ proc cisizer::cells::bobuf::unpredicted {} {
 proc cisizer::cells::bobuf::datasheet_rows {predictions results signoff} {
     set corner [dict get $results corner]
     set rows {}
-    foreach {label predicted simulated} [list \
-            "W+ gain" [dict get $predictions gain_wp] [dict get $results gain_wp] \
-            "W- gain" [dict get $predictions gain_wn] [dict get $results gain_wn] \
-            "W+ pair gm (uS)" [dict get $predictions gm_wp_us] [dict get $results gm_wp_us] \
-            "W- feedback pair gm (uS)" [dict get $predictions gm_wn_us] [dict get $results gm_wn_us] \
-            "W+ offset from VCM (mV)" [dict get $predictions offset_wp_mv] [dict get $results offset_wp_mv] \
-            "W- offset from VCM (mV)" [dict get $predictions offset_wn_mv] [dict get $results offset_wn_mv]] {
-        lappend rows [list $label $corner [report::value $predicted] [report::value $simulated] \
+    foreach {label predicted simulated row} [list \
+            "W+ gain" [dict get $predictions gain_wp] [dict get $results gain_wp] gain_wp \
+            "W- gain" [dict get $predictions gain_wn] [dict get $results gain_wn] gain_wn \
+            "W+ pair gm (uS)" [dict get $predictions gm_wp_us] [dict get $results gm_wp_us] "" \
+            "W- feedback pair gm (uS)" [dict get $predictions gm_wn_us] [dict get $results gm_wn_us] "" \
+            "W+ offset from VCM (mV)" [dict get $predictions offset_wp_mv] [dict get $results offset_wp_mv] offset_wp \
+            "W- offset from VCM (mV)" [dict get $predictions offset_wn_mv] [dict get $results offset_wn_mv] offset_wn] {
+        set cells [list $label $corner [report::value $predicted] [report::value $simulated] \
             [report::error_text $predicted $simulated]]
+        if {$signoff ne ""} {
+            lappend cells {*}[report::extracted_cells $signoff $row]
+        }
+        lappend rows $cells
     }
     dict for {name entry} [dict get $results bw] {
         set predicted [dict get $predictions bw_mhz $name]
-        lappend rows [list "-3 dB bandwidth (MHz)" "[load_text $name [dict get $entry load_pf]], $corner" \
+        set cells [list "-3 dB bandwidth (MHz)" "[load_text $name [dict get $entry load_pf]], $corner" \
             [report::value $predicted] [report::value [dict get $entry mhz]] \
             [report::error_text $predicted [dict get $entry mhz]]]
+        if {$signoff ne ""} {
+            set row [expr {[dict exists $signoff rows bw_$name] ? "bw_$name" : ""}]
+            lappend cells {*}[report::extracted_cells $signoff $row]
+        }
+        lappend rows $cells
     }
     set predicted [dict get $predictions supply_ua total]
     set supply [dict get $results supply]
-    lappend rows [list "supply current (uA)" [dict get $supply corner] [report::value $predicted] \
+    set cells [list "supply current (uA)" [dict get $supply corner] [report::value $predicted] \
         [report::value [dict get $supply ua]] [report::error_text $predicted [dict get $supply ua]]]
+    if {$signoff ne ""} {
+        lappend cells {*}[report::extracted_cells $signoff supply]
+    }
+    lappend rows $cells
     return $rows
 }

@@ -1,0 +1,263 @@
+# Channel routing
+
+# Draw a via centred on a point. The Metal2 and Metal3 pads are only as
+# wide as a wire, because Metal2 runs across and Metal3 up and down.
+proc rows::via {kind x y} {
+    variable wire
+    set half 20
+    set land 30
+    set thin [expr {$wire / 2}]
+    if {$kind eq "via1"} {
+        paint_box m1 [expr {$x - $land}] [expr {$y - $land}] [expr {$x + $land}] [expr {$y + $land}]
+        paint_box m2 [expr {$x - $land}] [expr {$y - $thin}] [expr {$x + $land}] [expr {$y + $thin}]
+    } else {
+        paint_box m2 [expr {$x - $land}] [expr {$y - $thin}] [expr {$x + $land}] [expr {$y + $thin}]
+        paint_box m3 [expr {$x - $thin}] [expr {$y - $land}] [expr {$x + $thin}] [expr {$y + $land}]
+    }
+    paint_box $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Record a channel connection
+proc rows::connect {channel net x {from {}}} {
+    variable channels
+    dict lappend channels $channel [list $net $x $from]
+}
+
+# Place the channel tracks
+proc rows::place_tracks {name key top} {
+    variable slots
+    variable pitch
+    upvar $name tracks
+    set count 0
+    if {[dict exists $slots $key]} {
+        dict for {net slot} [dict get $slots $key] {
+            dict set tracks $key $net [expr {$top - $pitch / 2 - $slot * $pitch}]
+            set count [expr {max($count, $slot + 1)}]
+        }
+    }
+    return $count
+}
+
+# Pick a trunk column
+proc rows::column {columns used spans low high wide pitch {side {}}} {
+    set extent {}
+    foreach span $spans {
+        lassign $span rank x key
+        if {[dict exists $extent $key]} {
+            lassign [dict get $extent $key] lower upper
+            dict set extent $key [list [expr {min($lower, $x)}] [expr {max($upper, $x)}]]
+        } else {
+            dict set extent $key [list $x $x]
+        }
+    }
+    set best ""
+    foreach x $columns {
+        set free 1
+        set near [expr {$wide ? [list [expr {$x - $pitch}] $x [expr {$x + $pitch}]] : [list $x]}]
+        foreach other $near {
+            if {![dict exists $used $other]} {
+                continue
+            }
+            foreach span [dict get $used $other] {
+                lassign $span lower upper
+                if {$low <= $upper && $high >= $lower} {
+                    set free 0
+                    break
+                }
+            }
+        }
+        if {!$free} {
+            continue
+        }
+        set cost 0
+        dict for {key range} $extent {
+            lassign $range lower upper
+            set cost [expr {$cost + max(0, $lower - $x) + max(0, $x - $upper)}]
+        }
+        switch $side {
+            left { set cost $x }
+            right { set cost [expr {-$x}] }
+        }
+        if {$best eq "" || $cost < $least} {
+            set best $x
+            set least $cost
+        }
+    }
+    if {$best eq ""} {
+        error "no free Metal3 column for a trunk between channels $low and $high"
+    }
+    return $best
+}
+
+# Test a track slot
+proc rows::slot_free {ends slot start wide} {
+    set near [expr {$wide ? [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] : [list $slot]}]
+    foreach other $near {
+        if {$other >= 0 && $other < [llength $ends] && [lindex $ends $other] + 180 > $start} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Plan trunks and tracks
+proc rows::plan_routes {ports x1 x2} {
+    variable channels
+    variable order
+    variable slots
+    variable pitch
+
+    # number the channels
+    set rank {}
+    set index 0
+    foreach key $order {
+        dict set rank $key $index
+        incr index
+    }
+    set spans {}
+    dict for {key connections} $channels {
+        foreach connection $connections {
+            lassign $connection net x
+            dict lappend spans $net [list [dict get $rank $key] $x $key]
+        }
+    }
+
+    # Give every net on more than one channel a Metal3 trunk. Port trunks run
+    # up to the top edge for the routing above the cell.
+    set columns {}
+    set used {}
+    for {set x [expr {$x1 + 120}]} {$x <= $x2 - 120} {incr x $pitch} {
+        lappend columns $x
+        dict set used $x {}
+    }
+    set reach {}
+    dict for {net netSpans} $spans {
+        set ranks [lmap span $netSpans {lindex $span 0}]
+        set low [expr {$net in $ports ? -1 : [tcl::mathfunc::min {*}$ranks]}]
+        dict set reach $net [list $low [tcl::mathfunc::max {*}$ranks]]
+    }
+    set nets [lsort -command [list apply {{reach a b} {
+        lassign [dict get $reach $a] aLow aHigh
+        lassign [dict get $reach $b] bLow bHigh
+        expr {$aHigh - $aLow == $bHigh - $bLow ? [string compare $a $b] : ($bHigh - $bLow) - ($aHigh - $aLow)}}} $reach] \
+        [dict keys $spans]]
+
+    variable critical
+    variable sides
+    set first [concat $critical [dict keys $sides]]
+    set nets [concat [lmap net $first {expr {$net in $nets ? $net : [continue]}}] \
+        [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
+    set trunks {}
+    foreach net $nets {
+        lassign [dict get $reach $net] low high
+        if {$low == $high} {
+            continue
+        }
+        set wide [expr {$net in $critical}]
+        set side [expr {[dict exists $sides $net] ? [dict get $sides $net] : ""}]
+        set x [column $columns $used [dict get $spans $net] $low $high $wide $pitch $side]
+        set near [expr {$wide ? [list [expr {$x - $pitch}] $x [expr {$x + $pitch}]] : [list $x]}]
+        foreach other $near {
+            if {[dict exists $used $other]} {
+                dict lappend used $other [list $low $high]
+            }
+        }
+        dict set trunks $net $x
+    }
+
+    # pack tracks from the left
+    set slots {}
+    foreach key $order {
+        if {![dict exists $channels $key]} {
+            continue
+        }
+        set extent {}
+        foreach connection [dict get $channels $key] {
+            lassign $connection net x
+            dict lappend extent $net $x
+        }
+        set intervals {}
+        dict for {net positions} $extent {
+            if {[dict exists $trunks $net]} {
+                lappend positions [dict get $trunks $net]
+            }
+            lappend intervals [list $net [tcl::mathfunc::min {*}$positions] [tcl::mathfunc::max {*}$positions]]
+        }
+        set ends {}
+        foreach interval [lsort -integer -index 1 [lsort -index 0 $intervals]] {
+            lassign $interval net left right
+            set wide [expr {$net in $critical}]
+            set slot 0
+            while {![slot_free $ends $slot $left $wide]} {
+                incr slot
+            }
+            set near [expr {$wide ? [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] : [list $slot]}]
+            foreach other $near {
+                if {$other < 0} {
+                    continue
+                }
+                while {[llength $ends] <= $other} {
+                    lappend ends -1000000
+                }
+                lset ends $other [expr {max([lindex $ends $other], $right)}]
+            }
+            dict set slots $key $net $slot
+        }
+    }
+    return $trunks
+}
+
+# Draw stubs, tracks and trunks
+proc rows::route {tracks trunks ports} {
+    variable channels
+    variable stub
+    variable wire
+    variable wellmargin
+    set wide [expr {$stub / 2}]
+    set half [expr {$wire / 2}]
+
+    # stubs to tracks
+    set extent {}
+    foreach key [lsort [dict keys $channels]] {
+        foreach connection [dict get $channels $key] {
+            lassign $connection net x from
+            set y [dict get $tracks $key $net]
+            if {$from ne ""} {
+                paint_box m1 [expr {$x - $wide}] [expr {min($from, $y - 30)}] \
+                    [expr {$x + $wide}] [expr {max($from, $y + 30)}]
+            }
+            via via1 $x $y
+            dict lappend extent [list $key $net] $x
+        }
+    }
+
+    # tracks over connections
+    set levels {}
+    dict for {pair positions} $extent {
+        lassign $pair key net
+        set y [dict get $tracks $key $net]
+        if {[dict exists $trunks $net]} {
+            set x [dict get $trunks $net]
+            lappend positions $x
+            via via2 $x $y
+            dict lappend levels $net $y
+        }
+        set left [tcl::mathfunc::min {*}$positions]
+        set right [tcl::mathfunc::max {*}$positions]
+        if {$right - $left < 90} {
+            set right [expr {$left + 90}]
+        }
+        paint_box m2 [expr {$left - 30}] [expr {$y - $half}] [expr {$right + 30}] [expr {$y + $half}]
+    }
+
+    # trunks between end tracks
+    set ends {}
+    dict for {net x} $trunks {
+        set heights [dict get $levels $net]
+        set low [tcl::mathfunc::min {*}$heights]
+        set high [expr {$net in $ports ? $wellmargin - 30 : max([tcl::mathfunc::max {*}$heights], $low + 100)}]
+        paint_box m3 [expr {$x - $half}] [expr {$low - 30}] [expr {$x + $half}] [expr {$high + 30}]
+        dict set ends $net [list $x $high $low]
+    }
+    return $ends
+}

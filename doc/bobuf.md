@@ -1,6 +1,6 @@
 # Balanced buffer design note
 
-The cell `bobuf` turns the core's Z voltage into the two outputs of the BO-CCCFOA. W+ follows IN with a gain of +1, and W- mirrors IN around VCM with a gain of -1. `bin/cisizer size` sizes the cell from the specification's `buffer` block and the gm/ID tables, and writes it into build/sizes.tcl beside the core. The netlist cells/bobuf.spice and the benches benches/bobuf_*.sp are generated from that file by `bin/cisizer netlist` and `bin/cisizer bench`. The cell has no layout yet.
+The cell `bobuf` turns the core's Z voltage into the two outputs of the BO-CCCFOA. W+ follows IN with a gain of +1, and W- mirrors IN around VCM with a gain of -1. `bin/cisizer size` sizes the cell from the specification's `buffer` block and the gm/ID tables, and writes it into build/sizes.tcl beside the core. The netlist cells/bobuf.spice and the benches benches/bobuf_*.sp are generated from that file by `bin/cisizer netlist` and `bin/cisizer bench`, and the layout build/gds/bobuf.gds by layout/bobuf.tcl (`make layout`).
 
 ## Circuit
 
@@ -19,7 +19,7 @@ W+ is a five-transistor OTA with its output tied back to its inverting input. Th
 
 W- is made of two matched PMOS transconductors that share one NMOS mirror. The input transconductor (tail MPT2) compares IN with VCM through M6 and M5. The feedback transconductor (tail MPT3) compares WN with VCM through M8 and M7, with M8 diode-connected. M5 and M7 drain into the diode M9, and M10 returns their sum to WN, where M6 and M8 drain. At balance both transconductors carry the same signal current, so v(WN) - VCM = -(gm6/gm8)(v(IN) - VCM), and the gain is -1 because the two pairs are drawn alike and biased alike.
 
-Every PMOS pair has its bulk on its own tail node, so the pairs see no body effect. Each device is split into two halves (A and B) for the common-centroid layout of the next issue.
+Every PMOS pair has its bulk on its own tail node, so the pairs see no body effect. Each device is split into two halves (A and B) for the common-centroid layout.
 
 ### Input pair type
 
@@ -92,7 +92,7 @@ The output sink and the pair side that drives the output sit at VCM, while their
 
 ## Budget of the cell on the schematic
 
-`signoff run signoff/bobuf.toml` judges every row on the schematic at tt, ss_hot, ff_cold and ss_cold (mismatch rows with 30 samples at tt). The rows are open on signoff/pending until the layout exists. The figures below are from that run.
+Before the layout existed, `signoff run signoff/bobuf.toml` judged every row on the schematic at tt, ss_hot, ff_cold and ss_cold (mismatch rows with 30 samples at tt). The figures below are from that run. The same rows on the extracted netlist are given in the section Layout.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|---|
@@ -135,6 +135,38 @@ Attempt 3 meets the row on the nominal schematic with little margin (0.34 points
 
 The row therefore stays open on signoff/pending with the design's figure, -36.7 %, until the tool sizes a class-AB W- stage and its mismatch and stability have been run.
 
-## Area
+## Layout
 
-The cell has no layout yet. Its gate area is about 1,260 um², of which the tails at L = 4 um take 890 um². The block's stretch area of 10,000 um² leaves about 1,500 um² beside the core, so the tail length is the first lever for the layout.
+layout/bobuf.tcl draws the cell with the shared row builder of layout/lib (rows.tcl, rings.tcl and routing.tcl), as the core is drawn. The cell is 70.2 um wide and 135.2 um tall, 9,499 um² (figure bobuf.area_um2 of signoff). With the core's 8,497 um², the two cells alone take 18,000 um² against the block's stretch area of 10,000 um².
+
+The cell is drawn in three tiers, each group in its own ring, with a dummy at both ends of every row.
+
+| Tier | Group | Arrangement |
+|---|---|---|
+| top | W+ pair | M1 and M2 crossed over two rows in the T1 well |
+| top | W- pairs | M5A M6A M6B M5B in the T2 well, M8A M7A M7B M8B in the T3 well |
+| middle | NMOS loads | M3 and M4 crossed over two rows, M9 and M10 crossed over two rows |
+| middle | IBUF reference | MNRA and MNRB in single legs, crossed over two rows, with MNB in the row between |
+| bottom | tails | MPT1, MPT2 and MPT3 in parts of three fingers (7, 12 and 12 parts) with MPB, in an array of 8 rows by 4 |
+
+The PMOS groups sit in N-wells inside N+ rings tied to VDD, and each pair row has its own well tied to its tail node. The NMOS groups sit in P+ rings tied to VSS. The tail array is point-symmetric about its centre, except MPB and one part of MPT1, which take the two places next to it. An N+ tap to VDD splits every tail row, because no P+ in the well may lie more than 20 um from a tie (LU.a). The loads sit between the pairs and the tails, so that the WN and D2 trunks do not cross the tail array.
+
+Every port is labelled on its Metal3 trunk at the top edge. IN takes the rightmost column (x = 69.3 um), so with the buffer placed left of the core IN faces the core's Z, whose label sits on the core's top edge 30.9 um from its left edge. WN runs on Metal3 at x = 35.1 um.
+
+The figures below are from `signoff run signoff/bobuf.toml` on the extracted netlist (verdict SIGNOFF OPEN, with only the W- gain error open), against the schematic run above. Each is the worst case over tt, ss_hot, ff_cold and ss_cold, and the mismatch rows give the 3 sigma range of 30 samples at tt.
+
+| Row | Limit | Schematic | Extracted | Worst at |
+|---|---|---|---|---|
+| W+ bandwidth into 1 pF | at least 12 MHz | 13.76 | 14.14 | ss_hot |
+| W- bandwidth into 1 pF | at least 12 MHz | 23.47 | 22.82 | ss_hot |
+| W- bandwidth into 0.7 pF | at least 30 MHz | 32.61 | 31.00 | ss_hot |
+| W+ gain | 0.98 to 1.01 | 0.9949 to 0.9956 | 0.9949 to 0.9956 | |
+| W- gain, 3 sigma | -1.02 to -0.98 | -0.9971 to -0.9831 | -0.9968 to -0.9838 | tt |
+| W+ offset, 3 sigma | ±10 mV | -6.94 to 3.40 | -7.18 to 2.72 | tt |
+| W- offset, 3 sigma | ±10 mV | -7.07 to 0.99 | -8.18 to 1.41 | tt |
+| W- gain error | ±2 % | -36.66 | -36.66 | ff_cold, swing -0.3 V |
+| supply | at most 50 uA | 48.18 | 48.18 | ff_cold |
+
+The W- bandwidth into 0.7 pF at ss_hot keeps only 1.0 MHz over its row. Its loss of 1.6 MHz against the schematic comes from the 53 fF of wiring on WN and the 49 fF on D2, the node of the mirror pole. The mismatch rows draw new samples for the split devices, so their ranges move by a few tenths of a mV between netlists.
+
+The tails at L = 4 um take 912 um² of gate and the bottom tier 70 um by 59 um. With the tails redrawn at L = 2 um (the same W/L and fingers) the same script gives 7,724 um², and at L = 1 um 7,429 um², 19 % and 22 % less. The IBUF reference at L = 8 um then sets the width of 61.5 um. These two layouts were drawn from edited copies of build/sizes.tcl and were not signed off.

@@ -287,7 +287,7 @@ The datasheet shows the budget rows rx_ratio, offset, alpha, zout, phase, supply
 - holds a figure that is not a number, or a row text whose value, unit, limit or place cannot be read or disagrees with the figure
 - places a one-bias figure at an ibias that is the I0 of no code, or the supply at another I0 than the check's
 
-Only a whole run with the verdict SIGNOFF PASS is called signed off. A partial run (SIGNOFF PARTIAL, from --only) is called partial and the datasheet lists the checks that it left out. A run that stands open or failed is named as such. The figures of those runs are shown, but never as signed off. When signoff has not run, the datasheet holds the first table without the extracted columns and says that signoff has not run. A cell that shows no budget row, such as the buffer before its layout exists, gets the same table with signoff's verdict.
+Only a whole run with the verdict SIGNOFF PASS is called signed off. A partial run (SIGNOFF PARTIAL, from --only) is called partial and the datasheet lists the checks that it left out. A run that stands open or failed is named as such. The figures of those runs are shown, but never as signed off. When signoff has not run, the datasheet holds the first table without the extracted columns and says that signoff has not run.
 
 ## Cells
 

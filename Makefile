@@ -12,7 +12,7 @@ export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 SPEC := spec/cccfoa.spec
-CELLS := cccii bobuf
+CELLS := cccii bobuf dac4
 # cells with a drawn layout
 LAYOUT_CELLS := cccii bobuf
 # cells with a committed datasheet, which only a whole passing signoff run

@@ -34,6 +34,7 @@ namespace eval cisizer::spec {
             bits      {integer 1 8}
             i_base_ua {positive uA}
             i_lsb_ua  {positive uA}
+            iref_ua   {positive uA}
             reference word
         }} \
         i_s_ua       {positive uA} \

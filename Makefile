@@ -14,10 +14,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SPEC := spec/cccfoa.spec
 CELLS := cccii bobuf dac4
 # cells with a drawn layout
-LAYOUT_CELLS := cccii bobuf
+LAYOUT_CELLS := cccii bobuf dac4
 # cells with a committed datasheet, which only a whole passing signoff run
 # writes; the buffer's gain-error row is open, so it has none yet
-SIGNED_CELLS := cccii
+SIGNED_CELLS := cccii dac4
 PROCESS := data/gmid/process.tcl
 SIZES := build/sizes.tcl
 PREDICTIONS := build/predictions.tcl

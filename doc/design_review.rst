@@ -45,7 +45,7 @@ First review
      - blocks the supply row
      - Cascoded DAC outputs, the DAC sinking the Y branch directly, cascode bias booked at I0/4 or less, and a supply table that the tool prints for the sized design.
      - supply row at codes 0 and 15 at every corner, and the printed budget held against one simulated point
-     - Not covered yet for the block. For cccii, the cascode bias runs at (I0 + I_s)/8, the design note's supply table is held against the supply row of signoff/cccii.toml (at most 130 uA at 16 uA, every corner).
+     - Covered for the cells, not yet for the block. The dac4 cell cascodes every unit leg, so I0 lies within 0.004 % of I_base + code I_lsb at every code and lock corner on the extracted layout (``signoff run signoff/dac4.toml``, row i0_code), and its cascode bias takes one unit. Its supply of 24.92 uA at every code and corner, I_s and IBUF included, meets the cell's row of 30 uA and matches the 25 uA that ``bin/cisizer size`` predicts (``bin/cisizer check``, dac4 supply row). The size step's block supply table now books the DAC as sized: 86.75 uA for the core, 25 uA for the DAC and 47 uA for the buffer, 158.75 uA at code 15, under the refusal at 180 uA (inductor-3.3 and inductor-5.2). For cccii, the cascode bias runs at (I0 + I_s)/8 and the supply row of signoff/cccii.toml holds at most 130 uA at 16 uA at every corner. The block's own supply bench waits for the block. The DAC sinks nothing from the Y branch; it pushes I0 into the core's IB pin, as the revised plan has it.
    * - DR6
      - With the body effect, the mobility swap moves the predicted R_X by only 14 % to 18 %, while the nominal-I0 prediction already erred by 8 % to 12 %. A correct tool could fail, or the fault could escape.
      - breaks the flow

@@ -62,7 +62,7 @@ proc spec_cells {cells} {
 test cells-1.1 {the registry loads the core's and the buffer's modules from lib/cisizer/cells} {
     list [cisizer::cells::known] [cisizer::cells::call cccii title] [cisizer::cells::call cccii ports] \
         [cisizer::cells::call bobuf title] [cisizer::cells::call bobuf ports]
-} {{bobuf cccii} {CCCII+ core} {VDD VSS Y X Z IB IS} {balanced buffer} {VDD VSS IN VCM WP WN IBUF}}
+} {{bobuf cccii dac4} {CCCII+ core} {VDD VSS Y X Z IB IS} {balanced buffer} {VDD VSS IN VCM WP WN IBUF}}
 
 test cells-1.2 {an unknown cell fails every step with one line naming it and the known cells} -body {
     set results {}
@@ -71,7 +71,7 @@ test cells-1.2 {an unknown cell fails every step with one line naming it and the
         lappend results [cisizer_run $step -cell nocell]
     }
     lsort -unique $results
-} -output * -match glob -result {{1 {cisizer: unknown cell 'nocell', expected one of: bobuf, cccii}}}
+} -output * -match glob -result {{1 {cisizer: unknown cell 'nocell', expected one of: bobuf, cccii, dac4}}}
 
 test cells-1.3 {an unknown cell is refused before any file is written} {
     set out [fresh unknown]
@@ -83,7 +83,7 @@ test cells-2.1 {a module without a required proc fails at load and names the pro
     list [catch {cisizer::cells::load [file join $cases cells_no_limits.tcl]} message] \
         [string match "*cells_no_limits.tcl: cell cells_no_limits has no proc limits, which every cell module gives" $message] \
         [cisizer::cells::known] [namespace exists ::cisizer::cells::cells_no_limits]
-} -result {1 1 {bobuf cccii} 0}
+} -result {1 1 {bobuf cccii dac4} 0}
 
 test cells-2.2 {every required proc of the core's and the buffer's modules takes the arguments of the interface} {
     set wrong {}
@@ -124,7 +124,7 @@ test cells-3.2 {without -cell the steps write every cell of the specification} -
     }
     list [dict get [cisizer::spec::read spec/cccfoa.spec] cells] [cells_of [file join $out sizes.tcl] cells] \
         [files_under [file join $out cells]]
-} -output * -match glob -result {{cccii bobuf} {cccii bobuf} {bobuf.spice cccii.spice}}
+} -output * -match glob -result {{cccii bobuf dac4} {cccii bobuf dac4} {bobuf.spice cccii.spice dac4.spice}}
 
 # two cells, with the test cell loaded
 cisizer::cells::load [file join $cases cells_twin.tcl]
@@ -133,7 +133,7 @@ set two [cisizer::spec::read $twoFile]
 
 test cells-4.1 {the specification takes a loaded test cell} {
     list [cisizer::cells::known] [dict get $two cells]
-} {{bobuf cccii cells_twin} {cccii cells_twin}}
+} {{bobuf cccii dac4 cells_twin} {cccii cells_twin}}
 
 test cells-4.2 {size of one cell writes that cell only, and a later size of the other keeps it} -body {
     set out [fresh two_cells]

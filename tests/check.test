@@ -102,7 +102,7 @@ proc check_in {copy} {
     cd $copy
     set status 0
     set failed [catch {
-        foreach step {{size -cell cccii} {size -cell bobuf} netlist bench} {
+        foreach step {{size -cell cccii} {size -cell bobuf} {size -cell dac4} netlist bench} {
             puts "check test: bin/cisizer $step in [file tail $copy]"
             exec [info nameofexecutable] bin/cisizer {*}$step
         }

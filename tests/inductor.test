@@ -418,15 +418,16 @@ test inductor-4.9 {a row line shows the prediction, the error and the verdict} {
 # size refusals from case files
 # Each case is spec/cccfoa.spec with one value changed. Past cases:
 #   drive_past   buffer.bandwidths.wn_inductor 20 MHz, ff_cold drive 12.24 kOhm
-#   supply_past  i_s_ua 9.1, 180.23 uA
-#   ratio_past   dac.i_base_ua 1.3, ff_cold ratio 5.116
+#   supply_past  i_s_ua 10, 184.5 uA with the DAC as sized
+#   ratio_past   dac.i_base_ua 2.0, ff_cold ratio 3.837
 #   phase_past   feedforward.c_ff 760 fF, ss_hot 500 kHz phase 87.67 deg
-# Inside cases: wn_inductor 21 MHz (12.7 kOhm), i_s_ua 9.0 (179.75 uA),
-# i_base_ua 1.2 (5.43), c_ff 690 fF (88.24 deg).
+# Inside cases: wn_inductor 21 MHz (12.7 kOhm), i_s_ua 9 (175.8 uA),
+# i_s_ua 6 in place of an I_base just under 1.3 uA, which the DAC's whole
+# units of 1 uA cannot take, and c_ff 690 fF (88.24 deg).
 set refused {
     drive_past  {largest stable drive [0-9.]+ kOhm at code 15 and ff_cold is under 12\.5 kOhm}
-    supply_past {block supply 180\.[0-9] uA at the top code is over 180 uA}
-    ratio_past  {R_X ratio [0-9.]+ at ff_cold is under 5\.25}
+    supply_past {block supply 18[0-9]\.[0-9] uA at the top code is over 180 uA}
+    ratio_past  {R_X ratio [0-9.]+ at tt is under 5\.25(; R_X ratio [0-9.]+ at [a-z_]+ is under 5\.25)*}
     phase_past  {code-0 phase 8[0-9.]+ deg at 500 kHz and ss_hot is outside 88 to 92 deg}
 }
 

@@ -278,4 +278,10 @@ test report-4.3 {the buffer without a signoff report says that signoff has not r
     string match "*Signoff has not run, so the datasheet holds no extracted figure*" [buffer_datasheet no_report.json]
 } 1
 
+test report-5.1 {a stretch row, which signoff gives as a note of the spec check, is read from its note} {
+    set signoff [cisizer::report::read_signoff [file join $cases report_dac4_stretch.json] \
+        [cisizer::cells::call dac4 shown]]
+    dict get $signoff rows settle_0_15
+} {value 0.015677314448 limit {at most 2} where {ff_cold code=0 next=15} ibias {} status met}
+
 cleanupTests

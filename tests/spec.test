@@ -133,7 +133,7 @@ test spec-2.2 {an unknown key fails} {
 
 test spec-2.3 {an unknown nested key fails} {
     spec_error {^    bits      4$} "    bits 4\n    bit_time_ns 10"
-} {: unknown key 'dac.bit_time_ns', expected one of: bits, i_base_ua, i_lsb_ua, reference}
+} {: unknown key 'dac.bit_time_ns', expected one of: bits, i_base_ua, i_lsb_ua, iref_ua, reference}
 
 test spec-2.4 {a missing nested key fails} {
     spec_error {^    i_lsb_ua  1.0$} ""
@@ -364,16 +364,16 @@ test spec-8.6 {a core row with a figure its deck does not print fails} {
 
 test spec-8.7 {an unknown cell fails} {
     spec_error {^    area .*$} "    area {figure cccfoa.area_um2 unit um2 max 10000 stretch true cell cccx}"
-} {: rows.area.cell: expected one of cccfoa, bobuf, cccii, got 'cccx'}
+} {: rows.area.cell: expected one of cccfoa, bobuf, cccii, dac4, got 'cccx'}
 
 # cells
 test spec-8.8 {the default specification names the core} {
     dict get [cisizer::spec::read $default] cells
-} {cccii bobuf}
+} {cccii bobuf dac4}
 
 test spec-8.9 {the case file with a cell that no module gives fails and names the known cells} {
     case_error spec_cells_unknown
-} {: cells: unknown cell 'nocell', expected one of: bobuf, cccii}
+} {: cells: unknown cell 'nocell', expected one of: bobuf, cccii, dac4}
 
 test spec-8.10 {the case file with the core given twice fails} {
     case_error spec_cells_twice
@@ -381,11 +381,11 @@ test spec-8.10 {the case file with the core given twice fails} {
 
 test spec-8.11 {the case file with no cell fails} {
     case_error spec_cells_empty
-} {: cells: expected a list of cells, each one of bobuf, cccii, got ''}
+} {: cells: expected a list of cells, each one of bobuf, cccii, dac4, got ''}
 
 test spec-8.12 {a missing cells key fails} {
     spec_error {^cells .*$} ""
-} {: missing key 'cells', expected a list of cells, each one of bobuf, cccii}
+} {: missing key 'cells', expected a list of cells, each one of bobuf, cccii, dac4}
 
 test spec-8.13 {a row of the core still names its cell} {
     set file [spec_with {^    area .*$} "&\n    headroom {figure headroom.min_v unit V min 0.3 cell cccii}"]
@@ -415,12 +415,22 @@ test spec-9.5 {a top-code I0 of 3.55 uA passes the current check} {
     cisizer::cells::cccii::check_currents [cisizer::spec::read $file] $file [file join data gmid]
 } {}
 
-test spec-9.6 {I_s of 3.0 uA fails, 3.1 uA passes} {
-    list [spec_tables_error {^i_s_ua .*$} "i_s_ua 3.0"] [spec_tables_error {^i_s_ua .*$} "i_s_ua 3.1"]
+# The DAC refuses an I_s that is no whole number of its units, so the
+# passing halves below run the core's own check.
+proc core_currents_error {line} {
+    set file [spec_with {^i_s_ua .*$} $line]
+    if {[catch {cisizer::cells::cccii::check_currents [cisizer::spec::read $file] $file [file join data gmid]} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+test spec-9.6 {I_s of 3.0 uA fails, 3.1 uA passes the core's check} {
+    list [spec_tables_error {^i_s_ua .*$} "i_s_ua 3.0"] [core_currents_error "i_s_ua 3.1"]
 } {{: i_s_ua: expected an I_s from 3.05 to 12.5 uA, got '3'; below 3.05 uA the one-finger legs of stand_n at 1/8 of its width fall under 0.3 um (L 8 um, 4 fingers at 0.49 V over V_T, 1.269 uA/um in data/gmid/sg13_hv_nmos_tt.tbl)} {no error}}
 
-test spec-9.7 {I_s of 12.6 uA fails, 12.4 uA passes} {
-    list [spec_tables_error {^i_s_ua .*$} "i_s_ua 12.6"] [spec_tables_error {^i_s_ua .*$} "i_s_ua 12.4"]
+test spec-9.7 {I_s of 12.6 uA fails, 12.4 uA passes the core's check} {
+    list [spec_tables_error {^i_s_ua .*$} "i_s_ua 12.6"] [core_currents_error "i_s_ua 12.4"]
 } {{: i_s_ua: expected an I_s from 3.05 to 12.5 uA, got '12.6'; above 12.5 uA stand_p needs fingers wider than 10 um (L 4 um, 2 fingers at 0.39 V over V_T, 0.6254 uA/um in data/gmid/sg13_hv_pmos_tt.tbl)} {no error}}
 
 test spec-9.8 {the case file with R_X of 2.1 kOhm fails on the n half of the quad} {

@@ -327,7 +327,9 @@ proc cisizer::inductor::scale {spec corner} {
     dict get $cap_scale [dict get $spec corners $corner cap]
 }
 
-# Sum the block's supply at a top I0
+# Sum the block's supply at a top I0. With the DAC sized, its supply is
+# its own prediction, moved by the change of the top I0, because its legs
+# run at all codes; without it, the plan's estimates stand in.
 proc cisizer::inductor::supply {spec sized current} {
     variable reference_ua
     set stand [dict get $spec i_s_ua]
@@ -335,9 +337,16 @@ proc cisizer::inductor::supply {spec sized current} {
     set core [dict get [cells::cccii::supply $currents] total]
     set buffer [dict get $sized bobuf predictions supply_ua total]
     set ibuf [dict get $spec buffer ibuf_ua]
-    set branches [list "core, from VDD" $core "DAC legs, all codes" $current "I_s pushed into IS" $stand \
-        "IREF and the reference diodes (plan estimate)" $reference_ua "buffer tails and PB diode" $buffer \
-        "buffer tail bias, IBUF" $ibuf]
+    if {[dict exists $sized dac4]} {
+        set designed [lindex [cells::cccii::code_currents $spec] 1]
+        set dac [expr {[dict get $sized dac4 predictions supply_ua] + $current - $designed}]
+        set branches [list "core, from VDD" $core "DAC as sized: legs, I_s, IBUF and its reference" $dac \
+            "buffer tails and PB diode" $buffer]
+    } else {
+        set branches [list "core, from VDD" $core "DAC legs, all codes" $current "I_s pushed into IS" $stand \
+            "IREF and the reference diodes (plan estimate)" $reference_ua "buffer tails and PB diode" $buffer \
+            "buffer tail bias, IBUF" $ibuf]
+    }
     set total 0.0
     foreach {name value} $branches {
         set total [expr {$total + $value}]

@@ -71,6 +71,17 @@ proc cisizer::report::read_signoff {file shown} {
         dict set items $name $item
     }
 
+    # Signoff gives a stretch row as a note of the spec check, not as an item.
+    set notes {}
+    if {[dict exists $report checks spec notes]} {
+        set notes [dict get $report checks spec notes]
+    }
+    foreach note $notes {
+        if {[regexp {^stretch row (\S+), ([^:]+): (.*)$} $note -> name status line] && ![dict exists $items $name]} {
+            dict set items $name [dict create name $name status $status text $line]
+        }
+    }
+
     # read each shown row
     set rows {}
     dict for {name unit} $shown {

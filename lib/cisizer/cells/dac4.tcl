@@ -272,7 +272,7 @@ RBASE base 0 1
 
 .control
 set num_threads=1
-tran 0.5n 4u 0 1n
+tran 0.5n 10u 0 1n
 
 * take the final value at the end of the run
 let i0 = i(vi0)*1e6

@@ -39,7 +39,7 @@ A specification is a list of keys and values, one key a line, with comments on l
 | cells | the cells that the tool sizes, for instance `{cccii bobuf}`, at least one, each a cell of a module (see Cells) and each named once |
 | corners | one entry per lock corner: mos (tt, ss, ff, sf or fs), vdd_v, temp_c, res and cap (typ, wcs or bcs) |
 | vcm_v | common-mode voltage of Y, X and Z |
-| dac | bits (4), i_base_ua, i_lsb_ua and the reference pin, with I0 = i_base_ua + code × i_lsb_ua |
+| dac | bits (4), i_base_ua, i_lsb_ua, iref_ua (the reference current and the DAC's unit) and the reference pin, with I0 = i_base_ua + code × i_lsb_ua; every DAC current and I_s and ibuf_ua must be a whole number of units |
 | i_s_ua | standing current of the CCCII+ mirrors |
 | rx_high_code_kohm | R_X wanted at the highest code |
 | feedforward | the core's feedforward branch from Z to Y: c_ff, the capacitance in fF, and r_kohm, the rppd resistor in series |
@@ -260,7 +260,7 @@ For the buffer, the gain deck runs at tt with the check's probes of gm of M1A pl
 | bw | bw, wp_mhz or wn_mhz, the -3 dB frequency into each load | 15 % |
 | supply | supply, idd_ua, the current into the VDD pin, the IBUF source excluded | 10 % |
 
-The buffer's offsets are predicted and shown in its datasheet beside the schematic figures, but not compared.
+The buffer's offsets are predicted and shown in its datasheet beside the schematic figures, but not compared. For the DAC, the dc deck runs at codes 0, 8 and 15 at tt and the check compares I0 within 5 %, and the supply deck runs at code 15 at the corner of the highest supply and is compared within 10 %.
 
 When the specification names both cells, the bench step also writes build/benches/inductor_phase.sp and inductor_kick.sp (committed as benches/inductor_*.sp), and the check runs them on both netlists with ideal bias currents. It computes the inductor's prediction afresh from the sizes file, so a size step of one cell, which writes no inductor prediction, cannot leave an old one behind.
 

@@ -90,3 +90,29 @@ proc cisizer::cells::pick {spec cell} {
     }
     list [require $cell]
 }
+
+# List the figures of each deck, from its print lines
+proc cisizer::cells::printed {decks} {
+    set benches {}
+    dict for {name deck} $decks {
+        set figures {}
+        foreach {- figure} [regexp -all -inline -line {^print\s+(\w+)\s*$} [dict get $deck text]] {
+            lappend figures $figure
+        }
+        dict set benches $name $figures
+    }
+    return $benches
+}
+
+# Build a cell's instance line, each port on its bench net and VDD on the
+# deck's supply net
+proc cisizer::cells::instance_line {cell nets ports supply} {
+    set wanted [lsort [list VDD {*}[dict keys $nets]]]
+    if {[lsort $ports] ne $wanted} {
+        return -code error "ports '$ports' are not the ports [join $wanted {, }]"
+    }
+    set pins [lmap port $ports {
+        expr {$port eq "VDD" ? $supply : [dict get $nets $port]}
+    }]
+    return "X1 [join $pins] $cell"
+}

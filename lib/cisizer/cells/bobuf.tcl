@@ -664,28 +664,13 @@ proc cisizer::cells::bobuf::check_tables {spec file dir} {
 # List the benches and the figures each prints
 proc cisizer::cells::bobuf::benches {} {
     variable decks
-    set benches {}
-    dict for {name deck} $decks {
-        set figures {}
-        foreach {- figure} [regexp -all -inline -line {^print\s+(\w+)\s*$} [dict get $deck text]] {
-            lappend figures $figure
-        }
-        dict set benches $name $figures
-    }
-    return $benches
+    cells::printed $decks
 }
 
 # Build the buffer instance line
 proc cisizer::cells::bobuf::instance_line {ports supply} {
     variable nets
-    set wanted [lsort [list VDD {*}[dict keys $nets]]]
-    if {[lsort $ports] ne $wanted} {
-        return -code error "ports '$ports' are not the ports [join $wanted {, }]"
-    }
-    set pins [lmap port $ports {
-        expr {$port eq "VDD" ? $supply : [dict get $nets $port]}
-    }]
-    return "X1 [join $pins] bobuf"
+    cells::instance_line bobuf $nets $ports $supply
 }
 
 # Fill in every deck

@@ -1003,15 +1003,7 @@ proc cisizer::cells::cccii::check_headroom {spec file dir} {
 # List the benches and the figures each prints
 proc cisizer::cells::cccii::benches {} {
     variable decks
-    set benches {}
-    dict for {name deck} $decks {
-        set figures {}
-        foreach {- figure} [regexp -all -inline -line {^print\s+(\w+)\s*$} [dict get $deck text]] {
-            lappend figures $figure
-        }
-        dict set benches $name $figures
-    }
-    return $benches
+    cells::printed $decks
 }
 
 # Return the end-code currents
@@ -1025,14 +1017,7 @@ proc cisizer::cells::cccii::code_currents {spec} {
 # Build the core instance line
 proc cisizer::cells::cccii::instance_line {ports supply} {
     variable nets
-    set wanted [lsort [list VDD {*}[dict keys $nets]]]
-    if {[lsort $ports] ne $wanted} {
-        return -code error "ports '$ports' are not the ports [join $wanted {, }]"
-    }
-    set pins [lmap port $ports {
-        expr {$port eq "VDD" ? $supply : [dict get $nets $port]}
-    }]
-    return "X1 [join $pins] cccii"
+    cells::instance_line cccii $nets $ports $supply
 }
 
 # Fill in every deck

@@ -580,27 +580,12 @@ proc cisizer::cells::dac4::check_tables {spec file dir} {
 
 proc cisizer::cells::dac4::benches {} {
     variable decks
-    set benches {}
-    dict for {name deck} $decks {
-        set figures {}
-        foreach {- figure} [regexp -all -inline -line {^print\s+(\w+)\s*$} [dict get $deck text]] {
-            lappend figures $figure
-        }
-        dict set benches $name $figures
-    }
-    return $benches
+    cells::printed $decks
 }
 
 proc cisizer::cells::dac4::instance_line {ports supply} {
     variable nets
-    set wanted [lsort [list VDD {*}[dict keys $nets]]]
-    if {[lsort $ports] ne $wanted} {
-        return -code error "ports '$ports' are not the ports [join $wanted {, }]"
-    }
-    set pins [lmap port $ports {
-        expr {$port eq "VDD" ? $supply : [dict get $nets $port]}
-    }]
-    return "X1 [join $pins] dac4"
+    cells::instance_line dac4 $nets $ports $supply
 }
 
 proc cisizer::cells::dac4::decks {spec ports} {

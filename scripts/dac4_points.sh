@@ -3,7 +3,8 @@
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 runs=$root/build/studies/dac4_points
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+: "${PDK_ROOT:?PDK_ROOT must name the folder that holds the ihp-sg13g2 kit}"
+export PDK_ROOT
 export PDK=ihp-sg13g2
 cd "$root"
 

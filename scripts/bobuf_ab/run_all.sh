@@ -3,7 +3,8 @@
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
 runs=$(cd "$here/../.." && pwd)/build/studies/bobuf_ab
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+: "${PDK_ROOT:?PDK_ROOT must name the folder that holds the ihp-sg13g2 kit}"
+export PDK_ROOT
 export PDK=ihp-sg13g2
 designs=${DESIGNS:-"bobuf_ab bobuf_classA"}
 corners=${CORNERS:-"tt ss_hot ff_cold ss_cold"}

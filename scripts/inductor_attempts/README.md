@@ -22,7 +22,6 @@ Any other point is run with, for example:
 | predictors.py | largest stable drive at code 15: L/tau from the phase, -Re(Z_in) at resonance, kick bracket |
 | runs/NAME/BENCH/run.sp | every deck as it ran, with its run.log, wide.txt (AC) or kick.txt (transient) |
 | cells/ | core variants and buffer netlists |
-| decks/rppd_check.sp | rppd resistance against length |
 | results/ | compact.txt and predictors.txt of the attempts in the CCCII+ core design note; each run adds its JSON and logs |
 
 ## Benches

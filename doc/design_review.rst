@@ -39,7 +39,7 @@ First review
      - blocks the alpha row
      - Systematic error plus 3 sigma within ±4 % at codes 0 and 15, sized together with the phase, with an optional standing current I_s in the mirrors.
      - alpha row with 30 samples at codes 0 and 15, and a 300-sample run outside CI for the datasheet
-     - Not covered yet for the block. For cccii, the mirrors carry a standing current of 5 uA and their outputs run at the drain voltage of their inputs, and the alpha row of signoff/cccii.toml (0.96 to 1.04 at 3 sigma, 30 samples at 1.0 uA and 16 uA) covers the core. A 300-sample run on the extracted core of the previous sizing (23.5 uA at the top code) gave a low 3-sigma bound of 0.981, and it has not been rerun at 16 uA (CCCII+ core design note, section Runs outside CI).
+     - Not covered yet for the block. For cccii, the mirrors carry a standing current of 5 uA and their outputs run at the drain voltage of their inputs, and the alpha row of signoff/cccii.toml (0.96 to 1.04 at 3 sigma, 30 samples at 1.0 uA and 16 uA) covers the core. A 300-sample run on the extracted core at 1.0 uA and 16 uA gave a low 3-sigma bound of 0.980, at 1.0 uA (CCCII+ core design note, section Runs outside CI).
    * - DR5
      - Unit DAC legs with their drains at VDD - V_SG gave I0 16 % to 35 % high at code 15, and the cascode bias was not booked, so the supply reached 188 to 244 uA at ff_cold.
      - blocks the supply row
@@ -75,7 +75,7 @@ First review
      - costs margin
      - The headroom figures were corrected, and the crossing run checks them.
      - crossing run outside CI, recorded
-     - Not covered yet for the block. For cccii, ss at 3.0 V and -40 °C is a corner of its own budget (ss_cold), where the headroom row asks at least 0.3 V across the Y-branch source and sink, M3, M4 and both Z cascodes. The other crossings were run once on the extracted core with scripts/crossings.tcl, and every row held (CCCII+ core design note, section Runs outside CI).
+     - Not covered yet for the block. For cccii, ss at 3.0 V and -40 °C is a corner of its own budget (ss_cold), where the headroom row asks at least 0.3 V across the Y-branch source and sink, M3, M4 and both Z cascodes. The other crossings were run on the extracted core at 1.0 uA and 16 uA with scripts/crossings.tcl, and every row held (CCCII+ core design note, section Runs outside CI).
    * - DR11
      - A resistor in series with C brought the phase into the window but made the inductor oscillate at code 15 with the 10 kΩ drive. A quad at L = 0.5 um settled with 10 kΩ but oscillated with 22 kΩ, and its NMOS half gave +16.4 mV offset at 1 uA.
      - blocks the phase and settle rows

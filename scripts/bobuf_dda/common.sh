@@ -1,0 +1,42 @@
+# Write the buffer of a sizing to stdout under a subcircuit name. A sizing
+# that sets CLW gets a MIM of that side from WN to VSS inside the cell.
+write_buffer() {
+    local sizing=$1 name=$2 params=${3:-yes}
+    [ "$params" = yes ] && cat "$here/sizings/$sizing.inc"
+    if grep -q 'CLW=' "$here/sizings/$sizing.inc"; then
+        sed -e "s/\bbobuf\b/$name/" -e 's/^\.ends/XCL WN VSS cap_cmim w={CLW} l={CLW}\n.ends/' "$here/bobuf_dda.spice"
+    else
+        sed "s/\bbobuf\b/$name/" "$here/bobuf_dda.spice"
+    fi
+}
+
+# Judge the log of a kick run against the ring-ratio limit of 0.1. Prints
+# the verdict and returns 0 when the kick decays, 2 when it rings, and 1
+# when the run stopped early or printed no readable ratio, because an
+# aborted transient still prints a ratio of 0.
+judge_kick() {
+    local log=$1 ratio
+    if [ ! -s "$log" ]; then
+        echo "FAILED RUN, no log at $log"
+        return 1
+    fi
+    if grep -qi -e 'aborted' -e 'timestep too small' -e '\berror\b' "$log"; then
+        echo "FAILED RUN, $(grep -o -i -m1 -e 'timestep too small; time = [0-9.e+-]*' -e '\berror:.*' "$log" | head -1)"
+        return 1
+    fi
+    if [ "$(grep -c '^ring_ratio' "$log")" != 1 ]; then
+        echo "FAILED RUN, expected one ring_ratio line in $log"
+        return 1
+    fi
+    ratio=$(awk '$1 == "ring_ratio" && $2 == "=" {print $3}' "$log")
+    if ! [[ $ratio =~ ^[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]]; then
+        echo "FAILED RUN, no readable ring_ratio in $log"
+        return 1
+    fi
+    if awk -v r="$ratio" 'BEGIN {exit !(r <= 0.1)}'; then
+        echo "ring ratio $ratio, decays"
+        return 0
+    fi
+    echo "ring ratio $ratio, rings"
+    return 2
+}

@@ -123,6 +123,7 @@ A class-A pair that stays linear over ±0.3 V needs an overdrive of at least 0.3
 | 1 | the design above, pairs at gm/ID 15 | -36.7 % (ff_cold, -0.3 V) | all met | `signoff run signoff/bobuf.toml` |
 | 2 | W- pairs made narrow and long (2 × 6/2 um) to run in strong inversion at the same 18 uA tails | -1.57 % | W- bandwidth 7.1 MHz into 1 pF and 10.2 MHz into 0.7 pF at ss_hot, W- offset -12.0 mV at 3 sigma | an earlier schematic study whose scripts are no longer in the project, so its command cannot be given |
 | 3 | class-AB W- stage, written by hand (scripts/bobuf_ab/bobuf_ab.spice) | -1.66 % (ff_cold, +0.3 V) | W- bandwidth 32.1 MHz into 0.7 pF at ss_hot, quiescent supply 46.9 uA, offsets within 1.8 mV without mismatch | `scripts/bobuf_ab/run_all.sh`, figures in build/studies/bobuf_ab/results.txt |
+| 4 | two-stage W- stage, written by hand (scripts/bobuf_dda/bobuf_dda.spice, sizing d1) | -0.68 % (ff_cold, -0.3 V) | every row of the cell met on the schematic, but the grounded inductor rings at code 15 and ff_cold with the 10 kΩ drive | `scripts/bobuf_dda/run_all.sh`, `scripts/bobuf_dda/mismatch.sh d1` and `scripts/bobuf_dda/kick.sh d1 d1` |
 
 In the class-AB stage each transconductor is an NMOS cross-coupled quad fed by flipped voltage followers, one per input, so its output current grows with the square of the input instead of stopping at a tail current. The transfer of each transconductor is odd, the two are drawn alike, and drain clamps hold the V_DS of the WN and D2 sides close, so the gain stays at -1 over ±0.3 V. The same script runs the class-A buffer of an earlier sizing (W+ tail of 20 units, W- halves of 50 um) with the same decks, for comparison (-38.2 % at ff_cold).
 
@@ -133,7 +134,52 @@ Attempt 3 meets the row on the nominal schematic with little margin (0.34 points
 - The WN-side clamp runs in triode at ss_hot, and the error moves with the clamp bias (-1.94 % at ff_cold with shorter bias diodes).
 - Mismatch, extraction and area have not been run, and W- grows from 16 to 35 devices.
 
-The row therefore stays open on signoff/pending with the design's figure, -36.7 %, until the tool sizes a class-AB W- stage and its mismatch and stability have been run.
+`scripts/bobuf_dda/kick.sh class_ab class_ab` puts attempt 3 into the grounded inductor (two signed-off cores, 8 pF, code 15, ff_cold, 10 kΩ drive). ngspice stops with a time step too small 6.2 us into the run. With the class-AB buffer in the second block only, whose outputs are open in the inductor, it stops 134 ns after the kick, and with the class-AB buffer in the first block only the kick decays (ring ratio 3.2e-9). The class-AB stage is therefore not stable without a load.
+
+### Two-stage W- stage
+
+Attempt 4 keeps the gain of -1 by loop gain instead of by a matched output conductance. Two PMOS pairs in strong inversion (M5 and M6 compare IN with VCM, M7 and M8 compare WN with VCM) drain into one NMOS mirror (M9, M10), whose output node N drives an NMOS common-source stage (M11) with a PMOS current source (MPT4) at WN. A 150 fF MIM in series with a 41 kΩ rppd from N to WN compensates the loop. At balance the two pairs carry equal and opposite signal currents, so WN - VCM = -(IN - VCM) for any odd pair transfer, and the pairs only have to stay out of full steering. Each pair is sized so that, in the square law, it is fully steered at 0.3 V at ff_cold, where µp Cox is highest (W/L = 2 I_T / (µp Cox × 0.09 V²) = 4.55 at a tail I_T of 8 uA). The first-stage tails take 16 units each and the output stage 37 units (8 and 18.5 uA). The sizing is scripts/bobuf_dda/sizings/d1.inc, and the W+ follower and the bias are those of the cell.
+
+The table gives the schematic figures of `scripts/bobuf_dda/run_all.sh` (build/studies/bobuf_dda/results.txt) for the cell and for attempt 4, at every corner of the budget. The delay is the phase lag of W- at 10 MHz into 0.7 pF, over 2π × 10 MHz.
+
+| Figure | Limit | Cell, worst | Attempt 4, worst | Attempt 4, at |
+|---|---|---|---|---|
+| W- gain error at ±0.3 V | ±2 % | -36.59 % | -0.68 % | ff_cold |
+| W- bandwidth into 0.7 pF | at least 30 MHz | 32.61 | 35.36 | ss_hot |
+| W- bandwidth into 1 pF | at least 12 MHz | 23.47 | 30.32 | ss_hot |
+| W- peak into 0.7 pF | none | 0.0 dB | 1.74 dB | ff_cold |
+| W- peak with no load | none | 1.46 dB | 15.2 dB | ss_cold |
+| W- overshoot, 20 mV step into 0.7 pF | none | 1.9 % | 22.7 % | ff_cold |
+| W- delay at 10 MHz | none | 3.86 to 6.08 ns | 5.19 to 10.43 ns | ff_cold to ss_hot |
+| supply | at most 50 uA | 48.18 | 46.66 | ff_cold |
+
+`scripts/bobuf_dda/mismatch.sh d1` runs the mismatch rows with `signoff sim signoff/bobuf.toml BENCH --schematic` in a scratch clone that holds attempt 4 as cells/bobuf.spice. The W- offset came to -7.49 to +4.63 mV and the W- gain to -1.0064 to -0.9933 at 3 sigma of 30 samples. The offset is set mostly by the NMOS mirror, whose current error is referred to the input through the pairs' overdrive, so a pair that stays linear over 0.3 V pays for it in offset. L = 10 um, the kit's largest, and a first-stage current of 8 uA per pair keep it within the row.
+
+The inductor decides against attempt 4. `scripts/bobuf_dda/kick.sh FIRST SECOND RS` runs the check's kick deck (build/benches/inductor_kick.sp) at ff_cold and code 15 with a chosen W- in each block, and gives the ring ratio, whose limit is 0.1.
+
+| Block 1 | Block 2 | Drive | Ring ratio |
+|---|---|---|---|
+| cell | cell | 10 kΩ | 9.3e-9 |
+| attempt 4 | attempt 4 | 10 kΩ | 12.9, grows |
+| attempt 4 | attempt 4 | 7.5 kΩ | 7.1e-9 |
+| attempt 4 | cell | 10 kΩ | 4.0e-7 |
+| cell | attempt 4 | 10 kΩ | 3.2e-9 |
+| attempt 4, nulling resistor halved (low_rz) | the same | 10 kΩ | 0.99 |
+| attempt 4 with 250 fF of MIM on WN in the cell (inner_load) | the same | 10 kΩ | 1.00 |
+| attempt 4 with 12 uA tails and a 30 uA output stage, 66.7 uA in all (fast) | the same | 10 kΩ | 0.15 |
+| attempt 4, fast | cell | 10 kΩ | 1.2e-8 |
+
+With attempt 4 in both blocks, the largest stable drive at code 15 and ff_cold falls from over 10 kΩ to between 7.5 and 10 kΩ, against the 12.5 kΩ that the size step asks (DR17 of the design review). The second stage adds 1.3 to 4.3 ns of delay at 10 MHz, and without a load it peaks by 4.6 to 15.2 dB. The compensation that gives the 0.7 pF row its bandwidth at ss_hot leaves it under-damped at the cold corners and with no load. Halving the nulling resistor costs the 30 MHz row at ss_hot (23.1 MHz), and loading WN with 250 fF inside the cell leaves 30.6 MHz there. Both damp the open output (peaks of 0.7 to 1.4 dB and 0.5 to 4.8 dB), and both still ring in the inductor. More current with the same compensation (fast) cuts the delay to 3.1 ns at ff_cold, but it peaks by up to 17 dB into 0.7 pF and up to 28 dB with no load, still rings, and breaks the supply row (66.7 uA).
+
+### Outcome
+
+The three structures that were run each miss one row that the gain error row competes with.
+
+- A class-A single stage whose pairs stay linear over ±0.3 V needs 56 uA in its W- tails alone, over the 50 uA supply row.
+- The two-stage stage meets every row of the cell, but its delay and its peaking without a load make the grounded inductor ring at code 15 with the 10 kΩ drive, which the block's settle row forbids.
+- The class-AB stage meets the row at nominal, but it draws up to 203 uA at full swing and is not stable without a load.
+
+The row therefore stays open on signoff/pending with the figure of the cell, -36.7 % at ff_cold and -0.3 V, and the cell keeps the class-A W- stage, which holds the inductor at 10 kΩ. The pending row names this section and its four attempts.
 
 ## Layout
 

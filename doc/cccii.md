@@ -158,30 +158,30 @@ In the grounded inductor, each block's feedforward branch runs from its Z to its
 
 ## Runs outside CI
 
-These runs are not part of CI. They were made on the extracted netlist of the previous sizing, with a top current of 23.5 uA and CFF alone from Y to Z, and have not been rerun for the present core. The commands read the core's budget, so a rerun will be made at 1.0 uA and 16 uA.
+These runs are not part of CI. They were made on the extracted netlist of `signoff run signoff/cccii.toml` (SIGNOFF PASS) for the present core, at 1.0 uA and 16 uA.
 
-The crossing corners of the plan were run with `tclsh scripts/crossings.tcl`, which runs every bench without mismatch at tt, ff at 3.0 V and 125 °C, ss at 3.0 V and 125 °C with res and cap bcs, and ff at 3.6 V and -40 °C with res and cap wcs. The script ends with `crossings: PASS` only when every bench printed at least one row, every row was met, and no row line was unread. The crossing of ss at 3.0 V and -40 °C is a corner of the core's budget (ss_cold) and runs in CI. Every row held.
+The crossing corners of the plan were run with `tclsh scripts/crossings.tcl`, which runs every bench without mismatch at tt, ff at 3.0 V and 125 °C, ss at 3.0 V and 125 °C with res and cap bcs, and ff at 3.6 V and -40 °C with res and cap wcs. The script ends with `crossings: PASS` only when every bench printed at least one row, every row was met, and no row line was unread. The crossing of ss at 3.0 V and -40 °C is a corner of the core's budget (ss_cold) and runs in CI. Every row held, and the script ended with `crossings: PASS`.
 
 | Row | Worst crossing | Figure | Limit |
 |---|---|---|---|
-| rx_ratio | ff_cold_wcs | 7.08 | at least 5 |
-| zout | ss_hot_bcs, 23.5 uA | 59.0 MΩ | at least 15 MΩ |
-| phase | ss_hot_bcs, 23.5 uA | 0.39 degrees | at most 1 degree |
-| supply | ff_cold_wcs, 23.5 uA | 120.2 uA | at most 130 uA |
-| headroom | ss_hot_bcs, 23.5 uA | 0.349 V | at least 0.3 V |
+| rx_ratio | ff_cold_wcs | 5.70 | at least 5 |
+| zout | ss_hot_bcs, 16 uA | 72.1 MΩ | at least 15 MΩ |
+| phase | ss_hot_bcs, 16 uA | 0.385 degrees | at most 1 degree |
+| supply | ff_cold_wcs, 16 uA | 88.2 uA | at most 130 uA |
+| headroom | ss_hot_bcs, 16 uA | 0.349 V | at least 0.3 V |
 
 The mismatch rows were run with 300 samples at tt by `signoff sim signoff/cccii.toml alpha --samples 300` and `signoff sim signoff/cccii.toml offset --samples 300`.
 
 | Row | Bias | σ | Range of the 300 samples |
 |---|---|---|---|
-| alpha | 1.0 uA | 0.52 % | 0.983 to 1.009 |
-| alpha | 23.5 uA | 0.26 % | 0.988 to 1.003 |
-| offset | 1.0 uA | 2.51 mV | -5.86 mV to 8.61 mV |
-| offset | 23.5 uA | 2.53 mV | -6.60 mV to 8.67 mV |
-| zdc | 1.0 uA | 0.112 I0 | -0.312 I0 to 0.260 I0 |
-| zdc | 23.5 uA | 0.010 I0 | -0.026 I0 to 0.024 I0 |
+| alpha | 1.0 uA | 0.54 % | 0.980 to 1.013 |
+| alpha | 16 uA | 0.31 % | 0.987 to 1.005 |
+| offset | 1.0 uA | 2.28 mV | -5.79 mV to 7.23 mV |
+| offset | 16 uA | 2.29 mV | -6.01 mV to 6.98 mV |
+| zdc | 1.0 uA | 0.121 I0 | -0.331 I0 to 0.291 I0 |
+| zdc | 16 uA | 0.014 I0 | -0.042 I0 to 0.035 I0 |
 
-The worst 3-sigma bound of each row over both biases is 0.981 for alpha (limit 0.96 to 1.04), 8.44 mV for the offset (limit ±12 mV) and -0.337 I0 for zdc (limit ±0.5 I0), each at 1.0 uA.
+The worst 3-sigma bound of each row over both biases is 0.980 for alpha (limit 0.96 to 1.04), 7.43 mV for the offset (limit ±12 mV) and -0.379 I0 for zdc (limit ±0.5 I0), each at 1.0 uA.
 
 ## Grounded inductor
 

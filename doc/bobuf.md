@@ -134,7 +134,7 @@ Attempt 3 meets the row on the nominal schematic with little margin (0.34 points
 - The WN-side clamp runs in triode at ss_hot, and the error moves with the clamp bias (-1.94 % at ff_cold with shorter bias diodes).
 - Mismatch, extraction and area have not been run, and W- grows from 16 to 35 devices.
 
-`scripts/bobuf_dda/kick.sh class_ab class_ab` puts attempt 3 into the grounded inductor (two signed-off cores, 8 pF, code 15, ff_cold, 10 kΩ drive). ngspice stops with a time step too small 6.2 us into the run. With the class-AB buffer in the second block only, whose outputs are open in the inductor, it stops 134 ns after the kick, and with the class-AB buffer in the first block only the kick decays (ring ratio 3.2e-9). The class-AB stage is therefore not stable without a load.
+`scripts/bobuf_dda/kick.sh class_ab class_ab` puts attempt 3 into the grounded inductor (two signed-off cores, 8 pF, code 15, ff_cold, 10 kΩ drive). ngspice stops with a time step too small 6.2 us into the run. With the class-AB buffer in the second block only, whose outputs are open in the inductor, it stops 134 ns after the kick, and with the class-AB buffer in the first block only the kick decays (ring ratio 3.2e-9). The class-AB stage has therefore not been shown stable without a load.
 
 ### Two-stage W- stage
 
@@ -169,7 +169,7 @@ The inductor decides against attempt 4. `scripts/bobuf_dda/kick.sh FIRST SECOND 
 | attempt 4 with 12 uA tails and a 30 uA output stage, 66.7 uA in all (fast) | the same | 10 kΩ | 0.15 |
 | attempt 4, fast | cell | 10 kΩ | 1.2e-8 |
 
-With attempt 4 in both blocks, the largest stable drive at code 15 and ff_cold falls from over 10 kΩ to between 7.5 and 10 kΩ, against the 12.5 kΩ that the size step asks (DR17 of the design review). The second stage adds 1.3 to 4.3 ns of delay at 10 MHz, and without a load it peaks by 4.6 to 15.2 dB. The compensation that gives the 0.7 pF row its bandwidth at ss_hot leaves it under-damped at the cold corners and with no load. Halving the nulling resistor costs the 30 MHz row at ss_hot (23.1 MHz), and loading WN with 250 fF inside the cell leaves 30.6 MHz there. Both damp the open output (peaks of 0.7 to 1.4 dB and 0.5 to 4.8 dB), and both still ring in the inductor. More current with the same compensation (fast) cuts the delay to 3.1 ns at ff_cold, but it peaks by up to 17 dB into 0.7 pF and up to 28 dB with no load, still rings, and breaks the supply row (66.7 uA).
+With attempt 4 in both blocks, the largest stable drive at code 15 and ff_cold falls from over 10 kΩ to between 7.5 and 10 kΩ, against the 12.5 kΩ that the size step asks (DR17 of the design review). Attempt 4 lags the cell by 1.3 to 4.3 ns at 10 MHz, and without a load it peaks by 4.6 to 15.2 dB. The compensation that gives the 0.7 pF row its bandwidth at ss_hot leaves it under-damped at the cold corners and with no load. Halving the nulling resistor costs the 30 MHz row at ss_hot (23.1 MHz), and loading WN with 250 fF inside the cell leaves 30.6 MHz there. Both damp the open output (peaks of 0.7 to 1.4 dB and 0.5 to 4.8 dB), and both still ring in the inductor. More current with the same compensation (fast) cuts the delay to 3.1 ns at ff_cold, but it peaks by up to 17 dB into 0.7 pF and up to 28 dB with no load, still rings, and breaks the supply row (66.7 uA).
 
 ### Outcome
 
@@ -177,7 +177,7 @@ The three structures that were run each miss one row that the gain error row com
 
 - A class-A single stage whose pairs stay linear over ±0.3 V needs 56 uA in its W- tails alone, over the 50 uA supply row.
 - The two-stage stage meets every row of the cell, but its delay and its peaking without a load make the grounded inductor ring at code 15 with the 10 kΩ drive, which the block's settle row forbids.
-- The class-AB stage meets the row at nominal, but it draws up to 203 uA at full swing and is not stable without a load.
+- The class-AB stage meets the row at nominal, but it draws up to 203 uA at full swing and has not been shown stable without a load.
 
 The row therefore stays open on signoff/pending with the figure of the cell, -36.7 % at ff_cold and -0.3 V, and the cell keeps the class-A W- stage, which holds the inductor at 10 kΩ. The pending row names this section and its four attempts.
 

@@ -124,8 +124,8 @@ The document's second part reviews the plan as revised after the core was signed
      - The rule "smallest I_lsb whose ratio is at least 4.8" picks 0.75 uA with the quad held, which fails the core's own ratio row of at least 5, and resizing the quad instead lowers the code-0 poles until the phase gate refuses the pick.
      - breaks the flow
      - The quad is held, I_lsb and R_X at the top code are specification inputs (1.0 uA and 3.14 kΩ), and the size step predicts the ratio, the supply and the code-0 phase, refuses outside 5.25, 180 uA and 88 to 92 degrees, and prints the same figures for I_lsb from 0.75 to 1.5 uA.
-     - size-step refusals inductor-3.2 to inductor-3.9 just past and inside each limit, and inductor-5.2 and inductor-5.3 on case files; the candidate table printed by ``bin/cisizer size``
-     - Covered by the tool. The specification sets I_lsb = 1.0 uA with the quad held at 3.6/1 um and 7.1/0.5 um. ``signoff run signoff/cccii.toml`` gave R_X ratios of 5.70 at ff_cold (the least of the three corners) on the extracted core. The candidate table is printed by the size step and given in the CCCII+ core design note, section Grounded inductor, not in the datasheet.
+     - size-step refusals inductor-3.2 to inductor-3.9 just past and inside each limit, and inductor-5.2 and inductor-5.3 on case files; the candidate table printed by ``bin/cisizer size`` and put in the datasheet by ``bin/cisizer report`` (report-6.1 to report-6.8)
+     - Covered by the tool. The specification sets I_lsb = 1.0 uA with the quad held at 3.6/1 um and 7.1/0.5 um. ``signoff run signoff/cccii.toml`` gave R_X ratios of 5.70 at ff_cold (the least of the three corners) on the extracted core. The candidate table is printed by the size step, given in the CCCII+ core design note, section Grounded inductor, and carried into the core's datasheet (section DAC step candidates).
    * - DR13
      - The size step would have run the inductor bench on netlists and benches that are written after it.
      - breaks the flow

@@ -284,4 +284,63 @@ test report-5.1 {a stretch row, which signoff gives as a note of the spec check,
     dict get $signoff rows settle_0_15
 } {value 0.015677314448 limit {at most 2} where {ff_cold code=0 next=15} ibias {} status met}
 
+# Write a predictions file of the core with an inductor section
+proc with_inductor {candidates} {
+    global predictions
+    set channel [open $predictions]
+    set text [read $channel]
+    close $channel
+    set text [string map [list "\n\}\}" "\n    inductor {points {} supply_ua 158.8 candidates {$candidates}}\n\}\}"] "[string trimright $text]\}"]
+    makeFile [string range $text 0 end-1] predictions_inductor.tcl
+}
+
+# Give the candidate lines of a candidates text, or the error
+proc candidates_of {candidates} {
+    global spec
+    set file [with_inductor $candidates]
+    if {[catch {cisizer::report::candidate_lines $spec $file} lines]} {
+        return [string range $lines [string length $file] end]
+    }
+    return $lines
+}
+
+set steps {
+    0.75 {i0_ua 12.25 supply_ua 139.1 tt {5.604 27.98} ss_hot {5.911 36.28} ff_cold {5.27 21.83}}
+    1.0 {i0_ua 16 supply_ua 158.8 tt {6.578 19.9} ss_hot {6.952 25.05} ff_cold {6.187 15.88}}
+    1.5 {i0_ua 23.5 supply_ua 198.1 tt {8.245 12.81} ss_hot {no operating point} ff_cold {7.746 1e6}}
+}
+
+test report-6.1 {the candidate table holds one row a step, with the ratio and the drive at each corner} {
+    lrange [candidates_of $steps] end-2 end
+} {{| 0.75 | 12.25 | 139.1 | 5.60, 28.0 | 5.91, 36.3 | 5.27, 21.8 |} {| 1 | 16 | 158.8 | 6.58, 19.9 | 6.95, 25.1 | 6.19, 15.9 |} {| 1.5 | 23.5 | 198.1 | 8.24, 12.8 | no operating point | 7.75, no ring |}}
+
+test report-6.2 {predictions without an inductor give no candidate table} {
+    cisizer::report::candidate_lines $spec $predictions
+} {}
+
+test report-6.3 {an inductor without candidates is refused} {
+    candidates_of {}
+} {: the inductor has no DAC step candidates, run bin/cisizer size}
+
+test report-6.4 {a step without figures at a corner is refused} {
+    candidates_of {1.0 {i0_ua 16 supply_ua 158.8 tt {6.578 19.9} ss_hot {6.952 25.05}}}
+} {: the DAC step candidate of 1.0 uA has no figures at ff_cold}
+
+test report-6.5 {a garbled drive is refused} {
+    candidates_of {1.0 {i0_ua 16 supply_ua 158.8 tt {6.578 19.9x} ss_hot {6.952 25.05} ff_cold {6.187 15.88}}}
+} {: the DAC step candidate of 1.0 uA has '6.578 19.9x' at tt, not a ratio and a drive}
+
+test report-6.6 {a step without its supply is refused} {
+    candidates_of {1.0 {i0_ua 16 tt {6.578 19.9} ss_hot {6.952 25.05} ff_cold {6.187 15.88}}}
+} {: the DAC step candidate of 1.0 uA has no number supply_ua}
+
+test report-6.7 {a step that is not a number is refused} {
+    candidates_of {one {i0_ua 16 supply_ua 158.8 tt {6.578 19.9} ss_hot {6.952 25.05} ff_cold {6.187 15.88}}}
+} {: a DAC step candidate is named 'one', not a step in uA}
+
+test report-6.8 {the core's datasheet carries the candidate table after its figures} {
+    set text [cisizer::report::text $spec cccii [with_inductor $steps] $results [file join $cases report_pass.json]]
+    expr {[string first "## Figures without a prediction" $text] < [string first "## DAC step candidates" $text]}
+} 1
+
 cleanupTests

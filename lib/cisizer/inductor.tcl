@@ -491,10 +491,15 @@ proc cisizer::inductor::run {spec dir sized} {
     set supplyCorner [check::highest_supply $spec]
     set supply [supply $spec $sized $current]
     print_supply $supply $supplyCorner $current
-    print_candidates $spec [candidates $spec $dir $sized $predictions]
+    set candidates [candidates $spec $dir $sized $predictions]
+    print_candidates $spec $candidates
     refuse $spec $predictions $supply
 
-    dict merge [kept $predictions] [dict create supply_ua [dict get $supply total]]
+    set steps {}
+    foreach row $candidates {
+        dict set steps [dict get $row i_lsb_ua] [dict remove $row i_lsb_ua]
+    }
+    dict merge [kept $predictions] [dict create supply_ua [dict get $supply total] candidates $steps]
 }
 
 # Keep the figures that the datasheet and the check read

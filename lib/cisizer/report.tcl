@@ -214,6 +214,60 @@ proc cisizer::report::table {header rows} {
     return $lines
 }
 
+# Build the DAC step candidates table of the inductor, or nothing when
+# the predictions hold no inductor
+proc cisizer::report::candidate_lines {spec predictionsFile} {
+    lassign [netlist::read_variables $predictionsFile predictions "predictions file"] predictions
+    if {[catch {dict exists $predictions inductor} present] || !$present} {
+        return {}
+    }
+    if {[catch {dict get $predictions inductor candidates} rows] || [catch {llength $rows} count] || $count == 0} {
+        return -code error "$predictionsFile: the inductor has no DAC step candidates, run bin/cisizer size"
+    }
+    set corners [dict keys [dict get $spec corners]]
+    if {[catch {dict size $rows}]} {
+        return -code error "$predictionsFile: the DAC step candidates are not a list of steps and figures"
+    }
+    set table {}
+    dict for {step row} $rows {
+        if {[catch {dict size $row}]} {
+            return -code error "$predictionsFile: the DAC step candidate of $step uA is not a list of keys and values: '$row'"
+        }
+        if {![datafile::is_number $step]} {
+            return -code error "$predictionsFile: a DAC step candidate is named '$step', not a step in uA"
+        }
+        set cells [list [value $step]]
+        foreach key {i0_ua supply_ua} {
+            if {![dict exists $row $key] || ![datafile::is_number [dict get $row $key]]} {
+                return -code error "$predictionsFile: the DAC step candidate of $step uA has no number $key"
+            }
+            lappend cells [value [dict get $row $key]]
+        }
+        foreach corner $corners {
+            if {![dict exists $row $corner]} {
+                return -code error "$predictionsFile: the DAC step candidate of $step uA has no figures at $corner"
+            }
+            set figures [dict get $row $corner]
+            if {$figures eq "no operating point"} {
+                lappend cells "no operating point"
+                continue
+            }
+            lassign $figures ratio drive
+            if {[llength $figures] != 2 || ![datafile::is_number $ratio] || ![datafile::is_number $drive]} {
+                return -code error "$predictionsFile: the DAC step candidate of $step uA has '$figures' at $corner, not a ratio and a drive"
+            }
+            lappend cells "[format %.2f $ratio], [inductor::drive_text $drive]"
+        }
+        lappend table $cells
+    }
+    set header [list "I_lsb (uA)" "I0 at the top code (uA)" "block supply (uA)" {*}[lmap corner $corners {
+        set corner "R_X ratio, largest stable drive (kOhm) at $corner"
+    }]]
+    list "" "## DAC step candidates" "" \
+        "The size step predicts these figures for other DAC steps with the sized core and buffer held: the R_X ratio between codes 0 and 15, and the largest stable drive of the grounded inductor at the top code. The specification's step is one row of the table." \
+        "" {*}[table $header $table]
+}
+
 # Compose the datasheet
 proc cisizer::report::text {spec cell predictionsFile resultsFile signoffFile} {
     set results [read_results $resultsFile $cell]
@@ -237,6 +291,9 @@ proc cisizer::report::text {spec cell predictionsFile resultsFile signoffFile} {
         lappend lines "" "Signoff has not run, so the datasheet holds no extracted figure ($signoffName is missing)." \
             "" "## Figures with a prediction" "" \
             {*}[table {Figure Condition Predicted Schematic Error} [cells::call $cell datasheet_rows $predictions $results {}]]
+        if {$cell eq "cccii"} {
+            lappend lines {*}[candidate_lines $spec $predictionsFile]
+        }
         return "[join $lines \n]\n"
     }
 
@@ -246,6 +303,9 @@ proc cisizer::report::text {spec cell predictionsFile resultsFile signoffFile} {
         {*}[table {Figure Condition Predicted Schematic Error Extracted "Extracted at" Limit} $rows] \
         "" "## Figures without a prediction" "" \
         {*}[table {Figure Extracted "Extracted at" Limit} [unpredicted_rows $cell $signoff]]
+    if {$cell eq "cccii"} {
+        lappend lines {*}[candidate_lines $spec $predictionsFile]
+    }
     return "[join $lines \n]\n"
 }
 

@@ -277,7 +277,7 @@ Two test patches of the core's module are faults of signoff/cccii.toml. tests/fa
 
 `bin/cisizer report` writes one datasheet per cell from the predictions, the check's results and, when it exists, the report of `signoff run signoff/CELL.toml` (build/signoff/CELL/report.json). `make`, `make signoff` and CI write it to build/doc/datasheet_CELL.md, which is also where `bin/cisizer report` writes it without -out. The committed copy in doc/ changes only when you run `make datasheet-commit`, which copies each built datasheet if it is of a whole passing signoff run and that run is newer than the cell's netlist and layout. The rest of this section describes the CCCII+ core datasheet.
 
-The first table holds, for each code, the prediction, the schematic figure at the corner that ends the condition, and the error of the prediction against that figure in percent of it. Signoff gives one figure for each budget row, the worst over its corners or its mismatch statistic (3sigma of 30 samples), so that figure stands in its own columns with the place that signoff names and the row's limit, and it carries no error. A figure that signoff measures at one bias is placed beside the code whose I0 equals that bias and beside no other, so alpha (ibias=1u) stands at code 0 and R_Z (ibias=16u) at code 15. The rows with no prediction (offset, phase, zdc and headroom) go in a second table.
+The first table holds, for each code, the prediction, the schematic figure at the corner that ends the condition, and the error of the prediction against that figure in percent of it. Signoff gives one figure for each budget row, the worst over its corners or its mismatch statistic (3sigma of 30 samples), so that figure stands in its own columns with the place that signoff names and the row's limit, and it carries no error. A figure that signoff measures at one bias is placed beside the code whose I0 equals that bias and beside no other, so alpha (ibias=1u) stands at code 0 and R_Z (ibias=16u) at code 15. The rows with no prediction (offset, phase, zdc and headroom) go in a second table. When the specification holds an inductor, a third table gives the size step's DAC step candidates, the R_X ratio and the largest stable drive at the top code at each lock corner and the block supply for each I_lsb, with the sized core and buffer held. The report step fails when the predictions hold an inductor without candidates, or a candidate without a number for its step, its I0 or its supply, or without a ratio and a drive at a lock corner.
 
 The datasheet shows the budget rows rx_ratio, offset, alpha, zout, phase, supply, zdc and headroom of signoff/cccii.limits.toml. The report step fails, naming the report, when the report:
 

@@ -36,3 +36,14 @@ The extracted figures come from `signoff run signoff/cccii.toml` on the drawn la
 | phase shift of I_Z / V_Y, 10 kHz to 500 kHz (deg) | 0.3914 | ss_hot ibias=1u | at most 1 |
 | DC current out of Z over I0, X unloaded | -0.4294 | tt ibias=1u, 3sigma of 30 samples | at least -0.5, at most 0.5 |
 | headroom, least V_DS of the Y-branch source and sink, M3, M4 and the Z cascodes (V) | 0.3213 | ss_cold ibias=16u | at least 0.3 |
+
+## DAC step candidates
+
+The size step predicts these figures for other DAC steps with the sized core and buffer held: the R_X ratio between codes 0 and 15, and the largest stable drive of the grounded inductor at the top code. The specification's step is one row of the table.
+
+| I_lsb (uA) | I0 at the top code (uA) | block supply (uA) | R_X ratio, largest stable drive (kOhm) at tt | R_X ratio, largest stable drive (kOhm) at ss_hot | R_X ratio, largest stable drive (kOhm) at ff_cold |
+|---|---|---|---|---|---|
+| 0.75 | 12.25 | 139.1 | 5.60, 28.0 | 5.91, 36.3 | 5.27, 21.8 |
+| 1 | 16 | 158.8 | 6.58, 19.9 | 6.95, 25.1 | 6.19, 15.9 |
+| 1.25 | 19.75 | 178.4 | 7.45, 15.4 | 7.86, 19.6 | 7.00, 12.4 |
+| 1.5 | 23.5 | 198.1 | 8.25, 12.8 | no operating point | 7.75, 10.4 |

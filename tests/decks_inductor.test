@@ -214,6 +214,12 @@ add_run gyrator_twice phase standin_gyrator.spice {rx_ohm 20k rz_ohm 1e12 wn_gai
 
 # Run the stand-ins, two at a time
 set folders [glob -type d -directory $scratch *]
+
+# Run the kick on a stand-in that aborts the transient at 5 us on its
+# own, because a failing run stops the batch
+add_run kick_abort kick standin_abort.spice [kick_parameters 0.5e6]
+set abortProblem ""
+catch {cisizer::ngspice::run_all [list [run_folder kick_abort]] 1 $kit [list finished 1]} abortProblem
 set clean {}
 set batchProblem ""
 puts "decks_inductor: [llength $folders] runs in $scratch"
@@ -297,6 +303,14 @@ test decks_inductor-5.5 {a well-damped node at 0.5 /us reads about 1.3e-4, insid
     set hand [ring_by_hand $alphas(damped)]
     list [format %.2e $hand] [judge kick_damped [list ring_ratio $hand] 2e-3] [verdict kick_damped kick_15 ring_ratio]
 } {1.32e-04 ok inside}
+
+test decks_inductor-5.6 {an aborted kick prints no ring ratio and says where it stopped} {
+    set channel [open [file join [run_folder kick_abort] run.log]]
+    set log [read $channel]
+    close $channel
+    list [regexp -line {^ring_ratio} $log] [regexp {kick: the transient stopped at 5(\.0*)?[eE]-0?6 s, before 20 us} $log] \
+        [string match "*kick_abort: ngspice*" $abortProblem]
+} {0 1 1}
 
 # missing, repeated and garbled figures
 test decks_inductor-6.1 {an L printed twice fails in the figures read} {

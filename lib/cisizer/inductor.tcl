@@ -602,7 +602,15 @@ tran 1n 20u 0 2n
 meas tran pp_early pp v(in) from=0 to=2u
 meas tran pp_late pp v(in) from=18u to=20u
 let ring_ratio = pp_late / pp_early
-print ring_ratio
+
+* An aborted transient measures 0 over the late window, so no ratio is
+* printed unless the run reached 20 us.
+let t_last = time[length(time) - 1]
+if t_last ge 1.9999e-5
+  print ring_ratio
+else
+  echo "kick: the transient stopped at $&t_last s, before 20 us"
+end
 .endc
 .end
 }

@@ -271,6 +271,8 @@ When the specification names both cells, the bench step also writes build/benche
 | ring after a kick | inductor_kick at code 15 at the corner of the highest supply, with the specification's drive | ring ratio at most 0.1 |
 | Z1 - VCM | each inductor_phase run | 0.3 V |
 
+The kick deck prints its ring ratio only when the transient reached its end at 20 us. An aborted transient would otherwise measure 0 over the late window and read as settled, so the deck then prints the time it stopped at instead, and the run fails for want of the ratio.
+
 Two test patches of the core's module are faults of signoff/cccii.toml. tests/faults/swap_mobility.patch swaps µn Cox and µp Cox in the K of the R_X prediction, which this check must catch. tests/faults/invert_z.patch swaps the Z mirror outputs in the core's device table, so that I_Z = -I_X in the netlist and in the layout, which both this check and signoff's alpha row must catch. tests/faults/drop_cff_loss.patch drops the current of core 1's CFF branch into Z1 from the inductor model, the loss term of the pole list, and is a fault of signoff/cccii.toml that this check catches at the code-0 phase. tests/faults/gain_ratio.patch sizes the buffer's W- feedback pair from the NMOS µCox, so the pair is drawn at 0.28 of its width, and it is a fault of signoff/bobuf.toml that this check must catch.
 
 ## Datasheet

@@ -3,7 +3,7 @@
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
-source "$here/dut.sh"
+source "$here/common.sh"
 sizing=${1:-d1}
 clone=$root/build/studies/bobuf_dda/clone_$sizing
 

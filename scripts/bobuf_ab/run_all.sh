@@ -6,6 +6,7 @@ runs=$(cd "$here/../.." && pwd)/build/studies/bobuf_ab
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds the ihp-sg13g2 kit}"
 export PDK_ROOT
 export PDK=ihp-sg13g2
+source "$here/run_decks.sh"
 designs=${DESIGNS:-"bobuf_ab bobuf_classA"}
 corners=${CORNERS:-"tt ss_hot ff_cold ss_cold"}
 benches=${BENCHES:-"lin bw_0p7 bw_1p gain offset supply step_20mv step_300mv hold"}
@@ -39,18 +40,5 @@ for design in $designs; do
     done
 done
 
-# Run them, at most two at a time
-echo "running ${#jobs[@]} decks"
-printf '%s\n' "${jobs[@]}" | xargs -P 2 -I{} sh -c \
-    'cd {} && timeout 300 ngspice -b deck.sp >log.txt 2>&1; echo "done $? {}"' | sed "s|$runs/||"
-
-# Collect the printed figures
-out=$runs/results.txt
-: >"$out"
-for dir in "${jobs[@]}"; do
-    rel=${dir#$runs/}
-    figures=$(grep -E '^[a-z_]+ += ' "$dir/log.txt" | awk '{printf "%s=%s ", $1, $3}')
-    [ -z "$figures" ] && figures="NO FIGURES (see $rel/log.txt)"
-    echo "$rel $figures" >>"$out"
-done
-column -t "$out" 2>/dev/null || cat "$out"
+# Run them and collect the figures
+run_decks "$runs" "${jobs[@]}"

@@ -6,6 +6,7 @@ runs=$(cd "$here/../.." && pwd)/build/studies/bobuf_dda
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds the ihp-sg13g2 kit}"
 export PDK=ihp-sg13g2
 source "$here/common.sh"
+source "$here/../bobuf_ab/run_decks.sh"
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 sizings=${SIZINGS:-"d1 low_rz inner_load"}
 corners=${CORNERS:-"tt ss_hot ff_cold ss_cold"}
@@ -40,7 +41,7 @@ for sizing in $sizings; do
             if [ "$sizing" = cell ]; then
                 cp "$here/../../cells/bobuf.spice" "$dir/dut.spice"
             else
-                write_buffer "$sizing" bobuf >"$dir/dut.spice"
+                { cat "$here/sizings/$sizing.inc"; write_buffer "$sizing" bobuf; } >"$dir/dut.spice"
             fi
             cp "$(deck_of "$bench")" "$dir/deck.sp"
             printf '.lib %s/cornerMOShv.lib mos_%s\n.lib %s/cornerCAP.lib cap_%s\n.lib %s/cornerRES.lib res_%s\n.temp %s\n.param vdd=%s\n' \
@@ -50,18 +51,5 @@ for sizing in $sizings; do
     done
 done
 
-# Run them, at most two at a time
-echo "running ${#jobs[@]} decks"
-printf '%s\n' "${jobs[@]}" | xargs -P 2 -I{} sh -c \
-    'cd {} && timeout 300 ngspice -b deck.sp >log.txt 2>&1; echo "done $? {}"' | sed "s|$runs/||"
-
-# Collect the printed figures
-out=$runs/results.txt
-: >"$out"
-for dir in "${jobs[@]}"; do
-    rel=${dir#$runs/}
-    figures=$(grep -E '^[a-z_0-9]+ += ' "$dir/log.txt" | awk '{printf "%s=%s ", $1, $3}')
-    [ -z "$figures" ] && figures="NO FIGURES (see $rel/log.txt)"
-    echo "$rel $figures" >>"$out"
-done
-column -t "$out" 2>/dev/null || cat "$out"
+# Run them and collect the figures
+run_decks "$runs" "${jobs[@]}"

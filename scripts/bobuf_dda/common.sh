@@ -1,8 +1,8 @@
-# Write the buffer of a sizing to stdout under a subcircuit name. A sizing
-# that sets CLW gets a MIM of that side from WN to VSS inside the cell.
+# Write the buffer of a sizing to stdout under a subcircuit name, without
+# its parameters. A sizing that sets CLW gets a MIM of that side from WN
+# to VSS inside the cell.
 write_buffer() {
-    local sizing=$1 name=$2 params=${3:-yes}
-    [ "$params" = yes ] && cat "$here/sizings/$sizing.inc"
+    local sizing=$1 name=$2
     if grep -q 'CLW=' "$here/sizings/$sizing.inc"; then
         sed -e "s/\bbobuf\b/$name/" -e 's/^\.ends/XCL WN VSS cap_cmim w={CLW} l={CLW}\n.ends/' "$here/bobuf_dda.spice"
     else

@@ -13,33 +13,39 @@ rs=${3:-10k}
 bench=$root/build/benches/inductor_kick.sp
 [ -f "$bench" ] || { echo "kick: $bench is missing, run make benches first" >&2; exit 1; }
 
-# Refuse two sizings at once, because their parameters are global
-if [ "$first" != cell ] && [ "$second" != cell ] && [ "$first" != "$second" ] \
-        && [ "$first" != class_ab ] && [ "$second" != class_ab ]; then
-    echo "kick: $first and $second would share one parameter set; pair a sizing with itself or with cell" >&2
-    exit 1
-fi
+# Find the sizing of the run, and refuse two, because their parameters are global
+sizing=""
+for name in "$first" "$second"; do
+    case $name in
+        cell | class_ab) ;;
+        *)
+            if [ -n "$sizing" ] && [ "$sizing" != "$name" ]; then
+                echo "kick: $sizing and $name would share one parameter set; pair a sizing with itself, cell or class_ab" >&2
+                exit 1
+            fi
+            sizing=$name ;;
+    esac
+done
 
 # Write one buffer netlist under a subcircuit name
 buffer() {
-    if [ "$1" = cell ]; then
-        sed "s/\bbobuf\b/$2/" "$root/cells/bobuf.spice"
-    elif [ "$1" = class_ab ]; then
-        sed "s/\bbobuf\b/$2/" "$here/../bobuf_ab/bobuf_ab.spice"
-    else
-        if [ "$2" = bobuf ] || [ "$first" = cell ] || [ "$first" = class_ab ]; then
-            write_buffer "$1" "$2"
-        else
-            write_buffer "$1" "$2" no
-        fi
-    fi
+    case $1 in
+        cell) sed "s/\bbobuf\b/$2/" "$root/cells/bobuf.spice" ;;
+        class_ab) sed "s/\bbobuf\b/$2/" "$here/../bobuf_ab/bobuf_ab.spice" ;;
+        *) write_buffer "$1" "$2" ;;
+    esac
 }
 
 # Compose the deck
 dir=$root/build/studies/bobuf_dda/kick/${first}_${second}_$rs
 mkdir -p "$dir"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/"
-{ cat "$root/cells/cccii.spice"; buffer "$first" bobuf; buffer "$second" bobuf_second; } >"$dir/cells.spice"
+{
+    cat "$root/cells/cccii.spice"
+    [ -z "$sizing" ] || cat "$here/sizings/$sizing.inc"
+    buffer "$first" bobuf
+    buffer "$second" bobuf_second
+} >"$dir/cells.spice"
 {
     echo "* inductor kick at ff_cold, code 15, W- $first in block 1 and $second in block 2"
     printf '.lib %s/cornerMOShv.lib mos_ff\n.lib %s/cornerCAP.lib cap_bcs\n.lib %s/cornerRES.lib res_bcs\n' "$models" "$models" "$models"

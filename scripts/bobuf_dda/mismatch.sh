@@ -10,7 +10,7 @@ clone=$root/build/studies/bobuf_dda/clone_$sizing
 # Clone the project and put the sizing in place of the cell's netlist
 rm -rf "$clone"
 git clone -q "$root" "$clone"
-write_buffer "$sizing" bobuf >"$clone/cells/bobuf.spice"
+{ cat "$here/sizings/$sizing.inc"; write_buffer "$sizing" bobuf; } >"$clone/cells/bobuf.spice"
 
 # Run the offset and gain benches, 30 samples each
 cd "$clone"

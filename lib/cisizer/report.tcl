@@ -275,6 +275,7 @@ proc cisizer::report::text {spec cell predictionsFile resultsFile signoffFile} {
     set signoff [read_signoff $signoffFile [cells::call $cell shown]]
     set names [lmap file [list $predictionsFile $resultsFile $signoffFile] {characterize::spec_name $file}]
     lassign $names predictionsName resultsName signoffName
+    set candidates [expr {$cell eq "cccii" ? [candidate_lines $spec $predictionsFile] : {}}]
     if {$signoff ne ""} {
         try {
             set rows [cells::call $cell datasheet_rows $predictions $results $signoff]
@@ -290,10 +291,8 @@ proc cisizer::report::text {spec cell predictionsFile resultsFile signoffFile} {
     if {$signoff eq ""} {
         lappend lines "" "Signoff has not run, so the datasheet holds no extracted figure ($signoffName is missing)." \
             "" "## Figures with a prediction" "" \
-            {*}[table {Figure Condition Predicted Schematic Error} [cells::call $cell datasheet_rows $predictions $results {}]]
-        if {$cell eq "cccii"} {
-            lappend lines {*}[candidate_lines $spec $predictionsFile]
-        }
+            {*}[table {Figure Condition Predicted Schematic Error} [cells::call $cell datasheet_rows $predictions $results {}]] \
+            {*}$candidates
         return "[join $lines \n]\n"
     }
 
@@ -302,10 +301,8 @@ proc cisizer::report::text {spec cell predictionsFile resultsFile signoffFile} {
         "" "## Figures with a prediction" "" \
         {*}[table {Figure Condition Predicted Schematic Error Extracted "Extracted at" Limit} $rows] \
         "" "## Figures without a prediction" "" \
-        {*}[table {Figure Extracted "Extracted at" Limit} [unpredicted_rows $cell $signoff]]
-    if {$cell eq "cccii"} {
-        lappend lines {*}[candidate_lines $spec $predictionsFile]
-    }
+        {*}[table {Figure Extracted "Extracted at" Limit} [unpredicted_rows $cell $signoff]] \
+        {*}$candidates
     return "[join $lines \n]\n"
 }
 

@@ -53,4 +53,35 @@ test bobuf_dda-1.8 {a missing log fails} -body {
     lindex [judge missing.txt] 0
 } -result 1
 
+# Write one sizing's buffer from the stand-in study folder in tests/cases
+proc write {sizing} {
+    global root
+    set here [file join $root tests cases write_buffer]
+    set script "here=$here; source [file join $root scripts bobuf_dda common.sh]; write_buffer $sizing dut"
+    if {[catch {exec bash -c $script} output]} {
+        return [list failed [lindex [split $output \n] 0]]
+    }
+    return $output
+}
+
+test bobuf_dda-2.1 {a sizing without a netlist line gets bobuf_dda.spice, renamed} -body {
+    write plain
+} -result "* default netlist\n.subckt dut A B\nR1 A B 1\n.ends dut"
+
+test bobuf_dda-2.2 {a sizing that names a netlist gets that one} -body {
+    write named
+} -result "* other netlist\n.subckt dut A B\nR2 A B 2\n.ends dut"
+
+test bobuf_dda-2.3 {a named netlist that does not exist fails} -body {
+    lindex [write missing] 0
+} -result failed
+
+test bobuf_dda-2.4 {a missing sizing fails} -body {
+    lindex [write absent] 0
+} -result failed
+
+test bobuf_dda-2.5 {CLW adds its MIM to the named netlist} -body {
+    write loaded
+} -result "* other netlist\n.subckt dut A B\nR2 A B 2\nXCL WN VSS cap_cmim w={CLW} l={CLW}\n.ends dut"
+
 cleanupTests

@@ -1,12 +1,18 @@
 # Write the buffer of a sizing to stdout under a subcircuit name, without
-# its parameters. A sizing that sets CLW gets a MIM of that side from WN
-# to VSS inside the cell.
+# its parameters. The netlist is bobuf_dda.spice unless the sizing names
+# another one of this folder on a line '* netlist NAME'. A sizing that sets
+# CLW gets a MIM of that side from WN to VSS inside the cell.
 write_buffer() {
-    local sizing=$1 name=$2
-    if grep -q 'CLW=' "$here/sizings/$sizing.inc"; then
-        sed -e "s/\bbobuf\b/$name/" -e 's/^\.ends/XCL WN VSS cap_cmim w={CLW} l={CLW}\n.ends/' "$here/bobuf_dda.spice"
+    local sizing=$1 name=$2 inc netlist
+    inc=$here/sizings/$sizing.inc
+    [ -f "$inc" ] || { echo "write_buffer: no sizing $inc" >&2; return 1; }
+    netlist=$(awk '$1 == "*" && $2 == "netlist" {print $3}' "$inc")
+    netlist=$here/${netlist:-bobuf_dda.spice}
+    [ -f "$netlist" ] || { echo "write_buffer: $sizing names $netlist, which does not exist" >&2; return 1; }
+    if grep -q 'CLW=' "$inc"; then
+        sed -e "s/\bbobuf\b/$name/" -e 's/^\.ends/XCL WN VSS cap_cmim w={CLW} l={CLW}\n.ends/' "$netlist"
     else
-        sed "s/\bbobuf\b/$name/" "$here/bobuf_dda.spice"
+        sed "s/\bbobuf\b/$name/" "$netlist"
     fi
 }
 

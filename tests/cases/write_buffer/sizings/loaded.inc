@@ -1,0 +1,2 @@
+* netlist other.spice
+.param A=1 CLW=5u

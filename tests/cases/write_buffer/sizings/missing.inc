@@ -1,0 +1,2 @@
+* netlist absent.spice
+.param A=1

@@ -1,0 +1,1 @@
+.param A=1

@@ -3,9 +3,8 @@
 # output and inputs
 drc off
 source [file join [file dirname [info script]] lib rows.tcl]
-source [file join [file dirname [info script]] lib mim.tcl]
+source [file join [file dirname [info script]] lib passives.tcl]
 source [file join [file dirname [info script]] lib sizes.tcl]
-source [file join [file dirname [info script]] lib resistors.tcl]
 set output [sizes::output cccii]
 
 # Tiers from top to bottom, each a list of groups side by side. Each
@@ -38,35 +37,10 @@ set rows::critical {ND PD G2 G1}
 proc draw_cell {devices ports floorplan output} {
     puts "cccii layout: drawing [dict size $devices] devices"
     set ends [rows::build cccii_draw $devices $ports $floorplan]
-    select top cell
-    lassign [box values] left bottom right top
-    select clear
-    set mimbox {}
-    set types {}
-    foreach name [dict keys $devices] {
-        set type [dict get $devices $name type]
-        lappend types $type
-        if {$type eq "cmim"} {
-            set mimbox [mim::build [dict get $devices $name] $ends $left $right]
-        }
-    }
 
-    # feedforward resistor below the rows
-    set extblock {}
-    if {"rppd" in $types} {
-        set extblock [resistors::build $devices $ends $mimbox [list $left $bottom $right $top]]
-    }
-    lassign [rows::write cccii_draw cccii $output] shiftX shiftY width height
-
-    # add the EXTBlock over the rppd chain
-    set boxes [lmap area $extblock {
-        lassign $area a b c d
-        list [expr {($a + $shiftX) * 5}] [expr {($b + $shiftY) * 5}] \
-            [expr {($c + $shiftX) * 5}] [expr {($d + $shiftY) * 5}]
-    }]
-    if {[llength $boxes]} {
-        resistors::add_gds_boxes $output cccii 111 0 $boxes
-    }
+    # feedforward MIM over the rows, resistor below them
+    set extblock [passives::build $devices $ends]
+    lassign [passives::write cccii_draw cccii $output $extblock] - - width height
     puts [format "cccii layout: %.2f um x %.2f um drawn, written to %s" \
         [expr {$width / 200.0}] [expr {$height / 200.0}] $output]
 }

@@ -74,21 +74,21 @@ test bobuf-1.3 {a gm of exactly 20 units takes 20, a hair above takes 21} {
     }
 } {20 21 20 21 36 36 37}
 
-test bobuf-1.4 {the default design gets 21 and 36 units, 5.25 and 9 uA a side} {
+test bobuf-1.4 {the default design gets 21 W+ units, 16 units in each W- tail, 40 in the follower and 2 in the shift} {
     list [dict get $sized units] [dict get $sized sides]
-} {{wp 21 wn 36} {wp 5.25 wn 9.0}}
+} {{wp 21 wn 16 output 40 shift 2} {wp 5.25 wn 4.0}}
 
-# By hand the supply is the PB diode's unit plus the three tails, the W-
-# tail twice: 0.5 + 21 x 0.5 + 2 x 36 x 0.5 = 47 uA.
-test bobuf-1.5 {the supply adds up to the hand sum at two tail counts} {
-    lmap units {{wp 21 wn 36} {wp 20 wn 30}} {
+# By hand the supply is the PB diode's unit plus every tail, the W- tail
+# twice: 0.5 + (21 + 2 x 16 + 2 + 40) x 0.5 = 48 uA.
+test bobuf-1.5 {the supply adds up to the hand sum at two sets of units} {
+    lmap units {{wp 21 wn 16 output 40 shift 2} {wp 20 wn 30 output 30 shift 4}} {
         format %.2f [dict get [cisizer::cells::bobuf::supply $spec $units] total]
     }
-} {47.00 40.50}
+} {48.00 57.50}
 
-test bobuf-1.6 {the supply lists its four branches} {
-    dict get [cisizer::cells::bobuf::supply $spec {wp 21 wn 36}] branches
-} {{PB diode} 0.5 {W+ tail} 10.5 {W- input tail} 18.0 {W- feedback tail} 18.0}
+test bobuf-1.6 {the supply lists its six branches} {
+    dict get [cisizer::cells::bobuf::supply $spec {wp 21 wn 16 output 40 shift 2}] branches
+} {{PB diode} 0.5 {W+ tail} 10.5 {W- input tail} 8.0 {W- feedback tail} 8.0 {W- level shift} 1.0 {W- output follower} 20.0}
 
 # transconductor widths against the table
 set table [dict get $cornerTables ss_hot pmos]
@@ -120,8 +120,56 @@ test bobuf-1.9 {with another uCox the width scales by the ratio of the uCox} {
 
 test bobuf-1.10 {each pair half is half the transconductor width on the finger grid} {
     list [dict get $devices M1A w] [dict get $devices M1A ng] [dict get $devices M5A w] [dict get $devices M5A ng] \
-        [near [expr {2 * [dict get $devices M1A w]}] 51.397 0.5] [near [expr {2 * [dict get $devices M8A w]}] 88.109 0.5]
-} {25.65 3 44.0 5 1 1}
+        [near [expr {2 * [dict get $devices M1A w]}] 51.397 0.5] [near [expr {2 * [dict get $devices M8A w]}] 14.030 0.5]
+} {25.65 3 7.0 1 1 1}
+
+# W- pairs by hand: W/L = 2 x 8 / (39.11 x (0.9 x 0.3)^2) = 5.612, with the
+# ff_cold µCox, the highest of the three corners
+test bobuf-1.12 {the W- pairs steer fully at steer times the swing with the highest µCox} {
+    set entry [cisizer::cells::bobuf::steered_pair $spec $inputs pmos 8.0]
+    list [dict get $entry corner] [format %.3f [dict get $entry aspect]] [format %.3f [dict get $entry w]] \
+        [format %.3f [dict get $entry steer_v]]
+} {ff_cold 5.612 14.030 0.270}
+
+# Make the process entries of one device at two corners, in a given order
+proc two_corners {first second} {
+    global inputs
+    dict set inputs process devices sg13_hv_pmos [dict create {*}$first {*}$second]
+    return $inputs
+}
+
+test bobuf-1.13 {the highest µCox is picked whichever corner comes first} {
+    lmap order {{{a {ucox_ua_v2 30}} {b {ucox_ua_v2 40}}} {{b {ucox_ua_v2 40}} {a {ucox_ua_v2 30}}}} {
+        dict get [cisizer::cells::bobuf::steered_pair $spec [two_corners {*}$order] pmos 8.0] corner
+    }
+} {b b}
+
+test bobuf-1.14 {a device with no µCox in the process file fails} {
+    set case $inputs
+    dict set case process devices sg13_hv_pmos {}
+    list [catch {cisizer::cells::bobuf::steered_pair $spec $case pmos 8.0} message] $message
+} {1 {the process file has no µCox of sg13_hv_pmos}}
+
+# W- follower: gm = 1.7 x 131.95 uS = 224.3 uS at the table's gm/ID of 11.37
+# at 0.4 uA/um, 19.73 uA, which rounds up to 40 units of 0.5 uA
+test bobuf-1.15 {the follower takes the units its gm needs, and a hair more gm takes one more} {
+    set table [dict get $cornerTables ss_hot]
+    set exact [cisizer::cells::bobuf::output_follower $table 131.946891 0.5]
+    set gm_id [dict get $exact gm_id]
+    set edge [expr {40 * 0.5 * $gm_id / 1.7}]
+    list [format %.1f [dict get $exact gm_us]] [format %.2f $gm_id] [dict get $exact units] [dict get $exact halves] \
+        [dict get [cisizer::cells::bobuf::output_follower $table $edge 0.5] units] \
+        [dict get [cisizer::cells::bobuf::output_follower $table [expr {$edge * 1.000001}] 0.5] units]
+} {224.3 11.37 40 {25.0 4} 40 41}
+
+test bobuf-1.16 {a length past the table reads at its longest and scales cgg by the drawn length} {
+    set table [dict get $cornerTables tt nmos]
+    set long [cisizer::cells::bobuf::device_figures [dict get $cornerTables tt] $devices {M10A M10B} 8.0 1.0]
+    set group [dict replace $devices M10A [dict replace [dict get $devices M10A] l 8] M10B [dict replace [dict get $devices M10B] l 8]]
+    set short [cisizer::cells::bobuf::device_figures [dict get $cornerTables tt] $group {M10A M10B} 8.0 1.0]
+    list [near [dict get $long cgg] [expr {[dict get $short cgg] * 10.0 / 8.0}] 1e-9] \
+        [near [dict get $long gm] [dict get $short gm] 1e-9]
+} {1 1}
 
 # IBUF reference legs
 proc reference_legs {ibuf} {
@@ -206,7 +254,7 @@ proc with_supply {corner vdd} {
 }
 
 # Find the ss_hot supply where the least margin crosses 0 by bisection.
-# M1A has the least margin at 3.0 V, but its V_DS does not move with the
+# MNS has the least margin at 3.0 V, but its V_DS does not move with the
 # supply, so the crossing comes at a tail.
 proc crossing {} {
     set low 2.0
@@ -230,14 +278,14 @@ set tailRow [lindex [lsort -real -index 1 [lmap row [cisizer::cells::bobuf::marg
     list [dict get $row device] [dict get $row margin]
 }]] 0]
 
-test bobuf-3.1 {the least margin at ss_hot is M1A, and the crossing lies about the least tail margin under 3.0 V} {
+test bobuf-3.1 {the least margin at ss_hot is MNS, and the crossing lies about the least tail margin under 3.0 V} {
     list [dict get $atDefault device] [format %.3f [dict get $atDefault margin]] [lindex $tailRow 0] \
         [format %.3f [lindex $tailRow 1]] [expr {abs($supplyEdge - (3.0 - [lindex $tailRow 1])) < 0.01}]
-} {M1A 0.339 MPT1 0.424 1}
+} {MNS 0.147 MPT2 0.374 1}
 
 test bobuf-3.2 {the default design passes the headroom check} -body {
     llength [cisizer::cells::bobuf::operating_check $spec data/gmid $devices]
-} -output {*IN at VCM +- 0.3 V*M1A   ss_hot*} -match glob -result 18
+} -output {*IN at VCM +- 0.3 V*MNS   ss_hot*} -match glob -result 33
 
 test bobuf-3.3 {the ss_hot supply 10 mV under the crossing is refused at the tail and corner} -body {
     set case [with_supply ss_hot [expr {$supplyEdge - 0.01}]]
@@ -245,14 +293,14 @@ test bobuf-3.3 {the ss_hot supply 10 mV under the crossing is refused at the tai
     set named [dict get [least_at $case ss_hot] device]
     set failed [catch {cisizer::cells::bobuf::operating_check $case data/gmid $devices} message]
     list $failed $named [regexp "^size: $named at ss_hot: V_DS \[0-9.\]+ V is under the \[0-9.\]+ V it needs with IN at VCM \\+- 0\\.3 V .*; no sizes written$" $message]
-} -output * -match glob -result {1 MPT1 1}
+} -output * -match glob -result {1 MPT2 1}
 
 test bobuf-3.4 {the ss_hot supply 10 mV over the crossing passes} -body {
     set case [with_supply ss_hot [expr {$supplyEdge + 0.01}]]
     puts [format "bobuf test: headroom check with ss_hot at %.4f V, 10 mV over the crossing" [expr {$supplyEdge + 0.01}]]
     set rows [cisizer::cells::bobuf::operating_check $case data/gmid $devices]
     list [llength $rows] [format %.3f [dict get [least_at $case ss_hot] margin]]
-} -output * -match glob -result {18 0.0*}
+} -output * -match glob -result {33 0.0*}
 
 # -3 dB frequency
 test bobuf-4.1 {with a far pole and no loss the -3 dB frequency is gm / 2 pi C} {
@@ -276,6 +324,47 @@ test bobuf-4.4 {a response that falls below 1 kHz fails rather than reading 1 kH
     cisizer::cells::bobuf::corner_frequency 1 0 1e15 1e-6
 } -returnCodes error -match glob -result {*}
 
+# W- model. With an ideal mirror, no tail capacitance and an ideal
+# follower, W- is gm / (g1 + s C1 + gm) and falls by 3 dB at gm / 2 pi C1.
+set plain {gm_us 20 mirror_us 1e9 diode_ff 0 gate_ff 0 filter_ohm 0 tail_ff 0 g1_us 1e-9 c1_ff 100
+    coupling_ff 0 follower_us 1e9 output_us 0 inner_ff 0}
+
+test bobuf-4.5 {an ideal W- loop falls by 3 dB at gm / 2 pi C1} {
+    list [format %.3f [expr {[cisizer::cells::bobuf::wn_corner_frequency $plain 0.0] / 1e6}]] \
+        [format %.3f [expr {20e-6 / (2 * $pi * 100e-15) / 1e6}]]
+} {31.831 31.831}
+
+test bobuf-4.6 {above the filter pole the mirror drops out and the loop has half its gm} {
+    set filtered [dict replace $plain gate_ff 1000 filter_ohm 1e9]
+    near [cisizer::cells::bobuf::wn_corner_frequency $filtered 0.0] [expr {10e-6 / (2 * $pi * 100e-15)}] 0.1
+} 1
+
+test bobuf-4.7 {a grounded tail steers the VCM side's current into N and restores the whole gm} {
+    set grounded [dict replace $plain gate_ff 1000 filter_ohm 1e9 tail_ff 1e9]
+    format %.3f [expr {[cisizer::cells::bobuf::wn_corner_frequency $grounded 0.0] / 1e6}]
+} 31.831
+
+# By hand the DC gain is 1 / (1 + g1 / gm) = 20 / 20.1 with g1 = 0.1 uS
+test bobuf-4.8 {the DC gain falls short of 1 by g1 over gm} {
+    format %.5f [cisizer::cells::bobuf::wn_gain [dict replace $plain g1_us 0.1] 0.0 0.0]
+} 0.99502
+
+test bobuf-4.9 {a W- that keeps its gain past 100 GHz fails} -body {
+    cisizer::cells::bobuf::wn_corner_frequency [dict replace $plain c1_ff 1e-6] 0.0
+} -returnCodes error -match glob -result {*does not fall by 3 dB below 100 GHz*}
+
+# With a 300 uS follower into 1 pF, W- is 1 / (1 + s / wc + s^2 / (wc p2))
+# with wc = 2e8 and p2 = 3e8 rad/s; |H|^2 = 1/2 at w^2 = y, the root of
+# y^2 / a^2 + y (1 / wc^2 - 2 / a) - 1 = 0 with a = wc p2, 44.12 MHz.
+test bobuf-4.10 {a follower into a load makes the loop two-pole, as the closed form gives} {
+    set a [expr {2e8 * 3e8}]
+    set b [expr {1.0 / 4e16 - 2.0 / $a}]
+    set y [expr {(-$b + sqrt($b * $b + 4.0 / ($a * $a))) / (2.0 / ($a * $a))}]
+    set hand [expr {sqrt($y) / (2 * $pi)}]
+    list [format %.2f [expr {$hand / 1e6}]] \
+        [near [cisizer::cells::bobuf::wn_corner_frequency [dict replace $plain follower_us 300] 1e-12] $hand 0.1]
+} {44.12 1}
+
 # check comparison
 # Keep the file running when predict fails, so that only the tests that
 # read its figures fail
@@ -283,9 +372,10 @@ if {[catch {cisizer::cells::bobuf::predict $spec $sized} predictions]} {
     puts "bobuf test: predict failed: $predictions"
     set predictions {}
 }
-set handPredictions {corner tt sizing_corner ss_hot gain_wp 0.9948 gain_wn -0.9897 gm_wp_us 101.7 gm_wn_us 174.2
-    bw_mhz {wp 17.42 wn 30.42 wn_inductor 42.85} offset_wp_mv -1.81 offset_wn_mv -3.61
-    supply_ua {total 47.0 branches {{PB diode} 0.5 {W+ tail} 10.5 {W- input tail} 18.0 {W- feedback tail} 18.0}}}
+set handPredictions {corner tt sizing_corner ss_hot gain_wp 0.9948 gain_wn -0.9993 gm_wp_us 101.7 gm_wn_us 33.6
+    bw_mhz {wp 17.42 wn 45.54 wn_inductor 51.89} offset_wp_mv -1.81 offset_wn_mv -1.15
+    supply_ua {total 48.0 branches {{PB diode} 0.5 {W+ tail} 10.5 {W- input tail} 8.0 {W- feedback tail} 8.0
+        {W- level shift} 1.0 {W- output follower} 20.0}}}
 
 # Make the run figures that match a prediction
 proc figures_of {predictions} {
@@ -356,14 +446,14 @@ test bobuf-5.1 {the hand predictions have the keys that predict gives} {
     list [lsort [dict keys $predictions]] [lsort [dict keys [dict get $predictions bw_mhz]]] \
         [expr {[lsort [dict keys $predictions]] eq [lsort [dict keys $handPredictions]]}] \
         [dict get $predictions supply_ua branches]
-} {{bw_mhz corner gain_wn gain_wp gm_wn_us gm_wp_us offset_wn_mv offset_wp_mv sizing_corner supply_ua} {wn wn_inductor wp} 1 {{PB diode} 0.5 {W+ tail} 10.5 {W- input tail} 18.0 {W- feedback tail} 18.0}}
+} {{bw_mhz corner gain_wn gain_wp gm_wn_us gm_wp_us offset_wn_mv offset_wp_mv sizing_corner supply_ua} {wn wn_inductor wp} 1 {{PB diode} 0.5 {W+ tail} 10.5 {W- input tail} 8.0 {W- feedback tail} 8.0 {W- level shift} 1.0 {W- output follower} 20.0}}
 
 test bobuf-5.2 {the tt predictions match the size step's printed figures} {
     list {*}[lmap {key format} {gain_wp %.4f gain_wn %.4f gm_wp_us %.1f gm_wn_us %.1f offset_wp_mv %.2f offset_wn_mv %.2f} {
         format $format [dict get $predictions $key]
     }] {*}[lmap name {wp wn wn_inductor} {format %.2f [dict get $predictions bw_mhz $name]}] \
         [dict get $predictions supply_ua total]
-} {0.9948 -0.9897 101.7 174.2 -1.81 -3.61 17.42 30.42 42.85 47.0}
+} {0.9948 -0.9993 101.7 33.6 -1.81 -1.15 17.42 45.54 51.89 48.0}
 
 test bobuf-5.3 {the W+ gain 1.9 % off passes and 2.1 % fails, high and low} {
     both_sides gain_wp 2
@@ -374,7 +464,7 @@ test bobuf-5.4 {the W- gain 1.9 % off passes and 2.1 % fails, high and low, with
 } {{{1.90 1} {2.10 0} {-1.90 1} {-2.10 0}} 1}
 
 test bobuf-5.5 {a W- gain simulated with the wrong sign fails, though its magnitude matches} {
-    list [judge gain_wn 0.9897] [judge gain_wp -0.9948]
+    list [judge gain_wn 0.9993] [judge gain_wp -0.9948]
 } {{-200.00 0} {-200.00 0}}
 
 test bobuf-5.6 {the gm of W+ and of W- 14.9 % off passes and 15.1 % fails, high and low} {

@@ -325,13 +325,13 @@ test check-7.2 {the check fails on swap_mobility, at both halves} -body {
         [llength [regexp -all -inline -line {^check: p half .* MISS$} $output]]
 } -output * -match glob -result {1 {check: FAIL} 3 3}
 
-test check-7.3 {the check fails on gain_ratio at the W- gain, its gm and both W- bandwidths, and passes W+} -body {
+test check-7.3 {the check fails on gain_ratio at the W- gain, and passes the W- gm and bandwidths and W+} -body {
     lassign [check_in [project_copy narrow gain_ratio.patch]] status output
     list $status [lindex [split $output \n] end] \
         [llength [regexp -all -inline -line {^check: W- gain .* MISS$} $output]] \
         [llength [regexp -all -inline -line {^check: gm +W- .* MISS$} $output]] \
         [llength [regexp -all -inline -line {^check: bw +W- .* MISS$} $output]] \
         [llength [regexp -all -inline -line {^check: (W\+ gain|gm +W\+|bw +W\+) .* MISS$} $output]]
-} -output * -match glob -result {1 {check: FAIL} 1 1 2 0}
+} -output * -match glob -result {1 {check: FAIL} 1 0 0 0}
 
 cleanupTests

@@ -28,14 +28,21 @@ proc cisizer_run {args} {
     list $status $output
 }
 
+# Make a W- model of one delay tau = C1 / gm: an ideal mirror and
+# follower, no tail capacitance, and gm of 100 uS into C1
+proc wn_delay {tau} {
+    dict create gm_us 100.0 mirror_us 1e12 diode_ff 0 gate_ff 0 filter_ohm 0 tail_ff 0 g1_us 1e-9 \
+        c1_ff [expr {$tau * 100e-6 * 1e15}] coupling_ff 0 follower_us 1e12 output_us 0 inner_ff 0
+}
+
 # Build a point with an ideal core and buffer, then set the given keys
-# Every pole sits at 1e9 MHz, the W- stage has 1000 S of gm and no load,
-# C_FF is 1 zF and R_Z is 1e12 MOhm, so Z_in is s C R_X^2 alone.
+# Every pole sits at 1e9 MHz, the W- stage has a delay of 1 zs, C_FF is
+# 1 zF and R_Z is 1e12 MOhm, so Z_in is s C R_X^2 alone.
 proc ideal {args} {
     set point [dict create rx_ohm 10e3 rz_mohm 1e12 c_f 8e-12 c_ff_f 1e-21 r_ff_ohm 0.0 c_node_f 0.0 \
         l_h 0.0 tau_ns 0.0 core_tau_ns 0.0 \
         poles_mhz {G1 1e9 PD 1e9 PC 1e9 G2 1e9 ND 1e9 NC 1e9} shares {n 0.5 p 0.5} \
-        buffer_mhz 1e9 buffer_gm_us 1e9 buffer_loss_us 0.0 buffer_pole_rad_s 1e18 buffer_load_f 0.0]
+        buffer_mhz 1e9 buffer_model [wn_delay 1e-21] buffer_load_f 0.0]
     foreach {key value} $args {
         dict set point {*}$key $value
     }
@@ -124,8 +131,8 @@ test inductor-1.9 {with C_FF the inductance is (C + C_FF) R_X^2} {
     near [cisizer::inductor::inductance [ideal rx_ohm 20e3 c_ff_f 340e-15 r_ff_ohm 0.0] 100e3] 3336.0 0.5
 } 1
 
-# Largest stable drive, by hand. A W- stage of gm into C_L gives one
-# delay tau = C_L / gm, so Y_in = 1 / (s L (1 + s tau)) with L = C R_X^2,
+# Largest stable drive, by hand. A W- stage of gm into C1 gives one
+# delay tau = C1 / gm, so Y_in = 1 / (s L (1 + s tau)) with L = C R_X^2,
 # and the input node adds s C_in. With a drive Rs the node's equation is
 #   s^3 L tau C_in + s^2 (L tau / Rs + L C_in) + s L / Rs + 1 = 0
 # and Routh asks (L tau / Rs + L C_in) L / Rs > L tau C_in, that is
@@ -136,7 +143,7 @@ proc routh_drive {rx c tau cin} {
 }
 
 proc delay_point {rx c tau cin} {
-    ideal rx_ohm $rx c_f $c buffer_gm_us 100.0 buffer_load_f [expr {$tau * 100e-6}] c_node_f $cin
+    ideal rx_ohm $rx c_f $c buffer_model [wn_delay $tau] c_node_f $cin
 }
 
 test inductor-1.10 {the largest stable drive of one delay and C_in is the Routh bound, within 10 %} {
@@ -417,13 +424,13 @@ test inductor-4.9 {a row line shows the prediction, the error and the verdict} {
 
 # size refusals from case files
 # Each case is spec/cccfoa.spec with one value changed. Past cases:
-#   drive_past   buffer.bandwidths.wn_inductor 20 MHz, ff_cold drive 12.24 kOhm
-#   supply_past  i_s_ua 10, 184.5 uA with the DAC as sized
+#   drive_past   buffer.bandwidths.wn_inductor 18 MHz, ff_cold drive 12.23 kOhm
+#   supply_past  i_s_ua 10, 183.5 uA with the DAC as sized
 #   ratio_past   dac.i_base_ua 2.0, ff_cold ratio 3.837
-#   phase_past   feedforward.c_ff 760 fF, ss_hot 500 kHz phase 87.67 deg
-# Inside cases: wn_inductor 21 MHz (12.7 kOhm), i_s_ua 9 (175.8 uA),
+#   phase_past   feedforward.c_ff 620 fF, ss_hot 500 kHz phase 87.97 deg
+# Inside cases: wn_inductor 20 MHz (12.77 kOhm), i_s_ua 9 (178.75 uA),
 # i_s_ua 6 in place of an I_base just under 1.3 uA, which the DAC's whole
-# units of 1 uA cannot take, and c_ff 690 fF (88.24 deg).
+# units of 1 uA cannot take, and c_ff 600 fF (88.14 deg).
 set refused {
     drive_past  {largest stable drive [0-9.]+ kOhm at code 15 and ff_cold is under 12\.5 kOhm}
     supply_past {block supply 18[0-9]\.[0-9] uA at the top code is over 180 uA}

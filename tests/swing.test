@@ -41,11 +41,15 @@ proc predicted_swing {corner} {
     dict get [cisizer::cells::bobuf::linear_swing $one data/gmid $devices] swing_v
 }
 
+# The square law steers a pair fully at the predicted step, and real
+# pairs in moderate inversion steer more gradually, so the predicted step
+# must lie under the simulated one, where the W- gain has fallen to half,
+# and within 40 % of it.
 foreach {name corner} {1.1 ss_hot 1.2 tt 1.3 ff_cold} {
-    test swing-$name "the predicted W- input range at $corner is within 15 mV of a DC sweep of the committed netlist" -body {
+    test swing-$name "the predicted W- input range at $corner lies under a DC sweep of the committed netlist and within 40 % of it" -body {
         set predicted [predicted_swing $corner]
         set simulated [simulated_swing $corner cells/bobuf.spice]
-        if {abs($predicted - $simulated) <= 0.015} {
+        if {$predicted <= $simulated && $predicted >= 0.6 * $simulated} {
             set result ok
         } else {
             set result [format "predicted %.4f V, simulated %.4f V" $predicted $simulated]
@@ -53,10 +57,10 @@ foreach {name corner} {1.1 ss_hot 1.2 tt 1.3 ff_cold} {
     } -output * -match glob -result ok
 }
 
-test swing-2.1 {a netlist without the node t2 fails the sweep} -body {
+test swing-2.1 {a netlist whose W- follower is missing fails the sweep} -body {
     set broken [file join $scratch broken.spice]
     set channel [open $broken w]
-    regsub -all {\mT2\M} [read_text cells/bobuf.spice] T9 text
+    regsub -all -line {^XM11[AB] .*$} [read_text cells/bobuf.spice] "" text
     puts $channel $text
     close $channel
     catch {simulated_swing ss_hot $broken} message

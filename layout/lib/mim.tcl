@@ -22,8 +22,9 @@ proc mim::stack {x y top} {
     }
 }
 
-# Draw and wire the MIM
-proc mim::build {spec ends left right} {
+# Draw and wire the MIM below the top of its trunks, centred between them
+# or against the left or right side of the cell
+proc mim::build {spec ends left right {side {}}} {
     set name [magic::gencell_makecell sg13g2::cap_cmim w [dict get $spec w] l [dict get $spec l] \
         nx 1 ny 1 guard 0 doports 0]
     set width [dict get $spec w]
@@ -32,15 +33,26 @@ proc mim::build {spec ends left right} {
     set halfLength [expr {int(round(($length / 2.0 + 0.6) * 200))}]
     set innerHalfWidth [expr {int(round($width / 2.0 * 200)) - 40}]
     set innerHalfLength [expr {int(round($length / 2.0 * 200)) - 40}]
-    lassign [dict get $ends [dict get $spec plus]] plusX top
+    lassign [dict get $ends [dict get $spec plus]] plusX top plusLow
     set trunk [dict exists $ends [dict get $spec minus]]
     set minusX $plusX
     if {$trunk} {
-        lassign [dict get $ends [dict get $spec minus]] minusX
+        lassign [dict get $ends [dict get $spec minus]] minusX minusTop minusLow
+        set top [expr {min($top, $minusTop)}]
     }
 
-    # centre between the trunks
+    # Both stacks land on Metal3 that belongs to their nets, because above
+    # a trunk's end its column may carry another net.
+    if {$top - 200 < $plusLow - 30 || ($trunk && $top - 500 < $minusLow - 30)} {
+        error "the trunks of [dict get $spec plus] and [dict get $spec minus] share too short a span for the MIM's vias"
+    }
+
+    # centre between the trunks or against a side
     set centreX [expr {($plusX + $minusX) / 2}]
+    switch $side {
+        left { set centreX [expr {$left + $halfWidth}] }
+        right { set centreX [expr {$right - $halfWidth}] }
+    }
     set centreX [expr {max($left + $halfWidth, min($right - $halfWidth, $centreX))}]
     set plusY [expr {$top - 120}]
     set minusY [expr {$plusY - 300}]

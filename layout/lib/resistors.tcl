@@ -79,9 +79,47 @@ proc resistors::jumper {x1 y1 x2 y2} {
     paint_box m1 [expr {$x2 - $pad}] [expr {min($y1, $y2) - 30}] [expr {$x2 + $pad}] [expr {max($y1, $y2) + 30}]
 }
 
+# Draw a Metal4 lead from a stack up to the bottom of a trunk
+proc resistors::lead {x y legY trunk} {
+    lassign $trunk trunkX - trunkLow
+    set viaY [expr {$trunkLow + 80}]
+    paint_box m4 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$legY + 30}]
+    paint_box m4 [expr {min($x, $trunkX) - 30}] [expr {$legY - 30}] [expr {max($x, $trunkX) + 30}] [expr {$legY + 30}]
+    paint_box m4 [expr {$trunkX - 30}] [expr {$legY - 30}] [expr {$trunkX + 30}] [expr {$viaY + 30}]
+    paint_box m3 [expr {$trunkX - 20}] [expr {$viaY - 80}] [expr {$trunkX + 20}] [expr {$viaY + 80}]
+    paint_box m4 [expr {$trunkX - 50}] [expr {$viaY - 50}] [expr {$trunkX + 50}] [expr {$viaY + 50}]
+    paint_box via3 [expr {$trunkX - 20}] [expr {$viaY - 20}] [expr {$trunkX + 20}] [expr {$viaY + 20}]
+}
+
+# Return the Metal4 boxes of a lead and its stack pad
+proc resistors::lead_boxes {x y legY trunk} {
+    lassign $trunk trunkX - trunkLow
+    set viaY [expr {$trunkLow + 80}]
+    list [list [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]] \
+        [list [expr {$x - 30}] [expr {min($y, $legY) - 30}] [expr {$x + 30}] [expr {max($y, $legY) + 30}]] \
+        [list [expr {min($x, $trunkX) - 30}] [expr {$legY - 30}] [expr {max($x, $trunkX) + 30}] [expr {$legY + 30}]] \
+        [list [expr {$trunkX - 50}] [expr {min($legY, $viaY) - 50}] [expr {$trunkX + 50}] [expr {max($legY, $viaY) + 50}]]
+}
+
+# Test two sets of boxes for a Metal4 space violation
+proc resistors::clash {first second} {
+    foreach a $first {
+        lassign $a ax1 ay1 ax2 ay2
+        foreach b $second {
+            lassign $b bx1 by1 bx2 by2
+            if {$ax1 < $bx2 + 50 && $bx1 < $ax2 + 50 && $ay1 < $by2 + 50 && $by1 < $ay2 + 50} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
 # Draw the chain below the cell and wire its ends. The segments run
-# across in rows that turn at alternate ends, the first row starts under
-# the MIM, and the returned boxes are the EXTBlock that Magic leaves out.
+# across in rows that turn at alternate ends. The start end goes to the
+# bottom of its trunk, or to the MIM's bottom plate when its net has no
+# trunk, and the first row starts under that trunk or the MIM. The
+# returned boxes are the EXTBlock that Magic leaves out.
 proc resistors::build {devices ends mimbox cell} {
     variable head
     variable contact
@@ -102,6 +140,14 @@ proc resistors::build {devices ends mimbox cell} {
     if {![dict exists $ends $finish]} {
         error "the rppd chain ends at $finish, which has no trunk"
     }
+    set startTrunk [dict exists $ends $start]
+    if {$startTrunk} {
+        set anchor [lindex [dict get $ends $start] 0]
+    } elseif {[llength $mimbox]} {
+        set anchor [expr {($mimLeft + $mimRight) / 2}]
+    } else {
+        error "the rppd chain starts at $start, which has neither a trunk nor a MIM"
+    }
     set count [llength $names]
     set width 0
     set length 0
@@ -121,15 +167,28 @@ proc resistors::build {devices ends mimbox cell} {
     set rowPitch [expr {$width + $spacing}]
     puts "layout: $count rppd segments in $rows rows of $columns"
 
-    # Put the first stack under the MIM, and the last one 1.2 um further
-    # out when both ends fall on the left.
+    # Start the first row from the right when the start trunk lies right
+    # of the finish trunk, so that the two leads need not cross.
+    set direction 1
+    if {$startTrunk && $anchor > [lindex [dict get $ends $finish] 0]} {
+        set direction -1
+    }
+
+    # Put the first stack under the anchor, and the last one 1.2 um further
+    # out when both ends fall on the start side.
     set startOffset [expr {$contact - $head + 200}]
-    set leftEnd [expr {$rows % 2 == 0}]
-    set reach [expr {$leftEnd ? $startOffset + 240 + 50 : $startOffset + 50}]
-    set rightReach [expr {$leftEnd ? 40 : 200 - ($head - $contact) + 50}]
-    set stripLeft [expr {($mimLeft + $mimRight) / 2 + $startOffset}]
-    set stripLeft [expr {min($stripLeft, $right - $stripWidth - $rightReach)}]
-    set stripLeft [expr {max($stripLeft, $left + $reach)}]
+    set sameSide [expr {$rows % 2 == 0}]
+    set startReach [expr {$sameSide ? $startOffset + 240 + 50 : $startOffset + 50}]
+    set farReach [expr {$sameSide ? 40 : 200 - ($head - $contact) + 50}]
+    if {$direction > 0} {
+        set origin [expr {$anchor + $startOffset}]
+        set origin [expr {min($origin, $right - $stripWidth - $farReach)}]
+        set origin [expr {max($origin, $left + $startReach)}]
+    } else {
+        set origin [expr {$anchor - $startOffset}]
+        set origin [expr {max($origin, $left + $stripWidth + $farReach)}]
+        set origin [expr {min($origin, $right - $startReach)}]
+    }
     set stripTop [expr {$bottom - $clearance}]
 
     # place segments and join neighbours
@@ -139,13 +198,13 @@ proc resistors::build {devices ends mimbox cell} {
         set row [expr {$k / $columns}]
         set position [expr {$k % $columns}]
         set column [expr {$row % 2 ? $columns - 1 - $position : $position}]
-        set x [expr {$stripLeft + $span / 2 + $column * $pitch}]
+        set x [expr {$origin + $direction * ($span / 2 + $column * $pitch)}]
         set y [expr {$stripTop - $width / 2 - $row * $rowPitch}]
         set segment [segment_cell [dict get $devices $name w] [dict get $devices $name l]]
         box values $x $y $x $y
         getcell $segment 90 child 0 0 parent $x $y
         set half [expr {[internal_units [dict get $devices $name l]] / 2 + $contact}]
-        set sign [expr {$row % 2 ? 1 : -1}]
+        set sign [expr {($row % 2 ? 1 : -1) * $direction}]
         set plus [list [expr {$x + $sign * $half}] $y]
         set minus [list [expr {$x - $sign * $half}] $y]
         if {[llength $terminals]} {
@@ -157,31 +216,45 @@ proc resistors::build {devices ends mimbox cell} {
         }
     }
 
-    # start end to the MIM's bottom plate on Metal5
-    lassign $first x y
-    set startX [expr {$x - 200}]
-    jumper $x $y $startX $y
-    stack $startX $y m5
-    set tabX [expr {max($mimLeft + 50, min($mimRight - 50, $startX))}]
-    set turn [expr {$mimBottom - 200}]
-    paint_box m5 [expr {$startX - 50}] [expr {$y - 50}] [expr {$startX + 50}] [expr {$turn + 50}]
-    paint_box m5 [expr {min($startX, $tabX) - 50}] [expr {$turn - 50}] [expr {max($startX, $tabX) + 50}] [expr {$turn + 50}]
-    paint_box m5 [expr {$tabX - 50}] [expr {$turn - 50}] [expr {$tabX + 50}] [expr {$mimBottom + 100}]
-
-    # far end to the bottom of its trunk on Metal4, over the first stack
+    # stacks at both ends
+    lassign $first startX startY
+    jumper $startX $startY [expr {$startX - $direction * 200}] $startY
+    set startX [expr {$startX - $direction * 200}]
+    stack $startX $startY [expr {$startTrunk ? "m4" : "m5"}]
     lassign [lindex $terminals end] x y
-    set endX [expr {$leftEnd ? $x - 440 : $x + 200}]
+    set endX [expr {$x + $direction * ($sameSide ? -440 : 200)}]
     jumper $x $y $endX $y
     stack $endX $y m4
-    lassign [dict get $ends $finish] trunkX - trunkLow
     set legY [expr {$stripTop - $width / 2 + 150}]
-    paint_box m4 [expr {$endX - 30}] [expr {$y - 30}] [expr {$endX + 30}] [expr {$legY + 30}]
-    paint_box m4 [expr {min($endX, $trunkX) - 30}] [expr {$legY - 30}] [expr {max($endX, $trunkX) + 30}] [expr {$legY + 30}]
-    set viaY [expr {$trunkLow + 80}]
-    paint_box m4 [expr {$trunkX - 30}] [expr {$legY - 30}] [expr {$trunkX + 30}] [expr {$viaY + 30}]
-    paint_box m3 [expr {$trunkX - 20}] [expr {$viaY - 80}] [expr {$trunkX + 20}] [expr {$viaY + 80}]
-    paint_box m4 [expr {$trunkX - 50}] [expr {$viaY - 50}] [expr {$trunkX + 50}] [expr {$viaY + 50}]
-    paint_box via3 [expr {$trunkX - 20}] [expr {$viaY - 20}] [expr {$trunkX + 20}] [expr {$viaY + 20}]
+
+    # start end to the MIM's bottom plate on Metal5
+    if {!$startTrunk} {
+        set tabX [expr {max($mimLeft + 50, min($mimRight - 50, $startX))}]
+        set turn [expr {$mimBottom - 200}]
+        paint_box m5 [expr {$startX - 50}] [expr {$startY - 50}] [expr {$startX + 50}] [expr {$turn + 50}]
+        paint_box m5 [expr {min($startX, $tabX) - 50}] [expr {$turn - 50}] [expr {max($startX, $tabX) + 50}] [expr {$turn + 50}]
+        paint_box m5 [expr {$tabX - 50}] [expr {$turn - 50}] [expr {$tabX + 50}] [expr {$mimBottom + 100}]
+
+        # far end to the bottom of its trunk on Metal4, over the first stack
+        lead $endX $y $legY [dict get $ends $finish]
+    } else {
+        # Both ends go to their trunks on Metal4, with the legs 0.75 um
+        # apart in whichever order keeps the two leads from crossing.
+        set done 0
+        foreach {startLeg endLeg} [list [expr {$legY + 150}] $legY $legY [expr {$legY + 150}]] {
+            set startBoxes [lead_boxes $startX $startY $startLeg [dict get $ends $start]]
+            set endBoxes [lead_boxes $endX $y $endLeg [dict get $ends $finish]]
+            if {![clash $startBoxes $endBoxes]} {
+                lead $startX $startY $startLeg [dict get $ends $start]
+                lead $endX $y $endLeg [dict get $ends $finish]
+                set done 1
+                break
+            }
+        }
+        if {!$done} {
+            error "the leads from the rppd chain to the $start and $finish trunks cross"
+        }
+    }
 
     # EXTBlock per row, joined across the gaps between rows
     set boxes {}
@@ -190,9 +263,11 @@ proc resistors::build {devices ends mimbox cell} {
         set from [expr {$row % 2 ? $columns - $used : 0}]
         set rowTop [expr {$stripTop - $row * $rowPitch}]
         set rowBottom [expr {$rowTop - $width}]
-        lappend boxes [list [expr {$stripLeft + $from * $pitch - $extblock}] \
+        set near [expr {$origin + $direction * ($from * $pitch - $extblock)}]
+        set far [expr {$origin + $direction * (($from + $used) * $pitch - $endgap + $extblock)}]
+        lappend boxes [list [expr {min($near, $far)}] \
             [expr {$rowBottom - ($row == $rows - 1 ? $extblock : $spacing / 2)}] \
-            [expr {$stripLeft + ($from + $used) * $pitch - $endgap + $extblock}] \
+            [expr {max($near, $far)}] \
             [expr {$rowTop + ($row == 0 ? $extblock : $spacing / 2)}]]
     }
     return $boxes

@@ -137,22 +137,19 @@ proc cisizer::inductor::output_resistance {spec dir tables devices current} {
     cells::cccii::zout [dict replace $inputs tables $tables] $spec $devices $current
 }
 
-# Find the W- stage at one corner: its gm, losses and mirror pole, its
-# load inside the inductor without the CFF branch, which the admittance
-# carries apart, its -3 dB frequency into the whole load, and the gate
-# capacitance that a buffer's input puts on its node
-proc cisizer::inductor::buffer {spec dir tables sized branch scale} {
+# Find the W- stage at one corner: its model, its load inside the
+# inductor without the CFF branch, which the admittance carries apart, its
+# -3 dB frequency into the whole load, and the gate capacitance that a
+# buffer's input puts on its node
+proc cisizer::inductor::buffer {spec dir tables sized branch scale vdd} {
     set inputs [dict get $sized inputs]
     dict set inputs tables $tables
-    set stage [cells::bobuf::stage $inputs $spec $sized wn]
+    set stage [cells::bobuf::wn_model $spec $tables [dict get $sized devices] [dict get $spec buffer unit_ua] $vdd]
     set follower [cells::bobuf::stage $inputs $spec $sized wp]
     set load [buffer_load $spec]
-    set gate [expr {[dict get $stage cgg_ff] * 0.5e-15}]
-    set whole [expr {$load * 1e-12 + $gate}]
-    set own [expr {max(0.0, $load * 1e-12 - [dict get $branch c_ff] * 1e-15 * $scale) + $gate}]
-    dict create gm_us [dict get $stage gm_us] loss_us [dict get $stage loss_us] pole_rad_s [dict get $stage pole_rad_s] \
-        load_f $own mhz [expr {[cells::bobuf::corner_frequency [dict get $stage gm_us] [dict get $stage loss_us] \
-            [dict get $stage pole_rad_s] $whole] / 1e6}] \
+    set own [expr {max(0.0, $load * 1e-12 - [dict get $branch c_ff] * 1e-15 * $scale)}]
+    dict create model [dict get $stage model] load_f $own \
+        mhz [expr {[cells::bobuf::wn_corner_frequency [dict get $stage model] [expr {$load * 1e-12}]] / 1e6}] \
         input_f [expr {0.5e-15 * ([dict get $stage cgg_ff] + [dict get $follower cgg_ff])}]
 }
 
@@ -223,12 +220,8 @@ proc cisizer::inductor::admittance {point frequency} {
     set z1Load [plus [list [expr {1e-6 / [dict get $point rz_mohm]}] [expr {$omega * [dict get $point c_f]}]] $branch]
     set z1 [over [plus $core $branch] $z1Load]
 
-    # W- node over the input, with the buffer's G(s) = gm/2 (1 + p / (s + p))
-    set gm [expr {[dict get $point buffer_gm_us] * 1e-6}]
-    set pole [dict get $point buffer_pole_rad_s]
-    set mirror [over [list $pole 0.0] [list $pole $omega]]
-    set drive [times [list [expr {$gm / 2.0}] 0.0] [plus {1.0 0.0} $mirror]]
-    set outputLoad [plus $drive [list [expr {[dict get $point buffer_loss_us] * 1e-6}] [expr {$omega * [dict get $point buffer_load_f]}]]]
+    # W- node over the input, from the buffer's drive and output admittance
+    lassign [cells::bobuf::wn_terms [dict get $point buffer_model] $omega [dict get $point buffer_load_f]] drive outputLoad
     set gain [over $drive $outputLoad]
     set numerator [plus [times [list [expr {-[lindex $gain 0]}] [expr {-[lindex $gain 1]}]] $z1] [over $branch $outputLoad]]
     set w [over $numerator [plus {1.0 0.0} [over $branch $outputLoad]]]
@@ -283,8 +276,8 @@ proc cisizer::inductor::point {spec dir tables devices branch buffer corner curr
     set point [dict create corner $corner i0_ua $current rx_ohm $rx rz_mohm [output_resistance $spec $dir $tables $devices $current] \
         c_f $capacitance c_ff_f $feedforward r_ff_ohm [dict get $branch r_ohm] c_node_f [dict get $buffer input_f] \
         l_h $inductance tau_ns $tau core_tau_ns [dict get $core tau_ns] poles_mhz [dict get $core poles_mhz] \
-        shares [dict get $core shares] buffer_mhz [dict get $buffer mhz] buffer_gm_us [dict get $buffer gm_us] \
-        buffer_loss_us [dict get $buffer loss_us] buffer_pole_rad_s [dict get $buffer pole_rad_s] buffer_load_f [dict get $buffer load_f]]
+        shares [dict get $core shares] buffer_mhz [dict get $buffer mhz] buffer_model [dict get $buffer model] \
+        buffer_load_f [dict get $buffer load_f]]
     dict set point loss_us [expr {$feedforward / (($capacitance + $feedforward) * $rx) * 1e6}]
     dict set point first_order_kohm [expr {$inductance / ($tau * 1e-9) / 1000.0}]
     dict set point drive_kohm [stable_drive $point]
@@ -312,7 +305,7 @@ proc cisizer::inductor::predict {spec dir sized} {
     set points {}
     set buffers {}
     dict for {corner tables} [size::corner_tables $spec $dir] {
-        set buffer [buffer $spec $dir $tables $bufferSized $branch [scale $spec $corner]]
+        set buffer [buffer $spec $dir $tables $bufferSized $branch [scale $spec $corner] [dict get $spec corners $corner vdd_v]]
         dict set buffers $corner $buffer
         dict for {code current} $codes {
             dict set points $corner $code [point $spec $dir $tables $devices $branch $buffer $corner $current]

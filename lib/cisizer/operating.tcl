@@ -16,9 +16,9 @@ proc cisizer::operating::aspect {devices names} {
     list $width [dict get $devices [lindex $names 0] l]
 }
 
-# Clamp a bias onto the swept grid. A bias beyond the grid is read at its
-# edge, because the figures change little there and the margins are
-# judged on the node voltages, not on the table.
+# Clamp a bias or a length onto the swept grid. A value beyond the grid is
+# read at its edge, because the figures change little there and the
+# margins are judged on the node voltages, not on the table.
 proc cisizer::operating::onto {grid value} {
     expr {min(max($value, [lindex $grid 0]), [lindex $grid end])}
 }
@@ -26,6 +26,7 @@ proc cisizer::operating::onto {grid value} {
 # Find V_GS and V_DS,sat
 proc cisizer::operating::bias_of {table devices names current vsb vds} {
     lassign [aspect $devices $names] width length
+    set length [onto [dict get $table lengths] $length]
     set vsb [onto [dict get $table vsbs] $vsb]
     set vds [onto [dict get $table vdss] $vds]
     set vgs [gmid::vgs_at_density $table $length $vsb [expr {$current / $width}] $vds]

@@ -30,10 +30,10 @@ XM7A D2 VCM T3 T3 sg13_hv_pmos w={WP} l={LP} ng=1
 XM7B D2 VCM T3 T3 sg13_hv_pmos w={WP} l={LP} ng=1
 XM8A N WN T3 T3 sg13_hv_pmos w={WP} l={LP} ng=1
 XM8B N WN T3 T3 sg13_hv_pmos w={WP} l={LP} ng=1
-XM9A D2 D2 VSS VSS sg13_hv_nmos w={WM} l={LM} ng=1
-XM9B D2 D2 VSS VSS sg13_hv_nmos w={WM} l={LM} ng=1
-XM10A N G10 VSS VSS sg13_hv_nmos w={WM} l={LM} ng=1
-XM10B N G10 VSS VSS sg13_hv_nmos w={WM} l={LM} ng=1
+XM9A D2 D2 VSS VSS sg13_hv_nmos w={WM} l={LM} ng={NGM}
+XM9B D2 D2 VSS VSS sg13_hv_nmos w={WM} l={LM} ng={NGM}
+XM10A N G10 VSS VSS sg13_hv_nmos w={WM} l={LM} ng={NGM}
+XM10B N G10 VSS VSS sg13_hv_nmos w={WM} l={LM} ng={NGM}
 
 * the mirror's output gate is filtered, so above its pole only the sides
 * at N carry the signal and the mirror sets the balance at DC

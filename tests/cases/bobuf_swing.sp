@@ -1,4 +1,4 @@
-* bobuf input step at which M6 keeps 50 mV over V_DS,sat
+* bobuf input step at which the W- gain falls to half
 
 * supply and bias
 VDD vdd 0 {vdd}
@@ -12,10 +12,9 @@ X1 vdd vss in vcm wp wn ibuf bobuf
 
 .control
 set num_threads=1
-save all @n.x1.xm6a.nsg13_hv_pmos[vdss]
-dc VIN 1.4 1.0 -0.005
-let room = v(x1.t2) - v(wn) - @n.x1.xm6a.nsg13_hv_pmos[vdss]
-meas dc in_edge when room=0.05 fall=1
+dc VIN 1.4 0.6 -0.005
+let slope = -deriv(v(wn))
+meas dc in_edge when slope=0.5 fall=1
 let swing_v = 1.4 - in_edge
 print swing_v
 .endc

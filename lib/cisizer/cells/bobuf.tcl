@@ -16,6 +16,35 @@ namespace eval cisizer::cells::bobuf {
     # NMOS loads, sized for this V_GS at tt
     variable load {type nmos l 4 vgs_v 1.05}
 
+    # W- first stage. The tail sets the loop's crossover against the
+    # capacitance of N and GF. The pairs are sized in the square law to
+    # steer fully at steer times the swing with the highest µCox of any
+    # corner. Below 1 is usable, because in moderate inversion they steer
+    # more gradually, and the wider pair buys back the bandwidth that the
+    # wiring of N takes after extraction.
+    variable first {type pmos l 2.5 units 16 steer 0.9}
+
+    # W- mirror, long and wide for matching. Its drain capacitance is part
+    # of the compensation on N, so a narrower mirror peaks more.
+    variable mirror {type nmos l 10 density_ua_um 0.2 finger_um 10}
+
+    # rppd segments in front of the mirror's output gate
+    variable filter {segments 2 w 0.5 l 24}
+
+    # level shift from N down to the follower's gate GF
+    variable shift {units 2 type pmos w 1 l 2 cap_um 16}
+
+    # W- output follower, whose gm places the output pole at pole_ratio
+    # times the largest W- bandwidth row. Its current density keeps the
+    # gate small, because the gate's load on GF costs the loop phase.
+    variable follower {type pmos l 0.45 density_ua_um 0.4 pole_ratio 1.7 finger_um 8}
+
+    # Capacitance per um of drawn width of the devices on N, the W- tails
+    # and WN. It stands for junctions and intrinsic charge that the tables
+    # do not hold, and it is fitted to the W- bandwidth and peaking of the
+    # schematic at tt (balanced buffer design note, section W- model).
+    variable node_ff_um 0.6
+
     # V_DS margin over V_DS,sat
     variable margin_v 0.05
 
@@ -286,6 +315,11 @@ proc cisizer::cells::bobuf::cell {spec dir} {
     variable tail
     variable reference
     variable load
+    variable first
+    variable mirror
+    variable filter
+    variable shift
+    variable follower
     set inputs [size::inputs $spec $dir]
     set corner [sizing_corner $spec]
     set tables [dict get [size::corner_tables $spec $dir] $corner]
@@ -294,25 +328,28 @@ proc cisizer::cells::bobuf::cell {spec dir} {
     set gm_id [dict get $pair gm_id]
     set targets [targets $spec]
 
-    # tails and side currents
-    set units [dict create wp [tail_units [dict get $targets wp] $gm_id $unit] \
-        wn [tail_units [dict get $targets wn] $gm_id $unit]]
+    # W+ tail and side current
+    set units [dict create wp [tail_units [dict get $targets wp] $gm_id $unit] wn [dict get $first units]]
     set side_wp [expr {[dict get $units wp] * $unit / 2.0}]
     set side_wn [expr {[dict get $units wn] * $unit / 2.0}]
     set gm_wp [expr {$gm_id * $side_wp}]
-    set gm_wn [expr {$gm_id * $side_wn}]
+    set wp [transconductor $inputs $spec $corner $tables pmos [mobility $inputs $spec pmos $corner] $gm_wp $side_wp]
 
-    # transconductors, each sized with the µCox of its own type
-    set follower [transconductor $inputs $spec $corner $tables pmos [mobility $inputs $spec pmos $corner] $gm_wp $side_wp]
-    set input [transconductor $inputs $spec $corner $tables pmos [mobility $inputs $spec pmos $corner] $gm_wn $side_wn]
-    set feedback [transconductor $inputs $spec $corner $tables pmos [mobility $inputs $spec pmos $corner] $gm_wn $side_wn]
+    # W- pairs, each sized with the µCox of its own type
+    set type [dict get $first type]
+    set input [steered_pair $spec $inputs $type [expr {2.0 * $side_wn}]]
+    set feedback [steered_pair $spec $inputs $type [expr {2.0 * $side_wn}]]
+
+    # W- output follower
+    set output [output_follower $tables [dict get $targets wn] $unit]
+    dict set units output [dict get $output units]
+    dict set units shift [dict get $shift units]
 
     # reference, tail and load units
     set unit_n [size::snap_width [unit_width $tables $reference $unit] 1]
     set unit_p [size::snap_width [unit_width $tables $tail $unit] 1]
     set density [load_density $inputs]
     set load_wp [size::snap_width [expr {$side_wp / $density / 2.0}] 1]
-    set load_wn [size::snap_width [expr {2.0 * $side_wn / $density / 2.0}] 1]
     set legs [expr {int(round($ibuf / $unit))}]
 
     set devices {}
@@ -326,17 +363,20 @@ proc cisizer::cells::bobuf::cell {spec dir} {
         dict set devices $name [size::device nmos IBUF IBUF VSS VSS [expr {$half_legs * $unit_n}] $length_n $half_legs refn]
     }
     dict set devices MNB [size::device nmos PB IBUF VSS VSS $unit_n $length_n 1 refn]
+    set count [dict get $shift units]
+    dict set devices MNS [size::device nmos GF IBUF VSS VSS [size::snap_width [expr {$count * $unit_n}] $count] $length_n $count refn]
     dict set devices MPB [size::device pmos PB PB VDD VDD $unit_p $length_p 1 tailp]
 
     # tails
-    foreach {name node count} [list MPT1 T1 [dict get $units wp] MPT2 T2 [dict get $units wn] MPT3 T3 [dict get $units wn]] {
+    foreach {name node count} [list MPT1 T1 [dict get $units wp] MPT2 T2 [dict get $units wn] MPT3 T3 [dict get $units wn] \
+            MPT4 WN [dict get $units output] MPS N [dict get $units shift]] {
         dict set devices $name [size::device pmos $node PB VDD VDD \
             [size::snap_width [expr {$count * $unit_p}] $count] $length_p $count tailp]
     }
 
     # W+ follower
-    lassign [halves [dict get $follower w]] width fingers
-    set length [dict get $follower l]
+    lassign [halves [dict get $wp w]] width fingers
+    set length [dict get $wp l]
     foreach {name nets} {M1A {D1 IN T1 T1} M1B {D1 IN T1 T1} M2A {WP WP T1 T1} M2B {WP WP T1 T1}} {
         dict set devices $name [size::device pmos {*}$nets $width $length $fingers pairwp]
     }
@@ -344,22 +384,82 @@ proc cisizer::cells::bobuf::cell {spec dir} {
         dict set devices $name [size::device nmos {*}$nets $load_wp $length_load 1 loadwp]
     }
 
-    # W- input and feedback transconductors
-    lassign [halves [dict get $input w]] width fingers
-    foreach {name nets} {M5A {D2 VCM T2 T2} M5B {D2 VCM T2 T2} M6A {WN IN T2 T2} M6B {WN IN T2 T2}} {
-        dict set devices $name [size::device pmos {*}$nets $width $length $fingers pairwn]
+    # W- pairs: the sides at IN and WN drain into N, the VCM sides into D2
+    foreach {steered names} [list $input {M5A {D2 VCM T2 T2} M5B {D2 VCM T2 T2} M6A {N IN T2 T2} M6B {N IN T2 T2}} \
+            $feedback {M7A {D2 VCM T3 T3} M7B {D2 VCM T3 T3} M8A {N WN T3 T3} M8B {N WN T3 T3}}] {
+        lassign [halves [dict get $steered w]] width fingers
+        foreach {name nets} $names {
+            dict set devices $name [size::device pmos {*}$nets $width [dict get $steered l] $fingers pairwn]
+        }
     }
-    lassign [halves [dict get $feedback w]] width fingers
-    foreach {name nets} {M7A {D2 VCM T3 T3} M7B {D2 VCM T3 T3} M8A {WN WN T3 T3} M8B {WN WN T3 T3}} {
-        dict set devices $name [size::device pmos {*}$nets $width $length $fingers pairwn]
+
+    # mirror, its output gate behind the filter
+    set half [expr {2.0 * $side_wn / [dict get $mirror density_ua_um] / 2.0}]
+    set fingers [expr {max(1, int(ceil($half / [dict get $mirror finger_um] - 1e-9)))}]
+    set half [size::snap_width $half $fingers]
+    foreach {name nets} {M9A {D2 D2 VSS VSS} M9B {D2 D2 VSS VSS} M10A {N G10 VSS VSS} M10B {N G10 VSS VSS}} {
+        dict set devices $name [size::device nmos {*}$nets $half [dict get $mirror l] $fingers loadwn]
     }
-    foreach {name nets} {M9A {D2 D2 VSS VSS} M9B {D2 D2 VSS VSS} M10A {WN D2 VSS VSS} M10B {WN D2 VSS VSS}} {
-        dict set devices $name [size::device nmos {*}$nets $load_wn $length_load 1 loadwn]
+    set segments [dict get $filter segments]
+    for {set index 1} {$index <= $segments} {incr index} {
+        set from [expr {$index == 1 ? "D2" : "F[expr {$index - 1}]"}]
+        set to [expr {$index == $segments ? "G10" : "F$index"}]
+        dict set devices RF$index [dict create type rppd plus $from minus $to bulk VSS \
+            w [dict get $filter w] l [dict get $filter l] group filter]
+    }
+
+    # level shift from N to GF
+    dict set devices MSH [size::device pmos GF VSS N N [dict get $shift w] [dict get $shift l] 1 shift]
+    dict set devices CS [dict create type cmim plus N minus GF w [dict get $shift cap_um] l [dict get $shift cap_um] group shift]
+
+    # output follower, its well on WN
+    lassign [dict get $output halves] width fingers
+    foreach name {M11A M11B} {
+        dict set devices $name [size::device pmos VSS GF WN WN $width [dict get $follower l] $fingers follower]
     }
 
     dict create devices $devices inputs $inputs corner $corner targets $targets units $units \
-        transconductors [dict create follower $follower input $input feedback $feedback] \
-        sides [dict create wp $side_wp wn $side_wn] load_density $density
+        transconductors [dict create follower $wp input $input feedback $feedback] \
+        output $output sides [dict create wp $side_wp wn $side_wn] load_density $density
+}
+
+# Size the W- pairs. In the square law a pair of W/L = 2 I_T / (µCox V²)
+# steers its whole tail at V, taken as steer times the swing with the
+# highest µCox of any corner.
+proc cisizer::cells::bobuf::steered_pair {spec inputs type tail_ua} {
+    variable first
+    variable swing_v
+    set device [dict get $spec devices $type]
+    set highest ""
+    dict for {corner entry} [dict get $inputs process devices $device] {
+        if {[dict exists $entry ucox_ua_v2] && ($highest eq "" || [dict get $entry ucox_ua_v2] > [lindex $highest 1])} {
+            set highest [list $corner [dict get $entry ucox_ua_v2]]
+        }
+    }
+    if {$highest eq ""} {
+        fail "the process file has no µCox of $device"
+    }
+    lassign $highest corner ucox
+    set steer [expr {[dict get $first steer] * $swing_v}]
+    set aspect [expr {2.0 * $tail_ua / ($ucox * $steer * $steer)}]
+    dict create w [expr {$aspect * [dict get $first l]}] l [dict get $first l] aspect $aspect \
+        corner $corner ucox $ucox steer_v $steer
+}
+
+# Size the W- output follower from the table at the sizing corner
+proc cisizer::cells::bobuf::output_follower {tables target_us unit_ua} {
+    variable follower
+    set table [dict get $tables [dict get $follower type]]
+    set density [dict get $follower density_ua_um]
+    set vgs [gmid::vgs_at_density $table [dict get $follower l] 0 $density]
+    set gm_id [gmid::lookup $table gm_id_1_v [dict get $follower l] 0 $vgs]
+    set gm [expr {[dict get $follower pole_ratio] * $target_us}]
+    set units [expr {int(ceil($gm / $gm_id / $unit_ua - 1e-9))}]
+    set current [expr {$units * $unit_ua}]
+    set half [expr {$current / $density / 2.0}]
+    set fingers [expr {max(1, int(ceil($half / [dict get $follower finger_um] - 1e-9)))}]
+    dict create gm_us $gm gm_id $gm_id units $units current_ua $current density $density vgs $vgs \
+        halves [list [size::snap_width $half $fingers] $fingers]
 }
 
 # Sum the supply branches
@@ -369,7 +469,9 @@ proc cisizer::cells::bobuf::supply {spec units} {
         "PB diode" $unit \
         "W+ tail" [expr {[dict get $units wp] * $unit}] \
         "W- input tail" [expr {[dict get $units wn] * $unit}] \
-        "W- feedback tail" [expr {[dict get $units wn] * $unit}]]
+        "W- feedback tail" [expr {[dict get $units wn] * $unit}] \
+        "W- level shift" [expr {[dict get $units shift] * $unit}] \
+        "W- output follower" [expr {[dict get $units output] * $unit}]]
     set total 0.0
     foreach {name value} $branches {
         set total [expr {$total + $value}]
@@ -388,53 +490,46 @@ proc cisizer::cells::bobuf::figures {table length density current vds} {
         cgg [expr {[gmid::lookup $table cgg_w_ff_um $length 0 $vgs $vds] * $current / $density}]
 }
 
-# Predict one output at tt. Each device is taken at the density that its
-# role was sized for, not at its drawn width, so a width that misses its
-# density shows in the check.
+# Predict W+ at tt. Each device is taken at the density that its role was
+# sized for, not at its drawn width, so a width that misses its density
+# shows in the check.
 proc cisizer::cells::bobuf::stage {inputs spec sized output} {
     variable pair
     variable load
+    if {$output ne "wp"} {
+        return -code error "stage models W+ only; W- has its own model"
+    }
     set vcm [dict get $spec vcm_v]
     set pmos [dict get $inputs tables pmos]
     set nmos [dict get $inputs tables nmos]
     set length [dict get $pair l]
-    set side [dict get $sized sides $output]
-    set key [dict get {wp follower wn feedback} $output]
-    set density [dict get $sized transconductors $key density]
+    set side [dict get $sized sides wp]
+    set density [dict get $sized transconductors follower density]
     set loadDensity [dict get $sized load_density]
 
     # nodes
     set source [gmid::vgs_at_density $pmos $length 0 $density $vcm]
     set tail [expr {$vcm + $source}]
-    set mirror [expr {$output eq "wp" ? $side : 2.0 * $side}]
     set diode [gmid::vgs_at_density $nmos [dict get $load l] 0 $loadDensity 1.0]
     set diode [gmid::vgs_at_density $nmos [dict get $load l] 0 $loadDensity $diode]
 
     # devices
     set input [figures $pmos $length $density $side [expr {$tail - $diode}]]
     set output_pair [figures $pmos $length $density $side $source]
-    set sink [figures $nmos [dict get $load l] $loadDensity $mirror $vcm]
-    set sinkDiode [figures $nmos [dict get $load l] $loadDensity $mirror $diode]
+    set sink [figures $nmos [dict get $load l] $loadDensity $side $vcm]
+    set sinkDiode [figures $nmos [dict get $load l] $loadDensity $side $diode]
     set step [expr {$vcm - $diode}]
 
-    set gm [dict get $output_pair gm]
-    if {$output eq "wp"} {
-        set gm [dict get $input gm]
-        set loss [expr {[dict get $output_pair gds] + [dict get $sink gds]}]
-        set open [expr {$gm / $loss}]
-        set gain [expr {$open / (1.0 + $open)}]
-        set offsetScale 1.0
-    } else {
-        set loss [expr {2.0 * [dict get $output_pair gds] + [dict get $sink gds]}]
-        set gain [expr {-$gm / ($gm + $loss)}]
-        set offsetScale 2.0
-    }
+    set gm [dict get $input gm]
+    set loss [expr {[dict get $output_pair gds] + [dict get $sink gds]}]
+    set open [expr {$gm / $loss}]
+    set gain [expr {$open / (1.0 + $open)}]
 
     # Systematic offset: the output sink and the pair side that drives the
     # output sit at VCM, their mirror partners at the diode voltage.
-    set lambda [expr {([dict get $sink gds] + [dict get $sinkDiode gds]) / (2.0 * $mirror)
+    set lambda [expr {([dict get $sink gds] + [dict get $sinkDiode gds]) / (2.0 * $side)
         + ([dict get $input gds] + [dict get $output_pair gds]) / (2.0 * $side)}]
-    set offset [expr {-1000.0 * $offsetScale * $lambda * $step * $side / [dict get $output_pair gm]}]
+    set offset [expr {-1000.0 * $lambda * $step * $side / [dict get $output_pair gm]}]
 
     # mirror pole, from the diode's gm over both gates
     set pole [expr {[dict get $sinkDiode gm] * 1e-6 / (2.0 * [dict get $sinkDiode cgg] * 1e-15)}]
@@ -443,10 +538,10 @@ proc cisizer::cells::bobuf::stage {inputs spec sized output} {
         offset_mv $offset tail_v $tail diode_v $diode
 }
 
-# Square the response of an output at one frequency. The pair's half that
-# reaches the output through the mirror falls off at the mirror pole, both
-# in the input and in the feedback path, and the output's gate sees a
-# source that moves by half its swing.
+# Square the W+ response at one frequency. The pair's half that reaches
+# the output through the mirror falls off at the mirror pole, both in the
+# input and in the feedback path, and the output's gate sees a source that
+# moves by half its swing.
 proc cisizer::cells::bobuf::response {gm_us loss_us pole farads omega} {
     set gm [expr {$gm_us * 1e-6}]
     set loss [expr {$loss_us * 1e-6}]
@@ -481,36 +576,210 @@ proc cisizer::cells::bobuf::corner_frequency {gm_us loss_us pole farads} {
     expr {exp(($low + $high) / 2.0) / (2.0 * acos(-1))}
 }
 
+# W- model
+
+# Read a device group's gm, gds and cgg from a table at its drawn size. A
+# length past the swept range is read at the nearest swept length, which
+# only the mirror at L = 10 um needs, and its cgg is scaled by the drawn
+# over the read length.
+proc cisizer::cells::bobuf::device_figures {tables devices names current vds {vsb 0}} {
+    set table [dict get $tables [dict get $devices [lindex $names 0] type]]
+    lassign [operating::aspect $devices $names] width drawn
+    set length [operating::onto [dict get $table lengths] $drawn]
+    set vds [operating::onto [dict get $table vdss] $vds]
+    set vsb [operating::onto [dict get $table vsbs] $vsb]
+    set vgs [gmid::vgs_at_density $table $length $vsb [expr {$current / $width}] $vds]
+    dict create vgs $vgs \
+        gm [expr {[gmid::lookup $table gm_id_1_v $length $vsb $vgs $vds] * $current}] \
+        gds [expr {[gmid::lookup $table gds_id_1_v $length $vsb $vgs $vds] * $current}] \
+        cgg [expr {[gmid::lookup $table cgg_w_ff_um $length $vsb $vgs $vds] * $width * $drawn / $length}]
+}
+
+# Build the W- model at one corner from its tables: the pairs' gm with
+# the tail node and the filtered mirror, the high-impedance node N with GF,
+# and the output follower. Conductances are in uS, capacitances in fF.
+proc cisizer::cells::bobuf::wn_model {spec tables devices unit vdd} {
+    variable node_ff_um
+    set vcm [dict get $spec vcm_v]
+    set tail [expr {$unit * [dict get $devices MPT2 ng]}]
+    set side [expr {$tail / 2.0}]
+    set shift [expr {$unit * [dict get $devices MPS ng]}]
+    set output [expr {$unit * [dict get $devices MPT4 ng]}]
+    set pmos [dict get $tables pmos]
+    set nmos [dict get $tables nmos]
+
+    # node voltages with IN at VCM
+    set source [operating::diode $pmos $devices {M8A M8B} $side]
+    set top [expr {$vcm + $source}]
+    set node [operating::diode $pmos $devices {MSH} $shift]
+    set diode [operating::diode $nmos $devices {M9A M9B} $tail]
+    set gate [expr {$vcm - [operating::diode $pmos $devices {M11A M11B} $output]}]
+
+    # devices
+    set feedback [device_figures $tables $devices {M8A M8B} $side [expr {$top - $node}]]
+    set input [device_figures $tables $devices {M6A M6B} $side [expr {$top - $node}]]
+    set grounded [device_figures $tables $devices {M7A M7B} $side [expr {$top - $diode}]]
+    set sink [device_figures $tables $devices {M10A M10B} $tail $node]
+    set source [device_figures $tables $devices {MPS} $shift [expr {$vdd - $node}]]
+    set bleed [device_figures $tables $devices {MNS} $shift $gate]
+    set cascode [device_figures $tables $devices {MSH} $shift [expr {$node - $gate}]]
+    set follower [device_figures $tables $devices {M11A M11B} $output $vcm]
+    set feed [device_figures $tables $devices {MPT4} $output [expr {$vdd - $vcm}]]
+
+    # drain junctions on a node
+    set junction [lmap names {{M10A M10B M6A M6B M8A M8B MPS MNS MSH} {MPT3} {MPT4 M11A M11B}} {
+        set width 0.0
+        foreach name $names {
+            set width [expr {$width + [dict get $devices $name w]}]
+        }
+        expr {$node_ff_um * $width}
+    }]
+    lassign $junction atNode atTail atOutput
+
+    # filter in front of the mirror's output gate
+    set ohms 0.0
+    dict for {name entry} $devices {
+        if {[dict get $entry type] eq "rppd"} {
+            set ohms [expr {$ohms + [kit::rppd_ohms [dict get $spec kit] [dict get $entry w] [dict get $entry l]]}]
+        }
+    }
+    set diodeDevice [device_figures $tables $devices {M9A M9B} $tail $diode]
+
+    # N and GF, which CS joins above a few MHz
+    set n_conductance [expr {[dict get $sink gds] + [dict get $feedback gds] + [dict get $input gds] + [dict get $source gds]}]
+    set g1 [expr {[dict get $bleed gds] + $n_conductance * [dict get $cascode gds] / [dict get $cascode gm]}]
+    set c1 [expr {$atNode + 2.0 / 3.0 * [dict get $cascode cgg]}]
+
+    # systematic offset: N sits above D2, so M10 sinks more and the sides at N give less
+    set excess [expr {([dict get $sink gds] + 2.0 * [dict get $feedback gds]) * ($node - $diode)}]
+    set offset [expr {-1000.0 * $excess / [dict get $feedback gm]}]
+
+    set model [dict create gm_us [dict get $feedback gm] mirror_us [dict get $diodeDevice gm] \
+        diode_ff [dict get $diodeDevice cgg] gate_ff [dict get $sink cgg] filter_ohm $ohms \
+        tail_ff [expr {$atTail + 2.0 / 3.0 * [dict get $grounded cgg]}] \
+        g1_us $g1 c1_ff $c1 coupling_ff [dict get $follower cgg] follower_us [dict get $follower gm] \
+        output_us [expr {[dict get $follower gds] + [dict get $feed gds]}] \
+        inner_ff [expr {$atOutput + 0.5 * [dict get $feedback cgg]}]]
+    dict create model $model gm_us [dict get $feedback gm] gain [expr {-[wn_gain $model 0.0 0.0]}] \
+        cgg_ff [dict get $input cgg] offset_mv $offset node_v $node diode_v $diode gate_v $gate
+}
+
+# complex numbers as {real imaginary}
+proc cisizer::cells::bobuf::complex_plus {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+proc cisizer::cells::bobuf::complex_times {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+proc cisizer::cells::bobuf::complex_over {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set scale [expr {double($br * $br + $bi * $bi)}]
+    list [expr {($ar * $br + $ai * $bi) / $scale}] [expr {($ai * $br - $ar * $bi) / $scale}]
+}
+
+# Return the W- drive and output admittance in siemens at one frequency,
+# with load_f on WN. The output is -drive / admittance times V(IN), plus
+# any current pushed into WN over the admittance.
+proc cisizer::cells::bobuf::wn_terms {model omega load_f} {
+    set gm [expr {[dict get $model gm_us] * 1e-6}]
+    set tail [expr {[dict get $model tail_ff] * 1e-15}]
+    set coupling [list 0.0 [expr {$omega * [dict get $model coupling_ff] * 1e-15}]]
+
+    # mirror path: D2 under the diode, its gate cap and the filter into the
+    # output gate
+    set mirror_gm [expr {[dict get $model mirror_us] * 1e-6}]
+    set gate [expr {[dict get $model gate_ff] * 1e-15}]
+    set filter [list 1.0 [expr {$omega * [dict get $model filter_ohm] * $gate}]]
+    set branch [complex_over [list 0.0 [expr {$omega * $gate}]] $filter]
+    set diode [complex_plus [list $mirror_gm [expr {$omega * [dict get $model diode_ff] * 1e-15}]] $branch]
+    set mirror [complex_over [list $mirror_gm 0.0] [complex_times $diode $filter]]
+
+    # pairs: the tail node steers current from the VCM side into the side at N
+    set tailTerm [list [expr {2.0 * $gm}] [expr {$omega * $tail}]]
+    set sum [complex_plus [list $gm [expr {$omega * $tail}]] [complex_times [list $gm 0.0] $mirror]]
+    set pairs [complex_over [complex_times [list $gm 0.0] $sum] $tailTerm]
+
+    # N and GF, then the follower
+    set node [list [expr {[dict get $model g1_us] * 1e-6}] \
+        [expr {$omega * ([dict get $model c1_ff] + [dict get $model coupling_ff]) * 1e-15}]]
+    set follower [complex_plus [list [expr {[dict get $model follower_us] * 1e-6}] 0.0] $coupling]
+    set drive [complex_over [complex_times $follower $pairs] $node]
+    set own [list [expr {([dict get $model follower_us] + [dict get $model output_us]) * 1e-6}] \
+        [expr {$omega * (([dict get $model coupling_ff] + [dict get $model inner_ff]) * 1e-15 + $load_f)}]]
+    set back [complex_over [complex_times $follower [list [lindex $pairs 0] [expr {[lindex $pairs 1] - [lindex $coupling 1]}]]] $node]
+    list $drive [complex_plus $own $back]
+}
+
+# Return the W- gain magnitude V(WN) / V(IN) at one frequency
+proc cisizer::cells::bobuf::wn_gain {model omega load_f} {
+    lassign [wn_terms $model $omega $load_f] drive admittance
+    lassign [complex_over $drive $admittance] real imaginary
+    expr {sqrt($real * $real + $imaginary * $imaginary)}
+}
+
+# Find the W- -3 dB frequency in Hz by bisection
+proc cisizer::cells::bobuf::wn_corner_frequency {model load_f} {
+    set target [expr {[wn_gain $model 0.0 $load_f] / sqrt(2.0)}]
+    set low [expr {log(2.0 * acos(-1) * 1e3)}]
+    set high [expr {log(2.0 * acos(-1) * 1e11)}]
+    if {[wn_gain $model [expr {exp($high)}] $load_f] > $target} {
+        fail "the W- response does not fall by 3 dB below 100 GHz"
+    }
+    if {[wn_gain $model [expr {exp($low)}] $load_f] <= $target} {
+        fail "the W- response falls by 3 dB below 1 kHz"
+    }
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[wn_gain $model [expr {exp($middle)}] $load_f] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {exp(($low + $high) / 2.0) / (2.0 * acos(-1))}
+}
+
 # Predict every figure at tt
 proc cisizer::cells::bobuf::predict {spec sized} {
     set inputs [dict get $sized inputs]
-    set stages {}
-    foreach output {wp wn} {
-        dict set stages $output [stage $inputs $spec $sized $output]
-    }
+    set wp [stage $inputs $spec $sized wp]
+    set vdd [dict get $spec vdd_v]
+    set wn [wn_model $spec [dict get $inputs tables] [dict get $sized devices] [dict get $spec buffer unit_ua] $vdd]
 
     # bandwidth into each load
     set bandwidths {}
     dict for {name entry} [dict get $spec buffer bandwidths] {
-        set figures [dict get $stages [string range $name 0 1]]
-        set farads [expr {[dict get $entry load_pf] * 1e-12 + [dict get $figures cgg_ff] * 0.5e-15}]
-        dict set bandwidths $name [expr {[corner_frequency [dict get $figures gm_us] [dict get $figures loss_us] \
-            [dict get $figures pole_rad_s] $farads] / 1e6}]
+        set load [expr {[dict get $entry load_pf] * 1e-12}]
+        if {[string match wp* $name]} {
+            set farads [expr {$load + [dict get $wp cgg_ff] * 0.5e-15}]
+            dict set bandwidths $name [expr {[corner_frequency [dict get $wp gm_us] [dict get $wp loss_us] \
+                [dict get $wp pole_rad_s] $farads] / 1e6}]
+        } else {
+            dict set bandwidths $name [expr {[wn_corner_frequency [dict get $wn model] $load] / 1e6}]
+        }
     }
     set supply [supply $spec [dict get $sized units]]
     dict create corner tt sizing_corner [dict get $sized corner] \
-        gain_wp [dict get $stages wp gain] gain_wn [dict get $stages wn gain] \
-        gm_wp_us [dict get $stages wp gm_us] gm_wn_us [dict get $stages wn gm_us] \
+        gain_wp [dict get $wp gain] gain_wn [dict get $wn gain] \
+        gm_wp_us [dict get $wp gm_us] gm_wn_us [dict get $wn gm_us] \
         bw_mhz $bandwidths \
-        offset_wp_mv [dict get $stages wp offset_mv] offset_wn_mv [dict get $stages wn offset_mv] \
+        offset_wp_mv [dict get $wp offset_mv] offset_wn_mv [dict get $wn offset_mv] \
         supply_ua [dict create total [dict get $supply total] branches [dict get $supply branches]]
 }
 
 # headroom
 
-# Find the margins at one corner. Each tail is taken at the highest input
-# with its whole current in one side, the W+ input side at the lowest
-# input, and the W- sides that drive the D2 diode with IN at VCM.
+# Find the margins at one corner. Each tail is taken with its whole current
+# in one side under the pair's highest lower gate (VCM + swing for the
+# follower, VCM for the W- pairs, whose other gate is VCM), the W+ input side at the lowest
+# input, the W- sides that drive D2 with IN at VCM, the input side M6 over
+# N at the lowest input, and the devices on N, GF and WN at the output's
+# lowest or highest level.
 proc cisizer::cells::bobuf::margins {spec tables devices current vdd} {
     variable margin_v
     variable swing_v
@@ -518,41 +787,65 @@ proc cisizer::cells::bobuf::margins {spec tables devices current vdd} {
     set pmos [dict get $tables pmos]
     set nmos [dict get $tables nmos]
     set rows {}
-    foreach {tail pair diode mirrors gate} [list MPT1 {M1A M1B} {M3A M3B} 1 [expr {$vcm - $swing_v}] \
-            MPT2 {M5A M5B} {M9A M9B} 2 $vcm MPT3 {M7A M7B} {M9A M9B} 2 $vcm] {
+    foreach {tail pair diode mirrors gate top} [list MPT1 {M1A M1B} {M3A M3B} 1 [expr {$vcm - $swing_v}] [expr {$vcm + $swing_v}] \
+            MPT2 {M5A M5B} {M9A M9B} 2 $vcm $vcm MPT3 {M7A M7B} {M9A M9B} 2 $vcm $vcm] {
         set side [expr {$current * [dict get $devices $tail ng] / 2.0}]
         set full [expr {2.0 * $side}]
 
-        # tail
-        set node [expr {$vcm + $swing_v + [operating::diode $pmos $devices $pair $full]}]
-        set vds [expr {$vdd - $node}]
-        lassign [operating::bias_of $pmos $devices $tail $full 0 $vds] - vdsat
-        lappend rows [dict create device $tail vds $vds vdsat $vdsat \
-            need [expr {$vdsat + $margin_v}] margin [expr {$vds - $vdsat - $margin_v}]]
+        # tail, under the lower gate of its pair with the whole current
+        set node [expr {$top + [operating::diode $pmos $devices $pair $full]}]
+        lappend rows [margin_row $pmos $devices $tail $full 0 [expr {$vdd - $node}]]
 
         # pair side over its mirror diode
         set drain [operating::diode $nmos $devices $diode [expr {$mirrors * $side}]]
         set vds [expr {$gate + [operating::diode $pmos $devices $pair $side] - $drain}]
-        lassign [operating::bias_of $pmos $devices $pair $side 0 $vds] - vdsat
-        lappend rows [dict create device [lindex $pair 0] vds $vds vdsat $vdsat \
-            need [expr {$vdsat + $margin_v}] margin [expr {$vds - $vdsat - $margin_v}]]
+        lappend rows [margin_row $pmos $devices [lindex $pair 0] $side 0 $vds {*}$pair]
     }
+
+    # W- input side over N, with the whole tail at the lowest input
+    set full [expr {$current * [dict get $devices MPT2 ng]}]
+    set shift [expr {$current * [dict get $devices MPS ng]}]
+    set output [expr {$current * [dict get $devices MPT4 ng]}]
+    set node [operating::diode $pmos $devices {MSH} $shift]
+    set low [expr {$vcm - $swing_v}]
+    set vds [expr {$low + [operating::diode $pmos $devices {M6A M6B} $full] - $node}]
+    lappend rows [margin_row $pmos $devices M6A $full 0 $vds M6A M6B]
+
+    # devices on N, GF and WN
+    lappend rows [margin_row $nmos $devices M10A [expr {$full / 2.0}] 0 $node M10A]
+    lappend rows [margin_row $pmos $devices MPS $shift 0 [expr {$vdd - $node}]]
+    set gate [expr {$low - [operating::diode $pmos $devices {M11A M11B} $output]}]
+    lappend rows [margin_row $nmos $devices MNS $shift 0 $gate]
+    lappend rows [margin_row $pmos $devices MPT4 $output 0 [expr {$vdd - $vcm - $swing_v}]]
     return $rows
 }
 
-# Find the W- input range. With IN below VCM the input side M6 carries the
-# whole tail while WN rises by as much, so its V_DS falls by twice the
-# swing, and the stage leaves its -1 gain once M6 leaves saturation.
-proc cisizer::cells::bobuf::linear_swing {spec dir devices} {
+# Build one margin row of a device group
+proc cisizer::cells::bobuf::margin_row {table devices device current vsb vds args} {
     variable margin_v
+    set names [expr {[llength $args] ? $args : [list $device]}]
+    lassign [operating::bias_of $table $devices $names $current $vsb $vds] - vdsat
+    dict create device $device vds $vds vdsat $vdsat \
+        need [expr {$vdsat + $margin_v}] margin [expr {$vds - $vdsat - $margin_v}]
+}
+
+# Find the W- input range, the input step at which a W- pair steers its
+# whole tail in the square law, W/L = 2 I_T / (µCox V²) read for V, with
+# the µCox of each corner. The least over the corners is kept. Real pairs
+# in moderate inversion steer more gradually, so the figure is low.
+proc cisizer::cells::bobuf::linear_swing {spec dir devices} {
     set unit [dict get $spec buffer unit_ua]
-    set full [expr {$unit * [dict get $devices MPT2 ng]}]
+    set tail [expr {$unit * [dict get $devices MPT2 ng]}]
+    set inputs [size::inputs $spec $dir]
+    set device [dict get $spec devices [dict get $devices M6A type]]
+    lassign [operating::aspect $devices {M6A M6B}] width length
     set least ""
-    dict for {corner tables} [size::corner_tables $spec $dir] {
-        set pmos [dict get $tables pmos]
-        set source [operating::diode $pmos $devices {M6A M6B} $full]
-        lassign [operating::bias_of $pmos $devices {M6A M6B} $full 0 $source] - vdsat
-        set swing [expr {($source - $vdsat - $margin_v) / 2.0}]
+    foreach corner [dict keys [dict get $spec corners]] {
+        if {![dict exists $inputs process devices $device $corner ucox_ua_v2]} {
+            fail "the process file has no µCox of $device at $corner"
+        }
+        set ucox [dict get $inputs process devices $device $corner ucox_ua_v2]
+        set swing [expr {sqrt(2.0 * $tail / ($ucox * $width / $length))}]
         if {$least eq "" || $swing < [dict get $least swing_v]} {
             set least [dict create swing_v $swing corner $corner]
         }
@@ -587,15 +880,19 @@ proc cisizer::cells::bobuf::size {spec dir} {
     set sized [cell $spec $dir]
     set devices [dict get $sized devices]
     set corner [dict get $sized corner]
-    foreach {output key} {wp follower wn input wn feedback} {
-        set entry [dict get $sized transconductors $key]
-        puts [format "size: %-8s pair gm %6.1f uS at %s: W %7.3f um in square law, x %.3f from the table, %7.3f um, %5.2f uA per side" \
-            $key [expr {[dict get $pair gm_id] * [dict get $sized sides $output]}] $corner [dict get $entry square] \
-            [dict get $entry correction] [dict get $entry w] [dict get $sized sides $output]]
-    }
-    dict for {output units} [dict get $sized units] {
-        puts [format "size: %s tail %d units, gm target %.1f uS" $output $units [dict get $sized targets $output]]
-    }
+    set entry [dict get $sized transconductors follower]
+    puts [format "size: W+ pair gm %6.1f uS at %s: W %7.3f um in square law, x %.3f from the table, %7.3f um, %5.2f uA per side" \
+        [expr {[dict get $pair gm_id] * [dict get $sized sides wp]}] $corner [dict get $entry square] \
+        [dict get $entry correction] [dict get $entry w] [dict get $sized sides wp]]
+    puts [format "size: W+ tail %d units, gm target %.1f uS" [dict get $sized units wp] [dict get $sized targets wp]]
+    set steered [dict get $sized transconductors feedback]
+    puts [format "size: W- pairs W/L %.3f (W %.3f um at L %g um): %d-unit tails steer fully at %.3f V with µCox %.2f uA/V2 at %s" \
+        [dict get $steered aspect] [dict get $steered w] [dict get $steered l] [dict get $sized units wn] \
+        [dict get $steered steer_v] [dict get $steered ucox] [dict get $steered corner]]
+    set output [dict get $sized output]
+    puts [format "size: W- follower gm %.1f uS at gm/ID %.2f at %s: %d units, %.2f uA, %.3f uA/um" \
+        [dict get $output gm_us] [dict get $output gm_id] $corner [dict get $output units] \
+        [dict get $output current_ua] [dict get $output density]]
     set predictions [predict $spec $sized]
     puts "size: supply of the buffer, the sum of its branch currents at any corner, IBUF excluded"
     foreach {name value} [dict get $predictions supply_ua branches] {
@@ -605,7 +902,7 @@ proc cisizer::cells::bobuf::size {spec dir} {
     operating_check $spec $dir $devices
     set swing [linear_swing $spec $dir $devices]
     dict set predictions swing_wn_v [dict get $swing swing_v]
-    puts [format "size: W- keeps M6 saturated for IN down to VCM - %.3f V (at %s); a wider swing leaves the -1 gain" \
+    puts [format "size: W- pairs steer fully at %.3f V in the square law (at %s)" \
         [dict get $swing swing_v] [dict get $swing corner]]
     puts [format "size: tt: W+ gain %.4f, gm %.1f uS; W- gain %.4f, gm %.1f uS; offsets %.2f and %.2f mV" \
         [dict get $predictions gain_wp] [dict get $predictions gm_wp_us] [dict get $predictions gain_wn] \

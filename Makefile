@@ -16,8 +16,8 @@ CELLS := cccii bobuf dac4
 # cells with a drawn layout
 LAYOUT_CELLS := cccii bobuf dac4
 # cells with a committed datasheet, which only a whole passing signoff run
-# writes; the buffer's gain-error row is open, so it has none yet
-SIGNED_CELLS := cccii dac4
+# writes
+SIGNED_CELLS := cccii bobuf dac4
 PROCESS := data/gmid/process.tcl
 SIZES := build/sizes.tcl
 PREDICTIONS := build/predictions.tcl

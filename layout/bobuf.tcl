@@ -6,41 +6,46 @@ source [file join [file dirname [info script]] lib passives.tcl]
 source [file join [file dirname [info script]] lib sizes.tcl]
 set output [sizes::output bobuf]
 
-# Parts of two and three fingers let the tails share one common-centroid
-# array, and single legs let the IBUF diodes and MNS cross over two rows.
-set parts {MPT1 7 MPT2 8 MPT3 8 MPT4 20 MNRA 2 MNRB 2 MNS 2}
+set parts {MPT1 7 MPT2 8 MPT3 8 MPT4 8 MNRA 2 MNRB 2 M9A 2 M9B 2}
 
-# Tiers from top to bottom. The tail array is point-symmetric about its
-# centre, except that one part of MPT1 faces MPB and MPS across it. A tap
-# splits every tail row, because no P+ in the well may lie more than 20 um
-# from a tie (LU.a), and each tail row holds at most four drain nets, to
-# keep its channel short.
 set floorplan {
     {
-        {name tailp rows {
-            {MPT4_1 MPT2_1 MPT3_1 TAP MPT2_2 MPT3_2 MPT4_2}
-            {MPT4_3 MPT1_1 MPT4_4 TAP MPT1_2 MPT4_5}
-            {MPT3_3 MPT4_6 MPT2_3 TAP MPT3_4 MPT4_7 MPT2_4}
-            {MPT1_3 MPT4_8 MPT4_9 TAP MPT1_4 MPT4_10}
-            {MPT4_11 MPS MPB TAP MPT4_12 MPT4_13 MPT1_5}
-            {MPT2_5 MPT4_14 MPT3_5 TAP MPT2_6 MPT4_15 MPT3_6}
-            {MPT4_16 MPT1_6 TAP MPT4_17 MPT1_7 MPT4_18}
-            {MPT4_19 MPT3_7 MPT2_7 TAP MPT3_8 MPT2_8 MPT4_20}
+        {name output flip {1 3} rows {
+            {MPT4_1 TAP MPT4_2}
+            {MPT4_3 TAP MPT4_4}
+            {MPT4_5 TAP MPT4_6}
+            {MPT4_7 MPS TAP MPT4_8}
         }}
     }
     {
         {name pairwp rows {{M1A M2A} {M2B M1B}}}
-        {name pairwn rows {{M5A M6A M6B M5B} {M8A M7A M7B M8B}}}
-        {name follower rows {{M11A M11B} {MSH}}}
+        {name pairwn rows {{M7A M8A M8B M7B} {M5A M6A M6B M5B}}}
+        {name follower align left valign top bare {1} rows {{M11A M11B} {MSH}}}
     }
     {
         {name loadwp rows {{M3A M4A} {M4B M3B}}}
-        {name refn rows {{MNRA_1 MNS_1 MNRB_1} {MNB} {MNRB_2 MNS_2 MNRA_2}}}
+        {name refn rows {{MNRA_1 MNB MNRB_1} {MNS} {MNRB_2 MNRA_2}}}
     }
     {
-        {name loadwn rows {{M9A M10A} {M10B M9B}}}
+        {name loadwn flip {0} rows {{M9A_1 M10A M9A_2} {M9B_1 M10B M9B_2}}}
+    }
+    {
+        {name tailp flip {1 3} rows {
+            {MPT2_1 MPT1_1 MPT3_1 TAP MPT1_2 MPT2_2}
+            {MPT3_2 MPT2_3 TAP MPT1_3 MPT2_4 MPT3_3}
+            {MPT3_4 MPT1_4 TAP MPB MPT3_5}
+            {MPT3_6 MPT2_5 MPT1_5 TAP MPT2_6 MPT3_7}
+            {MPT2_7 MPT1_6 TAP MPT3_8 MPT1_7 MPT2_8}
+        }}
     }
 }
+
+set rows::critical {N GF WN}
+set rows::guard 3
+
+# The supply trunks run the cell's height, so each covers three columns
+set rows::power {VDD VSS}
+set rows::spread 1
 
 # IN faces the core's Z when the buffer is placed left of the core
 set rows::sides {IN right}

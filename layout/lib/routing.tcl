@@ -17,10 +17,10 @@ proc rows::via {kind x y} {
     paint_box $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Record a channel connection
-proc rows::connect {channel net x {from {}}} {
+# Record a channel connection, with the side its stub comes from
+proc rows::connect {channel net x {from {}} {side {}}} {
     variable channels
-    dict lappend channels $channel [list $net $x $from]
+    dict lappend channels $channel [list $net $x $from $side]
 }
 
 # Place the channel tracks
@@ -38,6 +38,37 @@ proc rows::place_tracks {name key top} {
     return $count
 }
 
+# List a column and the columns that a net keeps free beside it: the guard
+# columns of a critical net, or the columns that a supply trunk covers
+proc rows::neighbours {x wide pitch} {
+    variable guard
+    variable spread
+    switch $wide {
+        0 { set count 0 }
+        power { set count $spread }
+        default { set count $guard }
+    }
+    set near {}
+    for {set k -$count} {$k <= $count} {incr k} {
+        lappend near [expr {$x + $k * $pitch}]
+    }
+    return $near
+}
+
+# Tell how a net's trunk keeps its neighbour columns: 1 for a critical net,
+# power for a supply trunk, 0 for any other net
+proc rows::trunk_kind {net} {
+    variable critical
+    variable power
+    if {$net in $critical} {
+        return 1
+    }
+    if {$net in $power} {
+        return power
+    }
+    return 0
+}
+
 # Pick a trunk column
 proc rows::column {columns used spans low high wide pitch {side {}}} {
     set extent {}
@@ -53,7 +84,7 @@ proc rows::column {columns used spans low high wide pitch {side {}}} {
     set best ""
     foreach x $columns {
         set free 1
-        set near [expr {$wide ? [list [expr {$x - $pitch}] $x [expr {$x + $pitch}]] : [list $x]}]
+        set near [neighbours $x $wide $pitch]
         foreach other $near {
             if {![dict exists $used $other]} {
                 continue
@@ -144,7 +175,8 @@ proc rows::plan_routes {ports x1 x2} {
 
     variable critical
     variable sides
-    set first [concat $critical [dict keys $sides]]
+    variable power
+    set first [concat $critical $power [dict keys $sides]]
     set nets [concat [lmap net $first {expr {$net in $nets ? $net : [continue]}}] \
         [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
     set trunks {}
@@ -153,10 +185,10 @@ proc rows::plan_routes {ports x1 x2} {
         if {$low == $high} {
             continue
         }
-        set wide [expr {$net in $critical}]
+        set wide [trunk_kind $net]
         set side [expr {[dict exists $sides $net] ? [dict get $sides $net] : ""}]
         set x [column $columns $used [dict get $spans $net] $low $high $wide $pitch $side]
-        set near [expr {$wide ? [list [expr {$x - $pitch}] $x [expr {$x + $pitch}]] : [list $x]}]
+        set near [neighbours $x $wide $pitch]
         foreach other $near {
             if {[dict exists $used $other]} {
                 dict lappend used $other [list $low $high]
@@ -183,6 +215,11 @@ proc rows::plan_routes {ports x1 x2} {
             }
             lappend intervals [list $net [tcl::mathfunc::min {*}$positions] [tcl::mathfunc::max {*}$positions]]
         }
+        set sides [lsort -unique [lmap connection [dict get $channels $key] {lindex $connection 3}]]
+        if {"above" in $sides && "below" in $sides} {
+            dict set slots $key [pack_shared $key $intervals [dict get $channels $key]]
+            continue
+        }
         set ends {}
         foreach interval [lsort -integer -index 1 [lsort -index 0 $intervals]] {
             lassign $interval net left right
@@ -207,12 +244,113 @@ proc rows::plan_routes {ports x1 x2} {
     return $trunks
 }
 
+# Pack a channel that rows above and below share. A stub from above runs
+# down past every track over its own, so a net whose stub from above lies
+# near a stub from below of another net must take the higher track.
+proc rows::pack_shared {key intervals connections} {
+    variable critical
+    set clearance 100
+    set above {}
+    set below {}
+    foreach connection $connections {
+        lassign $connection net x - side
+        if {$side ne ""} {
+            dict lappend $side $net $x
+        }
+    }
+    set before {}
+    foreach interval $intervals {
+        dict set before [lindex $interval 0] {}
+    }
+    dict for {upper xs} $above {
+        dict for {lower others} $below {
+            if {$upper eq $lower} {
+                continue
+            }
+            foreach x $xs {
+                foreach other $others {
+                    if {abs($x - $other) < $clearance} {
+                        if {$lower in [dict get $before $upper]} {
+                            error "channel $key: the stubs of $upper and $lower cross in both directions"
+                        }
+                        if {$upper ni [dict get $before $lower]} {
+                            dict lappend before $lower $upper
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    # Place nets in order of their left ends once every net that must lie
+    # above them is placed, each on the highest free track below those.
+    set occupied {}
+    set slots {}
+    set waiting [lsort -integer -index 1 [lsort -index 0 $intervals]]
+    while {[llength $waiting]} {
+        set pick -1
+        set index 0
+        foreach interval $waiting {
+            set ready 1
+            foreach upper [dict get $before [lindex $interval 0]] {
+                if {![dict exists $slots $upper]} {
+                    set ready 0
+                    break
+                }
+            }
+            if {$ready} {
+                set pick $index
+                break
+            }
+            incr index
+        }
+        if {$pick < 0} {
+            error "channel $key: the stubs of its nets cross in a cycle"
+        }
+        lassign [lindex $waiting $pick] net left right
+        set waiting [lreplace $waiting $pick $pick]
+        set wide [expr {$net in $critical}]
+        set slot 0
+        foreach upper [dict get $before $net] {
+            set slot [expr {max($slot, [dict get $slots $upper] + 1)}]
+        }
+        while 1 {
+            set free 1
+            foreach other [expr {$wide ? [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] : [list $slot]}] {
+                if {![dict exists $occupied $other]} {
+                    continue
+                }
+                foreach span [dict get $occupied $other] {
+                    lassign $span spanLeft spanRight
+                    if {$left < $spanRight + 180 && $spanLeft < $right + 180} {
+                        set free 0
+                    }
+                }
+            }
+            if {$free} {
+                break
+            }
+            incr slot
+        }
+        foreach other [expr {$wide ? [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] : [list $slot]}] {
+            if {$other >= 0} {
+                dict lappend occupied $other [list $left $right]
+            }
+        }
+        dict set slots $net $slot
+    }
+    return $slots
+}
+
 # Draw stubs, tracks and trunks
 proc rows::route {tracks trunks ports} {
     variable channels
     variable stub
     variable wire
     variable wellmargin
+    variable power
+    variable spread
+    variable pitch
     set wide [expr {$stub / 2}]
     set half [expr {$wire / 2}]
 
@@ -256,7 +394,8 @@ proc rows::route {tracks trunks ports} {
         set heights [dict get $levels $net]
         set low [tcl::mathfunc::min {*}$heights]
         set high [expr {$net in $ports ? $wellmargin - 30 : max([tcl::mathfunc::max {*}$heights], $low + 100)}]
-        paint_box m3 [expr {$x - $half}] [expr {$low - 30}] [expr {$x + $half}] [expr {$high + 30}]
+        set reach [expr {$net in $power ? $half + $spread * $pitch : $half}]
+        paint_box m3 [expr {$x - $reach}] [expr {$low - 30}] [expr {$x + $reach}] [expr {$high + 30}]
         dict set ends $net [list $x $high $low]
     }
     return $ends

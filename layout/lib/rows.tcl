@@ -7,11 +7,18 @@ namespace eval rows {
     variable slots {}
     variable dry 0
 
-    # nets with free neighbour tracks
+    # nets with free neighbour tracks, and the free columns on each side of
+    # their trunks
     variable critical {}
+    variable guard 1
 
     # ports whose trunks take the leftmost or rightmost free column
     variable sides {}
+
+    # supply nets whose Metal3 trunks are drawn over their own column and
+    # the spread columns on each side of it, for less drop along the trunk
+    variable power {}
+    variable spread 1
 
     # dimensions in 5 nm units
     variable pitch 120
@@ -99,8 +106,8 @@ proc rows::device_cell {type w l ng} {
     return $record
 }
 
-# Pad a row with dummies
-proc rows::row_items {devices names rail wells} {
+# Pad a row with dummies, unless it is bare
+proc rows::row_items {devices names rail wells {bare 0}} {
     set items {}
     foreach name $names {
         if {$name eq "TAP"} {
@@ -109,9 +116,10 @@ proc rows::row_items {devices names rail wells} {
         }
         lappend items [list $name [dict get $devices $name]]
     }
-    if {![llength $items]} {
-        return {}
+    if {![llength $items] || $bare} {
+        return $items
     }
+
     # Tie a dummy in an own well to the well net rather than to the rail,
     # because a source at VDD in a well at Y or X would forward-bias.
     set ends {}
@@ -126,13 +134,13 @@ proc rows::row_items {devices names rail wells} {
 }
 
 # Lay out one row
-proc rows::row_layout {devices names rail wells} {
+proc rows::row_layout {devices names rail wells {bare 0}} {
     variable gap
     variable wellgap
     variable wellmargin
     variable tiemargin
     variable band
-    set items [row_items $devices $names $rail $wells]
+    set items [row_items $devices $names $rail $wells $bare]
     set placed {}
     set segments {}
     set cursor 0
@@ -179,15 +187,19 @@ proc rows::row_layout {devices names rail wells} {
         height [expr {$height + 2 * $margin}] margin $margin cells $height type $type rail $rail]
 }
 
-# Draw a laid-out row
-proc rows::draw_row {row x0 y0 channel} {
+# Draw a laid-out row. A flipped row is mirrored top to bottom, so that
+# its source and drain stubs go down to the channel below it and its
+# gates up to the channel above.
+proc rows::draw_row {row x0 y0 keys {flipped 0}} {
     variable gap
     variable tiemargin
     variable band
     variable dry
+    lassign $keys sdKey gateKey
     set margin [dict get $row margin]
     set base [expr {$y0 + $margin}]
     set left [expr {$x0 + $margin}]
+    set cells [dict get $row cells]
     set items [dict get $row items]
     set gateStraps {}
     foreach item $items {
@@ -195,14 +207,29 @@ proc rows::draw_row {row x0 y0 channel} {
         set x [expr {$left + $dx}]
         set y [expr {$base + $dy}]
         if {$name eq "TAP"} {
-            set tie [tap [dict get $row type] $x [expr {$base + 74}] [expr {$base + [dict get $row cells] - 36}]]
-            connect "$channel sd" [dict get $row rail] {*}$tie
+            if {$flipped} {
+                set tie [tap [dict get $row type] $x [expr {$base + 36}] [expr {$base + $cells - 74}]]
+                lset tie 1 [expr {$base + 46}]
+            } else {
+                set tie [tap [dict get $row type] $x [expr {$base + 74}] [expr {$base + $cells - 36}]]
+            }
+            connect $sdKey [dict get $row rail] {*}$tie [expr {$flipped ? "above" : "below"}]
             lappend gateStraps {}
             continue
         }
+
+        # The origin of a flipped cell sits where the mirror image of the
+        # upright one puts it, and a child y maps to origin - y.
+        if {$flipped} {
+            set y [expr {2 * $base + $cells - $y}]
+        }
         if {!$dry} {
             box values $x $y $x $y
-            getcell [dict get $cell name] child 0 0 parent $x $y
+            if {$flipped} {
+                getcell [dict get $cell name] v child 0 0 parent $x $y
+            } else {
+                getcell [dict get $cell name] child 0 0 parent $x $y
+            }
         }
 
         # Put the drains inside when the stripes are odd in number, so that a
@@ -213,14 +240,20 @@ proc rows::draw_row {row x0 y0 channel} {
         foreach contact [dict get $cell contacts] {
             lassign $contact contactLeft contactBottom contactRight contactTop
             set net [dict get $spec [expr {($index + $inside) % 2 ? "s" : "d"}]]
-            connect "$channel sd" $net [expr {$x + ($contactLeft + $contactRight) / 2}] [expr {$y + $contactTop - 10}]
+            set end [expr {$flipped ? $y - $contactTop + 10 : $y + $contactTop - 10}]
+            connect $sdKey $net [expr {$x + ($contactLeft + $contactRight) / 2}] $end [expr {$flipped ? "above" : "below"}]
             incr index
         }
         set gates [dict get $cell gates]
         lassign [lindex $gates 0] gateLeft gateBottom
         lassign [lindex $gates end] - - gateRight gateTop
-        lappend gateStraps [list [dict get $spec g] [expr {$x + $gateLeft}] [expr {$y + $gateBottom}] \
-            [expr {$x + $gateRight}] [expr {$y + $gateTop}] [lindex $gates [expr {[llength $gates] / 2}]] $x $y $dx]
+        if {$flipped} {
+            lassign [list [expr {$y - $gateTop}] [expr {$y - $gateBottom}]] strapBottom strapTop
+        } else {
+            lassign [list [expr {$y + $gateBottom}] [expr {$y + $gateTop}]] strapBottom strapTop
+        }
+        lappend gateStraps [list [dict get $spec g] [expr {$x + $gateLeft}] $strapBottom \
+            [expr {$x + $gateRight}] $strapTop [lindex $gates [expr {[llength $gates] / 2}]] $x $y $dx]
     }
 
     # join neighbouring gate straps
@@ -246,7 +279,8 @@ proc rows::draw_row {row x0 y0 channel} {
         if {$count == 1} {
             lassign [lindex $run 0] net - - - - middle x y
             lassign $middle gateLeft gateBottom gateRight gateTop
-            connect "$channel g" $net [expr {$x + ($gateLeft + $gateRight) / 2}] [expr {$y + $gateTop - 10}]
+            set end [expr {$flipped ? $y - $gateTop + 10 : $y + $gateTop - 10}]
+            connect $gateKey $net [expr {$x + ($gateLeft + $gateRight) / 2}] $end [expr {$flipped ? "below" : "above"}]
             continue
         }
         for {set i 1} {$i < $count} {incr i} {
@@ -257,7 +291,8 @@ proc rows::draw_row {row x0 y0 channel} {
         set i [expr {$count / 2}]
         lassign [lindex $run [expr {$i - 1}]] net - strapBottom strapRight strapTop
         lassign [lindex $run $i] - nextLeft
-        connect "$channel g" $net [expr {($strapRight + $nextLeft) / 2}] [expr {$strapTop - 10}]
+        set end [expr {$flipped ? $strapBottom + 10 : $strapTop - 10}]
+        connect $gateKey $net [expr {($strapRight + $nextLeft) / 2}] $end [expr {$flipped ? "below" : "above"}]
     }
 
     # tie own wells to bulk
@@ -266,7 +301,8 @@ proc rows::draw_row {row x0 y0 channel} {
         set inner [list [expr {$left + $wellStart - $tiemargin}] [expr {$base - $tiemargin}] \
             [expr {$left + $wellEnd + $tiemargin}] [expr {$y0 + [dict get $row height] - $band}]]
         set tie [well_tie $inner]
-        connect "$channel sd" $net $tie [expr {[lindex $inner 3] - 20}]
+        set end [expr {$flipped ? [lindex $inner 1] + 20 : [lindex $inner 3] - 20}]
+        connect $sdKey $net $tie $end [expr {$flipped ? "above" : "below"}]
     }
 }
 
@@ -286,7 +322,8 @@ proc rows::draw_tier {devices tier groups x0 top} {
     foreach group $groups {
         set rowlist {}
         foreach names [dict get $group rows] {
-            lappend rowlist [row_layout $devices $names [dict get $group rail] [dict get $group wells]]
+            lappend rowlist [row_layout $devices $names [dict get $group rail] [dict get $group wells] \
+                [bare $group [llength $rowlist]]]
         }
         lappend layouts $rowlist
         set count [expr {max($count, [llength $rowlist])}]
@@ -304,7 +341,40 @@ proc rows::draw_tier {devices tier groups x0 top} {
             }
         }
         lappend heights $height
-        lappend order "$tier $r sd" "$tier $r g"
+    }
+
+    # Order the channels from the top. A flipped row faces its gate channel
+    # up and its source and drain channel down, and two neighbouring rows
+    # share the channel of the same kind between them.
+    set flips {}
+    foreach group $groups {
+        if {[dict exists $group flip]} {
+            lappend flips {*}[dict get $group flip]
+        }
+    }
+    set sequence {}
+    set keys {}
+    set below ""
+    for {set r 0} {$r < $count} {incr r} {
+        set flipped [expr {$r in $flips}]
+        set aboveKind [expr {$flipped ? "g" : "sd"}]
+        set belowKind [expr {$flipped ? "sd" : "g"}]
+        if {$below ne "" && [lindex $below 0] eq $aboveKind} {
+            set aboveKey [lindex $below 1]
+        } else {
+            set aboveKey "$tier $r $aboveKind"
+            lappend sequence [list channel $aboveKey]
+        }
+        lappend sequence [list row $r]
+        set belowKey "$tier $r $belowKind"
+        lappend sequence [list channel $belowKey]
+        set below [list $belowKind $belowKey]
+        lappend keys [expr {$flipped ? [list $belowKey $aboveKey] : [list $aboveKey $belowKey]}]
+    }
+    foreach element $sequence {
+        if {[lindex $element 0] eq "channel"} {
+            lappend order [lindex $element 1]
+        }
     }
 
     # stack channels and rows
@@ -313,18 +383,24 @@ proc rows::draw_tier {devices tier groups x0 top} {
     set tracks {}
     set rowtops {}
     set previous ""
-    for {set r 0} {$r < $count} {incr r} {
-        set index [place_tracks tracks "$tier $r sd" $y]
-        set rowtop [expr {$y - $index * $pitch - $rowgap}]
+    set index 0
+    foreach element $sequence {
+        lassign $element kind what
+        incr index
+        if {$kind eq "channel"} {
+            set used [place_tracks tracks $what $y]
+            set space [expr {[lindex $sequence $index 0] eq "row" ? $rowgap : $gap}]
+            set y [expr {$y - $used * $pitch - $space}]
+            continue
+        }
+        set rowtop $y
         if {$own} {
             set limit [expr {$previous eq "" ? $inner - $wellring : $previous - $wellring}]
             set rowtop [expr {min($rowtop, $limit)}]
         }
         lappend rowtops $rowtop
-        set y [expr {$rowtop - [lindex $heights $r] - $rowgap}]
-        set previous [expr {$rowtop - [lindex $heights $r]}]
-        set index [place_tracks tracks "$tier $r g" $y]
-        set y [expr {$y - $index * $pitch - $gap}]
+        set y [expr {$rowtop - [lindex $heights $what] - $rowgap}]
+        set previous [expr {$rowtop - [lindex $heights $what]}]
     }
     set bottom [expr {$y - $ringmargin + $gap}]
     if {$own} {
@@ -342,23 +418,44 @@ proc rows::draw_tier {devices tier groups x0 top} {
         }
         set left [expr {$x + $band + $margin}]
         set r 0
+        # A group may put its rows against the left or right side of its
+        # ring, and against the top of a row taller than their own.
+        set align [expr {[dict exists $group align] ? [dict get $group align] : "centre"}]
         foreach row $rowlist {
-            set rowLeft [expr {$left + ($width - [dict get $row width]) / 2}]
+            switch $align {
+                left { set rowLeft $left }
+                right { set rowLeft [expr {$left + $width - [dict get $row width]}] }
+                default { set rowLeft [expr {$left + ($width - [dict get $row width]) / 2}] }
+            }
             set rowtop [lindex $rowtops $r]
-            draw_row $row $rowLeft [expr {$rowtop - [lindex $heights $r]}] "$tier $r"
+            set rowBottom [expr {$rowtop - [lindex $heights $r]}]
+            if {[dict exists $group valign] && [dict get $group valign] eq "top"} {
+                set rowBottom [expr {$rowtop - [dict get $row height]}]
+            }
+            draw_row $row $rowLeft $rowBottom [lindex $keys $r] [expr {$r in $flips}]
             incr r
         }
         set ringbox [list [expr {$x + $band}] $bottom [expr {$left + $width + $margin}] $inner]
         set sides [group_ring $group $ringbox]
 
         # tap ring to rail
-        for {set r 0} {$r < $count} {incr r} {
-            connect "$tier $r sd" [dict get $group rail] [lindex $sides 0]
+        set done {}
+        foreach pair $keys {
+            set key [lindex $pair 0]
+            if {$key ni $done} {
+                connect $key [dict get $group rail] [lindex $sides 0]
+                lappend done $key
+            }
         }
         set x [expr {$left + $width + $margin + $band + [spacing $groups $index]}]
         incr index
     }
     return [list $tracks [expr {$bottom - $band}]]
+}
+
+# Tell whether a row of a group goes without dummies
+proc rows::bare {group r} {
+    expr {[dict exists $group bare] && $r in [dict get $group bare]}
 }
 
 # Space after a group
@@ -383,9 +480,11 @@ proc rows::tier_width {devices groups} {
     foreach group $groups {
         set margin [expr {[dict get $group wells] eq "own" ? $wellring : $ringmargin}]
         set width 0
+        set r 0
         foreach names [dict get $group rows] {
-            set row [row_layout $devices $names [dict get $group rail] [dict get $group wells]]
+            set row [row_layout $devices $names [dict get $group rail] [dict get $group wells] [bare $group $r]]
             set width [expr {max($width, [dict get $row width])}]
+            incr r
         }
         set total [expr {$total + $width + 2 * ($margin + $band) + [spacing $groups $index]}]
         incr index

@@ -7,17 +7,18 @@ root=$(cd "$here/../.." && pwd)
 export PDK=ihp-sg13g2
 source "$here/common.sh"
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
-first=${1:?usage: kick.sh FIRST SECOND [RS], each a sizing name, cell (the class-A buffer) or class_ab (the class-AB study)}
+first=${1:?usage: kick.sh FIRST SECOND [RS], each a sizing name, cell (cells/bobuf.spice), extracted (the netlist of the last signoff run of bobuf) or class_ab (the class-AB study)}
 second=${2:?usage: kick.sh FIRST SECOND [RS]}
 rs=${3:-10k}
 bench=$root/build/benches/inductor_kick.sp
+extracted=$root/build/signoff/bobuf/netlists/bobuf.spice
 [ -f "$bench" ] || { echo "kick: $bench is missing, run make benches first" >&2; exit 1; }
 
 # Find the sizing of the run, and refuse two, because their parameters are global
 sizing=""
 for name in "$first" "$second"; do
     case $name in
-        cell | class_ab) ;;
+        cell | extracted | class_ab) ;;
         *)
             if [ -n "$sizing" ] && [ "$sizing" != "$name" ]; then
                 echo "kick: $sizing and $name would share one parameter set; pair a sizing with itself, cell or class_ab" >&2
@@ -31,6 +32,9 @@ done
 buffer() {
     case $1 in
         cell) sed "s/\bbobuf\b/$2/" "$root/cells/bobuf.spice" ;;
+        extracted)
+            [ -f "$extracted" ] || { echo "kick: $extracted is missing, run signoff run signoff/bobuf.toml first" >&2; exit 1; }
+            sed "s/\bbobuf\b/$2/" "$extracted" ;;
         class_ab) sed "s/\bbobuf\b/$2/" "$here/../bobuf_ab/bobuf_ab.spice" ;;
         *) write_buffer "$1" "$2" ;;
     esac

@@ -29,7 +29,9 @@ deck_of() {
 }
 
 # Prepare one folder per sizing, corner and bench; the sizing "cell" is
-# the class-A buffer of cells/bobuf.spice
+# the buffer of cells/bobuf.spice, and "extracted" the netlist that the
+# last signoff run of bobuf extracted from the layout
+extracted=$(cd "$here/../.." && pwd)/build/signoff/bobuf/netlists/bobuf.spice
 jobs=()
 for sizing in $sizings; do
     for corner in $corners; do
@@ -40,6 +42,9 @@ for sizing in $sizings; do
             cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/"
             if [ "$sizing" = cell ]; then
                 cp "$here/../../cells/bobuf.spice" "$dir/dut.spice"
+            elif [ "$sizing" = extracted ]; then
+                [ -f "$extracted" ] || { echo "run_all: $extracted is missing, run signoff run signoff/bobuf.toml first" >&2; exit 1; }
+                cp "$extracted" "$dir/dut.spice"
             else
                 { cat "$here/sizings/$sizing.inc"; write_buffer "$sizing" bobuf; } >"$dir/dut.spice"
             fi

@@ -2,7 +2,7 @@
 
 chipinductor-sizer is a Tcl tool that sizes balanced-output current-controlled current-feedback amplifiers (BO-CCCFOA) and the grounded active inductors built from them, on the IHP SG13G2 3.3 V devices. It writes the netlists and testbenches from one set of sizes, a Magic script draws the layout from the same sizes, and the `signoff` tool judges the result.
 
-The tool command `bin/cisizer` reads the specification, sweeps the kit's devices into gm/ID tables, sizes each cell that the specification names, writes its netlist and benches, holds its own predictions against ngspice and writes its datasheet. Each cell is a module of the tool: the CCCII+ core `cccii`, the balanced buffer `bobuf` and the bias DAC `dac4`. The cisizer user guide in doc/ tells how to run it. The CCCII+ core design note, the balanced buffer design note and the bias DAC design note give each cell's circuit and its hand calculation at the current sizes, and the CCCII+ core datasheet gives the tool's predictions against the simulated and extracted figures.
+The tool command `bin/cisizer` reads the specification, sweeps the kit's devices into gm/ID tables, sizes each cell that the specification names, writes its netlist and benches, holds its own predictions against ngspice and writes its datasheet. Each cell is a module of the tool: the CCCII+ core `cccii`, the balanced buffer `bobuf` and the bias DAC `dac4`. The cisizer user guide in doc/ tells how to run it. The CCCII+ core design note, the balanced buffer design note and the bias DAC design note give each cell's circuit and its hand calculation at the current sizes, and the datasheets of the three cells give the tool's predictions against the simulated and extracted figures.
 
 ## Commands
 

@@ -192,7 +192,7 @@ The predictions file also holds alpha (1, because the mirror outputs run at the 
 
 When the specification names both cccii and bobuf and the step sizes both, it also predicts the grounded inductor: two cores, two buffers, the capacitor C of `inductor c_pf` on Z1 and the drive of `inductor drive_kohm` from VCM. The step refuses a design that misses a limit below, before it writes anything, with one line that names the figure, the corner and the code.
 
-- Pole list. For each lock corner and for codes 0 and 15, the core's operating point gives gm, gmb and the gate capacitance of every device from that corner's tables. Each signal node (G1, PD and PC on the n half, G2, ND and NC on the p half) has the pole g / C of the devices that load it and of the gates on it. The W- stage of the buffer is taken at the same corner with its load inside the inductor (`buffer bandwidths wn_inductor`), with the half of each pair that crosses the NMOS mirror lagging by the mirror pole.
+- Pole list. For each lock corner and for codes 0 and 15, the core's operating point gives gm, gmb and the gate capacitance of every device from that corner's tables. Each signal node (G1, PD and PC on the n half, G2, ND and NC on the p half) has the pole g / C of the devices that load it and of the gates on it. The W- stage of the buffer is taken at the same corner with its load inside the inductor (`buffer bandwidths wn_inductor`), as the two-stage loop of the balanced buffer design note (section W- model): a drive and an output admittance at each frequency.
 - Input admittance. Core 1 drives Z1, which carries C, R_Z1 and the CFF branch of core 1 back to the input. W- drives Y2 through its own output impedance, and the CFF branch of core 2 runs from the input into that node. Core 2 returns V(Y2) / R_X2 to the input. Each core's transfer passes each half through the poles of its own nodes, and each CFF branch is C_FF in series with R_FF. At low frequency this gives Z_in = s (C + C_FF) R_X1 R_X2 with the loss term C_FF / (C' R_X2) and 2 C_FF at the input, as in the plan's Phase budget.
 - Phase. The phase of Z_in at 50 kHz and 500 kHz at code 0 must lie within 88 to 92 degrees at every lock corner.
 - Largest stable drive. Where the input admittance turns from inductive to capacitive, its real part must stay above -1 / Rs. The largest Rs that holds at code 15 must be at least 12.5 kΩ at every lock corner. The step also prints the first-order figure L / τ of the plan, with τ the sum of the loop's delays, which comes out about half as large, because it leaves out the CFF branches, which damp the input node above 1 / (R_FF C_FF).
@@ -273,7 +273,7 @@ When the specification names both cells, the bench step also writes build/benche
 
 The kick deck prints its ring ratio only when the transient reached its end at 20 us. An aborted transient would otherwise measure 0 over the late window and read as settled, so the deck then prints the time it stopped at instead, and the run fails for want of the ratio.
 
-Two test patches of the core's module are faults of signoff/cccii.toml. tests/faults/swap_mobility.patch swaps µn Cox and µp Cox in the K of the R_X prediction, which this check must catch. tests/faults/invert_z.patch swaps the Z mirror outputs in the core's device table, so that I_Z = -I_X in the netlist and in the layout, which both this check and signoff's alpha row must catch. tests/faults/drop_cff_loss.patch drops the current of core 1's CFF branch into Z1 from the inductor model, the loss term of the pole list, and is a fault of signoff/cccii.toml that this check catches at the code-0 phase. tests/faults/gain_ratio.patch sizes the buffer's W- feedback pair from the NMOS µCox, so the pair is drawn at 0.28 of its width, and it is a fault of signoff/bobuf.toml that this check must catch.
+Four test patches are faults of the core's and the buffer's signoff configurations. tests/faults/swap_mobility.patch, a fault of signoff/cccii.toml, swaps µn Cox and µp Cox in the K of the R_X prediction, which this check must catch. tests/faults/invert_z.patch swaps the Z mirror outputs in the core's device table, so that I_Z = -I_X in the netlist and in the layout, which both this check and signoff's alpha row must catch. tests/faults/drop_cff_loss.patch drops the current of core 1's CFF branch into Z1 from the inductor model, the loss term of the pole list, and is a fault of signoff/cccii.toml that this check catches at the code-0 phase. tests/faults/gain_ratio.patch sizes the buffer's W- feedback pair for twice its tail current, so the pair is drawn twice as wide as the input pair and the W- gain leaves -1, and it is a fault of signoff/bobuf.toml that this check must catch at the W- gain.
 
 ## Datasheet
 

@@ -164,4 +164,4 @@ The figures below are from `signoff run signoff/dac4.toml` on the extracted netl
 
 The extraction adds capacitance only, so the DC rows are the same on both netlists.
 
-The unit legs at L = 6 um take 24 × 24.3 = 583 um² of gate, and their 8 dummies another 194 um². The bottom tier, with the NMOS reference at L = 8 um beside the cascodes, the inverters and the dump stack, sets the width of the cell. With the core's 8,497 um² and the buffer's 9,499 um², one of each cell takes 29,994 um².
+The unit legs at L = 6 um take 24 × 24.3 = 583 um² of gate, and their 8 dummies another 194 um². The bottom tier, with the NMOS reference at L = 8 um beside the cascodes, the inverters and the dump stack, sets the width of the cell. With the core's 8,497 um² and the buffer's 11,460 um², one of each cell takes 31,955 um².

@@ -43,7 +43,7 @@ The size step predicts these figures for other DAC steps with the sized core and
 
 | I_lsb (uA) | I0 at the top code (uA) | block supply (uA) | R_X ratio, largest stable drive (kOhm) at tt | R_X ratio, largest stable drive (kOhm) at ss_hot | R_X ratio, largest stable drive (kOhm) at ff_cold |
 |---|---|---|---|---|---|
-| 0.75 | 12.25 | 139.1 | 5.60, 28.0 | 5.91, 36.3 | 5.27, 21.8 |
-| 1 | 16 | 158.8 | 6.58, 19.9 | 6.95, 25.1 | 6.19, 15.9 |
-| 1.25 | 19.75 | 178.4 | 7.45, 15.4 | 7.86, 19.6 | 7.00, 12.4 |
-| 1.5 | 23.5 | 198.1 | 8.25, 12.8 | no operating point | 7.75, 10.4 |
+| 0.75 | 12.25 | 140.1 | 5.60, 31.6 | 5.91, 53.5 | 5.27, 21.6 |
+| 1 | 16 | 159.8 | 6.58, 20.4 | 6.95, 30.9 | 6.19, 14.7 |
+| 1.25 | 19.75 | 179.4 | 7.45, 14.9 | 7.86, 21.7 | 7.00, 11.0 |
+| 1.5 | 23.5 | 199.1 | 8.25, 11.9 | no operating point | 7.75, 9.0 |

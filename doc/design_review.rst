@@ -69,7 +69,7 @@ First review
      - costs margin
      - Size each output transconductance for 85 uS at ss and 125 °C, with tails of 12 to 14 uA, and book the current.
      - buffer_bw row at every corner
-     - Covered for the bobuf cell on the extracted netlist, not yet for the block. ``bin/cisizer size`` sizes W+ at ss_hot for its row (78.8 uS, a tail of 10.5 uA) and the two-stage W- for its rows (8 uA pair tails, a 20 uA follower placed at 1.7 times the 131.9 uS of the 0.7 pF row), 48 uA in all. The bw_wp and bw_wn rows of signoff/bobuf.limits.toml ask 12 MHz into 1 pF at every corner, and ``signoff run signoff/bobuf.toml`` gave 14.0 MHz (W+) and 35.9 MHz (W-) at ss_hot on the extracted netlist (balanced buffer design note, section Layout). ``bin/cisizer check`` holds the predicted bandwidths within 15 % (tests bobuf-5.x, and bobuf-4.5 to bobuf-4.10 for the W- model). The block's buffer_bw row waits for the block.
+     - Covered for the bobuf cell on the extracted netlist, not yet for the block. ``bin/cisizer size`` sizes W+ at ss_hot for its row (78.8 uS, a tail of 10.5 uA) and the two-stage W- for its rows (8 uA pair tails, a 20 uA follower placed at 1.7 times the 131.9 uS of the 0.7 pF row), 48 uA in all. The bw_wp and bw_wn rows of signoff/bobuf.limits.toml ask 12 MHz into 1 pF at every corner, and ``signoff run signoff/bobuf.toml`` gave 14.0 MHz (W+) and 35.7 MHz (W-) at ss_hot on the extracted netlist with its wire resistance (balanced buffer design note, section Extracted against the schematic). ``bin/cisizer check`` holds the predicted bandwidths within 15 % (tests bobuf-5.x, and bobuf-4.5 to bobuf-4.10 for the W- model). The block's buffer_bw row waits for the block.
    * - DR10
      - At ss, -40 °C and 3.0 V, V_GS1 reaches 1.25 V at code 15, so the Y branch keeps only 0.10 V to 0.18 V of headroom.
      - costs margin
@@ -149,13 +149,13 @@ The document's second part reviews the plan as revised after the core was signed
      - costs margin on the phase row
      - CFF stays, the pole list carries its loss term, and the W- pole inside the inductor, loaded by Y2 and C_FF2, is a figure of the buffer's own budget.
      - bw_wn_inductor row of signoff/bobuf.limits.toml; the inductor phase in ``bin/cisizer check``; the drop_cff_loss fault; inductor-1.8 against the hand value ω C_FF R_X
-     - Covered on the schematic, not yet for the block's phase row. The size step's model carries each CFF branch in series with R_FF, with the loss term and 2 C_FF at the input, and predicts 90.26 degrees at 500 kHz, code 0 and ss_hot, against 90.55 degrees simulated with the two-stage W- (``make check``). The bw_wn_inductor row gave 41.66 MHz at ss_hot on the extracted buffer (``signoff run signoff/bobuf.toml``). The drop_cff_loss fault moves the prediction by about 1.8 degrees and the check catches it.
+     - Covered on the schematic, not yet for the block's phase row. The size step's model carries each CFF branch in series with R_FF, with the loss term and 2 C_FF at the input, and predicts 90.26 degrees at 500 kHz, code 0 and ss_hot, against 90.55 degrees simulated with the two-stage W- (``make check``). The bw_wn_inductor row gave 41.33 MHz at ss_hot on the extracted buffer with its wire resistance (``signoff run signoff/bobuf.toml``). The drop_cff_loss fault moves the prediction by about 1.8 degrees and the check catches it.
    * - DR17
      - Settle pulls against phase. With a 15 MHz W- pole, code 15 oscillates at ff_cold; a 50 kΩ resistor in series with C_FF, a 16 uA top current and a W- pole of at least 30 MHz into the inductor's load held both rows in a probe.
      - blocks the settle row
      - The loop delay must stay under L/Rs at code 15 and every corner; the size step predicts the largest stable drive and refuses a design under 12.5 kΩ.
      - the kick of ``bin/cisizer check`` at code 15 and ff_cold; inductor-1.10, inductor-1.11 and inductor-3.6; ``tclsh scripts/inductor_study.tcl``, the drive sweep at code 15
-     - Covered on the schematic, not yet for the block's settle row. The core carries R_FF of 50 kΩ (four rppd segments) and runs to 16 uA, and the two-stage W- reaches 45.1 MHz into 0.7 pF at ss_hot on the schematic and 41.7 MHz extracted. The size step predicts a largest stable drive of 14.7 kΩ (ff_cold), 20.4 kΩ (tt) and 30.9 kΩ (ss_hot) at code 15, and the drive sweep of ``tclsh scripts/inductor_study.tcl`` found the inductor settling at 15 kΩ at every lock corner and ringing at 22 kΩ at ff_cold. With the extracted buffer in both blocks the kick at code 15 and ff_cold decays with 10 and 12.5 kΩ and rings with 15 kΩ (``scripts/bobuf_dda/kick.sh extracted extracted RS``, balanced buffer design note, section Layout), so the drive stays over the size step's floor of 12.5 kΩ but under the project's goal of 15 kΩ. The block's settle row waits for the block.
+     - Covered on the schematic, not yet for the block's settle row. The core carries R_FF of 50 kΩ (four rppd segments) and runs to 16 uA, and the two-stage W- reaches 45.1 MHz into 0.7 pF at ss_hot on the schematic and 41.3 MHz extracted with its wire resistance. The size step predicts a largest stable drive of 14.7 kΩ (ff_cold), 20.4 kΩ (tt) and 30.9 kΩ (ss_hot) at code 15, and the drive sweep of ``tclsh scripts/inductor_study.tcl`` found the inductor settling at 15 kΩ at every lock corner and ringing at 22 kΩ at ff_cold. With the extracted buffer in both blocks the kick at code 15 and ff_cold decays with 10 and 12.5 kΩ and rings with 15 kΩ (``scripts/bobuf_dda/kick.sh extracted extracted RS``, balanced buffer design note, section The grounded inductor with the extracted buffer), so the drive stays over the size step's floor of 12.5 kΩ but under the project's goal of 15 kΩ. The block's settle row waits for the block.
 
 Repairs of the core's measurements
 ----------------------------------

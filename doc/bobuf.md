@@ -125,7 +125,7 @@ The inductor model of the size step uses the same terms, W- as a drive and an ou
 | W- gain error at ±0.3 V | ±2 % | -1.05 to +0.22 | ss_cold |
 | supply | at most 50 uA | 49.23 | ff_cold |
 
-On the schematic W- peaks by 6.6 dB (ss_hot) to 7.9 dB (ff_cold) into 0.7 pF, and a 20 mV step overshoots by 46 % to 54 % (`scripts/bobuf_dda/run_all.sh` with SIZINGS=cell, build/studies/bobuf_dda/results.txt). No row limits either. The extracted netlist, whose wiring loads N, GF and WN, peaks by 3.0 to 4.0 dB into 0.7 pF (section Layout).
+On the schematic W- peaks by 6.6 dB (ss_hot) to 7.9 dB (ff_cold) into 0.7 pF, and a 20 mV step overshoots by 46 % to 54 % (`scripts/bobuf_dda/run_all.sh` with SIZINGS=cell, build/studies/bobuf_dda/results.txt). No row limits either. The extracted netlist, whose wiring loads N, GF and WN, peaks by 2.9 to 3.9 dB into 0.7 pF (section Extracted against the schematic).
 
 ## W- gain error
 
@@ -142,7 +142,7 @@ A class-A pair that stays linear over ±0.3 V needs an overdrive of at least 0.3
 | 2 | W- pairs made narrow and long (2 × 6/2 um) to run in strong inversion at the same 18 uA tails | -1.57 % | W- bandwidth 7.1 MHz into 1 pF and 10.2 MHz into 0.7 pF at ss_hot, W- offset -12.0 mV at 3 sigma | an earlier schematic study whose scripts are no longer in the project, so its command cannot be given |
 | 3 | class-AB W- stage, written by hand (scripts/bobuf_ab/bobuf_ab.spice) | -1.66 % (ff_cold, +0.3 V) | W- bandwidth 32.1 MHz into 0.7 pF at ss_hot, quiescent supply 46.9 uA, offsets within 1.8 mV without mismatch | `scripts/bobuf_ab/run_all.sh`, figures in build/studies/bobuf_ab/results.txt |
 | 4 | two-stage W- stage, written by hand (scripts/bobuf_dda/bobuf_dda.spice, sizing d1) | -0.68 % (ff_cold, -0.3 V) | every row of the cell met on the schematic, but the grounded inductor rings at code 15 and ff_cold with the 10 kΩ drive | `scripts/bobuf_dda/run_all.sh`, `scripts/bobuf_dda/mismatch.sh d1` and `scripts/bobuf_dda/kick.sh d1 d1` |
-| 5 | two-stage W- stage with a source-follower output and a level shift, sized by `bin/cisizer size` and now the cell | -1.05 % (ss_cold, +0.3 V), the same extracted | every row met on the schematic and on the extracted netlist (SIGNOFF PASS) | `signoff run signoff/bobuf.toml` |
+| 5 | two-stage W- stage with a source-follower output and a level shift, sized by `bin/cisizer size` and now the cell | -1.05 % (ss_cold, +0.3 V); extracted -1.44 % (ff_cold, +0.3 V) with the wire resistance, -1.05 % without it | every row met on the schematic and on the extracted netlist (SIGNOFF PASS) | `signoff run signoff/bobuf.toml` |
 
 In the class-AB stage each transconductor is an NMOS cross-coupled quad fed by flipped voltage followers, one per input, so its output current grows with the square of the input instead of stopping at a tail current. The transfer of each transconductor is odd, the two are drawn alike, and drain clamps hold the V_DS of the WN and D2 sides close, so the gain stays at -1 over ±0.3 V. The same script runs the class-A buffer of an earlier sizing (W+ tail of 20 units, W- halves of 50 um) with the same decks, for comparison (-38.2 % at ff_cold).
 
@@ -219,7 +219,7 @@ layout/bobuf.tcl draws the cell with the shared procedures of layout/lib, as the
 
 ![Layout of bobuf](bobuf_layout.png)
 
-The picture is build/gds/bobuf.gds drawn by `$PYTHON_EXE scripts/layout_picture.py build/gds/bobuf.gds doc/bobuf_layout.png` with the kit's layer colours; it is a generated file. The long red lines are the Metal3 trunks of the ports, which end at the top edge. The cell has five tiers, from the top:
+The picture is build/gds/bobuf.gds drawn by `$PYTHON_EXE scripts/layout_picture.py build/gds/bobuf.gds doc/bobuf_layout.png` with the kit's layer colours; it is a generated file. The long red lines are the Metal3 trunks of the ports, which end at the top edge; the two wide hatched ones are VDD, left, and VSS, right. The cell has five tiers, from the top:
 
 | Tier | Group | Arrangement |
 |---|---|---|
@@ -235,52 +235,91 @@ The picture is build/gds/bobuf.gds drawn by `$PYTHON_EXE scripts/layout_picture.
 
 Every row has a dummy at each end, except the row of MSH, which is not matched to any device. A dummy beside MSH would put its drain junction on N, the node whose capacitance sets the loop's crossover. Each group of tier 2 sits in its own ring, and each pair group in an N-well tied to its tail node (the follower's well on WN). The PMOS groups sit in N-wells inside N+ rings tied to VDD, and the NMOS groups inside P+ rings tied to VSS. The N+ taps that split the tail rows keep every P+ in the well within 20 um of a tie (LU.a). The tails are spread so that each of MPT1, MPT2 and MPT3 has parts in every row, and the W- mirror, 800 um² of gate at L = 10 um, sits between the loads and the tails, so that the D2 and N trunks do not cross the tail array.
 
-N, GF and WN are routed as critical nets: routing.tcl leaves three free columns on each side of their trunks, and no other net runs in the channel tracks beside them. The first drawing had no such guard and shared no channels between rows. The extracted netlist of `signoff run signoff/bobuf.toml` gives the wiring capacitance of each net as the sum of its Cw elements, which add up to the 644.46 fF that signoff reports as bobuf.wiring_fF:
+N, GF and WN are routed as critical nets: routing.tcl leaves three free columns on each side of their trunks, and no other net runs in the channel tracks beside them. The first drawing had no such guard and shared no channels between rows. The extracted netlist of `signoff run signoff/bobuf.toml` gives the wiring capacitance of each net as the sum of its Cw elements, which add up to the 655.04 fF that signoff reports as bobuf.wiring_fF:
 
 | Net | Now (fF) | First drawing (fF) |
 |---|---|---|
-| N | 23.9 | 54 |
-| GF | 18.3 | 28 |
-| WN | 47.1 | 106 |
+| N | 24.0 | 54 |
+| GF | 18.8 | 28 |
+| WN | 47.6 | 106 |
 | D2 | 85.9 | |
-| IN | 34.0 | |
-| WP | 19.6 | |
+| IN | 34.3 | |
+| WP | 20.9 | |
 
-Every port is labelled on its Metal3 trunk at the top edge: WP at x = 9.3 um, VDD 11.1, VCM 30.3, IBUF 47.7, WN 52.5, VSS 59.1 and IN 71.1 um, the rightmost. With the buffer placed left of the core, IN faces the core's Z, whose label sits on the core's top edge 30.9 um from its left edge, and WN can be reached on Metal3 from above.
+VDD and VSS are power nets: routing.tcl plans them after the critical nets and draws their Metal3 trunks 2.8 um wide, one channel pitch on each side of the 0.4 um of a signal trunk (`rows::power` and `rows::spread` in layout/bobuf.tcl). The first layout of this drawing had 0.4 um trunks for them too, and its wire resistance cost the W- gain error 0.86 points at ff_cold (section Wire resistance below); the wide trunks add 10.6 fF to the wiring of the cell (655.04 against 644.46 fF).
+
+Every port is labelled on its Metal3 trunk at the top edge: WP at x = 9.3 um, VDD 11.1, VCM 30.3, IBUF 47.7, WN 52.5, VSS 59.7 and IN 71.1 um, the rightmost. With the buffer placed left of the core, IN faces the core's Z, whose label sits on the core's top edge 30.9 um from its left edge, and WN can be reached on Metal3 from above.
 
 ### Extracted against the schematic
 
-`signoff run signoff/bobuf.toml` (verdict SIGNOFF PASS: the lock comparison, DRC, LVS, extraction, the rebuilt check, the spec rows and the gain_ratio fault) gave the extracted column. That run did not check antennas, which signoff does not check on any cell, or density, which it checks only on a finished tile, and its extraction gives the wiring capacitance but no wire resistance, which signoff extracts only where a configuration sets parasitics = "rc" (section Wire resistance below). The schematic column is the budget above (`signoff sim signoff/bobuf.toml BENCH --schematic`). Each figure is the worst case over tt, ss_hot, ff_cold and ss_cold, and the mismatch rows give the 3 sigma range of 30 samples at tt.
+`signoff run signoff/bobuf.toml` (verdict SIGNOFF PASS: the lock comparison, DRC, LVS, extraction, the rebuilt check, the spec rows and the gain_ratio fault) gave the extracted column. That run did not check antennas, which signoff does not check on any cell, or density, which it checks only on a finished tile, Its extraction gives the wiring capacitance and the wire resistance, because signoff/bobuf.toml sets parasitics = "rc"; the default of signoff, "c", gives the capacitance only (section Wire resistance below). The schematic column is the budget above (`signoff sim signoff/bobuf.toml BENCH --schematic`). Each figure is the worst case over tt, ss_hot, ff_cold and ss_cold, and the mismatch rows give the 3 sigma range of 30 samples at tt.
 
 | Row | Limit | Schematic | Extracted | Worst at |
 |---|---|---|---|---|
-| W+ bandwidth into 1 pF | at least 12 MHz | 13.79 | 14.03 | ss_hot |
-| W- bandwidth into 1 pF | at least 12 MHz | 38.23 | 35.94 | ss_hot |
-| W- bandwidth into 0.7 pF | at least 30 MHz | 45.06 | 41.66 | ss_hot |
+| W+ bandwidth into 1 pF | at least 12 MHz | 13.79 | 14.01 | ss_hot |
+| W- bandwidth into 1 pF | at least 12 MHz | 38.23 | 35.67 | ss_hot |
+| W- bandwidth into 0.7 pF | at least 30 MHz | 45.06 | 41.33 | ss_hot |
 | W+ gain | 0.98 to 1.01 | 0.9949 to 0.9956 | 0.9949 to 0.9956 | |
-| W- gain, 3 sigma | -1.02 to -0.98 | -1.0075 to -0.9909 | -1.0049 to -0.9931 | tt |
-| W+ offset, 3 sigma | ±10 mV | -6.63 to 4.03 | -5.96 to 3.76 | tt |
-| W- offset, 3 sigma | ±10 mV | -5.80 to 6.45 | -4.91 to 4.89 | tt |
-| W- gain error at ±0.3 V | ±2 % | -1.05 to +0.22 | -1.05 to +0.22 | ss_cold, +0.3 V |
-| supply | at most 50 uA | 49.23 | 49.23 | ff_cold |
+| W- gain, 3 sigma | -1.02 to -0.98 | -1.0075 to -0.9909 | -1.0049 to -0.9932 | tt |
+| W+ offset, 3 sigma | ±10 mV | -6.63 to 4.03 | -5.92 to 3.79 | tt |
+| W- offset, 3 sigma | ±10 mV | -5.80 to 6.45 | -4.59 to 5.23 | tt |
+| W- gain error at ±0.3 V | ±2 % | -1.05 to +0.22 | -1.44 to +0.47 | ff_cold, +0.3 V |
+| supply | at most 50 uA | 49.23 | 49.28 | ff_cold |
 
-The W- bandwidth into 0.7 pF keeps 11.7 MHz over its row after extraction; the first drawing kept 2.7 MHz (32.69 MHz). The mismatch rows draw new samples for the split devices, so their ranges move by a few tenths of a mV between netlists. The extraction adds capacitance only, so the DC rows agree to the last digit shown.
+The W- bandwidth into 0.7 pF keeps 11.3 MHz over its row after extraction; the first drawing kept 2.7 MHz (32.69 MHz). The mismatch rows draw new samples for the split devices, so their ranges move by a few tenths of a mV between netlists. The wire resistance drops a few hundred uV along the supply trunks, which moves the W- gain error and the supply current (section Wire resistance); the W+ gain does not move at the digits shown.
 
-`SIZINGS="cell extracted" BENCHES="bw_0p7 bw_1p bw_noload delay step_20mv" scripts/bobuf_dda/run_all.sh` runs the study's decks on cells/bobuf.spice and on the netlist that the signoff run extracted (build/studies/bobuf_dda/results.txt). It gives the same bandwidths at ss_hot as signoff (45.06 and 41.66 MHz into 0.7 pF, 38.23 and 35.94 MHz into 1 pF), a second simulation of those rows, and the figures that no row limits:
+`SIZINGS="cell extracted" BENCHES="bw_0p7 bw_1p bw_noload delay step_20mv" scripts/bobuf_dda/run_all.sh` runs the study's decks on cells/bobuf.spice and on the netlist that the signoff run extracted (build/studies/bobuf_dda/results.txt). It gives the same bandwidths at ss_hot as signoff (45.06 and 41.33 MHz into 0.7 pF, 38.23 and 35.67 MHz into 1 pF), a second simulation of those rows, and the figures that no row limits:
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| W- peak into 0.7 pF | 6.64 to 7.85 dB | 3.01 to 4.00 dB |
-| W- peak into 1 pF | 7.88 to 8.99 dB | 4.15 to 5.09 dB |
+| W- peak into 0.7 pF | 6.64 to 7.85 dB | 2.93 to 3.91 dB |
+| W- peak into 1 pF | 7.88 to 8.99 dB | 4.07 to 4.99 dB |
 | W- peak with 1 fF | 1.03 to 2.27 dB | 0.46 to 0.53 dB |
-| W- overshoot, 20 mV step into 0.7 pF | 46.2 to 54.3 % | 27.9 to 35.7 % |
-| W- delay at 10 MHz into 0.7 pF | 2.62 to 4.13 ns | 3.99 to 6.57 ns |
+| W- overshoot, 20 mV step into 0.7 pF | 46.2 to 54.3 % | 27.5 to 35.2 % |
+| W- delay at 10 MHz into 0.7 pF | 2.62 to 4.13 ns | 4.05 to 6.66 ns |
 
-The peaks into a load and the overshoot are least at ss_hot and greatest at ff_cold in both columns; the delay runs the other way, least at ff_cold and greatest at ss_hot. Without a load the extracted peak is least at ss_cold (0.46 dB). The wiring on N, GF and WN slows the loop, which damps it and costs it 1.4 to 2.4 ns of delay at 10 MHz.
+The peaks into a load and the overshoot are least at ss_hot and greatest at ff_cold in both columns; the delay runs the other way, least at ff_cold and greatest at ss_hot. Without a load the extracted peak is least at ss_cold (0.46 dB). The wiring on N, GF and WN slows the loop, which damps it and costs it 1.4 to 2.5 ns of delay at 10 MHz.
 
 ### The grounded inductor with the extracted buffer
 
-`scripts/bobuf_dda/kick.sh FIRST SECOND RS` runs the check's kick at code 15 and ff_cold with the signed-off cores on the schematic. With the extracted buffer in both blocks the kick decays with 10 kΩ (ring ratio 5.5e-8) and 12.5 kΩ (1.2e-6) and rings with 15 kΩ (1.00). With the schematic buffer in both blocks it decays with 15 kΩ (2.2e-6). The extracted buffer therefore moves the largest stable drive from over 15 kΩ to between 12.5 and 15 kΩ, still over the size step's floor of 12.5 kΩ. The hand calculation of the CCCII+ core design note (section Prediction of the phase and the drive) gives 13.5 kΩ with the schematic buffer, against 15 to 22 kΩ from the kick. The extracted buffer lags by 1.37 ns more at 10 MHz and ff_cold (3.99 against 2.62 ns, table above), which adds 1.37 ns / 56.6 uH = 24 uS of negative conductance, so the same calculation gives 1 / (114 uS + 24 uS - 40 uS) = 10.2 kΩ, against 12.5 to 15 kΩ from the kick. It lies under the kick by about the same fraction in both cases. The inductor model of the size step takes the buffer on the schematic, so it does not see this loss, and the first drawing, whose W- was slower still, rang with 10 kΩ. The block's settle row is judged on the block, which does not exist yet.
+`scripts/bobuf_dda/kick.sh FIRST SECOND RS` runs the check's kick at code 15 and ff_cold with the signed-off cores on the schematic. With the extracted buffer in both blocks, its netlist with the wire resistance, the kick decays with 10 kΩ (ring ratio 2.1e-8) and 12.5 kΩ (5.1e-8) and rings with 15 kΩ (1.00). With the schematic buffer in both blocks it decays with 15 kΩ (2.2e-6). The extracted buffer therefore moves the largest stable drive from over 15 kΩ to between 12.5 and 15 kΩ, still over the size step's floor of 12.5 kΩ. The hand calculation of the CCCII+ core design note (section Prediction of the phase and the drive) gives 13.5 kΩ with the schematic buffer, against 15 to 22 kΩ from the kick. The extracted buffer lags by 1.43 ns more at 10 MHz and ff_cold (4.05 against 2.62 ns, table above), which adds 1.43 ns / 56.6 uH = 25 uS of negative conductance, so the same calculation gives 1 / (114 uS + 25 uS - 40 uS) = 10.1 kΩ, against 12.5 to 15 kΩ from the kick. It lies under the kick by about the same fraction in both cases. The inductor model of the size step takes the buffer on the schematic, so it does not see this loss, and the first drawing, whose W- was slower still, rang with 10 kΩ. The block's settle row is judged on the block, which does not exist yet.
+
+### Wire resistance
+
+signoff extracts wire resistance only where a configuration sets parasitics = "rc"; its default, "c", gives the wiring capacitance alone. signoff/bobuf.toml sets "rc" since the runs below, so its extracted rows include the resistance of every wire. The core and the DAC are still signed off with "c".
+
+Four runs compare the two extractions on two versions of the drawing: the present one, whose VDD and VSS trunks are 2.8 um wide, and the same drawing with 0.4 um supply trunks (`rows::power` left empty in layout/bobuf.tcl). Each run is `make all` and `signoff run signoff/bobuf.toml` with the parasitics line of the column: the RC run of the 0.4 um drawing ran in a copy of the project (`rsync -a --exclude .git --exclude build`) with the line added, the others in the project. Each gave SIGNOFF PASS. The RC run of the present drawing is the sign-off run of section Extracted against the schematic.
+
+| Row | Limit | 0.4 um, C | 0.4 um, RC | 2.8 um, C | 2.8 um, RC |
+|---|---|---|---|---|---|
+| W+ bandwidth into 1 pF (MHz) | at least 12 | 14.03 | 14.00 | 14.04 | 14.01 |
+| W- bandwidth into 1 pF (MHz) | at least 12 | 35.94 | 35.96 | 35.73 | 35.67 |
+| W- bandwidth into 0.7 pF (MHz) | at least 30 | 41.66 | 41.69 | 41.40 | 41.33 |
+| W+ offset, 3 sigma (mV) | ±10 | -5.96 to 3.76 | -5.92 to 3.80 | -5.96 to 3.76 | -5.92 to 3.79 |
+| W- offset, 3 sigma (mV) | ±10 | -4.92 to 4.89 | -4.33 to 5.50 | -4.91 to 4.89 | -4.59 to 5.23 |
+| W- gain error at ±0.3 V (%) | ±2 | -1.05 to +0.22 | -1.88 to +0.84 | -1.05 to +0.22 | -1.44 to +0.47 |
+| supply (uA) | at most 50 | 49.23 | 49.52 | 49.23 | 49.28 |
+
+The worst gain error of the C runs is at ss_cold and +0.3 V, that of the RC runs at ff_cold and +0.3 V. The bandwidths move by less than 0.2 %, so the resistance of the wiring does not slow the loop; it is the DC drop along the supply trunks that moves the W- rows.
+
+To find the wires that move the gain error, the ff_cold, +0.3 V deck of each RC run (build/signoff/bobuf/spec/lin/ff_cold_swing_0.3/run.sp) was run again with the wire resistors of chosen nets scaled by 1e-3, a probe made in a run folder and not kept in the project. With all of them scaled the deck gives -1.020 % (0.4 um) and -1.019 % (2.8 um), the figure of the C netlist at that corner (-1.019 %), so the scaling removes the resistance without changing anything else.
+
+| Resistors scaled by 1e-3 | 0.4 um trunks (%) | 2.8 um trunks (%) |
+|---|---|---|
+| none | -1.877 | -1.436 |
+| all | -1.020 | -1.019 |
+| VDD | -1.190 | -1.196 |
+| VSS | -1.785 | -1.194 |
+| D2 | -1.798 | -1.213 |
+| T2 | -1.853 | -1.411 |
+| T3 | -1.904 | -1.463 |
+| PB | -1.872 | -1.430 |
+| VDD and VSS | | -1.102 |
+| VDD, VSS and D2 | | -1.026 |
+
+With the 0.4 um trunks the VDD wiring alone took 0.69 of the 0.86 points. The operating point at IN = VCM showed why: the sources of MPT1 to MPT3 and of MPB sat 1.74 mV under the VDD pin, but those of MPT4, in tier 1 next to the pins at the top edge, only 0.32 mV under it. MPT4 thus had 1.44 mV more source-gate voltage than MPB, its reference in tier 5, and ran about 0.3 uA over its share, which moves the large-signal gain of W-. The 0.4 um Metal3 trunk is about 90 Ω from the pin to tier 5. With the 2.8 um trunks the sources of MPT1 to MPT3 sit 0.38 to 0.39 mV under the pin, that of MPB 0.41 mV and those of MPT4 0.16 mV (the mean over its parts), a difference of 0.25 mV. The 0.42 points that remain are shared by VDD, VSS and D2: scaling any one of them gives back 0.22 to 0.24 points, the three together 0.41; the shares do not add, and the probe did not go further.
+
+The RC gain error of -1.44 % leaves 0.56 points to its ±2 % limit, against 0.95 points on the C netlist. The other rows keep their margins. The core, whose supply trunks are 0.4 um wide, and the DAC were each run once with parasitics = "rc" in a copy of the project, and both passed; their figures are in the CCCII+ core design note and the Bias DAC design note, each in its section Wire resistance.
 
 ### Area
 

@@ -183,6 +183,23 @@ The mismatch rows were run with 300 samples at tt by `signoff sim signoff/cccii.
 
 The worst 3-sigma bound of each row over both biases is 0.980 for alpha (limit 0.96 to 1.04), 7.43 mV for the offset (limit ±12 mV) and -0.379 I0 for zdc (limit ±0.5 I0), each at 1.0 uA.
 
+### Wire resistance
+
+signoff/cccii.toml keeps signoff's default extraction, parasitics = "c", which gives the wiring capacitance only. One run with parasitics = "rc" added, `make all` and `signoff run signoff/cccii.toml` in a copy of the project, gave SIGNOFF PASS with every row within 2 % of the signed-off figure (worst cases over the four corners, both biases and 30 mismatch samples, as in the datasheet):
+
+| Row | Limit | C | RC | Worst at |
+|---|---|---|---|---|
+| rx_ratio | at least 5 | 5.697 | 5.657 | ff_cold |
+| offset, 3 sigma | ±12 mV | 6.666 mV | 6.672 mV | tt, 1.0 uA |
+| alpha, 3 sigma | 0.96 to 1.04 | 0.97841 | 0.97844 | tt, 1.0 uA |
+| zout | at least 15 MΩ | 72.13 MΩ | 70.84 MΩ | ss_hot, 16 uA |
+| phase | at most 1 degree | 0.391 | 0.390 | ss_hot, 1.0 uA |
+| supply | at most 130 uA | 88.20 uA | 88.26 uA | ff_cold, 16 uA |
+| zdc, 3 sigma | ±0.5 I0 | -0.429 I0 | -0.428 I0 | tt, 1.0 uA |
+| headroom | at least 0.3 V | 0.3213 V | 0.3198 V | ss_cold, 16 uA |
+
+The headroom row loses 1.5 mV of its 21 mV margin to the drop along the 0.4 um supply trunks. The balanced buffer, whose W- gain error moved by 0.86 points with 0.4 um supply trunks and by 0.42 points with 2.8 um ones, is signed off with "rc" (balanced buffer design note, section Wire resistance).
+
 ## Grounded inductor
 
 Two cores, two buffers and one 8 pF cap_cmim make the grounded inductor, driven from VCM through 10 kΩ: the input drives Y1, Z1 carries C and feeds buffer 1, W- of buffer 1 drives Y2, and Z2 returns to the input. L = (C + C_FF) R_X1 R_X2. The inductor must hold its phase within 87 to 93 degrees from 50 kHz to 500 kHz and settle after a kick at codes 0 and 15, and the tool refuses a design whose predicted code-0 phase leaves 88 to 92 degrees or whose largest stable drive at code 15 is under 12.5 kΩ. The project's goal for the drive is 15 kΩ at every lock corner.

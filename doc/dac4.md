@@ -164,4 +164,20 @@ The figures below are from `signoff run signoff/dac4.toml` on the extracted netl
 
 The extraction adds capacitance only, so the DC rows are the same on both netlists.
 
+### Wire resistance
+
+signoff/dac4.toml keeps signoff's default extraction, parasitics = "c", which gives the wiring capacitance only. One run with parasitics = "rc" added, `make all` and `signoff run signoff/dac4.toml` in a copy of the project, gave SIGNOFF PASS:
+
+| Row | Limit | C | RC | Worst at, RC |
+|---|---|---|---|---|
+| I0 against I_base + code × I_lsb | ±3 % | +0.0033 % | +0.0121 % | ff_cold, code 4 |
+| step between adjacent codes | 0.5 to 1.5 I_lsb | 0.99995 to 1.0001 | 0.99967 to 1.0003 | ff_cold, code 15 |
+| I0 under mismatch, codes 0 and 15 | ±5 % | -3.13 to +2.84 % | -3.13 to +2.84 % | tt, code 0 |
+| I_s output | 4.75 to 5.25 uA | 5.0002 uA | 5.0002 uA | ff_cold |
+| settling of the 7-to-8 step | at most 2 us | 7.68 ns | 7.81 ns | ss_hot |
+| settling of the 0-to-15 step (stretch) | at most 2 us | 15.68 ns | 13.84 ns | ff_cold |
+| supply | at most 30 uA | 24.92 uA | 24.92 uA | ss_hot, code 0 |
+
+The wire resistance moves I0 by about 0.01 % and the step by 0.0003 I_lsb, far inside their limits; which wires cause it was not looked for. In the RC run signoff printed a note that an operating point of the supply bench converged only by ngspice's transient fallback, so a node may float or be unsettled; the C run printed no such note. The row passed with the same figure, and the cause was not looked into.
+
 The unit legs at L = 6 um take 24 × 24.3 = 583 um² of gate, and their 8 dummies another 194 um². The bottom tier, with the NMOS reference at L = 8 um beside the cascodes, the inverters and the dump stack, sets the width of the cell. With the core's 8,497 um² and the buffer's 11,460 um², one of each cell takes 31,955 um².

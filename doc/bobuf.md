@@ -300,7 +300,7 @@ Four runs compare the two extractions on two versions of the drawing: the presen
 | W- gain error at ±0.3 V (%) | ±2 | -1.05 to +0.22 | -1.88 to +0.84 | -1.05 to +0.22 | -1.44 to +0.47 |
 | supply (uA) | at most 50 | 49.23 | 49.52 | 49.23 | 49.28 |
 
-The worst gain error of the C runs is at ss_cold and +0.3 V, that of the RC runs at ff_cold and +0.3 V. The bandwidths move by less than 0.2 %, so the resistance of the wiring does not slow the loop; it is the DC drop along the supply trunks that moves the W- rows.
+The worst gain error of the C runs is at ss_cold and +0.3 V, that of the RC runs at ff_cold and +0.3 V. The bandwidths move by 0.2 % or less, so the resistance of the wiring does not slow the loop; it is the DC drop along the supply trunks that moves the W- rows.
 
 To find the wires that move the gain error, the ff_cold, +0.3 V deck of each RC run (build/signoff/bobuf/spec/lin/ff_cold_swing_0.3/run.sp) was run again with the wire resistors of chosen nets scaled by 1e-3, a probe made in a run folder and not kept in the project. With all of them scaled the deck gives -1.020 % (0.4 um) and -1.019 % (2.8 um), the figure of the C netlist at that corner (-1.019 %), so the scaling removes the resistance without changing anything else.
 
@@ -319,7 +319,7 @@ To find the wires that move the gain error, the ff_cold, +0.3 V deck of each RC 
 
 With the 0.4 um trunks the VDD wiring alone took 0.69 of the 0.86 points. The operating point at IN = VCM showed why: the sources of MPT1 to MPT3 and of MPB sat 1.74 mV under the VDD pin, but those of MPT4, in tier 1 next to the pins at the top edge, only 0.32 mV under it. MPT4 thus had 1.44 mV more source-gate voltage than MPB, its reference in tier 5, and ran about 0.3 uA over its share, which moves the large-signal gain of W-. The 0.4 um Metal3 trunk is about 90 Ω from the pin to tier 5. With the 2.8 um trunks the sources of MPT1 to MPT3 sit 0.38 to 0.39 mV under the pin, that of MPB 0.41 mV and those of MPT4 0.16 mV (the mean over its parts), a difference of 0.25 mV. The 0.42 points that remain are shared by VDD, VSS and D2: scaling any one of them gives back 0.22 to 0.24 points, the three together 0.41; the shares do not add, and the probe did not go further.
 
-The RC gain error of -1.44 % leaves 0.56 points to its ±2 % limit, against 0.95 points on the C netlist. The other rows keep their margins. The core, whose supply trunks are 0.4 um wide, and the DAC were each run once with parasitics = "rc" in a copy of the project, and both passed; their figures are in the CCCII+ core design note and the Bias DAC design note, each in its section Wire resistance.
+The RC gain error of -1.44 % leaves 0.56 points to its ±2 % limit, against 0.95 points on the C netlist. Of the other rows the W- offset moves most, by 0.34 mV at its upper bound, 4.8 mV inside its limit. The core, whose supply trunks are 0.4 um wide, and the DAC were each run once with parasitics = "rc" in a copy of the project, and both passed; their figures are in the CCCII+ core design note and the Bias DAC design note, each in its section Wire resistance.
 
 ### Area
 

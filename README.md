@@ -47,7 +47,7 @@ A design is signed off only when the last line of `signoff run` reads SIGNOFF PA
 | signoff/ | signoff configurations, the locked limits and the pending list | yes |
 | rules/ | the project's own KLayout rule script | no |
 | tests/ | tcltest files and their runner | yes |
-| scripts/ | runs outside CI, such as the crossing corners of the core | yes |
+| scripts/ | runs outside CI, such as the crossing corners of the core, and the gate of CI that reads the verdict of each signed cell (signed_cells.tcl) | yes |
 | doc/ | design notes and the design review table | yes |
 
 Everything under build/ is generated and never committed, and neither is any GDS.

@@ -252,7 +252,7 @@ Every port is labelled on its Metal3 trunk at the top edge: WP at x = 9.3 um, VD
 
 ### Extracted against the schematic
 
-`signoff run signoff/bobuf.toml` (verdict SIGNOFF PASS: the lock comparison, DRC, LVS, extraction, the rebuilt check, the spec rows and the gain_ratio fault) gave the extracted column. That run did not check antennas, which signoff does not check on any cell, or density, which it checks only on a finished tile, Its extraction gives the wiring capacitance and the wire resistance, because signoff/bobuf.toml sets parasitics = "rc"; the default of signoff, "c", gives the capacitance only (section Wire resistance below). The schematic column is the budget above (`signoff sim signoff/bobuf.toml BENCH --schematic`). Each figure is the worst case over tt, ss_hot, ff_cold and ss_cold, and the mismatch rows give the 3 sigma range of 30 samples at tt.
+`signoff run signoff/bobuf.toml` (verdict SIGNOFF PASS: the lock comparison, DRC, LVS, extraction, the rebuilt check, the spec rows and the gain_ratio fault) gave the extracted column. That run did not check antennas, which signoff does not check on any cell, or density, which it checks only on a finished tile. Its extraction gives the wiring capacitance and the wire resistance, because signoff/bobuf.toml sets parasitics = "rc"; the default of signoff, "c", gives the capacitance only (section Wire resistance below). The schematic column is the budget above (`signoff sim signoff/bobuf.toml BENCH --schematic`). Each figure is the worst case over tt, ss_hot, ff_cold and ss_cold, and the mismatch rows give the 3 sigma range of 30 samples at tt.
 
 | Row | Limit | Schematic | Extracted | Worst at |
 |---|---|---|---|---|

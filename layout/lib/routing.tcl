@@ -120,11 +120,16 @@ proc rows::column {columns used spans low high wide pitch {side {}}} {
     return $best
 }
 
+# Track and its guard tracks
+proc rows::near_slots {slot wide} {
+    expr {$wide ? [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] : [list $slot]}
+}
+
 # Test a track slot
 proc rows::slot_free {ends slot start wide} {
-    set near [expr {$wide ? [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] : [list $slot]}]
-    foreach other $near {
-        if {$other >= 0 && $other < [llength $ends] && [lindex $ends $other] + 180 > $start} {
+    variable trackgap
+    foreach other [near_slots $slot $wide] {
+        if {$other >= 0 && $other < [llength $ends] && [lindex $ends $other] + $trackgap > $start} {
             return 0
         }
     }
@@ -215,8 +220,8 @@ proc rows::plan_routes {ports x1 x2} {
             }
             lappend intervals [list $net [tcl::mathfunc::min {*}$positions] [tcl::mathfunc::max {*}$positions]]
         }
-        set sides [lsort -unique [lmap connection [dict get $channels $key] {lindex $connection 3}]]
-        if {"above" in $sides && "below" in $sides} {
+        set faces [lsort -unique [lmap connection [dict get $channels $key] {lindex $connection 3}]]
+        if {"above" in $faces && "below" in $faces} {
             dict set slots $key [pack_shared $key $intervals [dict get $channels $key]]
             continue
         }
@@ -228,8 +233,7 @@ proc rows::plan_routes {ports x1 x2} {
             while {![slot_free $ends $slot $left $wide]} {
                 incr slot
             }
-            set near [expr {$wide ? [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] : [list $slot]}]
-            foreach other $near {
+            foreach other [near_slots $slot $wide] {
                 if {$other < 0} {
                     continue
                 }
@@ -249,6 +253,7 @@ proc rows::plan_routes {ports x1 x2} {
 # near a stub from below of another net must take the higher track.
 proc rows::pack_shared {key intervals connections} {
     variable critical
+    variable trackgap
     set clearance 100
     set above {}
     set below {}
@@ -316,13 +321,14 @@ proc rows::pack_shared {key intervals connections} {
         }
         while 1 {
             set free 1
-            foreach other [expr {$wide ? [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] : [list $slot]}] {
+            set near [near_slots $slot $wide]
+            foreach other $near {
                 if {![dict exists $occupied $other]} {
                     continue
                 }
                 foreach span [dict get $occupied $other] {
                     lassign $span spanLeft spanRight
-                    if {$left < $spanRight + 180 && $spanLeft < $right + 180} {
+                    if {$left < $spanRight + $trackgap && $spanLeft < $right + $trackgap} {
                         set free 0
                     }
                 }
@@ -332,7 +338,7 @@ proc rows::pack_shared {key intervals connections} {
             }
             incr slot
         }
-        foreach other [expr {$wide ? [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] : [list $slot]}] {
+        foreach other $near {
             if {$other >= 0} {
                 dict lappend occupied $other [list $left $right]
             }

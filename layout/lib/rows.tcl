@@ -22,6 +22,8 @@ namespace eval rows {
 
     # dimensions in 5 nm units
     variable pitch 120
+    # least gap between the ends of two wires on one track
+    variable trackgap 180
     variable stub 52
     variable wire 40
     variable band 72

@@ -46,3 +46,11 @@ judge_kick() {
     echo "ring ratio $ratio, rings"
     return 2
 }
+
+# Find the extracted netlist
+extracted_netlist() {
+    local file
+    file=$(cd "$here/../.." && pwd)/build/signoff/bobuf/netlists/bobuf.spice
+    [ -f "$file" ] || { echo "$1: $file is missing, run signoff run signoff/bobuf.toml first" >&2; return 1; }
+    echo "$file"
+}

@@ -11,7 +11,6 @@ first=${1:?usage: kick.sh FIRST SECOND [RS], each a sizing name, cell (cells/bob
 second=${2:?usage: kick.sh FIRST SECOND [RS]}
 rs=${3:-10k}
 bench=$root/build/benches/inductor_kick.sp
-extracted=$root/build/signoff/bobuf/netlists/bobuf.spice
 [ -f "$bench" ] || { echo "kick: $bench is missing, run make benches first" >&2; exit 1; }
 
 # Find the sizing of the run, and refuse two, because their parameters are global
@@ -33,8 +32,8 @@ buffer() {
     case $1 in
         cell) sed "s/\bbobuf\b/$2/" "$root/cells/bobuf.spice" ;;
         extracted)
-            [ -f "$extracted" ] || { echo "kick: $extracted is missing, run signoff run signoff/bobuf.toml first" >&2; exit 1; }
-            sed "s/\bbobuf\b/$2/" "$extracted" ;;
+            netlist=$(extracted_netlist kick) || exit 1
+            sed "s/\bbobuf\b/$2/" "$netlist" ;;
         class_ab) sed "s/\bbobuf\b/$2/" "$here/../bobuf_ab/bobuf_ab.spice" ;;
         *) write_buffer "$1" "$2" ;;
     esac

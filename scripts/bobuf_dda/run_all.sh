@@ -31,7 +31,6 @@ deck_of() {
 # Prepare one folder per sizing, corner and bench; the sizing "cell" is
 # the buffer of cells/bobuf.spice, and "extracted" the netlist that the
 # last signoff run of bobuf extracted from the layout
-extracted=$(cd "$here/../.." && pwd)/build/signoff/bobuf/netlists/bobuf.spice
 jobs=()
 for sizing in $sizings; do
     for corner in $corners; do
@@ -43,8 +42,8 @@ for sizing in $sizings; do
             if [ "$sizing" = cell ]; then
                 cp "$here/../../cells/bobuf.spice" "$dir/dut.spice"
             elif [ "$sizing" = extracted ]; then
-                [ -f "$extracted" ] || { echo "run_all: $extracted is missing, run signoff run signoff/bobuf.toml first" >&2; exit 1; }
-                cp "$extracted" "$dir/dut.spice"
+                netlist=$(extracted_netlist run_all) || exit 1
+                cp "$netlist" "$dir/dut.spice"
             else
                 { cat "$here/sizings/$sizing.inc"; write_buffer "$sizing" bobuf; } >"$dir/dut.spice"
             fi

@@ -1,10 +1,4 @@
-# Layout picture of one cell, drawn by KLayout from a GDS file
-#
-# Usage: $PYTHON_EXE scripts/layout_picture.py CELL.gds OUT.png [WIDTH HEIGHT]
-#
-# It shows every layer with the kit's layer properties on a white
-# background, the whole cell fitted into the picture. The pictures in doc/
-# were written by this script from build/gds.
+# Layout picture of a cell
 
 import os
 import sys

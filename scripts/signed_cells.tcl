@@ -1,16 +1,10 @@
-# Gate of CI on the cells that are signed off: each named signoff report must
-# hold the verdict PASS. signoff exits 0 on an OPEN verdict, so CI reads it here.
-#
-#   tclsh scripts/signed_cells.tcl build/signoff/cccii/report.json ...
-#
-# Prints one line per report and exits 1 when any report is missing, does not
-# parse, has no verdict or holds another verdict than PASS.
+# Signed-cells gate
 
 package require json
 
 namespace eval signed {}
 
-# Verdict of one report, or an error that names what is wrong with it
+# Read a report's verdict
 proc signed::verdict {file} {
     if {![file exists $file]} {
         return -code error "$file: no signoff report"
@@ -28,7 +22,7 @@ proc signed::verdict {file} {
     return [dict get $report verdict]
 }
 
-# Judge every report; returns the lines to print and the exit status
+# Judge every report
 proc signed::judge {files} {
     set lines {}
     set status 0
@@ -50,6 +44,7 @@ proc signed::judge {files} {
     list $lines $status
 }
 
+# signoff exits 0 on an OPEN verdict, so CI reads each report's own verdict here
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     lassign [signed::judge $argv] lines status
     puts [join $lines \n]

@@ -6,7 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts signed_cells.tcl]
 set cases [file join $root tests cases signed]
 
-# Exit status of the gate on some reports of tests/cases/signed
+# Run the gate on cases
 proc gate {args} {
     global cases
     lindex [signed::judge [lmap name $args {file join $cases $name}]] 1

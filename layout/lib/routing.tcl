@@ -17,7 +17,7 @@ proc rows::via {kind x y} {
     paint_box $kind [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Record a channel connection, with the side its stub comes from
+# Record a channel connection
 proc rows::connect {channel net x {from {}} {side {}}} {
     variable channels
     dict lappend channels $channel [list $net $x $from $side]
@@ -38,8 +38,7 @@ proc rows::place_tracks {name key top} {
     return $count
 }
 
-# List a column and the columns that a net keeps free beside it: the guard
-# columns of a critical net, or the columns that a supply trunk covers
+# List a column and its neighbours
 proc rows::neighbours {x wide pitch} {
     variable guard
     variable spread
@@ -55,8 +54,7 @@ proc rows::neighbours {x wide pitch} {
     return $near
 }
 
-# Tell how a net's trunk keeps its neighbour columns: 1 for a critical net,
-# power for a supply trunk, 0 for any other net
+# Classify a net's trunk
 proc rows::trunk_kind {net} {
     variable critical
     variable power

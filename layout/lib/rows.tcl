@@ -420,8 +420,7 @@ proc rows::draw_tier {devices tier groups x0 top} {
         }
         set left [expr {$x + $band + $margin}]
         set r 0
-        # A group may put its rows against the left or right side of its
-        # ring, and against the top of a row taller than their own.
+        # align rows in the ring
         set align [expr {[dict exists $group align] ? [dict get $group align] : "centre"}]
         foreach row $rowlist {
             switch $align {
@@ -455,7 +454,7 @@ proc rows::draw_tier {devices tier groups x0 top} {
     return [list $tracks [expr {$bottom - $band}]]
 }
 
-# Tell whether a row of a group goes without dummies
+# Test for a bare row
 proc rows::bare {group r} {
     expr {[dict exists $group bare] && $r in [dict get $group bare]}
 }

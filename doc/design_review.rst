@@ -155,7 +155,7 @@ The document's second part reviews the plan as revised after the core was signed
      - blocks the settle row
      - The loop delay must stay under L/Rs at code 15 and every corner; the size step predicts the largest stable drive and refuses a design under 12.5 kΩ.
      - the kick of ``bin/cisizer check`` at code 15 and ff_cold; inductor-1.10, inductor-1.11 and inductor-3.6; ``tclsh scripts/inductor_study.tcl``, the drive sweep at code 15
-     - Covered on the schematic, not yet for the block's settle row. The core carries R_FF of 50 kΩ (four rppd segments) and runs to 16 uA, and the two-stage W- reaches 45.1 MHz into 0.7 pF at ss_hot on the schematic and 41.3 MHz extracted with its wire resistance. The size step predicts a largest stable drive of 14.7 kΩ (ff_cold), 20.4 kΩ (tt) and 30.9 kΩ (ss_hot) at code 15, and the drive sweep of ``tclsh scripts/inductor_study.tcl`` found the inductor settling at 15 kΩ at every lock corner and ringing at 22 kΩ at ff_cold. With the extracted buffer in both blocks the kick at code 15 and ff_cold decays with 10 and 12.5 kΩ and rings with 15 kΩ (``scripts/bobuf_dda/kick.sh extracted extracted RS``, balanced buffer design note, section The grounded inductor with the extracted buffer), so the drive stays over the size step's floor of 12.5 kΩ but under the project's goal of 15 kΩ. The block's settle row waits for the block.
+     - Covered on the schematic, not yet for the block's settle row. The core carries R_FF of 50 kΩ (four rppd segments) and runs to 16 uA, and the two-stage W- reaches 45.1 MHz into 0.7 pF at ss_hot on the schematic and 41.3 MHz extracted with its wire resistance. The size step predicts a largest stable drive of 14.7 kΩ (ff_cold), 20.4 kΩ (tt) and 30.9 kΩ (ss_hot) at code 15, and the drive sweep of ``tclsh scripts/inductor_study.tcl`` found the inductor settling at 15 kΩ at every lock corner and ringing at 22 kΩ at ff_cold. With the extracted buffer in both blocks the kick at code 15 and ff_cold decays with 10 and 12.5 kΩ and rings with 15 kΩ (``scripts/bobuf_dda/kick.sh extracted extracted RS``, balanced buffer design note, section The grounded inductor with the extracted buffer), and with the cores extracted as well, a 12.5 kΩ drive rings at code 15 and ff_cold, so the size step's floor of 12.5 kΩ holds on the schematic only (CCCII+ core design note, section Prediction of the phase and the drive). The block's settle row waits for the block.
 
 Repairs of the core's measurements
 ----------------------------------

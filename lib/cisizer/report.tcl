@@ -264,7 +264,7 @@ proc cisizer::report::candidate_lines {spec predictionsFile} {
         set corner "R_X ratio, largest stable drive (kOhm) at $corner"
     }]]
     list "" "## DAC step candidates" "" \
-        "The size step predicts these figures for other DAC steps with the sized core and buffer held: the R_X ratio between codes 0 and 15, and the largest stable drive of the grounded inductor at the top code. The specification's step is one row of the table." \
+        "The size step predicts these figures for other DAC steps with the sized core and buffer held: the R_X ratio between codes 0 and 15, and the largest stable drive of the grounded inductor at the top code. The drives are predicted for the schematic cells, without the layout's parasitics. The specification's step is one row of the table." \
         "" {*}[table $header $table]
 }
 

@@ -211,7 +211,7 @@ The figures of the extracted column are those of the first drawing (commit 38a30
 
 Attempt 5 is the cell. It meets every row of signoff/bobuf.limits.toml on the extracted netlist within the 50 uA supply row, and the size step predicts it and the check holds the predictions within their limits. The class-A stage needed 56 uA for the same rows, attempt 4 made the inductor ring on the schematic, and attempt 3 drew up to 203 uA at full swing.
 
-The stage has two costs that the rows of the cell do not show. It peaks on the schematic, by 6.6 to 7.9 dB into 0.7 pF, and by 3.0 to 4.0 dB once the wiring loads N (section Layout). And it is slower after extraction than on the schematic, which matters to the grounded inductor: with extracted buffers in both blocks the kick at code 15 and ff_cold settles with 12.5 kΩ and rings with 15 kΩ (section Layout).
+The stage has two costs that the rows of the cell do not show. It peaks on the schematic, by 6.6 to 7.9 dB into 0.7 pF, and by 3.0 to 4.0 dB once the wiring loads N (section Layout). And it is slower after extraction than on the schematic, which matters to the grounded inductor: with extracted buffers and schematic cores in both blocks the kick at code 15 and ff_cold settles with 12.5 kΩ and rings with 15 kΩ (section Layout).
 
 ## Layout
 
@@ -282,7 +282,7 @@ The peaks into a load and the overshoot are least at ss_hot and greatest at ff_c
 
 ### The grounded inductor with the extracted buffer
 
-`scripts/bobuf_dda/kick.sh FIRST SECOND RS` runs the check's kick at code 15 and ff_cold with the signed-off cores on the schematic. With the extracted buffer in both blocks, its netlist with the wire resistance, the kick decays with 10 kΩ (ring ratio 2.1e-8) and 12.5 kΩ (5.1e-8) and rings with 15 kΩ (1.00). With the schematic buffer in both blocks it decays with 15 kΩ (2.2e-6). The extracted buffer therefore moves the largest stable drive from over 15 kΩ to between 12.5 and 15 kΩ, still over the size step's floor of 12.5 kΩ. The hand calculation of the CCCII+ core design note (section Prediction of the phase and the drive) gives 13.5 kΩ with the schematic buffer, against 15 to 22 kΩ from the kick. The extracted buffer lags by 1.43 ns more at 10 MHz and ff_cold (4.05 against 2.62 ns, table above), which adds 1.43 ns / 56.6 uH = 25 uS of negative conductance, so the same calculation gives 1 / (114 uS + 25 uS - 40 uS) = 10.1 kΩ, against 12.5 to 15 kΩ from the kick. It lies under the kick by about the same fraction in both cases. The inductor model of the size step takes the buffer on the schematic, so it does not see this loss, and the first drawing, whose W- was slower still, rang with 10 kΩ. The block's settle row is judged on the block, which does not exist yet.
+`scripts/bobuf_dda/kick.sh FIRST SECOND RS` runs the check's kick at code 15 and ff_cold with the signed-off cores on the schematic. With the extracted buffer in both blocks, its netlist with the wire resistance, the kick decays with 10 kΩ (ring ratio 2.1e-8) and 12.5 kΩ (5.1e-8) and rings with 15 kΩ (1.00). With the schematic buffer in both blocks it decays with 15 kΩ (2.2e-6). The extracted buffer therefore moves the largest stable drive from over 15 kΩ to between 12.5 and 15 kΩ, still over the size step's floor of 12.5 kΩ with schematic cores; with the cores extracted too, a 12.5 kΩ drive rings (CCCII+ core design note, section Prediction of the phase and the drive). The hand calculation of the CCCII+ core design note (section Prediction of the phase and the drive) gives 13.5 kΩ with the schematic buffer, against 15 to 22 kΩ from the kick. The extracted buffer lags by 1.43 ns more at 10 MHz and ff_cold (4.05 against 2.62 ns, table above), which adds 1.43 ns / 56.6 uH = 25 uS of negative conductance, so the same calculation gives 1 / (114 uS + 25 uS - 40 uS) = 10.1 kΩ, against 12.5 to 15 kΩ from the kick. It lies under the kick by about the same fraction in both cases. The inductor model of the size step takes the buffer on the schematic, so it does not see this loss, and the first drawing, whose W- was slower still, rang with 10 kΩ. The block's settle row is judged on the block, which does not exist yet.
 
 ### Wire resistance
 

@@ -195,7 +195,7 @@ When the specification names both cccii and bobuf and the step sizes both, it al
 - Pole list. For each lock corner and for codes 0 and 15, the core's operating point gives gm, gmb and the gate capacitance of every device from that corner's tables. Each signal node (G1, PD and PC on the n half, G2, ND and NC on the p half) has the pole g / C of the devices that load it and of the gates on it. The W- stage of the buffer is taken at the same corner with its load inside the inductor (`buffer bandwidths wn_inductor`), as the two-stage loop of the balanced buffer design note (section W- model): a drive and an output admittance at each frequency.
 - Input admittance. Core 1 drives Z1, which carries C, R_Z1 and the CFF branch of core 1 back to the input. W- drives Y2 through its own output impedance, and the CFF branch of core 2 runs from the input into that node. Core 2 returns V(Y2) / R_X2 to the input. Each core's transfer passes each half through the poles of its own nodes, and each CFF branch is C_FF in series with R_FF. At low frequency this gives Z_in = s (C + C_FF) R_X1 R_X2 with the loss term C_FF / (C' R_X2) and 2 C_FF at the input, as in the plan's Phase budget.
 - Phase. The phase of Z_in at 50 kHz and 500 kHz at code 0 must lie within 88 to 92 degrees at every lock corner.
-- Largest stable drive. Where the input admittance turns from inductive to capacitive, its real part must stay above -1 / Rs. The largest Rs that holds at code 15 must be at least 12.5 kΩ at every lock corner. The step also prints the first-order figure L / τ of the plan, with τ the sum of the loop's delays, which comes out about half as large, because it leaves out the CFF branches, which damp the input node above 1 / (R_FF C_FF).
+- Largest stable drive. Where the input admittance turns from inductive to capacitive, its real part must stay above -1 / Rs. The largest Rs that holds at code 15 must be at least 12.5 kΩ at every lock corner. The model takes the schematic cells, so the 12.5 kΩ gate does not cover the layout's parasitics (CCCII+ core design note, section Prediction of the phase and the drive). The step also prints the first-order figure L / τ of the plan, with τ the sum of the loop's delays, which comes out about half as large, because it leaves out the CFF branches, which damp the input node above 1 / (R_FF C_FF).
 - R_X ratio and supply. R_X at code 0 over R_X at code 15 must be at least 5.25 at every lock corner, and the block supply at code 15 at most 180 uA. The supply table adds the core's branches, the DAC legs (I0 of the top code), I_s, an estimate of 4 uA for IREF and the DAC's reference diodes from the plan's supply budget, and the buffer with its IBUF. The DAC is not sized yet, so its two rows are estimates.
 
 The step prints the pole list, the inductor's figures, the supply table and a table of DAC steps from 0.75 uA to 1.5 uA with the sized design held, which shows the R_X ratio and the largest stable drive that each step would give:

@@ -39,7 +39,7 @@ The extracted figures come from `signoff run signoff/cccii.toml` on the drawn la
 
 ## DAC step candidates
 
-The size step predicts these figures for other DAC steps with the sized core and buffer held: the R_X ratio between codes 0 and 15, and the largest stable drive of the grounded inductor at the top code. The specification's step is one row of the table.
+The size step predicts these figures for other DAC steps with the sized core and buffer held: the R_X ratio between codes 0 and 15, and the largest stable drive of the grounded inductor at the top code. The drives are predicted for the schematic cells, without the layout's parasitics. The specification's step is one row of the table.
 
 | I_lsb (uA) | I0 at the top code (uA) | block supply (uA) | R_X ratio, largest stable drive (kOhm) at tt | R_X ratio, largest stable drive (kOhm) at ss_hot | R_X ratio, largest stable drive (kOhm) at ff_cold |
 |---|---|---|---|---|---|

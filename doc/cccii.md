@@ -240,6 +240,6 @@ Z1 stays within 11 mV of VCM in every run, and code 0 settles with 10 kΩ at eve
 
 ### Prediction of the phase and the drive
 
-`bin/cisizer size` predicts both figures from its model of the input admittance (cisizer user guide, section Sizing). With the two-stage W- of the balanced buffer it predicts 90.26 degrees at 500 kHz, code 0 and ss_hot, against 90.55 degrees simulated (`make check`), and a largest stable drive at code 15 of 20.4 kΩ (tt), 30.9 kΩ (ss_hot) and 14.7 kΩ (ff_cold). These are schematic figures. With all three cells extracted, a 12.5 kΩ drive rings at code 15 and ff_cold: two blocks of extracted cccii, bobuf and dac4 with one 8 pF cap_cmim from Z1 to VSS, kicked as the settle row kicks, ring with 12.5 kΩ and decay with 10 kΩ. That kick ran outside the project, and no script in the project runs the cores extracted; the model and `scripts/bobuf_dda/kick.sh` take schematic cores. `tclsh scripts/inductor_study.tcl 1` on the schematic settled at code 15 with 15 kΩ at every lock corner and with 22 kΩ at tt and ss_hot, and rang with 22 kΩ at ff_cold, with the phase within 89.82 to 91.13 degrees over codes 0, 8 and 15. The class-A buffer before it gave 90.97 degrees predicted and 91.01 simulated, and drives of 19.9, 25.1 and 15.9 kΩ. With the 600 fF of A10 the phase error grew to -0.40 degrees (89.37 predicted, 89.77 simulated, `make check` with the class-A buffer), so the model overstates the lag of a larger C_FF. The first-order figure L / τ of the plan, with τ the sum of the delays, gives only 8.9 kΩ at ff_cold, because it leaves out the damping of the CFF branches.
+`bin/cisizer size` predicts both figures from its model of the input admittance (cisizer user guide, section Sizing). With the two-stage W- of the balanced buffer it predicts 90.26 degrees at 500 kHz, code 0 and ss_hot, against 90.55 degrees simulated (`make check`), and a largest stable drive at code 15 of 20.4 kΩ (tt), 30.9 kΩ (ss_hot) and 14.7 kΩ (ff_cold). These are schematic figures. With all three cells extracted (two blocks of extracted cccii, bobuf and dac4 with one 8 pF cap_cmim from Z1 to VSS), the settle row's kick at code 15 and ff_cold decays with a 10 kΩ drive and rings with 12.5 kΩ. That kick ran outside the project, and no script in the project runs the inductor with extracted cores; the model and `scripts/bobuf_dda/kick.sh` take schematic cores. `tclsh scripts/inductor_study.tcl 1` on the schematic settled at code 15 with 15 kΩ at every lock corner and with 22 kΩ at tt and ss_hot, and rang with 22 kΩ at ff_cold, with the phase within 89.82 to 91.13 degrees over codes 0, 8 and 15. The class-A buffer before it gave 90.97 degrees predicted and 91.01 simulated, and drives of 19.9, 25.1 and 15.9 kΩ. With the 600 fF of A10 the phase error grew to -0.40 degrees (89.37 predicted, 89.77 simulated, `make check` with the class-A buffer), so the model overstates the lag of a larger C_FF. The first-order figure L / τ of the plan, with τ the sum of the delays, gives only 8.9 kΩ at ff_cold, because it leaves out the damping of the CFF branches.
 
 A hand calculation at code 15 and ff_cold checks the order of both figures. The tables give R_X = 2.746 kΩ, so L = (C + C_FF) R_X² = (7.2 pF + 0.308 pF) × 2.746² kΩ² = 56.6 uH with the MIMs 10 % low at cap bcs. The loop's delay is τ = 2 × 1.91 ns for the cores plus 1 / (2π × 60.5 MHz) = 2.63 ns for W-, 6.45 ns, so the input node carries a conductance of -τ / L = -114 uS, and each CFF branch adds 1 / R_FF = 20 uS above 10 MHz, 40 uS for both. The net -74 uS holds with any drive under 1 / 74 uS = 13.5 kΩ, against 14.7 kΩ from the model, which keeps the poles apart and the frequency dependence of both terms, and 15 to 22 kΩ simulated. At code 0 and ss_hot the phase at 500 kHz is 90 + ω τ - ω C_FF R_X1 in degrees, with τ = 14.85 ns and C_FF R_X1 = 0.376 pF × 26.59 kΩ = 10.0 ns, which gives 90 + 180/π × 2π × 500 kHz × 4.85 ns = 90.87 degrees, against 90.26 degrees from the model and 90.55 degrees simulated. The W- delay of the two-stage loop is not a single pole, which is why the hand figure lies further off than with the class-A buffer.
